@@ -1,0 +1,19 @@
+KOWSEF full-swing distortion
+.include benches/rig.spice
+
+VDD vdd 0 {vdd}
+VLNA lna 0 dc {vdd/2} sin({vdd/2} 0.5 1k)
+
+* 20 kS/s sampling clock, 10 ns edges
+VCLOCK clock 0 pulse(0 {vdd} 0 10n 10n 24.99u 50u)
+VCLOCKB clockb 0 pulse({vdd} 0 0 10n 10n 24.99u 50u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 0.2u 3m 0 1u
+wrdata thd.txt v(vout)
+.endc
+.end

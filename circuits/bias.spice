@@ -1,0 +1,86 @@
+.subckt bias vdd vss iref bn bp cn cp vref
+
+* PMOS REFERENCE
+* The 0.5 uA drawn from iref runs through two unit sources and their cascodes, wired as a
+* low-voltage cascode diode, so the reference sees the same Vsd as every distributed unit.
+XPR1 vdd bp pref_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit bp device, half of iref
+XPR2 vdd bp pref_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit bp device, half of iref
+XPC1 pref_mid cp iref vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cp cascode
+XPC2 pref_mid cp iref vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cp cascode
+Rstrap iref bp sky130_fd_pr__res_generic_m1 w=0.14 l=2 ; metal strap, iref and bp are one net
+
+* NMOS REFERENCE
+XPF1 vdd bp nfeed_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit source, feeds Iu
+XPF2 nfeed_mid cp bn vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cascode
+XNC1 bn cn nref_mid vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit cn cascode
+XNR1 nref_mid bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit bn sink, low-voltage cascode diode
+
+* CN REPLICA
+* A copy of the cn cascode at Iu stands on a poly resistor, so every cn cascode holds its sink
+* at Iu Rn (0.28 V typical). Rn moves with the resistor corner, hence the margin at high R.
+XPF3 vdd bp cnfeed_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit source, feeds Iu
+XPF4 cnfeed_mid cp cn vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cascode
+XNG1 cn cn cn_foot vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the cn cascode
+XRN1 cn_foot vss vss sky130_fd_pr__res_xhigh_po_0p35 L=155 ; vdsat + 4 kT/q on the sink at low R and 70 C
+
+* CP REPLICA
+XRP1 vdd cp_head vss sky130_fd_pr__res_xhigh_po_0p35 L=158 ; vdsat + 4 kT/q on the source at low R and 70 C
+XPG1 cp_head cp cp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the cp cascode
+XNS1 cp bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit sink, no cascode since cp is 0.25 V at ss_cold
+
+* START-UP
+* With cp near vdd every PMOS cascode is off, so bn, the cp sink and cp itself stay dead while iref
+* drags its node low. This diode then pulls cp towards iref, and sits at least 0.19 V reverse-biased once running.
+XNST1 cp cp iref vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, leaks under 30 fA at 70 C
+
+* ESTIMATED WIRE LOADS
+Cw1 pref_mid vss 2f
+Cw2 nfeed_mid vss 2f
+Cw3 nref_mid vss 2f
+Cw4 cnfeed_mid vss 2f
+Cw5 cn_foot vss 2f
+Cw6 cp_head vss 2f
+
+* VDD/2 DIVIDER
+* Two 5.9 MOhm legs of eight segments, 0.15 uA in all
+XRupper1 vdd upper1 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRupper2 upper1 upper2 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRupper3 upper2 upper3 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRupper4 upper3 upper4 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRupper5 upper4 upper5 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRupper6 upper5 upper6 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRupper7 upper6 upper7 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRupper8 upper7 vref vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRlower1 vref lower1 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRlower2 lower1 lower2 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRlower3 lower2 lower3 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRlower4 lower3 lower4 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRlower5 lower4 lower5 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRlower6 lower5 lower6 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRlower7 lower6 lower7 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+XRlower8 lower7 vss vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+
+* VREF FILTER
+* vref reaches vout only through the vcm follower and 1 - H(s) of the filter, which is small in band,
+* so 36 pF keeps the divider's share of the output noise near 3 uV rms.
+XC1 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; 20 plates of 1.8 pF, 36 pF
+XC2 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC3 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC4 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC5 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC6 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC7 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC8 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC9 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC10 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC11 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC12 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC13 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC14 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC15 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC16 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC17 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC18 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC19 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC20 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+.ends bias

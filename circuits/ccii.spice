@@ -1,0 +1,107 @@
+.subckt ccii vdd vss y x xs zp zn bn bp cn cp
+
+* INPUT PAIRS
+XMN1 fao y tn vss sky130_fd_pr__nfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 45 um2 for offset, L=3 keeps gm and the loop's gain margin down
+XMN2 far xs tn vss sky130_fd_pr__nfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ matches XMN1
+XMNT tn bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, uncascoded so the pair reaches low Y
+XMP1 fbo y tp tp sky130_fd_pr__pfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 45 um2 for offset, own well for headroom, L=3 as XMN1
+XMP2 fbr xs tp tp sky130_fd_pr__pfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ matches XMP1
+XMPT tp bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, uncascoded so the pair reaches high Y
+
+* FOLDED SUMMING STAGE
+XMT1a far bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+XMT1b far bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+XMT2a fao bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+XMT2b fao bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+XMTC1a lt cp far vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+XMTC1b lt cp far vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+XMTC2a gp cp fao vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+XMTC2b gp cp fao vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
+XMB1 fbr lb vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long and large, its flicker noise dominated at unit size
+XMB2 fbo lb vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long and large, its flicker noise dominated at unit size
+XMBC1a lb cn fbr vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
+XMBC1b lb cn fbr vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
+XMBC2a gn cn fbo vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
+XMBC2b gn cn fbo vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
+
+* FLOATING SOURCE AND CLASS-AB CONTROL
+* The pfets here and in XMRA2 are lvt, because with pfet_01v8 the two-diode stack under abp runs out of headroom.
+XMFP lb abp lt vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XMAP so the branches match
+XMFN lt abn lb vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same as XMAN so the branches match
+XMAP gn abp gp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow, runs dense against XMRA2
+XMAN gp abn gn vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ narrow, runs dense against XMRB2
+
+* CLASS-AB BIAS
+XMRA1 ra1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same as XMXP for the translinear loop
+XMRA2 abp abp ra1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.85 L=2 nf=1 ad=1.1165 as=1.1165 pd=8.28 ps=8.28  $ width sets the X quiescent current near 0.1 uA
+XMRAC abp cn ras vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+XMRAS ras bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+XMRB1 rb1 rb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ same as XMXN for the translinear loop
+XMRB2 abn abn rb1 vss sky130_fd_pr__nfet_01v8 W=1.9 L=2 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ width sets the X quiescent current near 0.1 uA
+XMRBC abn cp rbs vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+XMRBS rbs bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+
+* X CASCODE BIAS
+* A copy of the X cascode at one unit sits about 60 mV below its Vsg at peak current, so the
+* resistor drop is that plus the 0.1 to 0.15 V that the X device needs at peak.
+XRCP vdd cpr vss sky130_fd_pr__res_xhigh_po_0p35 L=112  $ about 0.21 V at one unit
+XMCP cpx cpx cpr vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as the X cascode
+XMCPC cpx cn cps vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+XMCPS cps bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+XRCN cnr vss vss sky130_fd_pr__res_xhigh_po_0p35 L=126  $ about 0.23 V at one unit, more than the pfet side, which has only 0.21 V at Y = 1.5 V
+XMCN cnx cnx cnr vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as the X cascode
+XMCNC cnx cp cns vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+XMCNS cns bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+
+* X STAGE
+XMXP xpd gp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for the 0.21 V stack at Y = 1.5 V, long for matching
+XMXPC x cpx xpd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide to saturate on 0.1 V, L=2 for low DIBL
+XMXN xnd gn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide for the stack at Y = 0.3 V, long for matching
+XMXNC x cnx xnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide to saturate on 0.1 V, long for Z output resistance
+
+* ZP COPIES
+XMZPP zppd gp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ copy of XMXP
+XMZPPC zp cpx zppd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXPC
+XMZPN zpnd gn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of XMXN
+XMZPNC zp cnx zpnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXNC
+
+* ZN COPIES AND MIRRORS
+XMZNP znpd gp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ copy of XMXP
+XMZNPC mni cpx znpd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXPC
+XMMNI mnid mni vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ same as XMXN so it sees the same Vds
+XMMNIC mni cnx mnid vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as XMXNC
+XMMNO mnod mni vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches XMMNI
+XMMNOC zn cnx mnod vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ matches XMMNIC
+XMZNN znnd gn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of XMXN
+XMZNNC mpi cnx znnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXNC
+XMMPI mpid mpi vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same as XMXP so it sees the same Vds
+XMMPIC mpi cpx mpid vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as XMXPC
+XMMPO mpod mpi vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matches XMMPI
+XMMPOC zn cpx mpod vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ matches XMMPIC
+
+* GATE CLAMPS
+* A small copy of each X device is compared with one unit. Past roughly ten to thirty times the unit in
+* the X device, the detector turns on a follower that holds the X gate off its rail, so that overdrive
+* and power-up can not run the copies away.
+XMLP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/40 of XMXP
+XMLPS dp bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit threshold
+XMLPF vdd dp gp vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, off in normal use
+XMLN dn gn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/20 of XMXN
+XMLNS dn bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit threshold
+XMLNF vss dn gn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt because gn sits near one pfet threshold
+
+* COMPENSATION
+XCCP x fao sky130_fd_pr__cap_mim_m3_1 W=31 L=31  $ into the folding node, 60 degrees or more at every corner
+XCCN x fbo sky130_fd_pr__cap_mim_m3_1 W=31 L=31  $ into the folding node, 60 degrees or more at every corner
+
+* ESTIMATED WIRE LOADS
+Cwgp gp vss 5f  $ estimated wire load
+Cwgn gn vss 5f  $ estimated wire load
+Cwlt lt vss 2f  $ estimated wire load
+Cwlb lb vss 2f  $ estimated wire load
+Cwmn mni vss 2f  $ estimated wire load
+Cwmp mpi vss 2f  $ estimated wire load
+Cwdp dp vss 1f  $ estimated wire load
+Cwdn dn vss 1f  $ estimated wire load
+
+.ends ccii

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The channel plan was reviewed twice before any circuit was drawn, each time by
+reviewers who saw only the specification and the plan. Every finding below was
+worked by hand from the plan, and each now has a test or a run that would show
+it again. Severity is the reviewers' own. Findings R1 to R9 come from the first
+review and S1 to S3 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Z-copy current noise was missing from the noise budget. At I_Q = 0.2 uA a
+       branch and R = 669 kOhm the three Z paths alone gave about 46 uV at vout,
+       and the total 50 to 57 uV against the 60 uV limit.
+     - Serious
+     - I_Q near 0.1 uA, R = 446 kOhm, C = 75 pF, long X and Z devices. The Z
+       copies have their own 22 uV budget line.
+     - Noise row at tt and ss_hot (``noise`` bench). The kit's res_xhigh_po
+       body makes no noise in ngspice's .noise, so the bench adds each
+       resistor's 4kT/R through its transimpedance to vout.
+   * - R2
+     - X devices not cascoded while their copies are. At 1 Vpp the X devices'
+       Vds swings by 1 V, the current gain falls to 0.93 to 0.97, the cutoff
+       drops 5 to 14 % and HD3 reaches -45 dB.
+     - Serious
+     - The X devices are cascoded by the same gates as their ZP and ZN copies.
+     - lp_f3db and thd rows at every corner. The ``track`` bench prints the ZP
+       and ZN current-gain errors over the Y sweep.
+   * - R3
+     - PMOS-to-NMOS copy mismatch puts the even part of the class-AB currents
+       on Z. At 2.2 % copy mismatch HD2 is about -47 dB for the two full-swing
+       conveyors, and the thd row runs without mismatch.
+     - Serious
+     - Long X and Z devices with area for small copy mismatch. See S1 for the
+       row that now gates it.
+     - Project row thd_mismatch (S1). The recorded ``make thd-mismatch`` spread
+       is not built yet and stands in the pending list.
+   * - R4
+     - The offset budget left out the 1/Q gain of the first biquad conveyor.
+       With 3 mV a Z output the biquad alone gave 5.5 mV.
+     - Serious
+     - Budget redone with the first conveyor weighted by 1.41, input pairs of at
+       least 45 um^2 a device.
+     - Offset row, 30 fixed-seed samples at tt (``offset`` bench).
+   * - R5
+     - The centred design misses lp_f3db by 1.1 % at ss and ff, and a Z-output
+       resistance of 100 R would move the gain by 1.4 % and Q by 2 %.
+     - Minor
+     - Z-output resistance above 1000 R. See S3 for the cutoff window.
+     - lp_f3db and lp_q rows at every corner.
+   * - R6
+     - At 1.71 V and Y = 1.5 V the cascoded PMOS X stack has 0.21 V to source
+       about 1 uA.
+     - Minor
+     - Design range 0.3 to 1.5 V at both slow corners, wide X devices.
+     - Tracking row at every corner (``track`` bench).
+   * - R7
+     - Scaling C1 or C2 alone moves Q as sqrt(C1/C2), so the tuning claim held
+       only for C1 and C2 scaled together.
+     - Minor
+     - The plan now scales C1 and C2 together.
+     - A planted doubled-C2 fault that moves the cutoff. Not planted yet; it
+       stands in the pending list.
+   * - R8
+     - THD shares were added as RSS, but harmonics of one cause add in
+       amplitude (-60, -58 and -62 dB sum to -50.3 dB).
+     - Minor
+     - Block targets of -64, -60 and -66 dB, summed in amplitude to -53 dB.
+     - Thd row at every corner.
+   * - R9
+     - Overdrive or power-up can drive an X gate to its rail, so a copy sinks
+       on the order of 100 uA and recovers slowly.
+     - Minor
+     - Class-AB gate swing is limited in the conveyor and the follower.
+     - Channel and idd benches start from a supply ramp. The recorded
+       ``make overdrive`` run is not built yet and stands in the pending list.
+   * - S1
+     - The Z-copy matching allowed by the offset budget (1.1 % sigma) gives
+       about -50 dB of HD2 at one sigma from the two full-swing conveyors, so
+       many parts would miss the thd limit while the unmatched thd row passes.
+     - Serious
+     - Mismatch gets its own share of the THD budget, and the fixed-seed
+       mismatch THD run is a binding row of the project's configuration.
+     - Project row thd_mismatch: the ``thd`` bench on 30 fixed-seed samples at
+       tt, every sample at most -50 dB.
+   * - S2
+     - The loop bench ran only at mid-supply, where each class-AB X stage has
+       its least gain. At full swing the X devices' gm rises several times and
+       the margin can fall by 20 degrees unseen.
+     - Serious
+     - The ``loop`` bench runs every loop at vin = vdd/2 and vdd/2 +- 0.5 V at
+       every corner and reports each margin.
+     - conveyor_pm and follower_pm rows.
+   * - S3
+     - The plan judged the cutoff out of reach from the RC span alone, but the
+       -3 dB point also moves with Q. If Q rises by about 2 % at the high-RC
+       corner and falls at the low one, both ends pass.
+     - Minor
+     - Under study: see the cutoff note in ``doc/notes``.
+     - lp_f3db and lp_q rows at every corner.

@@ -1,0 +1,67 @@
+# KOWSEF
+
+KOWSEF is the anti-alias filter of one channel of a wearable high-density EMG patch, built at transistor level on SKY130 from one 1.8 V supply. A rail-to-rail second-generation current conveyor turns the 1 Vpp output of the channel's low-noise amplifier into a current through R0. Two dual-output conveyors form a current-mode biquad that gives a 5 kHz second-order Butterworth low-pass, and a class-AB follower drives the sampling switch of the channel's 20 kS/s ADC. Every conveyor and both followers have complementary NMOS and PMOS input pairs, so the filter stays clean over the full swing. Every signal is referred to vcm, the buffered mid-supply reference.
+
+```
+ LNA --10k--> vin --[ vi: conveyor + R0 ]--> na --[ conveyor 1 + R1 ]--ZP--> nb --+--[ follower ]--> vout --> sampler (TG + 2 pF)
+                                             ^    Rq to vcm, C1 to vss          |    C2 to vss
+                                             +--------ZN--[ conveyor 2 + R2 ]<--+
+ iref --[ bias ]--> bn bp cn cp to every conveyor and follower
+ vdd/2 divider in bias --> vref --[ follower ]--> vcm
+```
+
+With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is Rq/R and the pass-band gain is R2/R0 = 1. Scaling C1 and C2 together moves the pole frequency without touching Q, and Rq sets Q alone.
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| Conveyor | `circuits/ccii.spice` | vdd vss y x xs zp zn bn bp cn cp |
+| Bias and vdd/2 reference | `circuits/bias.spice` | vdd vss iref bn bp cn cp vref |
+| Follower | `circuits/follower.spice` | vdd vss in out fb bn bp cn cp |
+| V-I converter | `circuits/vi.spice` | vdd vss vin vcm iout bn bp cn cp |
+| Biquad | `circuits/biquad.spice` | vdd vss iin vlp vcm bn bp cn cp |
+| Channel | `circuits/kowsef.spice` | vdd vss vin iref vout vcm |
+
+The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to `out` join in the level above passes through a 0 V source with a 0 A source beside it, which carry nothing in operation and let the loop bench inject Tian's two signals in the closed channel.
+
+## Results
+
+All figures come from `signoff run signoff/kowsef.toml` on the schematic (no block is drawn yet), with the bench that made each one. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C).
+
+| Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Low-pass -3 dB frequency (kHz) | ac | 3.75 to 6.25 | 4.628 | 3.6204 | 3.5676 | 6.177 |
+| Q | ac | 0.62 to 0.80 | 0.6765 | 0.6803 | 0.6647 | 0.6858 |
+| THD, 1 kHz, 1 Vpp (dB) | thd | at most -50 | -60.78 | -59.54 | -59.71 | -62.75 |
+| Conveyor tracking error (mV) | track | at most 5 | 0.017 | 0.024 | 0.135 | 0.012 |
+| Conveyor phase margin, lowest (deg) | loop | at least 55 | 69.72 | 61.11 | 63.63 | 68.83 |
+| Follower phase margin, lowest (deg) | loop | at least 55 | 63.96 | 68.99 | 62.92 | 62.65 |
+| Output noise, 10 Hz to 5 kHz (uV rms) | noise | at most 60 | 95.814 |  | 96.22 |  |
+| Supply current (uA) | idd | at most 20 | 13.9092 |  |  |  |
+| Gain to the held sample at 1 kHz (dB) | channel | -0.5 to 0.5 | -0.03 | -0.066 | -0.067 | -0.013 |
+| Rejection of 15 kHz folded to 5 kHz (dB) | channel | at least 13 | 19.86 |  |  |  |
+| Output offset sigma, 30 samples at tt (mV) | offset | at most 10 | 9.2946 | | | |
+| THD, worst of 30 samples at tt (dB) | thd | at most -50 | -30.83 | | | |
+
+The rows that are not met, and the parts not built yet, are listed in `signoff/pending` with their reasons. The kit's res_xhigh_po body is noiseless in ngspice's .noise, so the `noise` bench adds each filter resistor's thermal noise from its transimpedance to vout. The noise of the clocked channel is an estimate from .noise with the switch held on.
+
+## Use
+
+The project needs the machine's `signoff` command (the sign-off tool; see `signoff help`), ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest.
+
+    make            # the whole channel at typical: ac, thd, noise, idd and channel benches
+    make test       # measurement tests, then signoff run on every configuration in signoff/
+
+`signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | The blocks as SPICE subcircuits on the kit's devices |
+| `benches/` | ngspice testbenches, the ADC input model (`sampler.spice`) and the measurement script (`measure.py`) |
+| `benches/blocks/` | Block-level testbenches used while designing each cell |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases for the measurement script |
+| `doc/` | The design review table and design notes |

@@ -1,0 +1,13 @@
+# Bias block: failures met
+
+## Dead at start-up
+With iref present from t = 0 and the supply ramping, every PMOS cascode stayed off (cp near vdd) and the bench's current source dragged bp about 26 V below ground, so bn and the cp sink never turned on. A diode-connected nfet (W=1 L=4) from cp to iref now pulls cp down until the reference conducts. Once running it is reverse-biased by at least 0.19 V and leaks under 30 fA at 70 C. The block starts at all four corners, with iref constant and with iref ramped alongside the supply (`bias_start`).
+
+## Cascode margin lost at the crossings
+The cn and cp replicas stand on res_xhigh_po drops, which follow the resistor's corner rather than the sink's saturation voltage. At ss, low R and 70 C the bottom device sat 28 mV short of vdsat + 4kT/q. Both replica resistors were lengthened by about 12 %. The worst margin is now 1.4 mV at that crossing and at least 46 mV at the four locked corners.
+
+## vref noise against area
+A vref filter pole below 10 Hz would need gigaohms, so the in-band noise of the divider is close to kT/C and 5 uV rms at vref took 164 pF (81,000 um^2). vref reaches vout only through the vcm follower and 1 - H(s) of the filter, which is small in band. The channel `noise` bench gives the two divider legs 3.3 uV rms at vout with 36 pF against 0.9 uV with 164 pF, out of about 96 uV in all, so the filter was cut to 20 plates (36 pF).
+
+## Slow start with coarse steps
+With a 5 us maximum step the behavioural res_xhigh_po model crept for about 1 ms at ff_cold, which looked like slow settling. It disappears at 1 us. Transients that contain this block keep their maximum step at 1 us or less.
