@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac thd noise idd channel
 
-.PHONY: all build channel test pytest signoff
+.PHONY: all build channel block test pytest signoff
 
 all: channel
 
@@ -12,6 +12,11 @@ build:
 
 channel:
 	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim signoff/kowsef.toml $$bench --corner tt || exit 1; done
+
+# One block bench while designing, for example: make block BENCH=ccii_track CORNER=ss_hot
+CORNER ?= tt
+block:
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 test: pytest signoff
 

@@ -18,6 +18,11 @@ set senses = ( xdut.xvi.xs xdut.xfilter.xs1 xdut.xfilter.xs2 xdut.fbo xdut.fbc )
 set vprobes = ( v.xdut.xvi.vprobe v.xdut.xfilter.vprobe1 v.xdut.xfilter.vprobe2 v.xdut.vprobeo v.xdut.vprobec )
 set iprobes = ( i.xdut.xvi.iprobe i.xdut.xfilter.iprobe1 i.xdut.xfilter.iprobe2 i.xdut.iprobeo i.xdut.iprobec )
 
+save v(vdd) v(xdut.xvi.x) v(xdut.xfilter.x1) v(xdut.xfilter.x2) v(vout) v(vcm)
+save v(xdut.xvi.xs) v(xdut.xfilter.xs1) v(xdut.xfilter.xs2) v(xdut.fbo) v(xdut.fbc)
+save v.xdut.xvi.vprobe#branch v.xdut.xfilter.vprobe1#branch v.xdut.xfilter.vprobe2#branch
+save v.xdut.vprobeo#branch v.xdut.vprobec#branch
+
 * INPUT LEVELS
 * The class-AB stages gain most at full swing, so each loop is run at mid-supply and at its 0.5 V extremes.
 op

@@ -7,19 +7,18 @@ VCLOCK clock 0 {vdd}
 VCLOCKB clockb 0 0
 
 * RESISTOR BODY NOISE
-* The kit's res_xhigh_po body is noiseless in .noise, so each resistor's 4kT/R is added from its
-* transimpedance to vout. Replicas at the same corner give the resistances; each leg of the
-* vref divider is eight L=100 segments.
+* The kit's res_xhigh_po body is noiseless in .noise, so each such resistor's 4kT/R is added
+* from its transimpedance to vout. Replicas at the same corner give the resistances, and each
+* leg of the vref divider is eight L=100 segments. R1 and R2 are res_high_po, which .noise
+* already counts.
 INR0 xdut.xvi.x vcm dc 0 ac 0
-INR1 xdut.xfilter.x1 vcm dc 0 ac 0
-INR2 xdut.xfilter.x2 vcm dc 0 ac 0
 INRQ xdut.na vcm dc 0 ac 0
 INRTOP vdd xdut.vref dc 0 ac 0
 INRBOTTOM xdut.vref 0 dc 0 ac 0
 VREP0 rep0 0 0.1
-XREP0 rep0 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=60.22
+XREP0 rep0 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=59.8
 VREPQ repq 0 0.1
-XREPQ repq 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=42.46
+XREPQ repq 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=46
 VREPD repd 0 0.1
 XREPD repd 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=100
 
@@ -33,8 +32,8 @@ op
 let r0 = -0.1 / i(vrep0)
 let rq = -0.1 / i(vrepq)
 let rdivider = -0.8 / i(vrepd)
-echo "index r0 r1 r2 rq rtop rbottom" > resistors.txt
-echo "0 $&r0 $&r0 $&r0 $&rq $&rdivider $&rdivider" >> resistors.txt
+echo "index r0 rq rtop rbottom" > resistors.txt
+echo "0 $&r0 $&rq $&rdivider $&rdivider" >> resistors.txt
 
 noise v(vout) vlna dec 20 10 5k
 setplot noise2
@@ -42,9 +41,10 @@ echo "index onoise_total" > noise_total.txt
 echo "0 $&onoise_total" >> noise_total.txt
 
 alter @vlna[acmag] = 0
-set injections = ( inr0 inr1 inr2 inrq inrtop inrbottom )
-set names = ( r0 r1 r2 rq rtop rbottom )
-foreach k 1 2 3 4 5 6
+save v(vout)
+set injections = ( inr0 inrq inrtop inrbottom )
+set names = ( r0 rq rtop rbottom )
+foreach k 1 2 3 4
   alter @$injections[$k][acmag] = 1
   ac dec 20 10 5k
   wrdata noise_{$names[$k]}.txt v(vout)

@@ -8,7 +8,7 @@ XBIAS vdd 0 iref bn bp cn cp vref bias
 VY y 0 0.9
 XCONV vdd 0 y x x zp zn bn bp cn cp ccii
 VR0 x r0 0
-XR0 r0 vcm 0 sky130_fd_pr__res_xhigh_po_0p35 L=60.22
+XR0 r0 vcm 0 sky130_fd_pr__res_xhigh_po_0p35 L=59.8
 VCM vcm 0 {vdd/2}
 VZP zp vcm 0
 VZN zn vcm 0

@@ -1,26 +1,32 @@
 .subckt biquad vdd vss iin vlp vcm bn bp cn cp
-* First integrator: ZP of XCONV1 charges C2; its ZN is unused and returns to vcm
+* FIRST INTEGRATOR
+* ZP charges C2, and the unused ZN returns to vcm.
 XCONV1 vdd vss iin x1 xs1 vlp vcm bn bp cn cp ccii
 VPROBE1 x1 xs1 0
 IPROBE1 vss xs1 0
-XR1 x1 vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=60.22
+* R1 = R2 = 446 kOhm of res_high_po, which spreads less over the corners than Rq, so Q
+* rises with R C and the -3 dB point stays in its window at both RC extremes
+XR1 x1 vcm vss sky130_fd_pr__res_high_po_0p35 L=447.3
 
-* Second integrator: ZN of XCONV2 closes the loop on iin; its ZP is unused
+* SECOND INTEGRATOR
+* ZN closes the loop on iin, and the unused ZP returns to vcm.
 XCONV2 vdd vss vlp x2 xs2 vcm iin bn bp cn cp ccii
 VPROBE2 x2 xs2 0
 IPROBE2 vss xs2 0
-XR2 x2 vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=60.22
+XR2 x2 vcm vss sky130_fd_pr__res_high_po_0p35 L=447.3
 
-* Q = Rq/R = 0.707
-XRQ iin vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=42.46
+* DAMPING AND CAPACITORS
+* Rq = 341 kOhm, above 0.707 R because the current of the compensation capacitors on x
+* is copied to Z too and lowers Q by about 7 %
+XRQ iin vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=46
 
-* C1 = C2 = 75 pF, four 18.75 pF plates each
-XC1A iin vss sky130_fd_pr__cap_mim_m3_1 W=96.67 L=96.67
-XC1B iin vss sky130_fd_pr__cap_mim_m3_1 W=96.67 L=96.67
-XC1C iin vss sky130_fd_pr__cap_mim_m3_1 W=96.67 L=96.67
-XC1D iin vss sky130_fd_pr__cap_mim_m3_1 W=96.67 L=96.67
-XC2A vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.67 L=96.67
-XC2B vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.67 L=96.67
-XC2C vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.67 L=96.67
-XC2D vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.67 L=96.67
+* C1 = C2 = 76.6 pF in four plates each, centring the -3 dB point between ss_hot and ff_cold
+XC1A iin vss sky130_fd_pr__cap_mim_m3_1 W=97.7 L=97.7
+XC1B iin vss sky130_fd_pr__cap_mim_m3_1 W=97.7 L=97.7
+XC1C iin vss sky130_fd_pr__cap_mim_m3_1 W=97.7 L=97.7
+XC1D iin vss sky130_fd_pr__cap_mim_m3_1 W=97.7 L=97.7
+XC2A vlp vss sky130_fd_pr__cap_mim_m3_1 W=97.7 L=97.7
+XC2B vlp vss sky130_fd_pr__cap_mim_m3_1 W=97.7 L=97.7
+XC2C vlp vss sky130_fd_pr__cap_mim_m3_1 W=97.7 L=97.7
+XC2D vlp vss sky130_fd_pr__cap_mim_m3_1 W=97.7 L=97.7
 .ends biquad

@@ -1,24 +1,30 @@
 .subckt ccii vdd vss y x xs zp zn bn bp cn cp
 
 * INPUT PAIRS
-XMN1 fao y tn vss sky130_fd_pr__nfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 45 um2 for offset, L=3 keeps gm and the loop's gain margin down
-XMN2 far xs tn vss sky130_fd_pr__nfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ matches XMN1
+XMN1 fao y tn vss sky130_fd_pr__nfet_01v8 W=30 L=3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 90 um2 for flicker noise and offset
+XMN2 far xs tn vss sky130_fd_pr__nfet_01v8 W=30 L=3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ matches XMN1
 XMNT tn bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, uncascoded so the pair reaches low Y
 XMP1 fbo y tp tp sky130_fd_pr__pfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 45 um2 for offset, own well for headroom, L=3 as XMN1
 XMP2 fbr xs tp tp sky130_fd_pr__pfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ matches XMP1
 XMPT tp bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, uncascoded so the pair reaches high Y
 
 * FOLDED SUMMING STAGE
-XMT1a far bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
-XMT1b far bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
-XMT2a fao bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
-XMT2b fao bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+* The top sources hang on a local long reference. Its noise is common to both sides and cancels in the mirror.
+XMTD td td vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as XMT1a
+XMTDC td cn tds vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
+XMTDS tds bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+XMT1a far td vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long for flicker noise and matching, W/L of a unit to fit under cp
+XMT1b far td vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XMT1a
+XMT2a fao td vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XMT1a
+XMT2b fao td vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XMT1a
 XMTC1a lt cp far vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
 XMTC1b lt cp far vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
 XMTC2a gp cp fao vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
 XMTC2b gp cp fao vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
-XMB1 fbr lb vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long and large, its flicker noise dominated at unit size
-XMB2 fbo lb vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long and large, its flicker noise dominated at unit size
+XMB1 fbr lb sbr vss sky130_fd_pr__nfet_01v8 W=6 L=14 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ area for flicker noise, gate kept small for the mirror pole
+XMB2 fbo lb sbo vss sky130_fd_pr__nfet_01v8 W=6 L=14 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XMB1
+XRB1 sbr vss vss sky130_fd_pr__res_xhigh_po_0p35 L=34  $ about 250 kOhm, cuts XMB noise and mismatch by 1 + gm R
+XRB2 sbo vss vss sky130_fd_pr__res_xhigh_po_0p35 L=34  $ matches XRB1
 XMBC1a lb cn fbr vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
 XMBC1b lb cn fbr vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
 XMBC2a gn cn fbo vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
@@ -36,7 +42,7 @@ XMRA1 ra1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=8
 XMRA2 abp abp ra1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.85 L=2 nf=1 ad=1.1165 as=1.1165 pd=8.28 ps=8.28  $ width sets the X quiescent current near 0.1 uA
 XMRAC abp cn ras vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
 XMRAS ras bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-XMRB1 rb1 rb1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ same as XMXN for the translinear loop
+XMRB1 rb1 rb1 vss vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same as XMXN for the translinear loop
 XMRB2 abn abn rb1 vss sky130_fd_pr__nfet_01v8 W=1.9 L=2 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ width sets the X quiescent current near 0.1 uA
 XMRBC abn cp rbs vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 XMRBS rbs bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
@@ -56,23 +62,23 @@ XMCNS cns bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.5
 * X STAGE
 XMXP xpd gp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for the 0.21 V stack at Y = 1.5 V, long for matching
 XMXPC x cpx xpd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide to saturate on 0.1 V, L=2 for low DIBL
-XMXN xnd gn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide for the stack at Y = 0.3 V, long for matching
+XMXN xnd gn vss vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ W/L for the stack at Y = 0.3 V, area for flicker noise and matching
 XMXNC x cnx xnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide to saturate on 0.1 V, long for Z output resistance
 
 * ZP COPIES
 XMZPP zppd gp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ copy of XMXP
 XMZPPC zp cpx zppd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXPC
-XMZPN zpnd gn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of XMXN
+XMZPN zpnd gn vss vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ copy of XMXN
 XMZPNC zp cnx zpnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXNC
 
 * ZN COPIES AND MIRRORS
 XMZNP znpd gp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ copy of XMXP
 XMZNPC mni cpx znpd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXPC
-XMMNI mnid mni vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ same as XMXN so it sees the same Vds
+XMMNI mnid mni vss vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same as XMXN so it sees the same Vds
 XMMNIC mni cnx mnid vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as XMXNC
-XMMNO mnod mni vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches XMMNI
+XMMNO mnod mni vss vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matches XMMNI
 XMMNOC zn cnx mnod vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ matches XMMNIC
-XMZNN znnd gn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of XMXN
+XMZNN znnd gn vss vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ copy of XMXN
 XMZNNC mpi cnx znnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXNC
 XMMPI mpid mpi vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same as XMXP so it sees the same Vds
 XMMPIC mpi cpx mpid vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as XMXPC
@@ -86,13 +92,19 @@ XMMPOC zn cpx mpod vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=
 XMLP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/40 of XMXP
 XMLPS dp bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit threshold
 XMLPF vdd dp gp vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, off in normal use
-XMLN dn gn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/20 of XMXN
+XMLN dn gn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1/20 of XMXN
 XMLNS dn bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit threshold
 XMLNF vss dn gn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt because gn sits near one pfet threshold
 
 * COMPENSATION
-XCCP x fao sky130_fd_pr__cap_mim_m3_1 W=31 L=31  $ into the folding node, 60 degrees or more at every corner
-XCCN x fbo sky130_fd_pr__cap_mim_m3_1 W=31 L=31  $ into the folding node, 60 degrees or more at every corner
+XCCP x fao sky130_fd_pr__cap_mim_m3_1 W=40 L=40  $ 3.2 pF into the folding node, 60 degrees at ss_hot
+XCCN x fbo sky130_fd_pr__cap_mim_m3_1 W=40 L=40  $ 3.2 pF into the folding node, 60 degrees at ss_hot
+
+* JUNCTION CLAMPS
+* The kit's res_xhigh_po turns negative far outside the supply, and the DC solver once parked the sources
+* of XMB1 and XMB2 at hundreds of kilovolts. Each off device adds a junction to vdd, which bounds the node.
+XMKR1 sbr vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off
+XMKR2 sbo vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off
 
 * ESTIMATED WIRE LOADS
 Cwgp gp vss 5f  $ estimated wire load

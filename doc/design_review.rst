@@ -4,8 +4,8 @@ Design review
 The channel plan was reviewed twice before any circuit was drawn, each time by
 reviewers who saw only the specification and the plan. Every finding below was
 worked by hand from the plan, and each now has a test or a run that would show
-it again. Severity is the reviewers' own. Findings R1 to R9 come from the first
-review and S1 to S3 from the second.
+it again. Findings R1 to R9 come from the first review, with its own severity,
+and S1 to S3 from the second, rated here from their failing cases.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +41,8 @@ review and S1 to S3 from the second.
      - Serious
      - Long X and Z devices with area for small copy mismatch. See S1 for the
        row that now gates it.
-     - Project row thd_mismatch (S1). The recorded ``make thd-mismatch`` spread
-       is not built yet and stands in the pending list.
+     - Project row thd_mismatch (S1), which runs the ``thd`` bench on the 30
+       fixed-seed samples at tt and records every sample.
    * - R4
      - The offset budget left out the 1/Q gain of the first biquad conveyor.
        With 3 mV a Z output the biquad alone gave 5.5 mV.
@@ -87,8 +87,10 @@ review and S1 to S3 from the second.
        about -50 dB of HD2 at one sigma from the two full-swing conveyors, so
        many parts would miss the thd limit while the unmatched thd row passes.
      - Serious
-     - Mismatch gets its own share of the THD budget, and the fixed-seed
-       mismatch THD run is a binding row of the project's configuration.
+     - The fixed-seed mismatch THD run is a binding row of the project's
+       configuration. It fails (worst -37.4 dB, 25 of 30 samples above -50 dB),
+       because headroom keeps the X devices and copies in weak inversion, and
+       it stands in the pending list.
      - Project row thd_mismatch: the ``thd`` bench on 30 fixed-seed samples at
        tt, every sample at most -50 dB.
    * - S2
@@ -104,5 +106,8 @@ review and S1 to S3 from the second.
        -3 dB point also moves with Q. If Q rises by about 2 % at the high-RC
        corner and falls at the low one, both ends pass.
      - Minor
-     - Under study: see the cutoff note in ``doc/notes``.
-     - lp_f3db and lp_q rows at every corner.
+     - R1 and R2 are res_high_po, which the kit spreads less than the
+       res_xhigh_po of Rq, so Q rises with R C. Rq and C were re-centred. The
+       runs are in the cutoff note in ``doc/notes``.
+     - lp_f3db and lp_q rows at every corner, met with 2.2 % of margin at
+       both RC extremes.

@@ -1,27 +1,15 @@
 ccii quiescent X current and Z output resistance
 
 .param vcm={vdd/2}
-.param iu=0.25u
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vcm}
 
-* BIAS STAND-IN
-* Cascoded unit diodes with their drains held at the contract's compliance voltages, in place of the bias block
-Ibn vdd bn {iu}
-XDbnc bn cn bnd vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDbn bnd bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vcns cns 0 0.35
-Icn vdd cn {iu}
-XDcn cn cn cns vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ibp bp 0 {iu}
-XDbpc bp cp bpd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDbp bpd bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vcps cps 0 {vdd-0.45}
-Icp cp 0 {iu}
-XDcp cp cp cps vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* BIAS
+IREF iref 0 0.5u
+XBIAS vdd vss iref bn bp cn cp vref bias
 
 * CONVEYOR
 Vy y 0 {vcm}

@@ -20,3 +20,15 @@ A 2 Vpp burst drove the X gates towards their rails. A 1/40 (PMOS) and 1/20 (NMO
 
 ## Q low by 4 % in the channel
 Every current into x is copied to ZP and ZN, including the current of the two 2 pF compensation capacitors from x to the folding nodes. Each integrator then has a phase lead of about w R Cx, and Q fell from 0.707 to 0.677 at tt (`ac`, schematic).
+
+## Second harmonic under mismatch
+The thd row passes at every corner (-59.5 to -62.8 dB), but the project's thd_mismatch row (the `thd` bench on 30 fixed-seed samples at tt) gave -53.2 to -30.8 dB, with 25 samples above -50 dB and HD2 dominant. Headroom at 1.71 V keeps the X devices and their copies in weak inversion, where a copy's current error is sigma(Vth) / (n kT/q), about 2 to 3 % for these 80 um^2 pfets. The class-AB stage's even current then reaches Z unbalanced. The specification's own review predicted this at 1 % copy mismatch.
+
+## Output noise of 96 uV in the channel
+The first conveyor gave 95.8 uV at tt and 96.2 uV at ss_hot in the `noise` bench, against 60 uV. Flicker noise dominated: the folding-stage bottom mirror (32 uV from each device of the first biquad conveyor, whose noise reaches vout with gain R/Rq), the X NMOS device and its ZP copy, the W=2 L=4 top sources and the input pairs. The mirror got W=6 L=14 with about 250 kOhm of source degeneration, the top sources became W=8 L=16 devices on a local diode, the NMOS X device and its copies went from W=20 L=2 to W=40 L=4 at the same W/L, and the NMOS input pair doubled to 90 um^2. The channel now gives 48.3 uV at tt and 48.4 uV at ss_hot, and the output offset sigma fell from 9.3 to 4.1 mV.
+
+## Phase margin lost to the larger devices
+At 0.1 uA and four times the gate area, the X stage's second pole fell and the block phase margin at tt dropped from 68 to 56 degrees. The compensation capacitors grew from 31 to 40 um square (6.5 pF on x), and the mirror gate was kept small. The lowest channel margin is 59.9 degrees at ss_hot. A version with less fold current starved the class-AB control and fell to 46 degrees, and was dropped.
+
+## False DC solutions of hundreds of kilovolts
+A resistor in series with each compensation capacitor would have added about 10 degrees, but the node between them has DC only through the resistor, and ngspice parked it at -8.5e14 V in the `track` sweep. The degenerated mirror's source nodes once solved at 5.2e5 V at ss_hot. The res_xhigh_po model turns negative far outside the supply, so such nodes need a bound. The series resistors were dropped, and a minimum, off pfet on each source node adds a junction to vdd.

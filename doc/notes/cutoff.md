@@ -1,6 +1,20 @@
 # Cutoff window
 
-The specification's cutoff window (3.75 to 6.25 kHz) spans 1.67 to 1. The kit moves res_xhigh_po by +-15 % and cap_mim_m3_1 by +-11.5 % between its corners, so R C spans 1.71 to 1, and a filter whose Q stays fixed can't pass at both the slow and the fast corner. The -3 dB point also moves with Q, by about 1.4 % for each 1 % of Q near 0.707, so a Q that rises with R C would open the window.
+The specification's cutoff window (3.75 to 6.25 kHz) spans 1.67 to 1. The kit moves res_xhigh_po by +-15 % and cap_mim_m3_1 by +-11.5 % between its corners, so R C spans 1.71 to 1, and a filter made of those alone, with a fixed Q, can't pass at both the slow and the fast corner. The -3 dB point also moves with Q, by about 1.4 % for each 1 % of Q near 0.707, so a Q that rises with R C opens the window. All runs below are the `ac` bench on the schematic, at the four locked corners.
 
-## Attempt 1: the plan's centred passives
-R = 446 kOhm, Rq = 315 kOhm and C = 75 pF centre the pole at 4.76 kHz. With ideal stand-in conveyors the `ac` bench gave 3.71 kHz at ss_cold and 6.32 kHz at ff_cold, as the RC span predicts. With the transistor conveyors (`signoff run`, schematic) it gave 4.63 kHz at tt, 3.62 kHz at ss_cold, 3.57 kHz at ss_hot and 6.18 kHz at ff_cold, with Q of 0.665 to 0.686. Every current into x is copied to Z, including that of the conveyor's 4 pF of compensation capacitance on x, so each integrator leads by about w R Cx and Q falls by about 4 %.
+| Run | R1, R2 | Rq | C1, C2 | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| Ideal stand-in conveyors | 446 k xhigh | 315 k | 75 pF | 4.77 kHz | 3.71 | | 6.32 |
+| First conveyor | 446 k xhigh | 315 k | 75 pF | 4.63 (Q 0.677) | 3.62 | 3.57 | 6.18 |
+| Second conveyor | 446 k xhigh | 315 k | 75 pF | 4.58 (Q 0.657) | 3.59 | 3.52 | 6.14 |
+| Q re-centred | 446 k xhigh | 341 k | 75 pF | 4.95 (Q 0.712) | 3.88 | 3.81 | 6.63 |
+| Half res_high_po | 223 k xhigh + 223 k high_po | 341 k | 75 pF | 4.95 | 4.10 | 3.88 | 6.46 |
+| Four fifths res_high_po | 89 k xhigh + 357 k high_po | 341 k | 77.5 pF | 4.82 | 4.13 | 3.83 | 6.20 |
+| All res_high_po | 446 k high_po | 341 k | 75 pF | 4.90 (Q 0.708) | 4.29 (Q 0.760) | 3.92 | 6.25 |
+| Release | 446 k high_po | 341 k | 76.6 pF | 4.80 | 4.20 | 3.84 | 6.12 |
+
+With res_xhigh_po alone, the best centring still missed each end by about 2 %, because Q also falls at ss_hot (the conveyors' loops are slowest there). res_high_po spreads less than res_xhigh_po in the kit's models (0.87 to 1.13 against 0.85 to 1.15 over the four corners, with its temperature coefficient included), so with R1 and R2 of res_high_po and Rq of res_xhigh_po, Q rises at the slow corners and falls at the fast one, and the R C span shrinks as well. The release has 2.3 % of margin at ss_hot and 2.2 % at ff_cold, and Q stays within 0.70 to 0.76.
+
+R0 must stay res_xhigh_po, so the pass-band gain R2/R0 now moves by about 0.6 dB over the corners. R0 is 0.7 % below R2 to centre it, and the `channel` bench gives -0.31 to +0.32 dB against the +-0.5 dB limit.
+
+The mixed R1 of res_xhigh_po and res_high_po in series failed at power-up: the short res_xhigh_po segment's model turns negative beyond about 80 V, and the solver parked the middle node at -698 V, pulling vcm to -0.62 V and drawing 1.9 mA. Whole res_high_po resistors have no such middle node.
