@@ -10,7 +10,7 @@ VCLOCKB clockb 0 pulse({vdd} 0 20u 10n 10n 24.99u 50u)
 .control
 set num_threads=1
 save i(vdd)
-tran 0.5u 3m 0 2u
+tran 0.5u 3m 0 1u
 meas tran idd_avg avg i(vdd) from=2m to=3m
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"

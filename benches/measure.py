@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the KOWSEF benches from the tables that their decks write.
-
-Each subcommand reads the files that its deck left in $SIGNOFF_DIR (or --dir)
-and prints 'name = value' lines. Any missing, short or garbled input raises
-MeasureError, which ends the run with a non-zero exit.
-"""
 
 import argparse
 import math
@@ -368,7 +362,7 @@ def run_track(folder, reference_v=0.9, low=0.3, high=1.5):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Figures of the KOWSEF benches from the tables their decks write.")
     parser.add_argument("figure", choices=["ac", "thd", "loop", "channel", "noise", "track"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--temp", type=float, default=None)

@@ -8,9 +8,8 @@ VCLOCKB clockb 0 0
 
 * RESISTOR BODY NOISE
 * The kit's res_xhigh_po body is noiseless in .noise, so each such resistor's 4kT/R is added
-* from its transimpedance to vout. Replicas at the same corner give the resistances, and each
-* leg of the vref divider is eight L=100 segments. R1 and R2 are res_high_po, which .noise
-* already counts.
+* from its transimpedance to vout. Replicas at the same corner give the resistances. R1 and R2
+* are res_high_po, which .noise already counts.
 INR0 xdut.xvi.x vcm dc 0 ac 0
 INRQ xdut.na vcm dc 0 ac 0
 INRTOP vdd xdut.vref dc 0 ac 0
@@ -20,7 +19,7 @@ XREP0 rep0 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=59.8
 VREPQ repq 0 0.1
 XREPQ repq 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=46
 VREPD repd 0 0.1
-XREPD repd 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=100
+XREPD repd 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=800
 
 .control
 set num_threads=1
@@ -31,7 +30,7 @@ set wr_vecnames
 op
 let r0 = -0.1 / i(vrep0)
 let rq = -0.1 / i(vrepq)
-let rdivider = -0.8 / i(vrepd)
+let rdivider = -0.1 / i(vrepd)
 echo "index r0 rq rtop rbottom" > resistors.txt
 echo "0 $&r0 $&rq $&rdivider $&rdivider" >> resistors.txt
 

@@ -10,7 +10,7 @@ VCLOCKB clockb 0 0
 .control
 set num_threads=1
 save v(vout) v(vin)
-tran 1u 3m 0 5u
+tran 1u 3m 0 1u
 meas tran out_avg avg v(vout) from=2.5m to=3m
 meas tran in_avg avg v(vin) from=2.5m to=3m
 let offset_mv = (out_avg - in_avg) * 1e3

@@ -42,23 +42,11 @@ Cw5 cn_foot vss 2f
 Cw6 cp_head vss 2f
 
 * VDD/2 DIVIDER
-* Two 5.9 MOhm legs of eight segments, 0.15 uA in all
-XRupper1 vdd upper1 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRupper2 upper1 upper2 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRupper3 upper2 upper3 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRupper4 upper3 upper4 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRupper5 upper4 upper5 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRupper6 upper5 upper6 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRupper7 upper6 upper7 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRupper8 upper7 vref vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRlower1 vref lower1 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRlower2 lower1 lower2 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRlower3 lower2 lower3 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRlower4 lower3 lower4 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRlower5 lower4 lower5 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRlower6 lower5 lower6 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRlower7 lower6 lower7 vss sky130_fd_pr__res_xhigh_po_0p35 L=100
-XRlower8 lower7 vss vss sky130_fd_pr__res_xhigh_po_0p35 L=100
+* One 5.9 MOhm resistor a leg, 0.15 uA in all. A leg split into segments left floating middle
+* nodes, where the res_xhigh_po model's negative-resistance branch caught a mismatch sample
+* during the supply ramp and ran them to kilovolts.
+XRUPPER vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 L=800
+XRLOWER vref vss vss sky130_fd_pr__res_xhigh_po_0p35 L=800
 
 * VREF FILTER
 * vref reaches vout only through the vcm follower and 1 - H(s) of the filter, which is small in band,

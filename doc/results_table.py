@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Print the README's results table from a sign-off run's values.csv."""
 
 import csv
 import sys

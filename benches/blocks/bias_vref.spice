@@ -11,15 +11,13 @@ Iprobe 0 vref dc 0 ac 1
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(thermal) v(xbias.upper4) v(xbias.lower4)
+save v(vdd) v(vref) v(thermal)
 
 * LEVEL
-* The divider can settle on a false point of hundreds of volts, so its taps are checked too.
 op
 let vref_v = v(vref)
 let vref_error_mv = 1e3*(v(vref) - v(vdd)/2)
-let divider_tap_max_v = max(abs(v(xbias.upper4)), abs(v(xbias.lower4)))
-print vref_v vref_error_mv divider_tap_max_v
+print vref_v vref_error_mv
 let kt = v(thermal)
 set kt_value = "$&kt"
 

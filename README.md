@@ -10,7 +10,17 @@ KOWSEF is the anti-alias filter of one channel of a wearable high-density EMG pa
  vdd/2 divider in bias --> vref --[ follower ]--> vcm
 ```
 
-With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is Rq/R and the pass-band gain is R2/R0 = 1. Scaling C1 and C2 together moves the pole frequency without touching Q, and Rq sets Q alone.
+With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is Rq/R and the pass-band gain is R2/R0. Scaling C1 and C2 together moves the pole frequency without touching Q, and Rq sets Q alone.
+
+| Part | Value | Device |
+|---|---|---|
+| R0 | 443 kOhm | res_xhigh_po |
+| R1, R2 | 446 kOhm | res_high_po |
+| Rq | 341 kOhm | res_xhigh_po |
+| C1, C2 | 76.6 pF | cap_mim_m3_1 |
+| iref | 0.5 uA | from the bench |
+
+R1 and R2 are res_high_po because the kit spreads it less than the res_xhigh_po of Rq, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). Rq is above 0.707 R because each conveyor copies the current of its compensation capacitors on x to Z, which lowers Q by about 7 %.
 
 ## Blocks
 

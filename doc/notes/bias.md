@@ -11,3 +11,6 @@ A vref filter pole below 10 Hz would need gigaohms, so the in-band noise of the 
 
 ## Slow start with coarse steps
 With a 5 us maximum step the behavioural res_xhigh_po model crept for about 1 ms at ff_cold, which looked like slow settling. It disappears at 1 us. Transients that contain this block keep their maximum step at 1 us or less.
+
+## Divider nodes at kilovolts in one mismatch sample
+With each divider leg made of eight L=100 segments, one of the 30 offset samples ended with vout at 1.78 V and an offset of 878 mV. Its divider's middle nodes had run to kilovolts 20 us into the supply ramp: the res_xhigh_po model's resistance turns negative for large voltages across a segment, and a floating node between two segments has nothing to hold it back once the solver steps there. Each leg is now one L=800 resistor, so the divider has no floating node, and the ramp benches keep their maximum step at 1 us. All 30 offset samples then settled (4.2 mV sigma).
