@@ -1,11 +1,11 @@
 Design review
 =============
 
-The channel plan was reviewed twice before any circuit was drawn, each time by
-reviewers who saw only the specification and the plan. Every finding below was
-worked by hand from the plan, and each now has a test or a run that would show
-it again. Findings R1 to R9 come from the first review, with its own severity,
-and S1 to S3 from the second, rated here from their failing cases.
+The channel plan went through two reviews before any circuit was drawn. Each
+review saw only the specification and the plan, and each finding was worked out
+from them without simulation. Every finding now has a test or a run that would
+show it again. Findings R1 to R9 come from the first review, with its own
+severity, and S1 to S3 from the second, rated here from their failing cases.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ and S1 to S3 from the second, rated here from their failing cases.
        many parts would miss the thd limit while the unmatched thd row passes.
      - Serious
      - The fixed-seed mismatch THD run is a binding row of the project's
-       configuration. It fails (worst -37.4 dB, 25 of 30 samples above -50 dB),
+       configuration. It fails (worst -38.8 dB, 25 of 30 samples above -50 dB),
        because headroom keeps the X devices and copies in weak inversion, and
        it stands in the pending list.
      - Project row thd_mismatch: the ``thd`` bench on 30 fixed-seed samples at

@@ -38,13 +38,13 @@ def main(path):
             if not found:
                 cells.append("")
             elif len(found) == 1:
-                cells.append(f"{found[0]:g}")
+                cells.append(f"{found[0]:.4g}")
             else:
-                cells.append(f"{(min if worst == 'min' else max)(found):g}")
+                cells.append(f"{(min if worst == 'min' else max)(found):.4g}")
         print(f"| {title} | {bench} | {limit} | " + " | ".join(cells) + " |")
     for row, title, bench, limit in SAMPLED:
         found = [value for where, items in values[row].items() for value in items]
-        shown = f"{max(found):g}" if found else ""
+        shown = f"{max(found):.4g}" if found else ""
         print(f"| {title} | {bench} | {limit} | {shown} | | | |")
 
 

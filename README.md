@@ -37,24 +37,24 @@ The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to 
 
 ## Results
 
-All figures come from `signoff run signoff/kowsef.toml` on the schematic (no block is drawn yet), with the bench that made each one. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C).
+All figures come from one `signoff run signoff/kowsef.toml` in a clean clone, on the schematic (no block is drawn yet), each from the bench named beside it. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Low-pass -3 dB frequency (kHz) | ac | 3.75 to 6.25 | 4.628 | 3.6204 | 3.5676 | 6.177 |
-| Q | ac | 0.62 to 0.80 | 0.6765 | 0.6803 | 0.6647 | 0.6858 |
-| THD, 1 kHz, 1 Vpp (dB) | thd | at most -50 | -60.78 | -59.54 | -59.71 | -62.75 |
-| Conveyor tracking error (mV) | track | at most 5 | 0.017 | 0.024 | 0.135 | 0.012 |
-| Conveyor phase margin, lowest (deg) | loop | at least 55 | 69.72 | 61.11 | 63.63 | 68.83 |
-| Follower phase margin, lowest (deg) | loop | at least 55 | 63.96 | 68.99 | 62.92 | 62.65 |
-| Output noise, 10 Hz to 5 kHz (uV rms) | noise | at most 60 | 95.814 |  | 96.22 |  |
-| Supply current (uA) | idd | at most 20 | 13.9092 |  |  |  |
-| Gain to the held sample at 1 kHz (dB) | channel | -0.5 to 0.5 | -0.03 | -0.066 | -0.067 | -0.013 |
-| Rejection of 15 kHz folded to 5 kHz (dB) | channel | at least 13 | 19.86 |  |  |  |
-| Output offset sigma, 30 samples at tt (mV) | offset | at most 10 | 9.2946 | | | |
-| THD, worst of 30 samples at tt (dB) | thd | at most -50 | -30.83 | | | |
+| Low-pass -3 dB frequency (kHz) | ac | 3.75 to 6.25 | 4.804 | 4.201 | 3.837 | 6.116 |
+| Q | ac | 0.62 to 0.80 | 0.7093 | 0.7614 | 0.7044 | 0.7029 |
+| THD, 1 kHz, 1 Vpp (dB) | thd | at most -50 | -57.54 | -54.8 | -55.8 | -60.01 |
+| Conveyor tracking error (mV) | track | at most 5 | 0.168 | 0.064 | 0.108 | 0.217 |
+| Conveyor phase margin, lowest (deg) | loop | at least 55 | 65.46 | 61.8 | 59.9 | 64.51 |
+| Follower phase margin, lowest (deg) | loop | at least 55 | 63.96 | 69.03 | 62.94 | 62.67 |
+| Output noise, 10 Hz to 5 kHz (uV rms) | noise | at most 60 | 48.22 |  | 48.39 |  |
+| Supply current (uA) | idd | at most 20 | 14.65 |  |  |  |
+| Gain to the held sample at 1 kHz (dB) | channel | -0.5 to 0.5 | 0.12 | -0.311 | -0.037 | 0.321 |
+| Rejection of 15 kHz folded to 5 kHz (dB) | channel | at least 13 | 19.91 |  |  |  |
+| Output offset sigma, 30 samples at tt (mV) | offset | at most 10 | 4.203 | | | |
+| THD, worst of 30 samples at tt (dB) | thd | at most -50 | -38.84 | | | |
 
-The rows that are not met, and the parts not built yet, are listed in `signoff/pending` with their reasons. The kit's res_xhigh_po body is noiseless in ngspice's .noise, so the `noise` bench adds each filter resistor's thermal noise from its transimpedance to vout. The noise of the clocked channel is an estimate from .noise with the switch held on.
+Every row of the specification that has a bench is met. The stretch rows are not: THD at tt is -57.5 dB against -60 dB, and noise is 48.4 uV against 40 uV. The last line of the table is the project's own row, which holds every mismatch sample to the THD limit. It fails, because the conveyors' X devices and Z copies run in weak inversion for headroom and their P-to-N copy mismatch makes second harmonic. That row, the model's agreement row and the parts not built yet are listed in `signoff/pending` with their reasons. The kit's res_xhigh_po body is noiseless in ngspice's .noise, so the `noise` bench adds each filter resistor's thermal noise from its transimpedance to vout. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
 ## Use
 
@@ -62,6 +62,7 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
 
     make            # the whole channel at typical: ac, thd, noise, idd and channel benches
     make test       # measurement tests, then signoff run on every configuration in signoff/
+    make block BENCH=ccii_track CORNER=ss_hot    # one block testbench from benches/blocks/
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

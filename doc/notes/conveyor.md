@@ -22,7 +22,7 @@ A 2 Vpp burst drove the X gates towards their rails. A 1/40 (PMOS) and 1/20 (NMO
 Every current into x is copied to ZP and ZN, including the current of the two 2 pF compensation capacitors from x to the folding nodes. Each integrator then has a phase lead of about w R Cx, and Q fell from 0.707 to 0.677 at tt (`ac`, schematic).
 
 ## Second harmonic under mismatch
-The thd row passes at every corner (-59.5 to -62.8 dB), but the project's thd_mismatch row (the `thd` bench on 30 fixed-seed samples at tt) gave -53.2 to -30.8 dB, with 25 samples above -50 dB and HD2 dominant. Headroom at 1.71 V keeps the X devices and their copies in weak inversion, where a copy's current error is sigma(Vth) / (n kT/q), about 2 to 3 % for these 80 um^2 pfets. The class-AB stage's even current then reaches Z unbalanced. The specification's own review predicted this at 1 % copy mismatch.
+The thd row passes at every corner, but the project's thd_mismatch row (the `thd` bench on 30 fixed-seed samples at tt) gave -53.2 to -30.8 dB with the first conveyor, and -54.7 to -38.8 dB with the second, with 25 samples above -50 dB each time and HD2 dominant. In the worst first-conveyor sample the second harmonic entered at na, and the DC level of nb showed about 55 nA of Z offset current in the second biquad conveyor. Headroom at 1.71 V keeps the X devices and their copies in weak inversion, where a copy's current error is sigma(Vth) / (n kT/q), several percent for these devices, and the ZN path stacks a copy and a mirror. The class-AB stage's even current then reaches Z unbalanced. The specification's own review predicted -50 dB at one sigma from 1.1 % copy mismatch. Larger devices alone can't reach the 0.3 % that the row needs, and the row stays open.
 
 ## Output noise of 96 uV in the channel
 The first conveyor gave 95.8 uV at tt and 96.2 uV at ss_hot in the `noise` bench, against 60 uV. Flicker noise dominated: the folding-stage bottom mirror (32 uV from each device of the first biquad conveyor, whose noise reaches vout with gain R/Rq), the X NMOS device and its ZP copy, the W=2 L=4 top sources and the input pairs. The mirror got W=6 L=14 with about 250 kOhm of source degeneration, the top sources became W=8 L=16 devices on a local diode, the NMOS X device and its copies went from W=20 L=2 to W=40 L=4 at the same W/L, and the NMOS input pair doubled to 90 um^2. The channel now gives 48.3 uV at tt and 48.4 uV at ss_hot, and the output offset sigma fell from 9.3 to 4.1 mV.
