@@ -20,7 +20,7 @@ With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is Rq/R and t
 | C1, C2 | 76.6 pF | cap_mim_m3_1 |
 | iref | 0.5 uA | from the bench |
 
-R1 and R2 are res_high_po because the kit spreads it less than the res_xhigh_po of Rq, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). Rq is above 0.707 R because each conveyor copies the current of its compensation capacitors on x to Z, which lowers Q by about 7 %.
+R1 and R2 are res_high_po because the kit spreads it less than the res_xhigh_po of Rq, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). Rq is above 0.707 R because each conveyor copies the current of its compensation capacitors on x to Z, which lowers Q by about 7 % (the `ac` bench on the schematic gave Q = 0.657 at tt with Rq = 315 kOhm).
 
 ## Blocks
 

@@ -32,3 +32,6 @@ At 0.1 uA and four times the gate area, the X stage's second pole fell and the b
 
 ## False DC solutions of hundreds of kilovolts
 A resistor in series with each compensation capacitor would have added about 10 degrees, but the node between them has DC only through the resistor, and ngspice parked it at -8.5e14 V in the `track` sweep. The degenerated mirror's source nodes once solved at 5.2e5 V at ss_hot. The res_xhigh_po model turns negative far outside the supply, so such nodes need a bound. The series resistors were dropped, and a minimum, off pfet on each source node adds a junction to vdd.
+
+## ZN gain error at a crossing
+The first conveyor's `ccii_track` block bench at ff, 70 C, 1.71 V and low R (a crossing outside the locked corners) gave a ZN gain error of 0.65 % against the 0.5 % design target, with ZP at 0.48 %. The second conveyor has not been run there yet, and the crossing runs stand in the pending list.
