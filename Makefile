@@ -1,22 +1,34 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := ac thd noise idd channel
+MAIN_BENCHES := ac thd track loop noise idd channel
+CORNERS := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all build channel block test pytest signoff
+.PHONY: all build channel block overdrive test pytest signoff
 
 all: channel
 
 build:
 	@echo "nothing to build: every block is simulated from its schematic"
 
-channel:
-	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim signoff/kowsef.toml $$bench --corner tt || exit 1; done
+# MAIN BENCHES AT TYPICAL
+# Every figure is printed, met or not. Mismatch samples are left out, and the target fails
+# only when a bench gives no value.
+channel: build
+	@mkdir -p build; $(SIGNOFF) sim signoff/kowsef.toml $(MAIN_BENCHES) --corner tt --samples 0 \
+	  --out build/channel > build/channel.log 2>&1; code=$$?; cat build/channel.log; \
+	  [ $$code = 0 ] && ! grep -q "not measured" build/channel.log
 
 # One block bench while designing, for example: make block BENCH=ccii_track CORNER=ss_hot
 CORNER ?= tt
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# RECORDS
+overdrive: build
+	@mkdir -p build; $(SIGNOFF) sim benches/records.toml overdrive --corner $(CORNERS) --samples 0 \
+	  --out build/overdrive > build/overdrive.log 2>&1; code=$$?; cat build/overdrive.log; \
+	  [ $$code = 0 ] && ! grep -q "not measured" build/overdrive.log
 
 test: pytest signoff
 
