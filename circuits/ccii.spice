@@ -97,8 +97,15 @@ XMLNS dn bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58
 XMLNF vss dn gn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt because gn sits near one pfet threshold
 
 * COMPENSATION
-XCCP x fao sky130_fd_pr__cap_mim_m3_1 W=40 L=40  $ 3.2 pF into the folding node, 60 degrees at ss_hot
-XCCN x fbo sky130_fd_pr__cap_mim_m3_1 W=40 L=40  $ 3.2 pF into the folding node, 60 degrees at ss_hot
+* Each capacitor is four 20 um plates, because a drawn MIM unit is at most 30 um a side.
+XCCP1 x fao sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ four plates, 3.2 pF into the folding node
+XCCP2 x fao sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCCP3 x fao sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCCP4 x fao sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCCN1 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ four plates, 3.2 pF into the folding node
+XCCN2 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCCN3 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCCN4 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * JUNCTION CLAMPS
 * The kit's res_xhigh_po turns negative far outside the supply, and the DC solver once parked the sources
