@@ -256,9 +256,13 @@ def thermal_noise_squared(frequency, transimpedance, resistance, temperature_c, 
 
 # COMMANDS
 
-def run_ac(folder):
+def ac_figures(folder):
     table = read_table(os.path.join(folder, "ac.txt"), complex_columns=True)
-    f3db, q = lowpass_figures(column(table, "frequency").real, column(table, "v(vout)"))
+    return lowpass_figures(column(table, "frequency").real, column(table, "v(vout)"))
+
+
+def run_ac(folder):
+    f3db, q = ac_figures(folder)
     print(f"f3db_khz = {f3db / 1e3:.4f}")
     print(f"q = {q:.4f}")
 
@@ -297,7 +301,7 @@ def run_loop(folder):
             print(f"ugf_{loop}_{level}_khz = {unity_hz / 1e3:.2f}")
 
 
-def run_channel(folder, sample_rate=20e3, tone_hz=1e3, alias_tone_hz=15e3, amplitude=0.25, window=2e-3):
+def channel_figures(folder, sample_rate=20e3, tone_hz=1e3, alias_tone_hz=15e3, amplitude=0.25, window=2e-3):
     table = read_table(os.path.join(folder, "channel.txt"))
     time = column(table, "time")
     clock = column(table, "v(clk)")
@@ -310,9 +314,15 @@ def run_channel(folder, sample_rate=20e3, tone_hz=1e3, alias_tone_hz=15e3, ampli
     wanted, folded = sine_amplitudes(edges[keep], samples[keep], [tone_hz, alias_hz])
     if folded <= 0 or wanted <= 0:
         raise MeasureError("a fitted tone has no amplitude")
-    print(f"gain_db = {20 * np.log10(wanted / amplitude):.3f}")
-    print(f"alias_db = {20 * np.log10(wanted / folded):.2f}")
-    print(f"held_samples = {np.count_nonzero(keep)}")
+    return {"gain_db": 20 * np.log10(wanted / amplitude), "alias_db": 20 * np.log10(wanted / folded),
+            "held_samples": int(np.count_nonzero(keep))}
+
+
+def run_channel(folder):
+    figures = channel_figures(folder)
+    print(f"gain_db = {figures['gain_db']:.3f}")
+    print(f"alias_db = {figures['alias_db']:.2f}")
+    print(f"held_samples = {figures['held_samples']}")
 
 
 def run_noise(folder, temperature_c, low=10.0, high=5e3):
