@@ -8,5 +8,5 @@ IPROBE vss xs 0
 
 * R0 = 443 kOhm of res_xhigh_po sets the transconductance. The gain R2/R0 then moves by
 * about 0.6 dB over the corners, and R0 0.7 % below R2 centres it.
-XR0 x vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=59.8
+XR0 x vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=60.50
 .ends vi
