@@ -319,6 +319,7 @@ proc side_nets {terminals side} {
 foreach group $groups {
     lassign $group kind bulk rows
     set group_bottom $y
+    set strips {}
     set y [expr {$y + $ring_margin}]
     set group_right 0.0
     foreach row $rows {
@@ -355,7 +356,10 @@ foreach group $groups {
             }
             foreach net $new {if {$net ni $below} {lappend below $net}}
         }
+        # Tap strips just below and above every row hold each diffusion well inside the latch-up distance.
         lassign [channel $below $y] below_tracks row_y
+        lappend strips [expr {$row_y + 0.6}]
+        set row_y [expr {$row_y + 1.5}]
         set x 0.0
         set terminals {}
         set row_top $row_y
@@ -382,13 +386,14 @@ foreach group $groups {
             set row_top [expr {max($row_top, [lindex $box 3])}]
         }
         set group_right [expr {max($group_right, $x)}]
-        lassign [channel [side_nets $terminals up] [expr {$row_top + 0.5}]] above_tracks y
-        if {[dict size $above_tracks] == 0} {set y [expr {$row_top + 0.5}]}
+        lappend strips [expr {$row_top + 0.9}]
+        lassign [channel [side_nets $terminals up] [expr {$row_top + 1.5}]] above_tracks y
+        if {[dict size $above_tracks] == 0} {set y [expr {$row_top + 1.5}]}
         lappend channels [list $below_tracks [side_nets $terminals down] $terminals down]
         lappend channels [list $above_tracks [side_nets $terminals up] $terminals up]
     }
     set y [expr {$y + $ring_margin}]
-    lappend rings [list $kind $bulk [expr {-$ring_margin}] $group_bottom [expr {$group_right - $unit_gap + $ring_margin}] $y]
+    lappend rings [list $kind $bulk [expr {-$ring_margin}] $group_bottom [expr {$group_right - $unit_gap + $ring_margin}] $y $strips]
     set right_edge [expr {max($right_edge, $group_right + $ring_margin)}]
     set y [expr {$y + $group_gap}]
 }
@@ -433,9 +438,24 @@ foreach entry $channels {
 # GUARD RINGS
 # A ring sits on the group's box and is tied on metal1 to its net's spine at the right.
 foreach ring $rings {
-    lassign $ring kind net x1 y1 x2 y2
+    lassign $ring kind net x1 y1 x2 y2 strips
     box [um $x1] [um $y1] [um $x2] [um $y2]
-    if {$kind eq "nmos"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
+    if {$kind eq "nmos"} {
+        sky130::subconn_guard_draw
+        set contact psc
+        set diffusion psd
+    } else {
+        sky130::nwell_draw
+        set contact nsc
+        set diffusion nsd
+    }
+    tech unlock *
+    foreach strip $strips {
+        paint_rect li $x1 [expr {$strip - 0.085}] $x2 [expr {$strip + 0.085}]
+        paint_rect $diffusion $x1 [expr {$strip - 0.085}] $x2 [expr {$strip + 0.085}]
+        paint_rect $contact [expr {$x1 + 0.3}] [expr {$strip - 0.085}] [expr {$x2 - 0.3}] [expr {$strip + 0.085}]
+    }
+    tech revert
 }
 
 # SPINES
