@@ -8,8 +8,18 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 
 all: channel
 
-build:
-	@echo "nothing to build: every block is simulated from its schematic"
+# LAYOUT
+# The conveyor is drawn from the kit's generators by layout/ccii.tcl, with sizes read from
+# circuits/ccii.spice; bias and follower stay schematics.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build: build/layout/ccii.gds
+
+build/layout/ccii.gds: layout/ccii.tcl circuits/ccii.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	@tail -n 1 build/layout/magic.log
+	@test -s build/layout/ccii.gds
 
 # MAIN BENCHES AT TYPICAL
 # Every figure is printed, met or not. Mismatch samples are left out, and the target fails

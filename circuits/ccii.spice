@@ -113,14 +113,4 @@ XCCN4 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XMKR1 sbr vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off
 XMKR2 sbo vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off
 
-* ESTIMATED WIRE LOADS
-Cwgp gp vss 5f  $ estimated wire load
-Cwgn gn vss 5f  $ estimated wire load
-Cwlt lt vss 2f  $ estimated wire load
-Cwlb lb vss 2f  $ estimated wire load
-Cwmn mni vss 2f  $ estimated wire load
-Cwmp mpi vss 2f  $ estimated wire load
-Cwdp dp vss 1f  $ estimated wire load
-Cwdn dn vss 1f  $ estimated wire load
-
 .ends ccii
