@@ -18,3 +18,19 @@ With res_xhigh_po alone, the best centring still missed each end by about 2 %, b
 R0 must stay res_xhigh_po, so the pass-band gain R2/R0 now moves by about 0.6 dB over the corners. R0 is 0.7 % below R2 to centre it, and the `channel` bench gives -0.31 to +0.32 dB against the +-0.5 dB limit.
 
 The mixed R1 of res_xhigh_po and res_high_po in series failed at power-up: the short res_xhigh_po segment's model turns negative beyond about 80 V, and the solver parked the middle node at -698 V, pulling vcm to -0.62 V and drawing 1.9 mA. Whole res_high_po resistors have no such middle node.
+
+## Silicon temperature coefficient
+
+ngspice drops the res_xhigh_po body's temperature coefficient, so the runs above held R0 and Rq flat over temperature while R1 and R2 of res_high_po moved by about +0.5e-3/K. The `tempco` bench scales every res_xhigh_po body length by the kit's polynomial at the corner and reruns `ac` and `channel`. On the release above it gave Q = 0.809 at ss_cold, a cutoff of 3.42 kHz at ss_hot and 6.44 kHz at ff_cold, and a channel gain from -0.81 dB (ss_cold) to +0.85 dB (ss_hot), because Q rested on Rq over R1 and R2 and the gain on R2 over R0, each a pair of materials whose coefficients differ by about 3e-3/K.
+
+We moved R2 to res_xhigh_po of the same length as R0, so the gain R2/R0 is a ratio of one material. R1 stays res_high_po, so Q goes as Rq over the geometric mean of R1 and R2 and keeps half of its former rise with R C at the slow corners. Rq and C were re-centred on the `ac` bench. Runs on the schematic, `tempco` and `ac` benches, before the conveyor was drawn:
+
+| Run | Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| `ac` (coefficient dropped) | cutoff (kHz) | 4.784 | 3.950 | 3.748 | 6.246 |
+| `ac` (coefficient dropped) | Q | 0.738 | 0.767 | 0.726 | 0.741 |
+| `tempco` (coefficient restored) | cutoff (kHz) | 4.787 | 3.903 | 3.808 | 6.191 |
+| `tempco` (coefficient restored) | Q | 0.736 | 0.785 | 0.696 | 0.757 |
+| `tempco` (coefficient restored) | channel gain (dB) | 0.044 | 0.127 | -0.002 | 0.044 |
+
+Every coefficient-restored row is met. The plain cutoff spans 1.6665 to 1 against the window's 1.667, so it misses ss_hot by 0.002 kHz before re-centring and has almost no margin after. With one material for R1 and R2 the plain span would be the kit's full R C span of 1.70, and with R1 and R2 both of res_high_po the silicon Q fails. The final centring is done on the extracted conveyor.
