@@ -3,9 +3,13 @@ Design review
 
 The channel plan went through two reviews before any circuit was drawn. Each
 review saw only the specification and the plan, and each finding was worked out
-from them without simulation. Every finding now has a test or a run that would
-show it again. Findings R1 to R9 come from the first review, with its own
-severity, and S1 to S3 from the second, rated here from their failing cases.
+from them without simulation. A third review read the first cut of the whole
+channel as netlists, operating points and waveforms, and added two runs: the
+shape and gain benches with the kit's res_xhigh_po temperature coefficient
+restored, and the thd bench on further mismatch seeds. Every finding now has a
+test or a run that would show it again. Findings R1 to R9 come from the first
+review, with its own severity, S1 to S3 from the second, rated here from their
+failing cases, and F1 to F5 from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
