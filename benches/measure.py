@@ -346,6 +346,7 @@ def run_noise(folder, temperature_c, low=10.0, high=5e3):
         print(f"noise_{name}_uv = {math.sqrt(part) * 1e6:.3f}")
         power += part
     print(f"noise_spice_uv = {transistors * 1e6:.3f}")
+    print(f"noise_added_uv = {math.sqrt(power - transistors ** 2) * 1e6:.3f}")
     print(f"noise_uv = {math.sqrt(power) * 1e6:.3f}")
 
 
