@@ -3,8 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac thd track loop noise idd channel
 CORNERS := tt,ss_cold,ss_hot,ff_cold
+CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
+CROSSING_BENCHES := ccii_track ccii_loop bias_compliance follower_dc follower_loop tempco
 
-.PHONY: all build channel block overdrive test pytest signoff
+.PHONY: all build channel block overdrive crossings test pytest signoff
 
 all: channel
 
@@ -35,10 +37,21 @@ block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 # RECORDS
+# Each record prints its table for doc/notes, typed out by doc/records_table.py from the run folders.
 overdrive: build
 	@mkdir -p build; $(SIGNOFF) sim benches/records.toml overdrive --corner $(CORNERS) --samples 0 \
 	  --out build/overdrive > build/overdrive.log 2>&1; code=$$?; cat build/overdrive.log; \
-	  [ $$code = 0 ] && ! grep -q "not measured" build/overdrive.log
+	  $(PYTHON) doc/records_table.py overdrive build/overdrive/spec > build/overdrive.md || code=1; \
+	  cat build/overdrive.md; [ $$code = 0 ] && ! grep -q "not measured" build/overdrive.log
+
+# Each block's shortest bench at the crossings of the specification's ranges, with the
+# res_xhigh_po coefficient restored. signoff exits non-zero on a missed row, which is a
+# result here, so the target fails only when the table lacks a figure.
+crossings:
+	@mkdir -p build; $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings > build/crossings.log 2>&1; cat build/crossings.log; \
+	  $(PYTHON) doc/records_table.py crossings build/crossings/spec > build/crossings.md; code=$$?; \
+	  cat build/crossings.md; [ $$code = 0 ] && ! grep -q "not measured" build/crossings.log
 
 test: pytest signoff
 

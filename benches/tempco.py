@@ -27,6 +27,11 @@ INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\S+)\s*$", re.IGNORECASE)
 FAILED_RUN = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|no such vector|"
                         r"cannot open|could not find", re.IGNORECASE | re.MULTILINE)
 
+PRINTED = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(?![\w.])",
+                     re.MULTILINE)
+
+NOT_A_NUMBER = re.compile(r"^[ \t]*[A-Za-z_]\w*[ \t]*=[ \t]*[+-]?(?:nan|inf)\b", re.IGNORECASE | re.MULTILINE)
+
 BENCHES = ["ac", "channel"]
 
 
@@ -176,9 +181,10 @@ def scale_tree(path, factor, out_folder, root=ROOT, copies=None):
 
 # RUNS
 
-def bench_deck(bench, header, netlist, factor, folder):
+def bench_deck(bench, header, netlist, factor, folder, source=None):
     """Write the bench's deck on scaled copies. Returns (deck path, instances scaled in the levels)."""
-    source = os.path.join(ROOT, "benches", f"{bench}.spice")
+    if source is None:
+        source = os.path.join(ROOT, "benches", f"{bench}.spice")
     scaled, count = scale_tree(source, factor, os.path.join(folder, "scaled"))
     title, _, body = scaled.partition("\n")
     deck = os.path.join(folder, f"{bench}.sp")
@@ -199,8 +205,8 @@ def simulate(deck, folder):
         raise SimulationError(f"{deck}: {reason} (see {log})")
 
 
-def run(run_folder, header, netlist, temperature_c, corner_res):
-    factor = length_factor(temperature_c, sheet_ohms(corner_res))
+def scaled_cells(run_folder, netlist, factor):
+    """Write the cells with every res_xhigh_po length scaled. Returns (path, instances scaled)."""
     with open(netlist) as handle:
         cells, cell_count = scale_text(handle.read(), factor, os.path.basename(netlist))
     if cell_count == 0:
@@ -208,6 +214,37 @@ def run(run_folder, header, netlist, temperature_c, corner_res):
     scaled_netlist = os.path.join(run_folder, "cells.tempco.spice")
     with open(scaled_netlist, "w") as handle:
         handle.write(cells)
+    return scaled_netlist, cell_count
+
+
+def printed_figures(text):
+    """Every "name = number" line that a deck printed, in order. A figure printed as nan fails."""
+    unreadable = NOT_A_NUMBER.search(text)
+    if unreadable:
+        raise SimulationError(f"the deck printed {unreadable.group(0).strip()}")
+    return [(match.group(1), float(match.group(2))) for match in PRINTED.finditer(text)]
+
+
+def run_deck(run_folder, header, netlist, temperature_c, corner_res, source):
+    """Run one plain deck on scaled cells. Returns its printed figures, after the scaling figures."""
+    factor = length_factor(temperature_c, sheet_ohms(corner_res))
+    scaled_netlist, cell_count = scaled_cells(run_folder, netlist, factor)
+    name = os.path.splitext(os.path.basename(source))[0]
+    folder = os.path.join(run_folder, name)
+    os.makedirs(folder, exist_ok=True)
+    deck, count = bench_deck(name, header, scaled_netlist, factor, folder, source=source)
+    simulate(deck, folder)
+    with open(os.path.join(folder, "run.log")) as handle:
+        figures = printed_figures(handle.read())
+    if not figures:
+        raise SimulationError(f"{deck} printed no figure")
+    return [("xhigh_length_factor", factor), ("xhigh_cell_instances", cell_count),
+            ("xhigh_deck_instances", count)] + figures
+
+
+def run(run_folder, header, netlist, temperature_c, corner_res):
+    factor = length_factor(temperature_c, sheet_ohms(corner_res))
+    scaled_netlist, cell_count = scaled_cells(run_folder, netlist, factor)
 
     figures = {"xhigh_length_factor": factor, "xhigh_cell_instances": cell_count}
     for bench in BENCHES:
@@ -232,6 +269,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES"))
+    parser.add_argument("--deck", help="run this plain deck alone and print what it prints")
     args = parser.parse_args(argv)
     try:
         for name in ("dir", "header", "netlist", "res"):
@@ -242,11 +280,18 @@ def main(argv=None):
             if "SIGNOFF_TEMP" not in os.environ:
                 raise ScaleError("no temperature (SIGNOFF_TEMP or --temp)")
             temperature = float(os.environ["SIGNOFF_TEMP"])
-        figures = run(os.path.abspath(args.dir), os.path.abspath(args.header), os.path.abspath(args.netlist),
-                      temperature, args.res)
+        paths = (os.path.abspath(args.dir), os.path.abspath(args.header), os.path.abspath(args.netlist))
+        if args.deck:
+            printed = run_deck(*paths, temperature, args.res, os.path.abspath(args.deck))
+        else:
+            figures = run(*paths, temperature, args.res)
     except (ScaleError, SimulationError, MeasureError, OSError, ValueError) as error:
         print(f"tempco: {error}", file=sys.stderr)
         return 1
+    if args.deck:
+        for name, value in printed:
+            print(f"{name} = {value:.6g}")
+        return 0
     print(f"xhigh_length_factor = {figures['xhigh_length_factor']:.5f}")
     print(f"xhigh_cell_instances = {figures['xhigh_cell_instances']}")
     print(f"f3db_khz = {figures['f3db_khz']:.4f}")

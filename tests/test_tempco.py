@@ -120,3 +120,35 @@ def test_command_exits_non_zero_without_inputs(tmp_path, monkeypatch):
     netlist = os.path.join(CASES, "no_xhigh.spice")
     assert tempco.main(["--dir", str(tmp_path), "--header", netlist, "--netlist", netlist,
                         "--res", "typ", "--temp", "27"]) == 1
+
+
+# PLAIN DECKS
+
+LOG = """\
+Doing analysis at TEMP = 70.000000 and TNOM = 27.000000
+track_err_mv = 1.234000e-01
+errmax              =  -5.000000e+00 at=  4.000000e-01
+No. of Data Rows : 121
+pm_deg = 61.5
+"""
+
+
+def test_printed_figures_in_order():
+    assert tempco.printed_figures(LOG) == [("track_err_mv", 0.1234), ("errmax", -5.0), ("pm_deg", 61.5)]
+
+
+@pytest.mark.parametrize("line", ["pm_deg = nan", "gm_db = -inf"])
+def test_figure_printed_as_nan_fails(line):
+    with pytest.raises(SimulationError):
+        tempco.printed_figures(LOG + line + "\n")
+
+
+def test_deck_that_prints_nothing_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt r a b\nXR a b b sky130_fd_pr__res_xhigh_po_0p35 L=10\n.ends\n")
+    deck = tmp_path / "quiet.spice"
+    deck.write_text("quiet deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    with pytest.raises(SimulationError):
+        tempco.run_deck(str(tmp_path), str(header), str(cells), 27.0, "typ", str(deck))
