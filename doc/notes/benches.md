@@ -1,7 +1,20 @@
 # Benches: failures met
 
 ## Resistor noise missing from .noise
-The kit's res_xhigh_po body is a behavioural resistor, and ngspice gives it no thermal noise; only its two heads (about 220 Ohm) are noisy. A 530 kOhm resistor read 1.9 nV/rtHz instead of 94 nV/rtHz. The `noise` bench now injects a unit AC current across R0, R1, R2, Rq and both legs of the vref divider in turn, and `measure.py noise` adds 4kT/R times the squared transimpedance to vout, integrated from 10 Hz to 5 kHz, to the .noise total. Replicas of each resistor at the same corner give R. The follower's res_high_po compensation resistors and the bias block's replica resistors are left out, because their noise reaches vout only above the band or through a cascode gate.
+The kit's res_xhigh_po body is a behavioural resistor, and ngspice gives it no thermal noise. Only its two heads (about 220 Ohm) are noisy, so a 530 kOhm resistor read 1.9 nV/rtHz instead of 94 nV/rtHz. The first `noise` deck added 4kT/R by hand for a fixed list (R0, Rq and both legs of the vref divider). It missed R2 once R2 became res_xhigh_po, and it never counted the degeneration resistors XRB1 and XRB2 under each conveyor's folding mirror.
+
+The `noise` bench is now a command, `benches/noise.py`. It elaborates the netlist that signoff gives it and finds every res_xhigh_po instance in the channel (17 at present). The deck gets a unit AC current across each body and a replica of each, and `measure.py` adds 4kT/R times the squared transimpedance to vout, integrated from 10 Hz to 5 kHz, to the .noise total. The deck runs on copies whose res_xhigh_po lengths carry the body's temperature coefficient, as the `tempco` bench does, so that the resistances and transimpedances are those of silicon at the corner. The res_high_po resistors (R1, the follower's compensation resistors and the bias replicas) are left to .noise, which counts them.
+
+Figures from `signoff sim signoff/kowsef.toml noise` at each corner, on the schematic. The first deck was run on the same circuits at the two corners of the noise row.
+
+| Corner | .noise alone (uV) | res_xhigh_po bodies (uV) | Output noise (uV) | First deck (uV) |
+|---|---|---|---|---|
+| tt | 46.63 | 13.71 | 48.60 | 47.64 |
+| ss_cold | 45.18 | 13.69 | 47.21 | |
+| ss_hot | 45.59 | 13.78 | 47.63 | 48.47 |
+| ff_cold | 46.12 | 13.04 | 47.93 | |
+
+The bodies that the first deck missed add 10.1 uV in quadrature at tt (R2 5.7 uV, the six degeneration resistors 8.4 uV together), which raises the output noise by 1.1 uV. The coefficient works the other way at 70 C. R0, R2 and Rq are 11 % lower in silicon, and the transistor noise that they turn into voltage falls with them, so at ss_hot the new figure is 0.8 uV below the first deck's. Every corner meets the specification's 60 uV, and none meets the 40 uV stretch.
 
 ## Loop gain of a biquad conveyor
 Breaking a biquad conveyor's x-to-xs join leaves the outer filter loop closed around the open conveyor, so the return ratio rises from below one with a leading phase up to the filter's corner, passes near -180 degrees where the two loops meet, and only then follows the conveyor's own loop. Phase unwrapped from 10 Hz was meaningless there. `measure.py` now judges every fall of |T| through one with the phase taken in (-360, 0], and the rise below the corner belongs to the filter loop, whose shape the lp_f3db and lp_q rows judge.
