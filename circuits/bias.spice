@@ -17,14 +17,16 @@ XNR1 nref_mid bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd
 
 * CN REPLICA
 * A copy of the cn cascode at Iu stands on a poly resistor, so every cn cascode holds its sink
-* at Iu Rn (0.28 V typical). Rn moves with the resistor corner, hence the margin at high R.
+* at Iu Rn (0.3 V typical). The replica resistors are res_high_po, whose drop rises with
+* temperature as vdsat + 4 kT/q does. The res_xhigh_po body falls by about 11 % at 70 C in
+* silicon, which left the unit sinks and sources 21 mV short at low R and 70 C.
 XPF3 vdd bp cnfeed_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit source, feeds Iu
 XPF4 cnfeed_mid cp cn vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cascode
 XNG1 cn cn cn_foot vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the cn cascode
-XRN1 cn_foot vss vss sky130_fd_pr__res_xhigh_po_0p35 L=155 ; vdsat + 4 kT/q on the sink at low R and 70 C
+XRN1 cn_foot vss vss sky130_fd_pr__res_high_po_0p35 L=1265 ; 1.26 MOhm, vdsat + 4 kT/q on the sink at low R and 70 C
 
 * CP REPLICA
-XRP1 vdd cp_head vss sky130_fd_pr__res_xhigh_po_0p35 L=158 ; vdsat + 4 kT/q on the source at low R and 70 C
+XRP1 vdd cp_head vss sky130_fd_pr__res_high_po_0p35 L=1290 ; 1.28 MOhm, vdsat + 4 kT/q on the source at low R and 70 C
 XPG1 cp_head cp cp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the cp cascode
 XNS1 cp bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit sink, no cascode since cp is 0.25 V at ss_cold
 
