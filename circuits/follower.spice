@@ -60,8 +60,8 @@ XMN12 out gb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32
 * COMPENSATION
 * The resistors are res_high_po because the res_xhigh_po model overflowed in the operating point of a
 * mismatch sample.
-XCP zp ga sky130_fd_pr__cap_mim_m3_1 W=23 L=23 ; about 1.05 pF
-XCN zn gb sky130_fd_pr__cap_mim_m3_1 W=23 L=23 ; about 1.05 pF
+XCP zp ga sky130_fd_pr__cap_mim_m3_1 W=27 L=27 ; about 1.45 pF, 62 degrees at ss, 70 C, low R and C
+XCN zn gb sky130_fd_pr__cap_mim_m3_1 W=27 L=27 ; about 1.45 pF
 XRP out zp vss sky130_fd_pr__res_high_po_0p35 L=132 ; about 130 kOhm, puts the Miller zero in the left half plane
 XRN out zn vss sky130_fd_pr__res_high_po_0p35 L=132 ; about 130 kOhm, puts the Miller zero in the left half plane
 

@@ -17,3 +17,6 @@ The res_xhigh_po model's voltage-coefficient expression overflowed in one sample
 
 ## Cascode in triode at ff, 70 C, 1.71 V
 A wide lvt output device needed only 0.22 V of gate drive, which left the PMOS cascode above it (XMP7) 12 mV and in triode. DC gain fell to 64 dB and THD to -63 dB. The output device was narrowed to W=6 L=3.
+
+## Phase margin of 52.7 degrees at ss, low R and C, 70 C
+The crossing runs (`make crossings`) put the follower at ss, 1.71 V, 70 C with the low resistor and capacitor corners. With 1.05 pF Miller capacitors (W=L=23) its loop gave 52.7 degrees at 1.4 V with the tail switch on, against the 55 degrees that the loop row asks of every follower. The low MIM corner takes 11.5 % off the compensation capacitance there. The capacitors are now W=L=27 (about 1.45 pF), which brings that crossing to 61.7 degrees and the unity-gain frequency from 413 to 310 kHz. The lowest margins at the four corners are 70.2 (ff_cold), 76.4 (ss_cold), 71.0 (ss_hot) and 71.7 degrees (tt), from `follower_loop` on the schematic.
