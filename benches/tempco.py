@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 
 import argparse
+import contextlib
+import io
 import os
 import re
 import subprocess
@@ -225,8 +227,21 @@ def printed_figures(text):
     return [(match.group(1), float(match.group(2))) for match in PRINTED.finditer(text)]
 
 
-def run_deck(run_folder, header, netlist, temperature_c, corner_res, source):
-    """Run one plain deck on scaled cells. Returns its printed figures, after the scaling figures."""
+def measured(post, folder, temperature_c):
+    """What measure.py prints for the named figure from the tables in folder."""
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        code = measure.main([post, "--dir", folder, "--temp", str(temperature_c)])
+    if code != 0:
+        raise SimulationError(f"measure.py {post} found no figure in {folder}")
+    return buffer.getvalue()
+
+
+def run_deck(run_folder, header, netlist, temperature_c, corner_res, source, post=None):
+    """Run one deck on scaled cells, and measure.py on its tables when post names a figure.
+
+    Returns the printed figures, after the scaling figures.
+    """
     factor = length_factor(temperature_c, sheet_ohms(corner_res))
     scaled_netlist, cell_count = scaled_cells(run_folder, netlist, factor)
     name = os.path.splitext(os.path.basename(source))[0]
@@ -234,8 +249,11 @@ def run_deck(run_folder, header, netlist, temperature_c, corner_res, source):
     os.makedirs(folder, exist_ok=True)
     deck, count = bench_deck(name, header, scaled_netlist, factor, folder, source=source)
     simulate(deck, folder)
-    with open(os.path.join(folder, "run.log")) as handle:
-        figures = printed_figures(handle.read())
+    if post:
+        figures = printed_figures(measured(post, folder, temperature_c))
+    else:
+        with open(os.path.join(folder, "run.log")) as handle:
+            figures = printed_figures(handle.read())
     if not figures:
         raise SimulationError(f"{deck} printed no figure")
     return [("xhigh_length_factor", factor), ("xhigh_cell_instances", cell_count),
@@ -269,7 +287,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES"))
-    parser.add_argument("--deck", help="run this plain deck alone and print what it prints")
+    parser.add_argument("--deck", help="run this deck alone and print what it prints")
+    parser.add_argument("--post", choices=["ac", "loop", "track"], help="figures of the --deck run from measure.py")
     args = parser.parse_args(argv)
     try:
         for name in ("dir", "header", "netlist", "res"):
@@ -280,9 +299,11 @@ def main(argv=None):
             if "SIGNOFF_TEMP" not in os.environ:
                 raise ScaleError("no temperature (SIGNOFF_TEMP or --temp)")
             temperature = float(os.environ["SIGNOFF_TEMP"])
+        if args.post and not args.deck:
+            raise ScaleError("--post needs --deck")
         paths = (os.path.abspath(args.dir), os.path.abspath(args.header), os.path.abspath(args.netlist))
         if args.deck:
-            printed = run_deck(*paths, temperature, args.res, os.path.abspath(args.deck))
+            printed = run_deck(*paths, temperature, args.res, os.path.abspath(args.deck), args.post)
         else:
             figures = run(*paths, temperature, args.res)
     except (ScaleError, SimulationError, MeasureError, OSError, ValueError) as error:

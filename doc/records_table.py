@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -9,34 +10,39 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 LOGS = ["command.log", "post.log"]
 
 CROSSINGS = ["ss_cold_low_rc", "ff_hot_low_rc", "ff_hot_high_rc", "ss_hot_low_rc"]
+# (bench, figure, title, limit, worst of repeated values)
 CROSSING_ROWS = [
-    ("ccii_track", "track_err_mv", "Conveyor tracking error (mV)", "at most 5 (row)"),
-    ("ccii_track", "zp_gain_err_pct", "ZP current-gain error (%)", "within 0.5 (target)"),
-    ("ccii_track", "zn_gain_err_pct", "ZN current-gain error (%)", "within 0.5 (target)"),
-    ("ccii_loop", "pm_deg", "Conveyor phase margin, lowest (deg)", "at least 55 (row)"),
-    ("ccii_loop", "gm_db", "Conveyor gain margin, lowest (dB)", "at least 6 (target)"),
-    ("bias_compliance", "sink_excess_mv", "Unit sink Vds over vdsat + 4kT/q (mV)", "above 0 (target)"),
-    ("bias_compliance", "source_excess_mv", "Unit source Vsd over vdsat + 4kT/q (mV)", "above 0 (target)"),
-    ("follower_dc", "track_uv", "Follower tracking, 0.3 to 1.5 V (uV)", "none"),
-    ("follower_loop", "follower_pm_deg", "Follower phase margin, lowest (deg)", "at least 55 (row)"),
-    ("tempco", "f3db_khz", "Low-pass -3 dB frequency (kHz)", "3.75 to 6.25 (row)"),
-    ("tempco", "q", "Q", "0.62 to 0.80 (row)"),
-    ("tempco", "gain_db", "Gain to the held sample at 1 kHz (dB)", "-0.5 to 0.5 (row)"),
+    ("ccii_track", "track_err_mv", "Conveyor tracking error (mV)", "at most 5 (specification)", max),
+    ("ccii_track", "zp_gain_err_pct", "ZP current-gain error (%)", "within 0.5 (target)", max),
+    ("ccii_track", "zn_gain_err_pct", "ZN current-gain error (%)", "within 0.5 (target)", max),
+    ("ccii_loop", "pm_deg", "Conveyor phase margin, lowest (deg)", "at least 55 (specification)", min),
+    ("ccii_loop", "gm_db", "Conveyor gain margin, lowest (dB)", "at least 6 (target)", min),
+    ("bias_compliance", "sink_excess_mv", "Unit sink Vds over vdsat + 4kT/q (mV)", "above 0 (project)", min),
+    ("bias_compliance", "source_excess_mv", "Unit source Vsd over vdsat + 4kT/q (mV)", "above 0 (project)", min),
+    ("follower_dc", "track_uv", "Follower tracking, 0.3 to 1.5 V (uV)", "none", max),
+    ("follower_loop", "follower_pm_deg", "Follower phase margin, lowest (deg)", "at least 55 (specification)", min),
+    ("loop", "pm_deg", "Conveyor phase margin in the channel, lowest (deg)", "at least 55 (specification)", min),
+    ("loop", "follower_pm_deg", "Follower phase margin in the channel, lowest (deg)", "at least 55 (specification)", min),
+    ("tempco", "f3db_khz", "Low-pass -3 dB frequency (kHz)", "3.75 to 6.25 (specification)", max),
+    ("tempco", "q", "Q", "0.62 to 0.80 (specification)", max),
+    ("tempco", "gain_db", "Gain to the held sample at 1 kHz (dB)", "-0.5 to 0.5 (specification)", max),
 ]
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 OVERDRIVE_COLUMNS = [
-    ("recovery_us", "Recovery (us)"),
-    ("recovered", "Recovered"),
-    ("linear_settling_us", "Settling at 0.5 Vpp (us)"),
-    ("idd_rest_ua", "Supply before (uA)"),
-    ("idd_peak_ua", "Supply peak (uA)"),
-    ("idd_peak_small_ua", "Supply peak at 0.5 Vpp (uA)"),
+    ("recovery_us", "Recovery (us)", max),
+    ("recovered", "Recovered", min),
+    ("linear_settling_us", "Settling at 0.5 Vpp (us)", max),
+    ("idd_rest_ua", "Supply before (uA)", max),
+    ("idd_peak_ua", "Supply peak (uA)", max),
+    ("idd_peak_small_ua", "Supply peak at 0.5 Vpp (uA)", max),
 ]
+
+MISSING = ("no run", "not printed")
 
 
 def read_results(folder, benches, corners):
-    """{(bench, corner): {figure: text}} from the logs that each run left in the folder.
+    """{(bench, corner): {figure: [values as printed]}} from the logs that each run left in the folder.
 
     A run prints its figures as "name = value" in command.log (command benches) or
     post.log (decks with a post script). A run without either is left out.
@@ -54,44 +60,44 @@ def read_results(folder, benches, corners):
                     for line in handle:
                         match = FIGURE.match(line)
                         if match:
-                            figures[match.group(1)] = match.group(2)
+                            figures.setdefault(match.group(1), []).append(match.group(2))
             results[(bench, corner)] = figures
     return results
 
 
-MISSING = ("no run", "not printed")
+def cell(results, bench, corner, figure, worst):
+    """The worst of the values that a run printed for a figure, to four significant digits.
 
-
-def shown(text):
-    """A figure to four significant digits, or the text as printed when it is not a number."""
-    try:
-        return f"{float(text):.4g}"
-    except ValueError:
-        return text
-
-
-def cell(results, bench, corner, figure):
+    A figure that is printed more than once (one a loop or level) shows its worst value.
+    A value that is not a finite number counts as missing.
+    """
     if (bench, corner) not in results:
         return MISSING[0]
     if figure not in results[(bench, corner)]:
         return MISSING[1]
-    return shown(results[(bench, corner)][figure])
+    try:
+        values = [float(text) for text in results[(bench, corner)][figure]]
+    except ValueError:
+        return MISSING[1]
+    if not all(math.isfinite(value) for value in values):
+        return MISSING[1]
+    return f"{worst(values):.4g}"
 
 
 def crossings_table(results):
     lines = ["| Bench | Figure | Limit or target | " + " | ".join(CROSSINGS) + " |",
              "|---|---|---|" + "---|" * len(CROSSINGS)]
-    for bench, figure, title, limit in CROSSING_ROWS:
-        cells = [cell(results, bench, corner, figure) for corner in CROSSINGS]
+    for bench, figure, title, limit, worst in CROSSING_ROWS:
+        cells = [cell(results, bench, corner, figure, worst) for corner in CROSSINGS]
         lines.append(f"| {bench} | {title} | {limit} | " + " | ".join(cells) + " |")
     return lines
 
 
 def overdrive_table(results):
-    lines = ["| Corner | " + " | ".join(title for _, title in OVERDRIVE_COLUMNS) + " |",
+    lines = ["| Corner | " + " | ".join(title for _, title, _ in OVERDRIVE_COLUMNS) + " |",
              "|---|" + "---|" * len(OVERDRIVE_COLUMNS)]
     for corner in CORNERS:
-        cells = [cell(results, "overdrive", corner, figure) for figure, _ in OVERDRIVE_COLUMNS]
+        cells = [cell(results, "overdrive", corner, figure, worst) for figure, _, worst in OVERDRIVE_COLUMNS]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
 
@@ -102,7 +108,7 @@ def main(argv=None):
     parser.add_argument("folder", help="the spec folder of the run, for example build/crossings/spec")
     args = parser.parse_args(argv)
     if args.record == "crossings":
-        benches = sorted({bench for bench, _, _, _ in CROSSING_ROWS})
+        benches = sorted({row[0] for row in CROSSING_ROWS})
         results = read_results(args.folder, benches, CROSSINGS)
         table = crossings_table(results)
     else:

@@ -152,3 +152,26 @@ def test_deck_that_prints_nothing_fails(tmp_path):
     header.write_text("* no models\n")
     with pytest.raises(SimulationError):
         tempco.run_deck(str(tmp_path), str(header), str(cells), 27.0, "typ", str(deck))
+
+
+def test_post_without_deck_fails(tmp_path):
+    netlist = os.path.join(CASES, "extracted_conveyor.spice")
+    assert tempco.main(["--dir", str(tmp_path), "--header", netlist, "--netlist", netlist,
+                        "--res", "typ", "--temp", "27", "--post", "loop"]) == 1
+
+
+def test_post_without_tables_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        tempco.measured("loop", str(tmp_path), 70.0)
+
+
+def test_post_figures_are_read_from_measure(tmp_path):
+    frequency = [100.0 * 10 ** (k / 20) for k in range(80)]
+    response = [1 / (1 + 1j * f / 4.8e3 / 0.72 - (f / 4.8e3) ** 2) for f in frequency]
+    with open(tmp_path / "ac.txt", "w") as handle:
+        handle.write("frequency v(vout) v(vout)\n")
+        for f, h in zip(frequency, response):
+            handle.write(f"{f} {h.real} {h.imag}\n")
+    figures = dict(tempco.printed_figures(tempco.measured("ac", str(tmp_path), 27.0)))
+    assert figures["f3db_khz"] == pytest.approx(4.8, rel=0.05)
+    assert figures["q"] == pytest.approx(0.72, rel=0.01)
