@@ -20,4 +20,4 @@ The bodies that the first deck missed add 10.1 uV in quadrature at tt (R2 5.7 uV
 Breaking a biquad conveyor's x-to-xs join leaves the outer filter loop closed around the open conveyor, so the return ratio rises from below one with a leading phase up to the filter's corner, passes near -180 degrees where the two loops meet, and only then follows the conveyor's own loop. Phase unwrapped from 10 Hz was meaningless there. `measure.py` now judges every fall of |T| through one with the phase taken in (-360, 0], and the rise below the corner belongs to the filter loop, whose shape the lp_f3db and lp_q rows judge.
 
 ## Block benches on a stand-in bias
-The first conveyor benches used ideal diode-connected stand-ins for the bias lines. The block loop then showed 75 degrees at ss_cold where the channel showed 50 degrees for the same conveyor, so the conveyor and bias benches now use `circuits/bias.spice`. The follower's `follower_dc` and `follower_loop` benches still run on stand-ins, so they can't see a change in the bias block, and `make crossings` runs the channel's `loop` bench beside them.
+The first conveyor benches used ideal diode-connected stand-ins for the bias lines. The block loop then showed 75 degrees at ss_cold where the channel showed 50 degrees for the same conveyor, so the conveyor and bias benches now use `circuits/bias.spice`. Every follower block bench still runs on stand-ins, so none of them can see a change in the bias block, and `make crossings` runs the channel's `loop` bench beside them.
