@@ -141,3 +141,16 @@ def test_command_exits_non_zero_without_inputs(tmp_path, monkeypatch):
     assert noise.main(["--dir", str(tmp_path)]) == 1
     assert noise.main(["--dir", str(tmp_path), "--header", "/absent", "--netlist", "/absent",
                        "--res", "typ", "--temp", "27"]) == 1
+
+
+def test_extracted_spellings_are_found():
+    with open(os.path.join(os.path.dirname(__file__), "cases", "extracted_conveyor.spice")) as handle:
+        cells = handle.read()
+    found = elaborate(cells + "XCONV vdd 0 y x x zp zn bn bp cn cp ccii\n")
+    assert {resistor.path: resistor.ends for resistor in found} == {
+        "xconv.x0": ["xconv.sbr", "0"],
+        "xconv.x1": ["xconv.sbo", "0"],
+        "xconv.x2": ["xconv.cpr", "vdd"],
+        "xconv.x3": ["xconv.cnr", "0"],
+    }
+    assert noise.replica_parameters(found[3], 0.5) == ["w=0.35", "l=63u"]
