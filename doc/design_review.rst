@@ -84,8 +84,9 @@ failing cases, and F1 to F5 from the review of the first cut.
        on the order of 100 uA and recovers slowly.
      - Minor
      - Class-AB gate swing is limited in the conveyor and the follower.
-     - Channel and idd benches start from a supply ramp. The recorded
-       ``make overdrive`` run is not built yet and stands in the pending list.
+     - Channel and idd benches start from a supply ramp. ``make overdrive``
+       records the recovery and the supply peak after a 2 Vpp burst at every
+       corner (the overdrive note in ``doc/notes``).
    * - S1
      - The Z-copy matching allowed by the offset budget (1.1 % sigma) gives
        about -50 dB of HD2 at one sigma from the two full-swing conveyors, so
@@ -115,3 +116,62 @@ failing cases, and F1 to F5 from the review of the first cut.
        runs are in the cutoff note in ``doc/notes``.
      - lp_f3db and lp_q rows at every corner, met with 2.2 % of margin at
        both RC extremes.
+   * - F1
+     - ngspice drops the res_xhigh_po body's temperature coefficient, so R0
+       and Rq were flat with temperature while R1 and R2 of res_high_po were
+       not. Restored, the first cut gave Q = 0.809 at ss_cold, a cutoff of
+       3.42 kHz at ss_hot and 6.44 kHz at ff_cold, and a channel gain of
+       -0.81 dB at ss_cold.
+     - Serious
+     - The ``tempco`` bench scales every res_xhigh_po length in the channel,
+       the extracted conveyors included, by the kit's polynomial at the
+       corner and reruns ``ac`` and ``channel``. R2 is now res_xhigh_po
+       beside R0, so the gain is a ratio of one material. R1 stays
+       res_high_po, which keeps the plain cutoff in its window, and Rq and C
+       were re-centred.
+     - Project rows lp_f3db_silicon, lp_q_silicon and channel_gain_silicon at
+       every corner, and pytest cases on the scaling (known factor, sign,
+       missing and unreadable lengths).
+   * - F2
+     - The fixed-seed thd_mismatch run fails, worst -38.8 dB and 25 of 30
+       samples above -50 dB, with second harmonic dominant. The X devices and
+       their copies carried 0.1 uA against a 1.13 uA peak, in weak
+       inversion.
+     - Serious
+     - F2_FIX
+     - Project row thd_mismatch on 30 fixed-seed samples at tt. F2_COVER
+   * - F3
+     - The degeneration resistors XRB1 and XRB2 under each folding mirror are
+       res_xhigh_po and silent in .noise, and the ``noise`` bench added only a
+       fixed list of resistors.
+     - Minor
+     - The ``noise`` bench is a command that finds every res_xhigh_po in the
+       netlist that it is given (17 in the channel) and adds each body's
+       4kT/R through its transimpedance to vout, on copies with the
+       coefficient restored. They add 10.1 uV in quadrature at tt, 1.1 uV to
+       the total.
+     - Noise row at tt and ss_hot, and pytest cases on the netlist reading.
+   * - F4
+     - The bias block's cn and cp replica drops and the conveyor's X cascode
+       drops are res_xhigh_po, which falls by about 11 % at 70 C in silicon.
+       With the coefficient restored the unit sink and source were 21 and
+       22 mV short of vdsat + 4kT/q at ss, 70 C, low R and C.
+     - Minor
+     - The bias replicas are res_high_po, whose drop follows the sinks'
+       saturation voltage in temperature. The worst margin at the crossings
+       is now 23.6 mV.
+     - ``make crossings`` with the coefficient restored (the crossings note
+       in ``doc/notes``), bias_compliance at every crossing.
+   * - F5
+     - The crossing list missed fast, hot, 1.71 V with low R and C, where the
+       restored res_xhigh_po is lowest: gain +1.47 dB and Q 0.625 in the
+       first cut.
+     - Minor
+     - The crossing is in ``make crossings``, with the other three that the
+       specification's ranges allow. The follower's Miller capacitors grew
+       to 1.45 pF for its margin at ss, 70 C, low R and C. The cutoff misses
+       at three crossings and Q at one, because the passives' spread and
+       the conveyors' process dependence add up there, and those misses are
+       listed in the pending list.
+     - ``make crossings``, outside CI, recorded in the crossings note in
+       ``doc/notes``.
