@@ -1,10 +1,11 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac thd track loop noise idd channel
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all build channel block overdrive test pytest signoff
+.PHONY: all build picture channel block overdrive test pytest signoff
 
 all: channel
 
@@ -20,6 +21,11 @@ build/layout/ccii.gds: layout/ccii.tcl circuits/ccii.spice
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
 	@tail -n 1 build/layout/magic.log
 	@test -s build/layout/ccii.gds
+
+# The picture in doc/ is committed, so it is redrawn by hand after a layout change.
+# PYTHON_EXE must have the klayout module.
+picture: build
+	$(PYTHON_EXE) layout/render.py build/layout/ccii.gds doc/ccii_layout.png
 
 # MAIN BENCHES AT TYPICAL
 # Every figure is printed, met or not. Mismatch samples are left out, and the target fails
