@@ -6,8 +6,9 @@ XBIAS vdd 0 iref bn bp cn cp vref bias
 
 * Y STAIRCASE
 * Y rises in 10 mV steps of 200 us from 0.29 V, and each step is read at its end, where it has settled to
-* well under 1 uV. A .dc sweep is not used, because under HSPICE compatibility ngspice solves every .dc
-* point from scratch with gmin stepping. VSTEP carries nothing and only puts breakpoints on the corners.
+* well under 1 uV. A .dc sweep is not used, because under HSPICE compatibility ngspice runs gmin stepping
+* at every .dc point, which made it five times slower on the extracted cell. VSTEP carries nothing and
+* only puts breakpoints on the corners.
 BY y 0 V = 0.29 + 0.01 * (floor(time / 200u) + min(1, (time - 200u * floor(time / 200u)) / 2u))
 VSTEP corner 0 PULSE(0 1 0 2u 2u 194u 200u)
 
@@ -20,7 +21,7 @@ VZP zp vcm 0
 VZN zn vcm 0
 
 * The default tolerances leave up to 9 uV of solver error on x at a step, and these bring the staircase
-* within 0.1 uV of a .dc sweep on the extracted cell at ss_hot.
+* within 0.1 uV of a .dc sweep on the extracted cell at tt and ss_hot.
 .option reltol=1e-6 vntol=1e-8 abstol=1e-14
 
 .control
