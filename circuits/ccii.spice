@@ -38,11 +38,11 @@ XMAP gn abp gp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2
 XMAN gp abn gn vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ narrow, runs dense against XMRB2
 
 * CLASS-AB BIAS
-XMRA1 ra1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as XMXP for the translinear loop
+XMRA1 ra1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ same as XMXP for the translinear loop
 XMRA2 abp abp ra1 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ width sets the X quiescent current near 0.18 uA
 XMRAC abp cn ras vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
 XMRAS ras bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-XMRB1 rb1 rb1 vss vss sky130_fd_pr__nfet_01v8 W=60 L=6 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as XMXN for the translinear loop
+XMRB1 rb1 rb1 vss vss sky130_fd_pr__nfet_01v8 W=50 L=5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ same as XMXN for the translinear loop
 XMRB2 abn abn rb1 vss sky130_fd_pr__nfet_01v8 W=0.98 L=2 nf=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54  $ width sets the X quiescent current near 0.18 uA
 XMRBC abn cp rbs vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 XMRBS rbs bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
@@ -60,42 +60,39 @@ XMCNC cnx cp cns vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.5
 XMCNS cns bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 
 * X STAGE
-XMXP xpd gp vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ W/L for the 0.21 V stack at Y = 1.5 V, 180 um2 for copy matching
+XMXP xpd gp vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ W/L for the 0.21 V stack at Y = 1.5 V, 125 um2 for copy matching
 XMXPC x cpx xpd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide to saturate on 0.1 V, L=2 for low DIBL
-XMXN xnd gn vss vss sky130_fd_pr__nfet_01v8 W=60 L=6 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ W/L for the stack at Y = 0.3 V, 360 um2 for flicker noise at 0.18 uA
+XMXN xnd gn vss vss sky130_fd_pr__nfet_01v8 W=50 L=5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ W/L for the stack at Y = 0.3 V, 250 um2 for flicker noise at 0.18 uA
 XMXNC x cnx xnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide to saturate on 0.1 V, long for Z output resistance
 
 * ZP COPIES
-XMZPP zppd gp vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXP
+XMZPP zppd gp vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of XMXP
 XMZPPC zp cpx zppd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXPC
-XMZPN zpnd gn vss vss sky130_fd_pr__nfet_01v8 W=60 L=6 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXN
+XMZPN zpnd gn vss vss sky130_fd_pr__nfet_01v8 W=50 L=5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of XMXN
 XMZPNC zp cnx zpnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXNC
 
 * ZN COPIES AND MIRRORS
-* The mirrors run nearer strong inversion than the X devices, so that their own threshold
-* mismatch adds little to the ZN copy error at the signal peak. Their Vds still follows
-* the X devices through the cnx and cpx cascodes.
-XMZNP znpd gp vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXP
+XMZNP znpd gp vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of XMXP
 XMZNPC mni cpx znpd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXPC
-XMMNI mnid mni vss vss sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ W/L of 0.5 for less gm/I at peak, long for flicker noise
+XMMNI mnid mni vss vss sky130_fd_pr__nfet_01v8 W=50 L=5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ same as XMXN so it sees the same Vds
 XMMNIC mni cnx mnid vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as XMXNC
-XMMNO mnod mni vss vss sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches XMMNI
+XMMNO mnod mni vss vss sky130_fd_pr__nfet_01v8 W=50 L=5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ matches XMMNI
 XMMNOC zn cnx mnod vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ matches XMMNIC
-XMZNN znnd gn vss vss sky130_fd_pr__nfet_01v8 W=60 L=6 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXN
+XMZNN znnd gn vss vss sky130_fd_pr__nfet_01v8 W=50 L=5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of XMXN
 XMZNNC mpi cnx znnd vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ copy of XMXNC
-XMMPI mpid mpi vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ W/L of 1 for less gm/I at peak, gate small for the mirror pole
+XMMPI mpid mpi vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ same as XMXP so it sees the same Vds
 XMMPIC mpi cpx mpid vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as XMXPC
-XMMPO mpod mpi vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches XMMPI
+XMMPO mpod mpi vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ matches XMMPI
 XMMPOC zn cpx mpod vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ matches XMMPIC
 
 * GATE CLAMPS
 * A small copy of each X device is compared with one unit. Past roughly ten to thirty times the unit in
 * the X device, the detector turns on a follower that holds the X gate off its rail, so that overdrive
 * and power-up can not run the copies away.
-XMLP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1/40 of XMXP
+XMLP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1.25 L=2.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ 1/40 of XMXP
 XMLPS dp bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit threshold
 XMLPF vdd dp gp vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, off in normal use
-XMLN dn gn vss vss sky130_fd_pr__nfet_01v8 W=3 L=6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1/20 of XMXN
+XMLN dn gn vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 1/20 of XMXN
 XMLNS dn bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit threshold
 XMLNF vss dn gn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt because gn sits near one pfet threshold
 

@@ -22,13 +22,40 @@ A 2 Vpp burst drove the X gates towards their rails. A 1/40 (PMOS) and 1/20 (NMO
 Every current into x is copied to ZP and ZN, including the current of the two 2 pF compensation capacitors from x to the folding nodes. Each integrator then has a phase lead of about w R Cx, and Q fell from 0.707 to 0.677 at tt (`ac`, schematic).
 
 ## Second harmonic under mismatch
-The thd row passes at every corner, but the project's thd_mismatch row (the `thd` bench on 30 fixed-seed samples at tt) gave -53.2 to -30.8 dB with the first conveyor, and -54.7 to -38.8 dB with the second, with 25 samples above -50 dB each time and HD2 dominant. In the worst first-conveyor sample the second harmonic entered at na, and the DC level of nb showed about 55 nA of Z offset current in the second biquad conveyor. Headroom at 1.71 V keeps the X devices and their copies in weak inversion, where a copy's current error is sigma(Vth) / (n kT/q), several percent for these devices, and the ZN path stacks a copy and a mirror. The class-AB stage's even current then reaches Z unbalanced. The specification's own review predicted -50 dB at one sigma from 1.1 % copy mismatch. Larger devices alone can't reach the 0.3 % that the row needs, and the row stays open.
+The thd row passes at every corner, but the project's thd_mismatch row (the `thd` bench on 30 fixed-seed samples at tt) gave -53.2 to -30.8 dB with the first conveyor, and -54.7 to -38.8 dB with the second, with 25 samples above -50 dB each time and HD2 dominant. In the worst first-conveyor sample the second harmonic entered at na, and the DC level of nb showed about 55 nA of Z offset current in the second biquad conveyor. Headroom at 1.71 V keeps the X devices and their copies in weak inversion, where a copy's current error is sigma(Vth) / (n kT/q), and the ZN path stacks a copy and a mirror. The class-AB stage's even current then reaches Z unbalanced.
+
+The kit's mismatch model moves only the threshold, by 3.36 mV um / sqrt(W L) for nfet_01v8 and 5.86 mV um / sqrt(W L) for pfet_01v8. At the second conveyor's sizes that is about 2.7 % between a PMOS copy and its X device and 1.1 % for NMOS, so the PMOS side set most of the error. With W/L fixed by headroom, only the area (W and L together) and the quiescent current were left to change.
+
+Two more attempts were made on sizes alone, with nets and devices unchanged. The second conveyor was rerun first, without its estimated wire loads, so that the three rows below come from the same benches. Every figure is from `signoff sim signoff/kowsef.toml` on the schematic, and the mismatch figures are from `thd --corner tt --samples 30`.
+
+| Conveyor | X devices and copies, PMOS | NMOS | Quiescent | Worst | Median | Above -50 dB | Supply, tt | Noise, tt |
+|---|---|---|---|---|---|---|---|---|
+| Second | W=40 L=2 | W=40 L=4 | 0.10 uA | -37.9 dB | -46.6 dB | 26 | 14.65 uA | 47.6 uV |
+| Attempt 3 | W=80 L=4 | W=80 L=8 | 0.27 uA | -42.8 dB | -50.5 dB | 14 | 17.2 uA | 59.2 uV |
+| Attempt 4 | W=50 L=2.5 | W=50 L=5 | 0.18 uA | -40.2 dB | -48.3 dB | 18 | 15.8 uA | 56.0 uV |
+
+In both attempts the X devices, every copy, the ZN mirrors, the translinear replicas XMRA1 and XMRB1 and the clamp detectors keep one size per type, and XMRA2 and XMRB2 set the quiescent current (1.28 and 0.63 um wide in attempt 3, 2.0 and 0.98 um in attempt 4). Attempt 3 doubled W and L. Its worst sample improved by 4.9 dB, but the noise row came within 0.8 uV of its limit at tt. The flicker noise of the NMOS X device and its copies dominates the channel's noise, and it grows with the quiescent current over the square root of the NMOS area. The original sizes at 0.27 uA gave 77.4 uV.
+
+Attempt 4 is the one in `circuits/ccii.spice`. Besides noise, two limits set its sizes:
+- Larger X and mirror gates add phase lag in the integrators, so Q and the -3 dB point rise. The second conveyor already spans the whole cutoff window (3.7457 kHz at ss_hot, below the 3.75 kHz limit, and 6.245 kHz at ff_cold). A version with W=60 L=3 and W=60 L=6 X devices gave -41.2 dB worst and -49.4 dB median, but 6.287 kHz at ff_cold. A version with W=80 L=4 and W=70 L=7 gave -43.0 and -49.8 dB, with Q = 0.797 and THD -51.1 dB at ss_cold.
+- At a fixed quiescent current, a larger X gate makes more crossover distortion in the X loop. The doubled devices at 0.1 uA gave HD3 of -55.8 dB at tt, against -70.7 dB at the original sizes. A higher quiescent current works the other way, and it also lowers the -3 dB point at ff_cold (6.188 kHz at 0.18 uA with the original sizes), which is the room that the larger devices use.
+
+Narrow, long mirrors (W/L of 1 and 0.5) were also tried, to lower their gm/I near the signal peak. They gave no better worst sample (-40.0 dB, median -48.6 dB), and they run in triode at peak current, which cut the lowest ZN output resistance in `ccii_zout` from 1.2 GOhm (second conveyor) to 320 MOhm at tt and 150 MOhm at ff_cold, against the 1000 R target. The mirrors stay copies of the X devices.
+
+Attempt 4 meets every other row at the four corners: the -3 dB point is 3.7517 kHz at ss_hot and 6.237 kHz at ff_cold, the lowest Q is 0.728 and the highest 0.761 (0.780 with the res_xhigh_po temperature coefficient restored), the lowest conveyor phase margin is 65.6 degrees (ss_cold), the noise is 57.0 uV at ss_hot, the nominal THD is -54.9 dB at worst (ss_cold), and the offset sigma is 4.57 mV. The drawn cell passes LVS, and its tracking error on the extracted cell is 0.234 mV at worst (ff_cold).
+
+The row is still missed by 9.8 dB in the worst sample, and the median is 1.7 dB above the limit. We reran the worst samples of attempt 4 with the conveyor currents and X voltages saved and split the second harmonic at vout by source:
+- The ZN copy error of the second biquad conveyor (copy and mirror in series) dominates, at -44.3 dB in sample 26 and -43.2 dB in sample 11.
+- The X-to-Y error of the V-I conveyor and of the second biquad conveyor carries -52 to -56 dB of second harmonic each. At typical the two cancel at nb, but under mismatch they no longer match.
+- The driver follower adds -60 dB or less in these samples, but -52 dB in sample 6 of an earlier version, so the conveyors alone can't use the whole limit.
+
+Meeting -50 dB in every sample needs the copy part near -56 dB in the worst one, so about a third of today's copy mismatch. On sizes alone that takes about ten times the X and copy area at this quiescent current, which the cutoff window, the noise row and the crossover distortion all rule out. The row stays open.
 
 ## Output noise of 96 uV in the channel
-The first conveyor gave 95.8 uV at tt and 96.2 uV at ss_hot in the `noise` bench, against 60 uV. Flicker noise dominated: the folding-stage bottom mirror (32 uV from each device of the first biquad conveyor, whose noise reaches vout with gain R/Rq), the X NMOS device and its ZP copy, the W=2 L=4 top sources and the input pairs. The mirror got W=6 L=14 with about 250 kOhm of source degeneration, the top sources became W=8 L=16 devices on a local diode, the NMOS X device and its copies went from W=20 L=2 to W=40 L=4 at the same W/L, and the NMOS input pair doubled to 90 um^2. The channel now gives 48.3 uV at tt and 48.4 uV at ss_hot, and the output offset sigma fell from 9.3 to 4.1 mV.
+The first conveyor gave 95.8 uV at tt and 96.2 uV at ss_hot in the `noise` bench, against 60 uV. Flicker noise dominated: the folding-stage bottom mirror (32 uV from each device of the first biquad conveyor, whose noise reaches vout with gain R/Rq), the X NMOS device and its ZP copy, the W=2 L=4 top sources and the input pairs. The mirror got W=6 L=14 with about 250 kOhm of source degeneration, the top sources became W=8 L=16 devices on a local diode, the NMOS X device and its copies went from W=20 L=2 to W=40 L=4 at the same W/L, and the NMOS input pair doubled to 90 um^2. The channel then gave 48.3 uV at tt and 48.4 uV at ss_hot, and the output offset sigma fell from 9.3 to 4.1 mV. The higher quiescent current taken for mismatch later raised the noise to 56.0 uV at tt and 57.0 uV at ss_hot.
 
 ## Phase margin lost to the larger devices
-At 0.1 uA and four times the gate area, the X stage's second pole fell and the block phase margin at tt dropped from 68 to 56 degrees. The compensation capacitors grew from 31 to 40 um square (6.5 pF on x), and the mirror gate was kept small. The lowest channel margin is 59.9 degrees at ss_hot. A version with less fold current starved the class-AB control and fell to 46 degrees, and was dropped.
+At 0.1 uA and four times the gate area, the X stage's second pole fell and the block phase margin at tt dropped from 68 to 56 degrees. The compensation capacitors grew from 31 to 40 um square (6.5 pF on x), and the mirror gate was kept small. The lowest channel margin was then 59.9 degrees at ss_hot, and it is 65.6 degrees (ss_cold) with the 0.18 uA quiescent current taken for mismatch. A version with less fold current starved the class-AB control and fell to 46 degrees, and was dropped.
 
 ## False DC solutions of hundreds of kilovolts
 A resistor in series with each compensation capacitor would have added about 10 degrees, but the node between them has DC only through the resistor, and ngspice parked it at -8.5e14 V in the `track` sweep. The degenerated mirror's source nodes once solved at 5.2e5 V at ss_hot. The res_xhigh_po model turns negative far outside the supply, so such nodes need a bound. The series resistors were dropped, and a minimum, off pfet on each source node adds a junction to vdd.
