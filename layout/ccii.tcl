@@ -7,7 +7,7 @@ set root [pwd]
 set netlist [file join $root circuits ccii.spice]
 set outdir [file join $root build layout]
 file mkdir $outdir
-foreach old [glob -nocomplain -directory $outdir *.mag] {file delete $old}
+foreach old [glob -nocomplain -directory $outdir *.mag *.gds] {file delete $old}
 
 proc read_netlist {path} {
     set handle [open $path]
@@ -65,30 +65,40 @@ proc kind_of {model} {
 }
 
 # FLOORPLAN
-# Each group is one guard ring. Rows are listed bottom to top by instance name, one entry a unit,
-# and "dummy" is a unit shorted to the group's rail. A device drawn as n units gets W/n each.
-# Devices that no row names are placed in extra rows of their group, so the cell stays complete.
+# Each group is one guard ring, and groups are stacked bottom to top in the order listed. Rows are
+# listed bottom to top by instance name, one entry a unit, and "dummy" is a unit shorted to the
+# group's rail. A device drawn as n units gets W/n each. Devices that no row names go where the
+# group lists EXTRA (ten to a row), so the cell stays complete, and the resistors go where the
+# vss group lists RESISTORS.
+# The folding stage and the compensation capacitors sit at the middle of the stack, next to each
+# other, which keeps the high-impedance nets fao, fbo, far, fbr, lt and lb short.
 
 set groups {
     {nmos vss {
-        {XMN1 XMN2 XMN2 XMN1 XMN2 XMN1 XMN1 XMN2}
         {dummy XMXN XMZPN XMZNN XMZNN XMZPN XMXN XMXN XMZPN XMZNN XMZNN XMZPN XMXN dummy}
         {dummy XMXNC XMZPNC XMZNNC XMZNNC XMZPNC XMXNC XMXNC XMZPNC XMZNNC XMZNNC XMZPNC XMXNC dummy}
         {dummy XMMNI XMMNO XMMNO XMMNI XMMNI XMMNO XMMNO XMMNI dummy}
         {dummy XMMNIC XMMNOC XMMNOC XMMNIC XMMNIC XMMNOC XMMNOC XMMNIC dummy}
         {XMRB1 XMRB1 XMCN XMCN XMRB1 XMRB1 XMCN XMCN}
+        EXTRA
+        RESISTORS
         {XMB1 XMB2 XMB2 XMB1}
+        {XMBC1a XMBC2a XMAN XMFN XMBC2b XMBC1b}
+        {XMN1 XMN2 XMN2 XMN1 XMN2 XMN1 XMN1 XMN2}
     }}
-    {pmos vdd {
-        {dummy XMXP XMZPP XMZNP XMZNP XMZPP XMXP XMXP XMZPP XMZNP XMZNP XMZPP XMXP dummy}
-        {dummy XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC dummy}
-        {dummy XMMPI XMMPO XMMPO XMMPI XMMPI XMMPO XMMPO XMMPI dummy}
-        {dummy XMMPIC XMMPOC XMMPOC XMMPIC XMMPIC XMMPOC XMMPOC XMMPIC dummy}
-        {XMRA1 XMRA1 XMCP XMCP XMRA1 XMRA1 XMCP XMCP}
-        {XMT1a XMT2a XMTD XMT2b XMT1b}
-    }}
+    capacitors
     {pmos tp {
         {XMP1 XMP2 XMP2 XMP1 XMP2 XMP1 XMP1 XMP2}
+    }}
+    {pmos vdd {
+        {XMTC1a XMTC2a XMAP XMFP XMTC2b XMTC1b}
+        {XMT1a XMT2a XMTD XMT2b XMT1b}
+        EXTRA
+        {XMRA1 XMRA1 XMCP XMCP XMRA1 XMRA1 XMCP XMCP}
+        {dummy XMMPIC XMMPOC XMMPOC XMMPIC XMMPIC XMMPOC XMMPOC XMMPIC dummy}
+        {dummy XMMPI XMMPO XMMPO XMMPI XMMPI XMMPO XMMPO XMMPI dummy}
+        {dummy XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC dummy}
+        {dummy XMXP XMZPP XMZNP XMZNP XMZPP XMXP XMXP XMZPP XMZNP XMZNP XMZPP XMXP dummy}
     }}
 }
 
@@ -98,12 +108,15 @@ set track_pitch 1.2
 set track_width 0.5
 set ring_margin 2.0
 set group_gap 4.0
+set band_gap 20.0           ;# between capacitor arrays, room for the local spines
 
 # Extra rows
 set listed [dict create]
 foreach group $groups {
     foreach row [lindex $group 2] {
-        foreach name $row {dict incr listed $name}
+        foreach name $row {
+            if {$name ni {EXTRA RESISTORS}} {dict incr listed $name}
+        }
     }
 }
 set extra [dict create]
@@ -121,28 +134,46 @@ dict for {name device} $devices {
         cap {lappend capacitors $name}
     }
 }
-set new_groups {}
-foreach group $groups {
-    lassign $group kind bulk rows
-    set key "$kind $bulk"
-    if {[dict exists $extra $key]} {
-        set names [lsort -dictionary [dict get $extra $key]]
-        dict unset extra $key
-        for {set i 0} {$i < [llength $names]} {incr i $row_limit} {
-            lappend rows [lrange $names $i [expr {$i + $row_limit - 1}]]
-        }
-    }
-    if {$kind eq "nmos" && $bulk eq "vss" && [llength $resistors] > 0} {
-        lappend rows [concat RESISTORS [lsort -dictionary $resistors]]
-    }
-    lappend new_groups [list $kind $bulk $rows]
-}
-dict for {key names} $extra {
+
+proc split_rows {names} {
+    global row_limit
     set rows {}
     for {set i 0} {$i < [llength $names]} {incr i $row_limit} {
         lappend rows [lrange $names $i [expr {$i + $row_limit - 1}]]
     }
-    lappend new_groups [list {*}$key $rows]
+    return $rows
+}
+
+set new_groups {}
+foreach group $groups {
+    if {$group eq "capacitors"} {
+        lappend new_groups $group
+        continue
+    }
+    lassign $group kind bulk rows
+    set key "$kind $bulk"
+    set extra_rows {}
+    if {[dict exists $extra $key]} {
+        set extra_rows [split_rows [lsort -dictionary [dict get $extra $key]]]
+        dict unset extra $key
+    }
+    set resistor_rows {}
+    if {$kind eq "nmos" && $bulk eq "vss" && [llength $resistors] > 0} {
+        set resistor_rows [list [concat RESISTORS [lsort -dictionary $resistors]]]
+        set resistors {}
+    }
+    set placed {}
+    foreach row $rows {
+        switch -- $row {
+            EXTRA {lappend placed {*}$extra_rows; set extra_rows {}}
+            RESISTORS {lappend placed {*}$resistor_rows; set resistor_rows {}}
+            default {lappend placed $row}
+        }
+    }
+    lappend new_groups [list $kind $bulk [concat $placed $extra_rows $resistor_rows]]
+}
+dict for {key names} $extra {
+    lappend new_groups [list {*}$key [split_rows $names]]
 }
 set groups $new_groups
 
@@ -316,7 +347,41 @@ proc side_nets {terminals side} {
     return $nets
 }
 
+# Capacitor band
+# The arrays and their metal4 stubs are kept out of the way of the metal4 spines.
+set keepouts {}             ;# {x1 y1 x2 y2}
+proc capacitor_band {y} {
+    global arrays channels right_edge keepouts band_gap group_gap
+    set x 0.0
+    set terminals {}
+    set band_top $y
+    set boxes {}
+    set index 0
+    dict for {key names} $arrays {
+        lassign $key top bottom w l
+        set array [cap_array CAP_[incr index] $top $bottom $w $l [llength $names] $x $y]
+        lassign $array box array_terminals
+        lappend terminals {*}$array_terminals
+        lappend boxes $box
+        set x [expr {[lindex $box 2] + $band_gap}]
+        set band_top [expr {max($band_top, [lindex $box 3])}]
+    }
+    if {[llength $terminals] == 0} {return $y}
+    lassign [channel [side_nets $terminals up] [expr {$band_top + 0.5}]] cap_tracks top
+    lappend channels [list $cap_tracks [side_nets $terminals up] $terminals up]
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        lappend keepouts [list $x1 $y1 $x2 $top]
+    }
+    set right_edge [expr {max($right_edge, $x - $band_gap)}]
+    return [expr {$top + $group_gap}]
+}
+
 foreach group $groups {
+    if {$group eq "capacitors"} {
+        set y [capacitor_band $y]
+        continue
+    }
     lassign $group kind bulk rows
     set group_bottom $y
     set strips {}
@@ -397,25 +462,7 @@ foreach group $groups {
     set right_edge [expr {max($right_edge, $group_right + $ring_margin)}]
     set y [expr {$y + $group_gap}]
 }
-
-# Capacitor band
-set x 0.0
-set terminals {}
-set band_top $y
-set index 0
-dict for {key names} $arrays {
-    lassign $key top bottom w l
-    set array [cap_array CAP_[incr index] $top $bottom $w $l [llength $names] $x $y]
-    lassign $array box array_terminals
-    lappend terminals {*}$array_terminals
-    set x [expr {[lindex $box 2] + 4.0}]
-    set band_top [expr {max($band_top, [lindex $box 3])}]
-}
-if {[llength $terminals] > 0} {
-    lassign [channel [side_nets $terminals up] [expr {$band_top + 0.5}]] cap_tracks y
-    lappend channels [list $cap_tracks [side_nets $terminals up] $terminals up]
-    set right_edge [expr {max($right_edge, $x)}]
-}
+set stack_top $y
 
 # Stubs from every terminal to its track
 foreach entry $channels {
@@ -459,24 +506,79 @@ foreach ring $rings {
 }
 
 # SPINES
-# Every port and every net that leaves its channel gets a vertical metal2 spine right of the
-# groups, and each of its tracks runs on metal3 to it.
+# Every port and every guard ring's net gets a vertical metal2 spine right of the groups. Any other
+# net that leaves its channel gets a local metal4 spine near its terminals, which crosses the
+# metal2 stubs and metal3 tracks of other nets freely. Each track runs on metal3 to its spine.
 set reach [dict create]
+set spread [dict create]
+set spread_x [dict create]
 foreach entry $channels {
-    foreach net [dict keys [lindex $entry 0]] {dict incr reach $net}
+    lassign $entry tracks nets terminals side
+    foreach net [dict keys $tracks] {
+        dict incr reach $net
+        dict lappend spread $net [dict get $tracks $net]
+    }
+    foreach terminal $terminals {
+        lassign $terminal net x y where
+        if {$where eq $side} {dict lappend spread_x $net $x}
+    }
 }
-foreach ring $rings {dict incr reach [lindex $ring 1] 2}
+set ring_nets {}
+foreach ring $rings {lappend ring_nets [lindex $ring 1]}
 set spine_nets {}
 foreach net $ports {if {[dict exists $reach $net]} {lappend spine_nets $net}}
+foreach net $ring_nets {if {$net ni $spine_nets} {lappend spine_nets $net}}
+set local_nets {}
 dict for {net count} $reach {
-    if {$count > 1 && $net ni $spine_nets} {lappend spine_nets $net}
+    if {$count > 1 && $net ni $spine_nets} {lappend local_nets $net}
 }
+
+# Local spines
+# The high-impedance nets are placed first, so they get the places nearest their terminals.
+set local_pitch 1.2
+set local_width 0.4
+set first {fao fbo gp gn far fbr lt lb}
+set order {}
+foreach net $first {if {$net in $local_nets} {lappend order $net}}
+foreach net [lsort -dictionary $local_nets] {if {$net ni $order} {lappend order $net}}
+set local_x [dict create]
+set taken {}                ;# {x low high}
+proc spine_fits {x low high} {
+    global taken keepouts local_pitch
+    foreach spine $taken {
+        lassign $spine other other_low other_high
+        if {$low < $other_high + 1.0 && $high > $other_low - 1.0 && abs($x - $other) < $local_pitch} {return 0}
+    }
+    foreach box $keepouts {
+        lassign $box x1 y1 x2 y2
+        if {$low < $y2 + 1.0 && $high > $y1 - 1.0 && $x > $x1 - 1.0 && $x < $x2 + 1.0} {return 0}
+    }
+    return 1
+}
+foreach net $order {
+    set ys [dict get $spread $net]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    set xs [lsort -real [dict get $spread_x $net]]
+    set wanted [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set step 0} {$step < 2000} {incr step} {
+        set x [expr {$wanted + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.2}]
+        if {$x > 0.5 && $x < $right_edge + 10.0 && [spine_fits $x $low $high]} break
+    }
+    if {$step == 2000} {error "no room for the spine of $net"}
+    dict set local_x $net $x
+    lappend taken [list $x $low $high]
+    paint_rect m4 [expr {$x - $local_width / 2.0}] [expr {$low - 0.185}] [expr {$x + $local_width / 2.0}] [expr {$high + 0.185}]
+}
+
+set field [expr {$right_edge + 3.0}]
+foreach spine $taken {set field [expr {max($field, [lindex $spine 0] + 3.0)}]}
 set spine_x [dict create]
-set position [expr {$right_edge + 3.0}]
 foreach net $spine_nets {
-    dict set spine_x $net $position
-    set position [expr {$position + $track_pitch}]
+    dict set spine_x $net $field
+    set field [expr {$field + $track_pitch}]
 }
+
 set spine_low [dict create]
 set spine_high [dict create]
 proc extend {net y} {
@@ -493,13 +595,16 @@ foreach entry $channels {
             lassign $terminal name x y where
             if {$name eq $net && $where eq $side} {lappend xs $x}
         }
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         if {[dict exists $spine_x $net]} {
-            set high [expr {[dict get $spine_x $net] + 0.25}]
+            lappend xs [dict get $spine_x $net]
             via2_at [dict get $spine_x $net] $track
             extend $net $track
+        } elseif {[dict exists $local_x $net]} {
+            lappend xs [dict get $local_x $net]
+            via3_at [dict get $local_x $net] $track
         }
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         set half [expr {$track_width / 2.0}]
         paint_rect m3 $low [expr {$track - $half}] $high [expr {$track + $half}]
     }
@@ -516,7 +621,7 @@ foreach ring $rings {
     extend $net $tie
 }
 
-set top_y [expr {$y + 2.0}]
+set top_y [expr {$stack_top + 2.0}]
 foreach net $spine_nets {
     set x [dict get $spine_x $net]
     set high [dict get $spine_high $net]
@@ -541,5 +646,5 @@ select clear
 save ccii
 writeall force
 gds write ccii.gds
-puts "ccii: [llength [cellname list children]] device cells, spines [llength $spine_nets], top [format %.1f $top_y] um"
+puts "ccii: [llength [cellname list children]] device cells, spines [llength $spine_nets] and [llength $local_nets] local, top [format %.1f $top_y] um"
 quit -noprompt
