@@ -75,12 +75,12 @@ proc kind_of {model} {
 
 set groups {
     {nmos vss {
-        {dummy XMXN XMZPN XMZNN XMZNN XMZPN XMXN XMXN XMZPN XMZNN XMZNN XMZPN XMXN dummy}
-        {dummy XMXNC XMZPNC XMZNNC XMZNNC XMZPNC XMXNC XMXNC XMZPNC XMZNNC XMZNNC XMZPNC XMXNC dummy}
-        {dummy XMMNI XMMNO XMMNO XMMNI XMMNI XMMNO XMMNO XMMNI dummy}
         {dummy XMMNIC XMMNOC XMMNOC XMMNIC XMMNIC XMMNOC XMMNOC XMMNIC dummy}
+        {dummy XMMNI XMMNO XMMNO XMMNI XMMNI XMMNO XMMNO XMMNI dummy}
         {XMRB1 XMRB1 XMCN XMCN XMRB1 XMRB1 XMCN XMCN}
         EXTRA
+        {dummy XMXNC XMZPNC XMZNNC XMZNNC XMZPNC XMXNC XMXNC XMZPNC XMZNNC XMZNNC XMZPNC XMXNC dummy}
+        {dummy XMXN XMZPN XMZNN XMZNN XMZPN XMXN XMXN XMZPN XMZNN XMZNN XMZPN XMXN dummy}
         RESISTORS
         {XMB1 XMB2 XMB2 XMB1}
         {XMBC1a XMBC2a XMAN XMFN XMBC2b XMBC1b}
@@ -93,12 +93,12 @@ set groups {
     {pmos vdd {
         {XMTC1a XMTC2a XMAP XMFP XMTC2b XMTC1b}
         {XMT1a XMT2a XMTD XMT2b XMT1b}
+        {dummy XMXP XMZPP XMZNP XMZNP XMZPP XMXP XMXP XMZPP XMZNP XMZNP XMZPP XMXP dummy}
+        {dummy XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC dummy}
         EXTRA
         {XMRA1 XMRA1 XMCP XMCP XMRA1 XMRA1 XMCP XMCP}
-        {dummy XMMPIC XMMPOC XMMPOC XMMPIC XMMPIC XMMPOC XMMPOC XMMPIC dummy}
         {dummy XMMPI XMMPO XMMPO XMMPI XMMPI XMMPO XMMPO XMMPI dummy}
-        {dummy XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC dummy}
-        {dummy XMXP XMZPP XMZNP XMZNP XMZPP XMXP XMXP XMZPP XMZNP XMZNP XMZPP XMXP dummy}
+        {dummy XMMPIC XMMPOC XMMPOC XMMPIC XMMPIC XMMPOC XMMPOC XMMPIC dummy}
     }}
 }
 
@@ -537,7 +537,7 @@ dict for {net count} $reach {
 # The high-impedance nets are placed first, so they get the places nearest their terminals.
 set local_pitch 1.2
 set local_width 0.4
-set first {fao fbo gp gn far fbr lt lb}
+set first {gp gn lt lb far fbr fao fbo td x}
 set order {}
 foreach net $first {if {$net in $local_nets} {lappend order $net}}
 foreach net [lsort -dictionary $local_nets] {if {$net ni $order} {lappend order $net}}
