@@ -88,7 +88,7 @@ set groups {
     }}
     capacitors
     {pmos tp {
-        {XMP1 XMP2 XMP2 XMP1 XMP2 XMP1 XMP1 XMP2}
+        {XMP1 XMP2 XMP2 XMP1}
     }}
     {pmos vdd {
         {XMTC1a XMTC2a XMAP XMFP XMTC2b XMTC1b}
