@@ -525,23 +525,22 @@ foreach entry $channels {
 }
 set ring_nets {}
 foreach ring $rings {lappend ring_nets [lindex $ring 1]}
-set spine_nets {}
-foreach net $ports {if {[dict exists $reach $net]} {lappend spine_nets $net}}
-foreach net $ring_nets {if {$net ni $spine_nets} {lappend spine_nets $net}}
+set spine_nets $ring_nets
 set local_nets {}
 dict for {net count} $reach {
-    if {$count > 1 && $net ni $spine_nets} {lappend local_nets $net}
+    if {($count > 1 || $net in $ports) && $net ni $spine_nets} {lappend local_nets $net}
 }
 
 # Local spines
 # The high-impedance nets are placed first, so they get the places nearest their terminals.
 set local_pitch 1.2
 set local_width 0.4
-set first {gp gn lt lb far fbr fao fbo td x}
+set first {gp gn lt lb far fbr fao fbo td x y xs zp zn}
 set order {}
 foreach net $first {if {$net in $local_nets} {lappend order $net}}
 foreach net [lsort -dictionary $local_nets] {if {$net ni $order} {lappend order $net}}
 set local_x [dict create]
+set local_top [dict create]
 set taken {}                ;# {x low high}
 proc spine_fits {x low high} {
     global taken keepouts local_pitch
@@ -558,16 +557,17 @@ proc spine_fits {x low high} {
 foreach net $order {
     set ys [dict get $spread $net]
     set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
+    set high [expr {max([tcl::mathfunc::max {*}$ys], $low + 1.0)}]
     set xs [lsort -real [dict get $spread_x $net]]
     set wanted [lindex $xs [expr {[llength $xs] / 2}]]
     for {set step 0} {$step < 2000} {incr step} {
         set x [expr {$wanted + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.2}]
-        if {$x > 0.5 && $x < $right_edge + 10.0 && [spine_fits $x $low $high]} break
+        if {$x > 0.5 && $x < $right_edge + 30.0 && [spine_fits $x $low $high]} break
     }
     if {$step == 2000} {error "no room for the spine of $net"}
     dict set local_x $net $x
     lappend taken [list $x $low $high]
+    dict set local_top $net $high
     paint_rect m4 [expr {$x - $local_width / 2.0}] [expr {$low - 0.185}] [expr {$x + $local_width / 2.0}] [expr {$high + 0.185}]
 }
 
@@ -630,14 +630,20 @@ foreach net $spine_nets {
 }
 
 # PORTS
+# The rails are labelled at the top of their spines, every other port on its local spine.
 foreach net $ports {
-    if {![dict exists $spine_x $net]} {
-        puts stderr "port $net has no spine"
-        continue
+    if {[dict exists $spine_x $net]} {
+        set x [dict get $spine_x $net]
+        box [um [expr {$x - 0.15}]] [um [expr {$top_y - 1.0}]] [um [expr {$x + 0.15}]] [um $top_y]
+        label $net c metal2
+    } elseif {[dict exists $local_x $net]} {
+        set x [dict get $local_x $net]
+        set high [dict get $local_top $net]
+        box [um [expr {$x - 0.2}]] [um [expr {$high - 0.8}]] [um [expr {$x + 0.2}]] [um [expr {$high + 0.185}]]
+        label $net c metal4
+    } else {
+        error "port $net has no spine"
     }
-    set x [dict get $spine_x $net]
-    box [um [expr {$x - 0.15}]] [um [expr {$top_y - 1.0}]] [um [expr {$x + 0.15}]] [um $top_y]
-    label $net c metal2
     port make
 }
 
