@@ -6,28 +6,34 @@ The conveyor is drawn by `layout/ccii.tcl` in Magic from the kit's device genera
 
 ## Floor plan
 
-The cell is a stack of three guard-ringed groups with the compensation capacitors on top:
+The cell is a stack of three guard-ringed groups with the compensation capacitors between the NMOS group and the PMOS input pair. From bottom to top:
 
-- NMOS on vss, in a p+ substrate ring, with the resistor row at its top.
-- PMOS on vdd, in one n-well ring.
+- NMOS on vss, in a p+ substrate ring: the Z mirrors, the class-AB and cascode bias devices, the X devices and their copies, the resistors, XMB1 and XMB2, their cascodes with the floating source's NMOS, and the NMOS input pair at the top.
+- The capacitor band, XCCP and XCCN as two generator arrays 20 um apart.
 - The PMOS input pair in its own well, tied to its tail node tp.
-- The capacitor band above the PMOS groups.
+- PMOS on vdd, in one n-well ring: the cascodes of the top sources with the floating source's PMOS, the top sources, the X devices and their copies, the bias devices, and the Z mirrors at the top.
+
+The folding stage therefore sits on both sides of the capacitors, and the X rows of each group are next to it, so that fao, fbo, far, fbr, lt, lb, gp and gn stay short.
 
 Each matched device is split into equal units, each unit with W/n, and the units are placed in one row:
 
 | Devices | Units each | Row pattern |
 |---|---|---|
 | XMN1, XMN2 (input pair) | 4 | A B B A B A A B, common centroid |
-| XMP1, XMP2 (input pair) | 4 | A B B A B A A B, common centroid |
+| XMP1, XMP2 (input pair) | 2 | A B B A, common centroid |
 | XMXN, XMZPN, XMZNN | 4 | A B C C B A A B C C B A, a dummy at each end |
 | XMXNC, XMZPNC, XMZNNC | 4 | as above |
 | XMXP, XMZPP, XMZNP and their cascodes | 4 | as above |
 | XMMNI, XMMNO and XMMPI, XMMPO (Z mirrors), with cascodes | 4 | A B B A A B B A, a dummy at each end |
 | XMRB1, XMCN and XMRA1, XMCP | 4 | A A B B A A B B |
 | XMB1, XMB2 | 2 | A B B A |
+| XMBC1a, XMBC2a, XMAN, XMFN, XMBC2b, XMBC1b | 1 | as listed, the cascodes mirrored about the middle |
+| XMTC1a, XMTC2a, XMAP, XMFP, XMTC2b, XMTC1b | 1 | as above |
 | XMT1a, XMT2a, XMTD, XMT2b, XMT1b | 1 | as listed |
 
-An X device and its two Z copies therefore share one centroid, so a gradient along the row moves all three currents alike. The 16 dummy units repeat their neighbour's size and have every terminal on the group's rail. Devices that no row names (cascode and bias units, clamps) are placed in extra rows of their own group, ten to a row, so that the cell stays complete when the schematic gains a device.
+An X device and its two Z copies therefore share one centroid, so a gradient along the row moves all three currents alike. The 16 dummy units repeat their neighbour's size and have every terminal on the group's rail. Devices that no row names (bias units, clamps) are placed in extra rows of their own group, ten to a row, so that the cell stays complete when the schematic gains a device.
+
+The PMOS input pair is drawn in 7.5 um units rather than four of 3.75 um, because the narrower units simulate with more transconductance than the schematic's 15 um device (see Parasitics below).
 
 A tap strip runs just below and just above every row, which keeps every diffusion within the latch-up distance of a tap. The resistors are snakes of an even number of segments of about 20 um, so that both heads sit at the bottom. Magic counts each bend and the heads into the length, so the straight parts are shortened by 1.07 um plus 0.13 um a segment.
 
@@ -35,24 +41,93 @@ Each compensation capacitor (XCCP and XCCN) is four 20 um MIM units in a 2 by 2 
 
 ## Wiring
 
-Devices connect on metal1, then metal2 stubs run to metal3 tracks in a channel above or below each row, one track a net. Every port and every net that leaves its channel has a vertical metal2 spine right of the groups, and each of its tracks ends on it. Ports are labelled on metal2 at the top of their spines.
+Devices connect on metal1, then metal2 stubs run to metal3 tracks in a channel above or below each row, one track a net. A net that leaves its channel gets a vertical spine:
+
+- vdd, vss and tp on metal2 right of the groups, because their guard rings are tied to them there on metal1.
+- Every other net, ports included, on metal4, as near the median of its terminals as the other spines and the capacitor arrays allow.
+
+Metal4 crosses every stub and track, so each track runs only from its terminals to its own spine. The spines of gp, gn, lt, lb, far, fbr, fao, fbo, td, x, y, xs, zp and zn are placed first. A spine that crosses the capacitor band passes in the gap between the arrays or right of them. vdd and vss are labelled on metal2 at the top of their spines, and every other port on metal4 at the top of its spine.
+
+## Parasitics
+
+The first floor plan stacked NMOS, PMOS, the PMOS pair and the capacitors in that order and ran every net that left its channel on a metal2 spine right of the cell, with each track drawn to the spine field. fao, for example, ran from the bottom row to the capacitors, about 500 um, and the extracted cell cost the conveyor loop about 3 degrees of phase margin at ss_hot. The present floor plan and the local metal4 spines are the answer to that.
+
+Capacitance on each net, the sum of every capacitor that `signoff extract signoff/ccii.toml ccii` writes on it, in fF:
+
+| Net | Present sizes, first floor plan | Present sizes, this floor plan | Larger X devices, first floor plan | Larger X devices, this floor plan |
+|---|---|---|---|---|
+| fao | 292.5 | 237.3 | 352.8 | 237.0 |
+| fbo | 298.4 | 230.9 | 366.4 | 230.8 |
+| gp | 152.9 | 106.7 | 246.6 | 124.7 |
+| gn | 146.6 | 131.5 | 230.6 | 155.4 |
+| lt, lb | 91.9, 105.3 | 33.5, 62.0 | 145.1, 153.6 | 33.5, 62.1 |
+| far, fbr | 109.8, 98.7 | 54.0, 44.8 | 157.4, 144.9 | 54.0, 44.8 |
+| x | 427.8 | 395.0 | 477.0 | 395.7 |
+| y, xs | 105.5, 102.3 | 43.5, 40.8 | 134.7, 130.8 | 43.6, 40.9 |
+| zp, zn | 113.8, 107.5 | 81.0, 109.4 | 148.7, 143.1 | 82.3, 98.1 |
+| whole cell | 5634 | 4975 | 7771 | 5963 |
+
+"Larger X devices" is the resizing with the X devices and their copies at W=60 (L=3 for PMOS, L=6 for NMOS) and the Z mirrors at W=10, L=10 to 20, drawn from a copy of the project outside git.
+
+Two parts of fao and fbo do not come from the wiring:
+
+- 144 fF lies between the plates of the compensation capacitor. Magic's rules count metal4 over metal3 (84 aF/um2 and fringe) inside the MIM area, on top of the kit's device. One generator unit extracted alone gives 35.8 fF at 20 um and 70.4 fF at 28.3 um, in proportion to area. The capm top plate lies between the two metals there, so we take this to be a double count of 4.5 % of each capacitor. The layout can not remove it while the kit's generator is used.
+- About 31 fF is the metal3 bottom plate to substrate. The schematic puts x on the top plate (XCCP1 x fao), so the bottom plate lands on the folding node. With the terminals swapped in the schematic it would land on x, whose impedance is low. That is a schematic change and was not made.
+
+The wiring itself on fao therefore fell from about 117 fF to 62 fF.
+
+### Effect on the loop and the cutoff
+
+`signoff sim signoff/kowsef.toml loop --corner ss_hot --samples 0` and `signoff sim signoff/kowsef.toml ac --corner ss_hot` were run on each cell, and again with `--schematic`:
+
+| Figure at ss_hot | Limit | Sizes | Schematic | Extracted, first floor plan | Extracted, this floor plan |
+|---|---|---|---|---|---|
+| conveyor_pm (loop.pm_deg, worst) | at least 55 deg | present | 57.76 | 54.41 | 56.61 |
+| conveyor_pm | at least 55 deg | larger X | 61.20 | 57.81 | 60.32 |
+| lp_f3db (ac.f3db_khz) | 3.75 to 6.25 kHz | present | 3.7368 | 3.7129 | 3.7265 |
+| lp_f3db | 3.75 to 6.25 kHz | larger X | 3.7667 | 3.7379 | 3.7547 |
+| lp_q (ac.q) | 0.62 to 0.80 | present | 0.7236 | 0.7144 | 0.7194 |
+| lp_q | 0.62 to 0.80 | larger X | 0.7359 | 0.7255 | 0.7311 |
+
+The worst margin is in every case the first biquad conveyor's loop at mid level (pm_first_mid_deg). With the present sizes the cutoff at ss_hot still misses, on the schematic as well (see Cutoff at ss_hot).
+
+To see where the margin goes, we reran the loop deck of the present cell's run folder in ngspice for the first conveyor at mid level only, after deleting groups of capacitors from its extracted netlist, and measured it with `benches/measure.py loop`. The ac deck was treated the same way.
+
+| Capacitors deleted | pm_first_mid_deg | f3db_khz |
+|---|---|---|
+| none (the run above) | 56.61 | 3.7265 |
+| the plate term x to fao and x to fbo | 56.01 | 3.7336 |
+| every capacitor on fao and fbo | 56.16 | |
+| every capacitor on gp and gn | 57.35 | |
+| every capacitor on far, fbr, lt, lb and td | 57.19 | |
+| every capacitor on x except to fao and fbo | 56.83 | |
+| every capacitor on y, xs, zp and zn | | 3.7335 |
+| every capacitor | 57.59 | 3.7353 |
+
+The wiring on the folding nodes is worth only 0.15 degrees. The margin is spent on gp and gn (0.74 degrees), on the mirror path far, fbr, lt, lb (0.58) and on x (0.22), while the plate term adds 0.6 degrees that we do not count on. Without it the margin would be about 56.0 degrees with the present sizes. The cutoff is lowered by the plate term and by the port nets, which load the biquad's nodes, about 0.19 % each.
+
+### Input pair units
+
+On the first cut of this floor plan, with the PMOS pair in four units of 3.75 um, the same reduced loop deck gave 56.37 degrees with every capacitor deleted, 1.4 degrees under the schematic, at 5 % more unity-gain frequency. Merging the four PMOS units of each side back into one 15 um device in that netlist restored 57.83 degrees, and merging the NMOS pair's 7.5 um units changed nothing. The kit's model gives the narrow PMOS units more transconductance per width, so the drawn loop ran faster than the schematic's. Two units of 7.5 um (A B B A) raised the extracted margin from 55.30 to 56.54 degrees (present sizes) and from 59.05 to 60.11 (larger X), and the cutoff by 0.25 %.
 
 ## Sign-off of the cell
 
-`signoff run signoff/ccii.toml` gave SIGNOFF PASS:
+`signoff run signoff/ccii.toml` gave SIGNOFF PASS on this floor plan, with the present sizes and, in a copy of the project, with the larger X devices:
 
-| Check | Result |
-|---|---|
-| drc | no violation in the kit's KLayout deck and Magic's full rules |
-| lvs | 81 devices and 11 ports match |
-| pex | 5634 fF of wiring capacitance |
-| Area | 157.4 um by 521.8 um, 82,111 um2 |
-| tracking, extracted | 0.071 to 0.228 mV over tt, ss_cold, ss_hot, ff_cold (worst at ff_cold), limit 5 mV |
-| capacitor_via fault | caught by lvs |
+| Check | Present sizes | Larger X devices |
+|---|---|---|
+| drc | no violation in the kit's KLayout deck and Magic's full rules | same |
+| lvs | 81 devices and 11 ports match | same |
+| pex | 4975 fF of wiring capacitance | 5963 fF |
+| Area | 130.8 um by 543.8 um, 71,095 um2 | 225.7 um by 539.8 um, 121,830 um2 |
+| tracking, extracted | 0.043 to 0.148 mV over tt, ss_cold, ss_hot, ff_cold (worst at ss_hot), limit 5 mV | 0.051 to 0.084 mV (worst at ff_cold) |
+| capacitor_via fault | caught by lvs | caught by lvs |
 
-Most of the area is routing channels and the spine field. The cell was not compacted.
+The first floor plan took 82,111 um2 with the present sizes and 142,837 um2 with the larger X devices. Most of the area is still routing channels, and the cell was not compacted.
 
 ## Extracted against schematic
+
+The figures in this section and the next were taken on the first floor plan, with the sizes of that time, and were not rerun on this one.
 
 `signoff/kowsef.toml` simulates the channel with the conveyor extracted from `build/layout/ccii.gds` (capacitance only) and the bias block and follower as schematics. Each bench was run once with `signoff sim signoff/kowsef.toml BENCH --corner tt --samples 0`, then again with `--schematic`. Times are wall-clock for the whole command on one core, extraction included.
 
@@ -95,7 +170,7 @@ The faults check of `signoff run signoff/kowsef.toml --only faults` first runs e
 
 ## Cutoff at ss_hot
 
-lp_f3db misses at ss_hot on the extracted cell (3.7219 kHz) and already on the schematic (3.7457 kHz), so the drawn cell is not its first cause. The extracted wiring puts about 0.3 pF on each folding node (fao, fbo) and 0.15 pF on each X gate (gp, gn), and the extracted cell lowers the cutoff by a further 0.6 % and the conveyor's phase margin at ss_hot by 3.3 degrees. The plain R C spread leaves almost no room: the extracted cutoff spans 1.665 to 1 over the corners against the window's 1.667 to 1. A fix needs the biquad's Q or capacitors re-centred for the extracted cell, and shorter spines for the high-impedance nets of the conveyor would win back part of the phase margin. Neither is done yet.
+lp_f3db misses at ss_hot with the present sizes on the schematic (3.7368 kHz) and on the extracted cell (3.7265 kHz), so the drawn cell is not its first cause. The plain R C spread leaves almost no room: on the first floor plan the extracted cutoff spanned 1.665 to 1 over the corners against the window's 1.667 to 1. This floor plan brings the extracted cutoff at ss_hot within 0.28 % of the schematic's, and most of that gap comes from the plate term of the compensation capacitors and from the port nets. A fix needs the biquad's Q or capacitors re-centred. With the larger X devices the cutoff at ss_hot is 3.7667 kHz on the schematic and 3.7547 kHz extracted, just inside the limit.
 
 ## Tracking sweep on the extracted cell
 
