@@ -70,8 +70,10 @@ proc kind_of {model} {
 # group's rail. A device drawn as n units gets W/n each. Devices that no row names go where the
 # group lists EXTRA (ten to a row), so the cell stays complete, and the resistors go where the
 # vss group lists RESISTORS.
-# The folding stage and the compensation capacitors sit at the middle of the stack, next to each
-# other, which keeps the high-impedance nets fao, fbo, far, fbr, lt and lb short.
+# The folding stage sits on both sides of the compensation capacitors, with the X rows next to it,
+# which keeps the high-impedance nets fao, fbo, far, fbr, lt, lb, gp and gn short.
+# The PMOS input pair gets two units a device, not four, because 3.75 um units simulate with about
+# 5 % more transconductance than the schematic's 15 um device and cost the conveyor loop 1.4 degrees.
 
 set groups {
     {nmos vss {
@@ -462,7 +464,7 @@ foreach group $groups {
     set right_edge [expr {max($right_edge, $group_right + $ring_margin)}]
     set y [expr {$y + $group_gap}]
 }
-set stack_top $y
+set stack_top $y            ;# y is reused by the terminal loops below
 
 # Stubs from every terminal to its track
 foreach entry $channels {
@@ -506,9 +508,10 @@ foreach ring $rings {
 }
 
 # SPINES
-# Every port and every guard ring's net gets a vertical metal2 spine right of the groups. Any other
-# net that leaves its channel gets a local metal4 spine near its terminals, which crosses the
-# metal2 stubs and metal3 tracks of other nets freely. Each track runs on metal3 to its spine.
+# The guard rings' nets (vdd, vss, tp) get vertical metal2 spines right of the groups, where the
+# rings are tied on metal1. Every other port, and every other net that leaves its channel, gets a
+# local metal4 spine near its terminals, which crosses the stubs and tracks of other nets freely.
+# Each track runs on metal3 to its spine.
 set reach [dict create]
 set spread [dict create]
 set spread_x [dict create]
