@@ -110,6 +110,11 @@ The wiring on the folding nodes is worth only 0.15 degrees. The margin is spent 
 
 On the first cut of this floor plan, with the PMOS pair in four units of 3.75 um, the same reduced loop deck gave 56.37 degrees with every capacitor deleted, 1.4 degrees under the schematic, at 5 % more unity-gain frequency. Merging the four PMOS units of each side back into one 15 um device in that netlist restored 57.83 degrees, and merging the NMOS pair's 7.5 um units changed nothing. The kit's model gives the narrow PMOS units more transconductance per width, so the drawn loop ran faster than the schematic's. Two units of 7.5 um (A B B A) raised the extracted margin from 55.30 to 56.54 degrees (present sizes) and from 59.05 to 60.11 (larger X), and the cutoff by 0.25 %.
 
+### Problems met
+
+- After the rows were reordered, LVS found the top row's vdd track short of its spine. The spines' top was read from the placement's y, which the terminal loops reuse, so it depended on the last terminal visited. The script now records the top of the stack once, right after placement.
+- A Tcl error in the script left the previous `build/layout/ccii.gds` in place, and `make build` passed on it. The script now deletes the old GDS along with the old .mag files before it draws.
+
 ## Sign-off of the cell
 
 `signoff run signoff/ccii.toml` gave SIGNOFF PASS on this floor plan, with the present sizes and, in a copy of the project, with the larger X devices:
