@@ -53,7 +53,7 @@ overdrive: build
 # Each block's shortest bench at the crossings of the specification's ranges, with the
 # res_xhigh_po coefficient restored. signoff exits non-zero on a missed row, which is a
 # result here, so the target fails only when the table lacks a figure.
-crossings:
+crossings: build
 	@mkdir -p build; $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings > build/crossings.log 2>&1; cat build/crossings.log; \
 	  $(PYTHON) doc/records_table.py crossings build/crossings/spec > build/crossings.md; code=$$?; \

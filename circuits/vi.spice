@@ -6,7 +6,7 @@ XCONV vdd vss vin x xs iout vcm bn bp cn cp ccii
 VPROBE x xs 0
 IPROBE vss xs 0
 
-* R0 = 443 kOhm of res_xhigh_po sets the transconductance. The gain R2/R0 then moves by
-* about 0.6 dB over the corners, and R0 0.7 % below R2 centres it.
+* R0 = 443 kOhm of res_xhigh_po sets the transconductance. R2 is the same resistor, so the gain
+* R2/R0 holds over the corners and over temperature.
 XR0 x vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=60.50
 .ends vi
