@@ -14,13 +14,13 @@ With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is Rq/R and t
 
 | Part | Value | Device |
 |---|---|---|
-| R0 | 443 kOhm | res_xhigh_po |
-| R1, R2 | 446 kOhm | res_high_po |
+| R0, R2 | 443 kOhm | res_xhigh_po |
+| R1 | 446 kOhm | res_high_po |
 | Rq | 341 kOhm | res_xhigh_po |
-| C1, C2 | 76.6 pF | cap_mim_m3_1 |
+| C1, C2 | 76 pF, four plates each | cap_mim_m3_1 |
 | iref | 0.5 uA | from the bench |
 
-R1 and R2 are res_high_po because the kit spreads it less than the res_xhigh_po of Rq, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). Rq is above 0.707 R because each conveyor copies the current of its compensation capacitors on x to Z, which lowers Q by about 7 % (the `ac` bench on the schematic gave Q = 0.657 at tt with Rq = 315 kOhm).
+R2 is the same resistor as R0, so the gain is a ratio of one material over the corners and over temperature. R1 is res_high_po, which the kit spreads less than res_xhigh_po, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). Rq is above 0.707 R because each conveyor copies the current of its compensation capacitors on x to Z, which lowers Q by about 7 % (the `ac` bench on the schematic gave Q = 0.657 at tt with Rq = 315 kOhm).
 
 ## Blocks
 
@@ -32,6 +32,10 @@ R1 and R2 are res_high_po because the kit spreads it less than the res_xhigh_po 
 | V-I converter | `circuits/vi.spice` | vdd vss vin vcm iout bn bp cn cp |
 | Biquad | `circuits/biquad.spice` | vdd vss iin vlp vcm bn bp cn cp |
 | Channel | `circuits/kowsef.spice` | vdd vss vin iref vout vcm |
+
+The conveyor is drawn by `layout/ccii.tcl` from the kit's device generators in Magic, with its sizes read from `circuits/ccii.spice`, and `make build` writes `build/layout/ccii.gds`. The input pairs are common-centroid, each X device is interdigitated with its ZP and ZN copies, and the compensation capacitors are arrays of 20 um MIM units. `doc/notes/layout.md` describes the cell.
+
+![Drawn conveyor](doc/ccii_layout.png)
 
 The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to `out` join in the level above passes through a 0 V source with a 0 A source beside it, which carry nothing in operation and let the loop bench inject Tian's two signals in the closed channel.
 
@@ -58,13 +62,17 @@ Every row of the specification that has a bench is met. The stretch rows are not
 
 ## Use
 
-The project needs the machine's `signoff` command (the sign-off tool; see `signoff help`), ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest.
+The project needs the machine's `signoff` command (the sign-off tool; see `signoff help`), ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. `make picture` also needs a Python with the klayout module (`PYTHON_EXE`).
 
-    make            # the whole channel at typical: ac, thd, noise, idd and channel benches
-    make test       # measurement tests, then signoff run on every configuration in signoff/
+    make            # draw the conveyor, then every main bench at typical, each figure printed met or not
+    make test       # pytest, then signoff run on every configuration in signoff/
+    make build      # draw the conveyor into build/layout/ccii.gds
+    make crossings  # each block's shortest bench at the crossings of the specification's ranges
+    make overdrive  # recovery and supply peak after a 2 Vpp burst at the four corners
+    make picture    # redraw doc/ccii_layout.png from the drawn conveyor
     make block BENCH=ccii_track CORNER=ss_hot    # one block testbench from benches/blocks/
 
-`signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make` leaves out the mismatch samples and fails only when a bench gives no figure. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -74,5 +82,6 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
 | `benches/` | ngspice testbenches, the ADC input model (`sampler.spice`) and the measurement script (`measure.py`) |
 | `benches/blocks/` | Block-level testbenches used while designing each cell |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases for the measurement script |
+| `layout/` | The Magic script that draws the conveyor, and the script that renders its picture |
+| `tests/` | pytest cases for the measurement, scaling and noise scripts, and the planted faults in `tests/cases/` |
 | `doc/` | The design review table and design notes |
