@@ -41,24 +41,31 @@ The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to 
 
 ## Results
 
-All figures come from one `signoff run signoff/kowsef.toml` in a clean clone, on the schematic (no block is drawn yet), each from the bench named beside it. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
+All figures come from one `signoff run signoff/kowsef.toml` on the final design. Every channel row simulates the three conveyors as extracted from their drawn layout (wiring capacitance included), with the bias block, the follower and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
 
-| Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| Low-pass -3 dB frequency (kHz) | ac | 3.75 to 6.25 | 4.804 | 4.201 | 3.837 | 6.116 |
-| Q | ac | 0.62 to 0.80 | 0.7093 | 0.7614 | 0.7044 | 0.7029 |
-| THD, 1 kHz, 1 Vpp (dB) | thd | at most -50 | -57.54 | -54.8 | -55.8 | -60.01 |
-| Conveyor tracking error (mV) | track | at most 5 | 0.168 | 0.064 | 0.108 | 0.217 |
-| Conveyor phase margin, lowest (deg) | loop | at least 55 | 65.46 | 61.8 | 59.9 | 64.51 |
-| Follower phase margin, lowest (deg) | loop | at least 55 | 63.96 | 69.03 | 62.94 | 62.67 |
-| Output noise, 10 Hz to 5 kHz (uV rms) | noise | at most 60 | 48.22 |  | 48.39 |  |
-| Supply current (uA) | idd | at most 20 | 14.65 |  |  |  |
-| Gain to the held sample at 1 kHz (dB) | channel | -0.5 to 0.5 | 0.12 | -0.311 | -0.037 | 0.321 |
-| Rejection of 15 kHz folded to 5 kHz (dB) | channel | at least 13 | 19.91 |  |  |  |
-| Output offset sigma, 30 samples at tt (mV) | offset | at most 10 | 4.203 | | | |
-| THD, worst of 30 samples at tt (dB) | thd | at most -50 | -38.84 | | | |
+ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "restored" come from the `tempco` and `noise` benches, which scale every res_xhigh_po length in the channel, the extracted conveyors included, by the kit's polynomial at the corner, which brings them closer to silicon. Rows marked "dropped" run the kit's model as ngspice runs it. The `noise` bench also adds the thermal noise of every res_xhigh_po body, which ngspice's .noise leaves out.
 
-Every row of the specification that has a bench is met. The stretch rows are not: THD at tt is -57.5 dB against -60 dB, and noise is 48.4 uV against 40 uV. The last line of the table is the project's own row, which holds every mismatch sample to the THD limit. It fails, because the conveyors' X devices and Z copies run in weak inversion for headroom and their P-to-N copy mismatch makes second harmonic. That row, the model's agreement row and the parts not built yet are listed in `signoff/pending` with their reasons. The kit's res_xhigh_po body is noiseless in ngspice's .noise, so the `noise` bench adds each filter resistor's thermal noise from its transimpedance to vout. The noise of the clocked channel is an estimate from .noise with the switch held on.
+| Row | Bench | Coefficient | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.785 | 3.948 | 3.754 | 6.242 |
+| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.788 | 3.903 | 3.803 | 6.191 |
+| Q | ac | dropped | 0.62 to 0.80 | 0.7327 | 0.7597 | 0.7225 | 0.7367 |
+| Q | tempco | restored | 0.62 to 0.80 | 0.7313 | 0.7786 | 0.6896 | 0.7523 |
+| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -57.15 | -54.44 | -55.06 | -59.68 |
+| Conveyor tracking error (mV) | track | dropped | at most 5 | 0.076 | 0.051 | 0.067 | 0.083 |
+| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 66.47 | 64.46 | 63.62 | 65.37 |
+| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 71.76 | 76.41 | 70.92 | 70.58 |
+| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 56.69 |  | 55.14 |  |
+| Supply current (uA) | idd | dropped | at most 20 | 15.82 |  |  |  |
+| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.047 | 0.09 | 0.064 | 0.032 |
+| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | 0.046 | 0.128 | -0.001 | 0.045 |
+| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 20.41 |  |  |  |
+| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 5.522 | | | |
+| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -38.3, median -44.47, 6 of 30 met | | | |
+
+Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.1 % at ss_hot and ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The stretch rows are not met: THD at tt is -57.2 dB against -60 dB, and noise is 56.7 uV against 40 uV. The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails, because P-to-N copy mismatch of the conveyors' X devices and copies makes second harmonic (see `doc/notes/conveyor.md`). That row, the model's agreement row, the crossings where the cutoff leaves its window and the parts not built yet are listed in `signoff/pending` with their reasons. The noise of the clocked channel is an estimate from .noise with the switch held on.
+
+The same benches on the schematic conveyor, and the effect of the drawn cell, are in `doc/notes/layout.md`. The drawn conveyor passes DRC, LVS and its tracking row in `signoff run signoff/ccii.toml`.
 
 ## Use
 
