@@ -138,8 +138,17 @@ failing cases, and F1 to F5 from the review of the first cut.
        their copies carried 0.1 uA against a 1.13 uA peak, in weak
        inversion.
      - Serious
-     - F2_FIX
-     - Project row thd_mismatch on 30 fixed-seed samples at tt. F2_COVER
+     - Four attempts on sizes alone, recorded in the conveyor note: X
+       devices, copies and mirrors grew to 50/2.5 (PMOS) and 50/5 (NMOS) with
+       8/8 and 8/16 mirrors, and the quiescent current rose to 0.18 uA. The
+       worst sample improved to -40.2 dB on the schematic (-38.3 dB
+       extracted). The row is still missed, because a third of the copy
+       mismatch would need about ten times the area, which the cutoff
+       window, the noise row and crossover distortion rule out. It stands in
+       the pending list with its best figures.
+     - Project row thd_mismatch on 30 fixed-seed samples at tt.
+       The run prints every sample, and the README gives the worst and the
+       median.
    * - F3
      - The degeneration resistors XRB1 and XRB2 under each folding mirror are
        res_xhigh_po and silent in .noise, and the ``noise`` bench added only a
