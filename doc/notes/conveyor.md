@@ -51,7 +51,7 @@ The row is still missed by 9.8 dB in the worst sample, and the median is 1.7 dB 
 
 Meeting -50 dB in every sample needs the copy part near -56 dB in the worst one, so about a third of today's copy mismatch. On sizes alone that takes about ten times the X and copy area at this quiescent current, which the cutoff window, the noise row and the crossover distortion all rule out. The row stays open.
 
-On the drawn and extracted conveyor, `signoff run signoff/kowsef.toml` gave a worst sample of -38.3 dB, a median of -44.5 dB and 24 of 30 samples above -50 dB. The drawn devices are split into units that take their mismatch draws one by one, so the samples are not the schematic's, and the offset sigma rose from 4.6 to 5.5 mV in the same run. The kit's threshold mismatch scales with the inverse square root of the gate area, so the split alone should not widen the spread. Whether the wiring or the draws make the difference was not run down, and the row stays open with both sets of figures.
+On the drawn and extracted conveyor, `signoff run signoff/kowsef.toml` gave a worst sample of -38.3 dB, a median of -44.5 dB and 24 of 30 samples above -50 dB. The drawn devices are split into units that take their mismatch draws one by one, so the samples are not the schematic's, and the same run gave an offset sigma of 5.5 mV against 4.6 mV on the schematic. The kit's threshold mismatch scales with the inverse square root of the gate area, so the split alone should not widen the spread. Whether the wiring or the draws make the difference was not run down, and the row stays open with both sets of figures.
 
 ## Output noise of 96 uV in the channel
 The first conveyor gave 95.8 uV at tt and 96.2 uV at ss_hot in the `noise` bench, against 60 uV. Flicker noise dominated: the folding-stage bottom mirror (32 uV from each device of the first biquad conveyor, whose noise reaches vout with gain R/Rq), the X NMOS device and its ZP copy, the W=2 L=4 top sources and the input pairs. The mirror got W=6 L=14 with about 250 kOhm of source degeneration, the top sources became W=8 L=16 devices on a local diode, the NMOS X device and its copies went from W=20 L=2 to W=40 L=4 at the same W/L, and the NMOS input pair doubled to 90 um^2. The channel then gave 48.3 uV at tt and 48.4 uV at ss_hot, and the output offset sigma fell from 9.3 to 4.1 mV. The higher quiescent current taken for mismatch later raised the noise to 56.0 uV at tt and 57.0 uV at ss_hot.

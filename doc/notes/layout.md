@@ -50,7 +50,7 @@ Metal4 crosses every stub and track, so each track runs only from its terminals 
 
 ## Parasitics
 
-The first floor plan stacked NMOS, PMOS, the PMOS pair and the capacitors in that order and ran every net that left its channel on a metal2 spine right of the cell, with each track drawn to the spine field. fao, for example, ran from the bottom row to the capacitors, about 500 um, and the extracted cell cost the conveyor loop about 3 degrees of phase margin at ss_hot. The present floor plan and the local metal4 spines are the answer to that.
+The first floor plan stacked NMOS, PMOS, the PMOS pair and the capacitors in that order and ran every net that left its channel on a metal2 spine right of the cell, with each track drawn to the spine field. fao, for example, ran from the bottom row to the capacitors, about 500 um, and the extracted cell cost the conveyor loop about 3 degrees of phase margin at ss_hot. The present floor plan and the local metal4 spines are the answer to that. The runs in this section were made while the conveyor was being resized: "present sizes" are the second conveyor's (0.1 uA) and "larger X devices" a trial set. The final conveyor's figures are in the section on extracted against schematic figures below.
 
 Capacitance on each net, the sum of every capacitor that `signoff extract signoff/ccii.toml ccii` writes on it, in fF:
 
@@ -89,7 +89,7 @@ The wiring itself on fao therefore fell from about 117 fF to 62 fF.
 | lp_q (ac.q) | 0.62 to 0.80 | present | 0.7236 | 0.7144 | 0.7194 |
 | lp_q | 0.62 to 0.80 | larger X | 0.7359 | 0.7255 | 0.7311 |
 
-The worst margin is in every case the first biquad conveyor's loop at mid level (pm_first_mid_deg). With the present sizes the cutoff at ss_hot still misses, on the schematic as well (see Cutoff at ss_hot).
+The worst margin is in every case the first biquad conveyor's loop at mid level (pm_first_mid_deg). With the present sizes the cutoff at ss_hot still missed, on the schematic as well. The final conveyor and re-centred capacitors meet it (see below).
 
 To see where the margin goes, we reran the loop deck of the present cell's run folder in ngspice for the first conveyor at mid level only, after deleting groups of capacitors from its extracted netlist, and measured it with `benches/measure.py loop`. The ac deck was treated the same way.
 
@@ -117,65 +117,27 @@ On the first cut of this floor plan, with the PMOS pair in four units of 3.75 um
 
 ## Sign-off of the cell
 
-`signoff run signoff/ccii.toml` gave SIGNOFF PASS on this floor plan, with the present sizes and, in a copy of the project, with the larger X devices:
-
-| Check | Present sizes | Larger X devices |
-|---|---|---|
-| drc | no violation in the kit's KLayout deck and Magic's full rules | same |
-| lvs | 81 devices and 11 ports match | same |
-| pex | 4975 fF of wiring capacitance | 5963 fF |
-| Area | 130.8 um by 543.8 um, 71,095 um2 | 225.7 um by 539.8 um, 121,830 um2 |
-| tracking, extracted | 0.043 to 0.148 mV over tt, ss_cold, ss_hot, ff_cold (worst at ss_hot), limit 5 mV | 0.051 to 0.084 mV (worst at ff_cold) |
-| capacitor_via fault | caught by lvs | caught by lvs |
-
-The first floor plan took 82,111 um2 with the present sizes and 142,837 um2 with the larger X devices. Most of the area is still routing channels, and the cell was not compacted.
+`signoff run signoff/ccii.toml` on the final conveyor (0.18 uA quiescent current, X devices 50/2.5 and 50/5) gave SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched, the tracking row met on the extracted cell at the four corners, and the capacitor_via fault caught by LVS. The cell is 73,133 um2. During the work on this floor plan the same run passed with the second conveyor's sizes (71,095 um2, 4975 fF of wiring) and with a larger trial set (121,830 um2, 5963 fF), and the first floor plan took 82,111 um2 with the second conveyor. Most of the area is still routing channels, and the cell was not compacted.
 
 ## Extracted against schematic
 
-The figures in this section and the next were taken on the first floor plan, with the sizes of that time, and were not rerun on this one.
+`signoff/kowsef.toml` simulates the channel with the three conveyors extracted from `build/layout/ccii.gds` (capacitance only) and the bias block and follower as schematics. The table compares one `signoff run signoff/kowsef.toml` (extracted) with `signoff sim signoff/kowsef.toml ac thd track loop noise idd channel tempco --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --schematic` on the same sources. Each cell gives schematic / extracted, the worst of the bench's figures at that corner.
 
-`signoff/kowsef.toml` simulates the channel with the conveyor extracted from `build/layout/ccii.gds` (capacitance only) and the bias block and follower as schematics. Each bench was run once with `signoff sim signoff/kowsef.toml BENCH --corner tt --samples 0`, then again with `--schematic`. Times are wall-clock for the whole command on one core, extraction included.
-
-| Figure | Limit | Schematic | Extracted | Time, schematic | Time, extracted |
-|---|---|---|---|---|---|
-| ac.f3db_khz | 3.75 to 6.25 | 4.7825 | 4.7484 | 2 s | 11 s |
-| ac.q | 0.62 to 0.80 | 0.737 | 0.7273 | | |
-| thd.thd_db | at most -50 | -57.43 | -57.29 | 15 s | 39 s |
-| track.track_err_mv | at most 5 | 0.168 | 0.179 | 8 s | 18 s |
-| loop.pm_deg, worst | at least 55 | 65.69 | 62.42 | 45 s | 134 s |
-| loop.follower_pm_deg, worst | at least 55 | 63.97 | 63.95 | | |
-| noise.noise_uv | at most 60 | 47.61 | 46.92 | 9 s | 33 s |
-| offset.offset_mv, no mismatch | | -0.052 | -0.054 | 9 s | 23 s |
-| offset.offset_mv, sigma of 30 samples (`--samples 30`) | at most 10 | 4.12 | 4.48 | 248 s | 607 s |
-| idd.idd_ua | at most 20 | 14.65 | 14.71 | 13 s | 33 s |
-| channel.gain_db | -0.5 to 0.5 | 0.046 | 0.046 | 21 s | 49 s |
-| channel.alias_db | at least 13 | 20.54 | 20.49 | | |
-| tempco.f3db_khz | 3.75 to 6.25 | 4.7857 | 4.7515 | 23 s | 56 s |
-| tempco.q | 0.62 to 0.80 | 0.7355 | 0.7259 | | |
-| tempco.gain_db | -0.5 to 0.5 | 0.044 | 0.044 | | |
-
-The wiring costs the conveyor loop about 3 degrees of phase margin and lowers Q by 1.3 % and the cutoff by 0.7 %. The other figures move by less than 1.5 % of their limits. The offset sigma rises by 9 %. The drawn units take their mismatch draws one by one, so the samples are not the schematic's, and 9 % is within the spread of a sigma from 30 samples (about 13 %). The tempco bench scales the res_xhigh_po lengths of the extracted netlist as well: it reported 8 instances in both runs, four in the extracted conveyor and four in the bias block.
-
-## Corners on the extracted cell
-
-The faults check of `signoff run signoff/kowsef.toml --only faults` first runs every row clean, at every corner, with the extracted conveyor, so that run gives the figures below. It took 51 minutes, most of it in the 30 thd_mismatch samples. The schematic figures are from `signoff sim --schematic`, ac at the four corners and loop at ss_hot.
-
-| Row | Limit | Schematic | Extracted | Worst corner |
+| Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lp_f3db | 3.75 to 6.25 kHz | 3.7457 to 6.2447 | 3.7219 to 6.1958 | ss_hot, missed on both |
-| lp_q | 0.62 to 0.80 | 0.7248 to 0.7659 | 0.7157 to 0.7621 | ss_cold |
-| conveyor_pm, ss_hot | at least 55 deg | 60.18 | 56.89 | ss_hot |
-| thd | at most -50 dB | | -54.56 | ss_cold |
-| tracking | at most 5 mV | | 0.228 | ff_cold |
-| channel_gain | -0.5 to 0.5 dB | | 0.031 to 0.088 | ss_cold |
-| lp_f3db_silicon | 3.75 to 6.25 kHz | | 3.7817 to 6.1432 | ss_hot |
-| lp_q_silicon | 0.62 to 0.80 | | 0.6872 to 0.7799 | ss_cold |
-| channel_gain_silicon | -0.5 to 0.5 dB | | -0.004 to 0.127 | ss_cold |
-| thd_mismatch (pending) | at most -50 dB | | -35.97, 24 of 30 samples out | tt |
+| Cutoff (kHz) | 4.802 / 4.785 | 3.957 / 3.948 | 3.768 / 3.754 | 6.268 / 6.242 |
+| Cutoff, coefficient restored (kHz) | 4.805 / 4.788 | 3.912 / 3.903 | 3.815 / 3.803 | 6.216 / 6.191 |
+| Q | 0.7379 / 0.7327 | 0.7629 / 0.7597 | 0.7275 / 0.7225 | 0.742 / 0.7367 |
+| Q, coefficient restored | 0.7364 / 0.7313 | 0.7821 / 0.7786 | 0.694 / 0.6896 | 0.7582 / 0.7523 |
+| THD (dB) | -57.56 / -57.15 | -54.9 / -54.44 | -55.41 / -55.06 | -60.16 / -59.68 |
+| Tracking error (mV) | 0.071 / 0.076 | 0.046 / 0.051 | 0.068 / 0.067 | 0.079 / 0.083 |
+| Conveyor phase margin, lowest (deg) | 67.38 / 66.47 | 65.54 / 64.46 | 64.56 / 63.62 | 66.24 / 65.37 |
+| Output noise (uV) | 56.8 / 56.69 |  | 55.21 / 55.14 |  |
+| Channel gain (dB) | 0.047 / 0.047 | 0.089 / 0.09 | 0.064 / 0.064 | 0.031 / 0.032 |
 
-## Cutoff at ss_hot
+The drawn cell lowers the cutoff by 0.2 to 0.4 % and Q by 0.4 to 0.8 %, costs about 1 degree of conveyor phase margin, and moves THD by under 0.5 dB. The biquad's capacitors were re-centred on the extracted figures, which puts the cutoff 0.1 % inside the window at both ss_hot and ff_cold. The schematic therefore reads 6.268 kHz at ff_cold, outside the window, and the extracted cell is the one that is signed off.
 
-lp_f3db misses at ss_hot with the present sizes on the schematic (3.7368 kHz) and on the extracted cell (3.7265 kHz), so the drawn cell is not its first cause. The plain R C spread leaves almost no room: on the first floor plan the extracted cutoff spanned 1.665 to 1 over the corners against the window's 1.667 to 1. This floor plan brings the extracted cutoff at ss_hot within 0.28 % of the schematic's, and most of that gap comes from the plate term of the compensation capacitors and from the port nets. A fix needs the biquad's Q or capacitors re-centred. With the larger X devices the cutoff at ss_hot is 3.7667 kHz on the schematic and 3.7547 kHz extracted, just inside the limit.
+In the first floor plan (the second conveyor at 0.1 uA), each bench was also timed at tt. The extracted runs took two to three times as long as the schematic ones, for example 134 s against 45 s for `loop` and 607 s against 248 s for `offset` on 30 samples, on one core. The whole `signoff run signoff/kowsef.toml` on the final design took 338 s on eight cores.
 
 ## Tracking sweep on the extracted cell
 
