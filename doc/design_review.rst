@@ -111,11 +111,12 @@ failing cases, and F1 to F5 from the review of the first cut.
        -3 dB point also moves with Q. If Q rises by about 2 % at the high-RC
        corner and falls at the low one, both ends pass.
      - Minor
-     - R1 and R2 are res_high_po, which the kit spreads less than the
-       res_xhigh_po of Rq, so Q rises with R C. Rq and C were re-centred. The
-       runs are in the cutoff note in ``doc/notes``.
-     - lp_f3db and lp_q rows at every corner, met with 2.2 % of margin at
-       both RC extremes.
+     - R1 is res_high_po, which the kit spreads less than the res_xhigh_po of
+       Rq, so Q rises with R C. R2 is res_xhigh_po beside R0 since F1. Rq and
+       C were re-centred on the drawn conveyor. The runs are in the cutoff
+       note in ``doc/notes``.
+     - lp_f3db and lp_q rows at every corner on the extracted conveyor, met
+       with 0.1 % of margin at ss_hot and ff_cold.
    * - F1
      - ngspice drops the res_xhigh_po body's temperature coefficient, so R0
        and Rq were flat with temperature while R1 and R2 of res_high_po were

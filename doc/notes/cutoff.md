@@ -34,3 +34,18 @@ We moved R2 to res_xhigh_po of the same length as R0, so the gain R2/R0 is a rat
 | `tempco` (coefficient restored) | channel gain (dB) | 0.044 | 0.127 | -0.002 | 0.044 |
 
 Every coefficient-restored row is met. The plain cutoff spans 1.6665 to 1 against the window's 1.667, so it misses ss_hot by 0.002 kHz before re-centring and has almost no margin after. With one material for R1 and R2 the plain span would be the kit's full R C span of 1.70, and with R1 and R2 both of res_high_po the silicon Q fails. The final centring is done on the extracted conveyor.
+
+## Centred on the drawn conveyor
+
+The final conveyor (0.18 uA quiescent current, larger X devices) and its drawn cell moved the plain cutoff to 3.7338 kHz at ss_hot and 6.2073 kHz at ff_cold, a span of 1.6625 to 1, so the ss_hot corner missed. C1 and C2 were scaled together by 0.9944 (plates of 99.32 um), which leaves Q alone. One `signoff run signoff/kowsef.toml` on the extracted conveyor then gave:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cutoff, coefficient dropped (kHz) | 4.785 | 3.948 | 3.754 | 6.242 |
+| Q, coefficient dropped | 0.733 | 0.760 | 0.723 | 0.737 |
+| cutoff, coefficient restored (kHz) | 4.788 | 3.903 | 3.803 | 6.191 |
+| Q, coefficient restored | 0.731 | 0.779 | 0.690 | 0.752 |
+| channel gain, coefficient restored (dB) | 0.046 | 0.128 | -0.001 | 0.045 |
+
+The plain cutoff has 0.1 % of margin at both ends. That is all that the kit's R C spread leaves with these materials, so the cutoff must be re-centred whenever the conveyor or its layout changes.
+
