@@ -211,21 +211,10 @@ def write_deck(folder, header, netlist, temperature_c, corner_res, template=DECK
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Output noise with every res_xhigh_po body's thermal noise added.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--temp", type=float, default=None)
-    parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES"))
+    tempco.add_run_arguments(parser)
     args = parser.parse_args(argv)
     try:
-        for name in ("dir", "header", "netlist", "res"):
-            if not getattr(args, name):
-                raise ScaleError(f"no {name} (SIGNOFF_{name.upper()} or --{name})")
-        temperature = args.temp
-        if temperature is None:
-            if "SIGNOFF_TEMP" not in os.environ:
-                raise ScaleError("no temperature (SIGNOFF_TEMP or --temp)")
-            temperature = float(os.environ["SIGNOFF_TEMP"])
+        temperature = tempco.run_temperature(args)
         folder = os.path.abspath(args.dir)
         deck, resistors = write_deck(folder, os.path.abspath(args.header), os.path.abspath(args.netlist),
                                      temperature, args.res)

@@ -280,25 +280,36 @@ def run(run_folder, header, netlist, temperature_c, corner_res):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="ac and channel benches with the res_xhigh_po temperature coefficient restored.")
+def add_run_arguments(parser):
+    """The run folder, header, netlist, temperature and resistor corner, from signoff's environment."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES"))
+
+
+def run_temperature(args):
+    """Check that every run input is given, and return the corner's temperature."""
+    for name in ("dir", "header", "netlist", "res"):
+        if not getattr(args, name):
+            raise ScaleError(f"no {name} (SIGNOFF_{name.upper()} or --{name})")
+    temperature = args.temp
+    if temperature is None:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise ScaleError("no temperature (SIGNOFF_TEMP or --temp)")
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    return temperature
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ac and channel benches with the res_xhigh_po temperature coefficient restored.")
+    add_run_arguments(parser)
     parser.add_argument("--deck", help="run this deck alone and print what it prints")
     parser.add_argument("--post", choices=["ac", "loop", "track"], help="figures of the --deck run from measure.py")
     args = parser.parse_args(argv)
     try:
-        for name in ("dir", "header", "netlist", "res"):
-            if not getattr(args, name):
-                raise ScaleError(f"no {name} (SIGNOFF_{name.upper()} or --{name})")
-        temperature = args.temp
-        if temperature is None:
-            if "SIGNOFF_TEMP" not in os.environ:
-                raise ScaleError("no temperature (SIGNOFF_TEMP or --temp)")
-            temperature = float(os.environ["SIGNOFF_TEMP"])
+        temperature = run_temperature(args)
         if args.post and not args.deck:
             raise ScaleError("--post needs --deck")
         paths = (os.path.abspath(args.dir), os.path.abspath(args.header), os.path.abspath(args.netlist))

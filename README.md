@@ -20,7 +20,7 @@ With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is Rq/R and t
 | C1, C2 | 76 pF, four plates each | cap_mim_m3_1 |
 | iref | 0.5 uA | from the bench |
 
-R2 is the same resistor as R0, so the gain is a ratio of one material over the corners and over temperature. R1 is res_high_po, which the kit spreads less than res_xhigh_po, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). Rq is above 0.707 R because each conveyor copies the current of its compensation capacitors on x to Z, which lowers Q by about 7 % (the `ac` bench on the schematic gave Q = 0.657 at tt with Rq = 315 kOhm).
+R2 is the same resistor as R0, so the gain is a ratio of one material over the corners and over temperature. R1 is res_high_po, which the kit spreads less than res_xhigh_po, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). Rq is above 0.707 R because each conveyor copies the current of its compensation capacitors on x to Z, which lowers Q by about 7 % (with the second conveyor and Rq = 315 kOhm, the `ac` bench on the schematic gave Q = 0.657 at tt, in the runs recorded in `doc/notes/cutoff.md`).
 
 ## Blocks
 
@@ -63,7 +63,7 @@ ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "rest
 | Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 5.522 | | | |
 | THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -38.3, median -44.47, 6 of 30 met | | | |
 
-Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.1 % at ss_hot and ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The stretch rows are not met: THD at tt is -57.2 dB against -60 dB, and noise is 56.7 uV against 40 uV. The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails, because P-to-N copy mismatch of the conveyors' X devices and copies makes second harmonic (see `doc/notes/conveyor.md`). That row, the model's agreement row, the crossings where the cutoff leaves its window and the parts not built yet are listed in `signoff/pending` with their reasons. The noise of the clocked channel is an estimate from .noise with the switch held on.
+Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.1 % at ss_hot and ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The stretch rows are not met in the same run: THD at tt is -57.2 dB against -60 dB, and noise is 56.7 uV against 40 uV. The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails, because P-to-N copy mismatch of the conveyors' X devices and copies makes second harmonic (see `doc/notes/conveyor.md`). That row, the stretch rows, the model's agreement row, the crossings where the cutoff leaves its window and the parts not built yet are listed in `signoff/pending` with their reasons. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
 The same benches on the schematic conveyor, and the effect of the drawn cell, are in `doc/notes/layout.md`. The drawn conveyor passes DRC, LVS and its tracking row in `signoff run signoff/ccii.toml`.
 
