@@ -325,29 +325,67 @@ def run_channel(folder):
     print(f"held_samples = {figures['held_samples']}")
 
 
+def resistor_transfers(folder):
+    """(name, frequency, transimpedance, resistance) of every res_xhigh_po body in a noise run."""
+    resistors = read_table(os.path.join(folder, "resistors.txt"), min_rows=1)
+    names = [name for name in resistors if name != "index"]
+    if not names:
+        raise MeasureError("no resistor values")
+    result = []
+    for name in names:
+        transfer = read_table(os.path.join(folder, f"noise_{name}.txt"), complex_columns=True)
+        vectors = [key for key in transfer if key != "frequency"]
+        if len(vectors) != 1:
+            raise MeasureError(f"noise_{name}.txt must hold one transfer")
+        result.append((name, column(transfer, "frequency").real, transfer[vectors[0]], float(resistors[name][-1])))
+    return result
+
+
+def write_density(folder, temperature_c, transfers):
+    """Write density.txt, the total output density in V/sqrt(Hz) on the points of the .noise sweep.
+
+    The .noise spectrum is added in power to 4kT/R of every res_xhigh_po body through its
+    transimpedance. The AC sweeps of the bodies end on 5 kHz while .noise keeps to whole steps
+    of its decade grid (the last is 4.47 kHz), so each transimpedance magnitude is interpolated
+    on log frequency onto the .noise points. The table stops below 5 kHz, and a caller that
+    needs the density higher up extends it.
+    """
+    spectrum = read_table(os.path.join(folder, "noise_spectrum.txt"))
+    frequency = column(spectrum, "frequency")
+    power = column(spectrum, "onoise_spectrum") ** 2
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise_spectrum.txt: frequency must be positive and rising")
+    kelvin = temperature_c + 273.15
+    for name, points, transimpedance, resistance in transfers:
+        if points[0] <= 0 or np.any(np.diff(points) <= 0):
+            raise MeasureError(f"noise_{name}.txt: frequency must be positive and rising")
+        if points[0] > frequency[0] * (1 + 1e-9) or points[-1] < frequency[-1] * (1 - 1e-9):
+            raise MeasureError(f"noise_{name}.txt does not cover the .noise sweep")
+        if resistance <= 0:
+            raise MeasureError(f"resistance of {name} must be positive")
+        gain = np.interp(np.log(frequency), np.log(points), np.abs(transimpedance))
+        power = power + 4 * BOLTZMANN * kelvin / resistance * gain ** 2
+    with open(os.path.join(folder, "density.txt"), "w") as handle:
+        handle.write("frequency density\n")
+        for point, value in zip(frequency, np.sqrt(power)):
+            handle.write(f"{point:.10e} {value:.10e}\n")
+
+
 def run_noise(folder, temperature_c, low=10.0, high=5e3):
     total = read_table(os.path.join(folder, "noise_total.txt"), min_rows=1)
     transistors = float(column(total, "onoise_total")[-1]) if "onoise_total" in total else None
     if transistors is None or transistors <= 0:
         raise MeasureError("no integrated .noise figure")
-    resistors = read_table(os.path.join(folder, "resistors.txt"), min_rows=1)
+    transfers = resistor_transfers(folder)
     power = transistors ** 2
-    names = [name for name in resistors if name != "index"]
-    if not names:
-        raise MeasureError("no resistor values")
-    for name in names:
-        transfer = read_table(os.path.join(folder, f"noise_{name}.txt"), complex_columns=True)
-        frequency = column(transfer, "frequency").real
-        vectors = [key for key in transfer if key != "frequency"]
-        if len(vectors) != 1:
-            raise MeasureError(f"noise_{name}.txt must hold one transfer")
-        part = thermal_noise_squared(frequency, transfer[vectors[0]], float(resistors[name][-1]),
-                                     temperature_c, low, high)
+    for name, frequency, transimpedance, resistance in transfers:
+        part = thermal_noise_squared(frequency, transimpedance, resistance, temperature_c, low, high)
         print(f"noise_{name}_uv = {math.sqrt(part) * 1e6:.3f}")
         power += part
     print(f"noise_spice_uv = {transistors * 1e6:.3f}")
     print(f"noise_added_uv = {math.sqrt(power - transistors ** 2) * 1e6:.3f}")
     print(f"noise_uv = {math.sqrt(power) * 1e6:.3f}")
+    write_density(folder, temperature_c, transfers)
 
 
 def run_track(folder, reference_v=0.9, low=0.3, high=1.5):

@@ -9,7 +9,7 @@ VCLOCKB clockb 0 0
 * The kit's res_xhigh_po body is noiseless in .noise and flat in temperature. benches/noise.py
 * runs this deck on copies whose res_xhigh_po lengths carry the body's coefficient, with a unit AC
 * current across every such body and a replica of each, and measure.py adds 4kT/R through each
-* transimpedance.
+* transimpedance, to the integrated figure and to the density table.
 
 .control
 set num_threads=1
@@ -17,6 +17,8 @@ set wr_singlescale
 set wr_vecnames
 
 noise v(vout) vlna dec 20 10 5k
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 echo "index onoise_total" > noise_total.txt
 echo "0 $&onoise_total" >> noise_total.txt

@@ -223,15 +223,47 @@ def test_thermal_noise_of_a_plain_resistor():
     assert math.sqrt(part) == pytest.approx(9.09e-6, rel=5e-3)
 
 
+def noise_run(folder, spectrum_top=math.log10(5e3)):
+    frequency = np.logspace(1, math.log10(5e3), 51)
+    write_table(folder / "noise_total.txt", ["index", "onoise_total"], [[0, 30e-6]])
+    write_table(folder / "resistors.txt", ["index", "rone", "rtwo"], [[0, 1e6, 4e6]])
+    write_complex(folder / "noise_rone.txt", frequency, [("v(vout)", np.full(51, 1e6 + 0j))])
+    write_complex(folder / "noise_rtwo.txt", frequency, [("v(vout)", 2e6j * np.log10(frequency))])
+    spectrum = np.logspace(1, spectrum_top, 41)
+    write_table(folder / "noise_spectrum.txt", ["frequency", "onoise_spectrum"],
+                np.column_stack([spectrum, np.linspace(1e-7, 3e-7, 41)]))
+    return spectrum
+
+
 def test_noise_adds_resistors_in_power(tmp_path):
     frequency = np.logspace(1, math.log10(5e3), 51)
-    write_table(tmp_path / "noise_total.txt", ["index", "onoise_total"], [[0, 30e-6]])
-    write_table(tmp_path / "resistors.txt", ["index", "rone", "rtwo"], [[0, 1e6, 4e6]])
-    write_complex(tmp_path / "noise_rone.txt", frequency, [("v(vout)", np.full(51, 1e6 + 0j))])
-    write_complex(tmp_path / "noise_rtwo.txt", frequency, [("v(vout)", np.full(51, 2e6 + 0j))])
+    noise_run(tmp_path)
     lines = run_capture(lambda: measure.run_noise(str(tmp_path), 27.0))
-    one = 4 * 1.380649e-23 * 300.15 * 1e6 * (5e3 - 10)
-    assert lines["noise_uv"] == pytest.approx(math.sqrt(30e-6 ** 2 + 2 * one) * 1e6, rel=1e-3)
+    kt = 4 * 1.380649e-23 * 300.15
+    one = kt * 1e6 * (5e3 - 10)
+    two = np.trapezoid(kt / 4e6 * (2e6 * np.log10(frequency)) ** 2, frequency)
+    assert lines["noise_uv"] == pytest.approx(math.sqrt(30e-6 ** 2 + one + two) * 1e6, rel=1e-3)
+
+
+def test_density_adds_resistors_on_the_noise_points(tmp_path):
+    spectrum = noise_run(tmp_path, spectrum_top=3.65)
+    run_capture(lambda: measure.run_noise(str(tmp_path), 70.0))
+    table = measure.read_table(str(tmp_path / "density.txt"))
+    assert list(table) == ["frequency", "density"]
+    assert table["frequency"] == pytest.approx(spectrum, rel=1e-9)
+    kt = 4 * 1.380649e-23 * 343.15
+    resistors = kt * 1e6 + kt / 4e6 * (2e6 * np.log10(spectrum)) ** 2
+    expected = np.sqrt(np.linspace(1e-7, 3e-7, 41) ** 2 + resistors)
+    assert table["density"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_density_needs_transfers_that_cover_the_spectrum(tmp_path):
+    noise_run(tmp_path, spectrum_top=3.8)
+    with pytest.raises(MeasureError):
+        run_capture(lambda: measure.run_noise(str(tmp_path), 27.0))
+    os.remove(tmp_path / "noise_spectrum.txt")
+    with pytest.raises(MeasureError):
+        run_capture(lambda: measure.run_noise(str(tmp_path), 27.0))
 
 
 def test_noise_needs_every_transfer(tmp_path):
