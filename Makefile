@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
 CROSSING_BENCHES := ccii_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
 
-.PHONY: all build picture channel block overdrive crossings test pytest signoff
+.PHONY: all build picture channel block overdrive crossings temperature plots test pytest signoff
 
 all: channel
 
@@ -58,6 +58,19 @@ crossings: build
 	  --out build/crossings > build/crossings.log 2>&1; cat build/crossings.log; \
 	  $(PYTHON) doc/records_table.py crossings build/crossings/spec > build/crossings.md; code=$$?; \
 	  cat build/crossings.md; [ $$code = 0 ] && ! grep -q "not measured" build/crossings.log
+
+# Cutoff, Q and gain of the tempco bench over 0 to 70 C at typical process. A missed row is a
+# result here, so the target fails only when the table lacks a figure.
+TEMPERATURES := 0,10,20,30,40,50,60,70
+temperature: build
+	@mkdir -p build; $(SIGNOFF) sim signoff/kowsef.toml tempco --corner tt --samples 0 --at temp=$(TEMPERATURES) \
+	  --out build/temperature > build/temperature.log 2>&1; cat build/temperature.log; \
+	  $(PYTHON) doc/plots.py --table --temperature build/temperature
+
+# DATASHEET PLOTS
+# Drawn into doc/plots/ from the last sign-off run, the temperature run and the records.
+plots:
+	$(PYTHON) doc/plots.py build/signoff/kowsef/spec build/records --temperature build/temperature --out doc/plots
 
 test: pytest signoff
 

@@ -77,6 +77,8 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
     make crossings  # each block's shortest bench at the crossings of the specification's ranges
     make overdrive  # recovery and supply peak after a 2 Vpp burst at the four corners
     make picture    # redraw doc/ccii_layout.png from the drawn conveyor
+    make temperature    # the tempco bench at typical over 0 to 70 C, printed as a table
+    make plots      # redraw the curves in doc/plots/ from the last sign-off run, the temperature run and the records (needs matplotlib)
     make block BENCH=ccii_track CORNER=ss_hot    # one block testbench from benches/blocks/
 
 `make` leaves out the mismatch samples and fails only when a bench gives no figure. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
