@@ -237,12 +237,20 @@ def alias_frequency(frequency, sample_rate):
 # NOISE
 
 def integrate_density(frequency, density_squared, low, high):
-    """Integral of a power density over [low, high], trapezoids on the sweep's points."""
+    """Integral of a power density over [low, high], trapezoids on the sweep's points.
+
+    The density at each band edge is interpolated on log frequency, because a decade sweep
+    rarely lands on the edges.
+    """
     frequency = np.asarray(frequency, dtype=float)
+    density_squared = np.asarray(density_squared, dtype=float)
     if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
         raise MeasureError("the sweep does not cover the band")
-    keep = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
-    return float(np.trapezoid(np.asarray(density_squared)[keep], frequency[keep]))
+    inside = (frequency > low) & (frequency < high)
+    edges = np.interp(np.log([low, high]), np.log(frequency), density_squared)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    values = np.concatenate(([edges[0]], density_squared[inside], [edges[1]]))
+    return float(np.trapezoid(values, points))
 
 
 def thermal_noise_squared(frequency, transimpedance, resistance, temperature_c, low, high):
@@ -372,10 +380,11 @@ def write_density(folder, temperature_c, transfers):
 
 
 def run_noise(folder, temperature_c, low=10.0, high=5e3):
-    total = read_table(os.path.join(folder, "noise_total.txt"), min_rows=1)
-    transistors = float(column(total, "onoise_total")[-1]) if "onoise_total" in total else None
-    if transistors is None or transistors <= 0:
-        raise MeasureError("no integrated .noise figure")
+    spectrum = read_table(os.path.join(folder, "noise_spectrum.txt"))
+    transistors = math.sqrt(integrate_density(column(spectrum, "frequency"),
+                                              column(spectrum, "onoise_spectrum") ** 2, low, high))
+    if transistors <= 0:
+        raise MeasureError("no .noise figure")
     transfers = resistor_transfers(folder)
     power = transistors ** 2
     for name, frequency, transimpedance, resistance in transfers:

@@ -172,7 +172,7 @@ def resistor_lines(resistors, factor):
     control.append("echo \"0 " + " ".join(f"$&r{k}" for k in range(len(resistors))) + "\" >> resistors.txt")
     control.append("save v(vout)")
     for k, name in enumerate(names):
-        control += [f"alter @inoise{k}[acmag] = 1", "ac dec 20 10 5k",
+        control += [f"alter @inoise{k}[acmag] = 1", "ac dec 20 10 5.1k",
                     f"wrdata noise_{name}.txt v(vout)", f"alter @inoise{k}[acmag] = 0"]
     return netlist, control
 

@@ -16,12 +16,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-noise v(vout) vlna dec 20 10 5k
+* The sweep runs past 5 kHz, because its decade grid has no point on 5 kHz, and measure.py
+* integrates the spectrum up to 5 kHz exactly.
+noise v(vout) vlna dec 20 10 5.1k
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
-setplot noise2
-echo "index onoise_total" > noise_total.txt
-echo "0 $&onoise_total" >> noise_total.txt
 alter @vlna[acmag] = 0
 .endc
 .end

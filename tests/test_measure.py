@@ -223,42 +223,58 @@ def test_thermal_noise_of_a_plain_resistor():
     assert math.sqrt(part) == pytest.approx(9.09e-6, rel=5e-3)
 
 
-def noise_run(folder, spectrum_top=math.log10(5e3)):
-    frequency = np.logspace(1, math.log10(5e3), 51)
-    write_table(folder / "noise_total.txt", ["index", "onoise_total"], [[0, 30e-6]])
+def decade_grid(top):
+    """The points of an ngspice "dec 20 10 top" sweep."""
+    return 10 ** (1 + np.arange(int(math.floor(20 * (math.log10(top) - 1) + 1e-9)) + 1) / 20)
+
+
+def noise_run(folder, spectrum_top=5.1e3):
+    frequency = decade_grid(5.1e3)
     write_table(folder / "resistors.txt", ["index", "rone", "rtwo"], [[0, 1e6, 4e6]])
-    write_complex(folder / "noise_rone.txt", frequency, [("v(vout)", np.full(51, 1e6 + 0j))])
+    write_complex(folder / "noise_rone.txt", frequency, [("v(vout)", np.full(frequency.size, 1e6 + 0j))])
     write_complex(folder / "noise_rtwo.txt", frequency, [("v(vout)", 2e6j * np.log10(frequency))])
-    spectrum = np.logspace(1, spectrum_top, 41)
+    spectrum = decade_grid(spectrum_top)
     write_table(folder / "noise_spectrum.txt", ["frequency", "onoise_spectrum"],
-                np.column_stack([spectrum, np.linspace(1e-7, 3e-7, 41)]))
+                np.column_stack([spectrum, np.linspace(1e-7, 3e-7, spectrum.size)]))
     return spectrum
 
 
+def test_band_edges_between_sweep_points():
+    frequency = decade_grid(5.1e3)
+    assert frequency[-1] == pytest.approx(5011.9, rel=1e-4)
+    flat = measure.integrate_density(frequency, np.full(frequency.size, 2e-14), 10.0, 5e3)
+    assert flat == pytest.approx(2e-14 * 4990, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.integrate_density(decade_grid(4.9e3), np.full(54, 2e-14), 10.0, 5e3)
+
+
 def test_noise_adds_resistors_in_power(tmp_path):
-    frequency = np.logspace(1, math.log10(5e3), 51)
-    noise_run(tmp_path)
+    spectrum = noise_run(tmp_path)
     lines = run_capture(lambda: measure.run_noise(str(tmp_path), 27.0))
     kt = 4 * 1.380649e-23 * 300.15
+    band = np.concatenate(([10.0], spectrum[(spectrum > 10) & (spectrum < 5e3)], [5e3]))
+    transistors = np.trapezoid(np.interp(np.log(band), np.log(spectrum),
+                                         np.linspace(1e-7, 3e-7, spectrum.size) ** 2), band)
     one = kt * 1e6 * (5e3 - 10)
-    two = np.trapezoid(kt / 4e6 * (2e6 * np.log10(frequency)) ** 2, frequency)
-    assert lines["noise_uv"] == pytest.approx(math.sqrt(30e-6 ** 2 + one + two) * 1e6, rel=1e-3)
+    two = np.trapezoid(kt / 4e6 * (2e6 * np.log10(band)) ** 2, band)
+    assert lines["noise_uv"] == pytest.approx(math.sqrt(transistors + one + two) * 1e6, rel=1e-3)
+    assert lines["noise_spice_uv"] == pytest.approx(math.sqrt(transistors) * 1e6, abs=1e-3)
 
 
 def test_density_adds_resistors_on_the_noise_points(tmp_path):
-    spectrum = noise_run(tmp_path, spectrum_top=3.65)
+    spectrum = noise_run(tmp_path)
     run_capture(lambda: measure.run_noise(str(tmp_path), 70.0))
     table = measure.read_table(str(tmp_path / "density.txt"))
     assert list(table) == ["frequency", "density"]
     assert table["frequency"] == pytest.approx(spectrum, rel=1e-9)
     kt = 4 * 1.380649e-23 * 343.15
     resistors = kt * 1e6 + kt / 4e6 * (2e6 * np.log10(spectrum)) ** 2
-    expected = np.sqrt(np.linspace(1e-7, 3e-7, 41) ** 2 + resistors)
+    expected = np.sqrt(np.linspace(1e-7, 3e-7, spectrum.size) ** 2 + resistors)
     assert table["density"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_density_needs_transfers_that_cover_the_spectrum(tmp_path):
-    noise_run(tmp_path, spectrum_top=3.8)
+    noise_run(tmp_path, spectrum_top=5.7e3)
     with pytest.raises(MeasureError):
         run_capture(lambda: measure.run_noise(str(tmp_path), 27.0))
     os.remove(tmp_path / "noise_spectrum.txt")
@@ -267,8 +283,8 @@ def test_density_needs_transfers_that_cover_the_spectrum(tmp_path):
 
 
 def test_noise_needs_every_transfer(tmp_path):
-    write_table(tmp_path / "noise_total.txt", ["index", "onoise_total"], [[0, 30e-6]])
-    write_table(tmp_path / "resistors.txt", ["index", "rone"], [[0, 1e6]])
+    noise_run(tmp_path)
+    os.remove(tmp_path / "noise_rtwo.txt")
     with pytest.raises(MeasureError):
         measure.run_noise(str(tmp_path), 27.0)
 

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from measure import MeasureError, column, read_table  # noqa: E402
+
+REFERENCE_HZ = 100.0
+FIT_LOW_HZ = 1e3
+FIT_HIGH_HZ = 20e3
+TRACKING_SLOPE = 0.5
+SWEEP = "v-sweep"
+PRINTED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+# SMALL-SIGNAL FITS
+
+def at_reference(table, name):
+    frequency = column(table, "frequency").real
+    if abs(frequency[0] - REFERENCE_HZ) > 1e-6 * REFERENCE_HZ:
+        raise MeasureError(f"the sweep starts at {frequency[0]:g} Hz, not {REFERENCE_HZ:g} Hz")
+    return column(table, name)[0]
+
+
+def slope_on_omega(frequency, values):
+    """Least-squares slope of values against angular frequency, through the origin, over the fit band."""
+    band = (frequency >= FIT_LOW_HZ * (1 - 1e-9)) & (frequency <= FIT_HIGH_HZ * (1 + 1e-9))
+    if np.count_nonzero(band) < 3:
+        raise MeasureError(f"fewer than three points between {FIT_LOW_HZ:g} and {FIT_HIGH_HZ:g} Hz")
+    omega = 2 * math.pi * frequency[band]
+    return float(np.sum(omega * values[band]) / np.sum(omega * omega))
+
+
+def tracking_range(level, follows, centre):
+    """Edges of the span around centre over which follows rises at least TRACKING_SLOPE per volt of level."""
+    if level.size < 5 or np.any(np.diff(level) <= 0):
+        raise MeasureError("the DC sweep must rise over at least five points")
+    if not level[0] < centre < level[-1]:
+        raise MeasureError(f"the DC sweep does not reach {centre:g} V")
+    slope = np.gradient(follows, level)
+    middle = int(np.argmin(np.abs(level - centre)))
+    if slope[middle] < TRACKING_SLOPE:
+        raise MeasureError(f"the output does not follow at {centre:g} V (slope {slope[middle]:.3f})")
+    low = middle
+    while low > 0 and slope[low - 1] >= TRACKING_SLOPE:
+        low -= 1
+    high = middle
+    while high < level.size - 1 and slope[high + 1] >= TRACKING_SLOPE:
+        high += 1
+    return float(level[low]), float(level[high])
+
+
+def positive(name, value):
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} comes out as {value:g}, which is not a positive number")
+    return value
+
+
+# CONVEYOR
+
+def conveyor_parameters(folder, vcm):
+    """X impedance and capacitance, Z current gains and output impedances, Y capacitance and tracking range.
+
+    ZP copies the X current and ZN copies it inverted. The X capacitance is taken from the part of each
+    Z current that leads the X current, so it holds every current that the X node copies to Z.
+    """
+    y_run = read_table(os.path.join(folder, "conveyor_y.txt"), complex_columns=True)
+    frequency = column(y_run, "frequency").real
+    omega = 2 * math.pi * frequency
+    x, ix = column(y_run, "v(x)"), column(y_run, "i(vix)")
+    zp, zn = column(y_run, "i(vzp)"), column(y_run, "i(vzn)")
+
+    load = positive("X load resistance", float((at_reference(y_run, "v(x)") / at_reference(y_run, "i(vix)")).real))
+    x_impedance = (1 - x) / ix
+    rx = float(x_impedance[0].real)
+    lx = slope_on_omega(frequency, x_impedance.imag)
+    alpha_p = positive("ZP current gain", float((at_reference(y_run, "i(vzp)") / at_reference(y_run, "i(vix)")).real))
+    alpha_n = positive("ZN current gain", float((-at_reference(y_run, "i(vzn)") / at_reference(y_run, "i(vix)")).real))
+    cx_p = slope_on_omega(frequency, (zp / ix).imag / (alpha_p * (x / ix).real))
+    cx_n = slope_on_omega(frequency, (-zn / ix).imag / (alpha_n * (x / ix).real))
+    cy = slope_on_omega(frequency, -column(y_run, "i(vy)").imag)
+
+    parameters = {"rx": rx, "lx": lx, "cx_p": cx_p, "cx_n": cx_n, "alpha_p": alpha_p, "alpha_n": alpha_n, "cy": cy,
+                  "load": load}
+    for pin in ("zp", "zn"):
+        run = read_table(os.path.join(folder, f"conveyor_{pin}.txt"), complex_columns=True)
+        current = column(run, f"i(v{pin})")
+        parameters[f"rz_{pin[1]}"] = positive(f"{pin.upper()} output resistance", -1 / float(at_reference(run, f"i(v{pin})").real))
+        parameters[f"cz_{pin[1]}"] = slope_on_omega(column(run, "frequency").real, -current.imag)
+
+    dc = read_table(os.path.join(folder, "conveyor_dc.txt"))
+    parameters["y_low"], parameters["y_high"] = tracking_range(column(dc, SWEEP), column(dc, "v(x)"), vcm)
+    return parameters
+
+
+# FOLLOWER AND SWITCH
+
+def printed(text, name):
+    values = [float(match.group(2)) for match in PRINTED.finditer(text) if match.group(1).lower() == name]
+    if len(values) != 1:
+        raise MeasureError(f"{name} is printed {len(values)} times, not once")
+    return values[0]
+
+
+def follower_parameters(folder, vcm):
+    """Gain, offset, swing, input capacitance and output resistance, and the switch resistance."""
+    in_run = read_table(os.path.join(folder, "follower_in.txt"), complex_columns=True)
+    out_run = read_table(os.path.join(folder, "follower_out.txt"), complex_columns=True)
+    dc = read_table(os.path.join(folder, "follower_dc.txt"))
+    level, out = column(dc, SWEEP), column(dc, "v(out)")
+    low, high = tracking_range(level, out, vcm)
+    with open(os.path.join(folder, "run.log")) as handle:
+        log = handle.read()
+    return {
+        "gain": positive("follower gain", float(at_reference(in_run, "v(out)").real)),
+        "offset": float(np.interp(vcm, level, out) - vcm),
+        "swing_low": float(np.interp(low, level, out)),
+        "swing_high": float(np.interp(high, level, out)),
+        "cin": slope_on_omega(column(in_run, "frequency").real, -column(in_run, "i(vin)").imag),
+        "rout": positive("follower output resistance", float(at_reference(out_run, "v(out)").real)),
+        "switch_ron": positive("switch resistance", printed(log, "switch_ron")),
+    }

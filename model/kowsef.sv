@@ -1,0 +1,154 @@
+// Real-number model of one KOWSEF channel, advanced by the testbench's step clock.
+
+`timescale 1ns / 1ps
+
+// CONVEYOR
+// X follows Y inside the tracking range and holds at its edges, behind the X impedance RX + s LX.
+// ZP copies the current that leaves X, through the X resistor and the X node capacitance, and ZN
+// copies it inverted. The X loop's lag is taken to first order, which holds far below its bandwidth.
+module ccii #(
+  parameter real RX      = 0.0,     // X series resistance, ohm
+  parameter real LX      = 0.0,     // X series inductance, H
+  parameter real CX_P    = 0.0,     // X node capacitance whose current reaches ZP, F
+  parameter real CX_N    = 0.0,     // and ZN
+  parameter real ALPHA_P = 1.0,     // ZP current over X current
+  parameter real ALPHA_N = 1.0,     // ZN current over X current, inverted
+  parameter real RZ_P    = 1.0e12,  // ZP output resistance, ohm
+  parameter real RZ_N    = 1.0e12,  // ZN output resistance, ohm
+  parameter real Y_LOW   = 0.0,     // tracking range, V
+  parameter real Y_HIGH  = 1.8,
+  parameter real R       = 1.0e5,   // X resistor to vcm, ohm
+  parameter real STEP    = 1.0e-7   // s
+) (
+  input  real y,       // Y now
+  input  real y_last,  // Y one step earlier
+  input  real vcm,
+  input  real zp,      // ZP and ZN pin voltages
+  input  real zn,
+  output real izp,     // currents out of the Z pins
+  output real izn
+);
+  real x, x_last, ix, slew;
+
+  function automatic real track(input real level);
+    track = level < Y_LOW ? Y_LOW : (level > Y_HIGH ? Y_HIGH : level);
+  endfunction
+
+  assign x      = track(y);
+  assign x_last = track(y_last);
+  assign slew   = (x - x_last) / STEP;
+  assign ix     = (x - vcm) / (R + RX) - LX * slew / ((R + RX) * (R + RX));
+  assign izp    =  ALPHA_P * (ix + CX_P * slew) - (zp - vcm) / RZ_P;
+  assign izn    = -ALPHA_N * (ix + CX_N * slew) - (zn - vcm) / RZ_N;
+endmodule
+
+// FOLLOWER
+module follower #(
+  parameter real GAIN       = 1.0,
+  parameter real OFFSET     = 0.0,  // V
+  parameter real SWING_LOW  = 0.0,  // V
+  parameter real SWING_HIGH = 1.8
+) (
+  input  real in,
+  input  real vcm,
+  output real out
+);
+  real ideal;
+
+  assign ideal = vcm + OFFSET + GAIN * (in - vcm);
+  assign out   = ideal < SWING_LOW ? SWING_LOW : (ideal > SWING_HIGH ? SWING_HIGH : ideal);
+endmodule
+
+// SAMPLER
+// The switch and the follower's output resistance charge the hold capacitor while the clock is
+// high. The time constant is far below the step, so the charge is taken exactly over each step.
+module sampler #(
+  parameter real RON  = 1.0e4,   // switch and driver resistance, ohm
+  parameter real CH   = 2.0e-12, // F
+  parameter real START = 0.9,    // V
+  parameter real STEP = 1.0e-7
+) (
+  input  logic step,
+  input  logic clock,
+  input  real  in,
+  output real  hold
+);
+  localparam real SHARE = 1.0 - $exp(-STEP / (RON * CH));
+
+  initial hold = START;
+
+  always @(posedge step)
+    if (clock) hold <= hold + SHARE * (in - hold);
+endmodule
+
+// CHANNEL
+// Node na is advanced on the rising edge of the step clock and nb on the falling edge, a
+// staggered scheme that adds no damping to the two-integrator loop.
+module kowsef #(
+  parameter real STEP = 1.0e-7
+) (
+  input  logic step,
+  input  logic clock,   // ADC sampling clock, high to track
+  input  real  vin,
+  input  real  vnoise,  // output noise, V
+  output real  vout,
+  output real  hold
+);
+  `include "parameters.svh"
+
+  localparam real C_NA = C1 + CONVEYOR_CZ_P + CONVEYOR_CZ_N + CONVEYOR_CY;
+  localparam real C_NB = C2 + CONVEYOR_CZ_P + CONVEYOR_CY + FOLLOWER_CIN;
+
+  real vcm, na, na_last, nb, nb_last, vin_last, follower_out;
+  real iin, izn_unused, izp_unused, izp1, izn1, izp2, izn2;
+
+  initial begin
+    vcm = VDD / 2.0;
+    na = vcm;
+    na_last = vcm;
+    nb = vcm;
+    nb_last = vcm;
+    vin_last = vcm;
+  end
+
+  always @(posedge step) vin_last <= vin;
+
+  // V-I CONVERTER
+  ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
+         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
+         .R(R0), .STEP(STEP))
+    converter (.y(vin), .y_last(vin_last), .vcm(vcm), .zp(na), .zn(vcm), .izp(iin), .izn(izn_unused));
+
+  // FIRST INTEGRATOR
+  ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
+         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
+         .R(R1), .STEP(STEP))
+    first (.y(na), .y_last(na_last), .vcm(vcm), .zp(nb), .zn(vcm), .izp(izp1), .izn(izn1));
+
+  // SECOND INTEGRATOR
+  ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
+         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
+         .R(R2), .STEP(STEP))
+    second (.y(nb), .y_last(nb_last), .vcm(vcm), .zp(vcm), .zn(na), .izp(izp2), .izn(izn2));
+
+  // NODES
+  always @(posedge step) begin
+    na_last <= na;
+    na      <= na + STEP * (iin + izn2 - (na - vcm) / RQ) / C_NA;
+  end
+
+  always @(negedge step) begin
+    nb_last <= nb;
+    nb      <= nb + STEP * izp1 / C_NB;
+  end
+
+  // ADC DRIVER AND INPUT
+  follower #(.GAIN(FOLLOWER_GAIN), .OFFSET(FOLLOWER_OFFSET), .SWING_LOW(FOLLOWER_SWING_LOW),
+             .SWING_HIGH(FOLLOWER_SWING_HIGH))
+    driver (.in(nb), .vcm(vcm), .out(follower_out));
+
+  assign vout = follower_out + vnoise;
+
+  sampler #(.RON(FOLLOWER_ROUT + SWITCH_RON), .CH(CH), .START(VDD / 2.0), .STEP(STEP))
+    adc_input (.step(step), .clock(clock), .in(vout), .hold(hold));
+endmodule
