@@ -72,6 +72,22 @@ temperature: build
 plots:
 	$(PYTHON) doc/plots.py build/signoff/kowsef/spec build/records --temperature build/temperature --out doc/plots
 
+# LONG RECORDS ON THE MODEL
+# The model and noise benches at typical give the parameters and the output noise density.
+# Both records then run on the model alone, and their results go to build/records.
+records-runs: build
+	@mkdir -p build/records; $(SIGNOFF) sim signoff/kowsef.toml model noise --corner tt --samples 0 \
+	  --out build/records/runs > build/records/runs.log 2>&1; cat build/records/runs.log; \
+	  ! grep -q "not measured" build/records/runs.log
+
+spectrum: records-runs
+	$(PYTHON) model/records.py spectrum --runs build/records/runs/spec --out build/records \
+	  | tee build/records/spectrum.txt
+
+dynamic-range: records-runs
+	$(PYTHON) model/records.py dynamic-range --runs build/records/runs/spec --out build/records --jobs 4 \
+	  | tee build/records/dynamic-range.txt
+
 test: pytest signoff
 
 pytest:

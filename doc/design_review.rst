@@ -9,7 +9,7 @@ shape and gain benches with the kit's res_xhigh_po temperature coefficient
 restored, and the thd bench on further mismatch seeds. Every finding now has a
 test or a run that would show it again. Findings R1 to R9 come from the first
 review, with its own severity, S1 to S3 from the second, rated here from their
-failing cases, and F1 to F5 from the review of the first cut.
+failing cases, F1 to F5 from the review of the first cut, and F6 and F7 from the model and its records.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +185,23 @@ failing cases, and F1 to F5 from the review of the first cut.
        listed in the pending list.
      - ``make crossings``, outside CI, recorded in the crossings note in
        ``doc/notes``.
+   * - F6
+     - The model planned as X resistance, current gains, Z output resistance
+       and tracking limits, with the compensation capacitors' current on
+       Z, gave Q = 0.594 against 0.733 at tt and a cutoff 7.6 % below the
+       transistors', above the 3 % of the model's agreement row, because X
+       lags Y by about 2 us and that lag was left out.
+     - Serious
+     - Each conveyor's X port is RX + s LX in the model, with LX taken from
+       the conveyor deck at the corner. The error is 0.57 to 0.73 % (model
+       note in ``doc/notes``).
+     - ``model`` bench at every corner, model_agreement row, and
+       ``tests/test_model.py``.
+   * - F7
+     - The noise deck's decade sweep stopped at 4.47 kHz, so the printed
+       noise left out the top of the 10 Hz to 5 kHz band: 56.69 uV at tt
+       where the band gives 58.05 uV.
+     - Minor
+     - The sweep runs to 5.1 kHz and the density is integrated to 5 kHz
+       exactly, with the edges interpolated.
+     - Noise row at tt and ss_hot, and a pytest case on the band edges.

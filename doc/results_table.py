@@ -23,6 +23,7 @@ ROWS = [
     ("channel_gain", "Gain to the held sample at 1 kHz (dB)", "channel", "-0.5 to 0.5", "max", "dropped"),
     ("channel_gain_silicon", "Gain to the held sample at 1 kHz (dB)", "tempco", "-0.5 to 0.5", "max", "restored"),
     ("channel_alias", "Rejection of 15 kHz folded to 5 kHz (dB)", "channel", "at least 13", "min", "dropped"),
+    ("model_agreement", "Model -3 dB frequency against the transistors (%)", "model", "at most 3", "max", "dropped"),
 ]
 SAMPLED = [
     ("offset", "Output offset sigma, 30 samples at tt (mV)", "offset", "at most 10"),

@@ -80,6 +80,10 @@ module bench;
       $display("bench: +mode, +out and +amplitude are needed");
       $fatal(1);
     end
+    if (!(amplitude > 0.0)) begin
+      $display("bench: +amplitude must be a positive number of volts");
+      $fatal(1);
+    end
     if ($abs(SAMPLE_STEPS * STEP * SAMPLE_RATE - 1.0) > 1.0e-9) begin
       $display("bench: the step does not divide the sampling period");
       $fatal(1);

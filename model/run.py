@@ -54,6 +54,7 @@ def write_parameters(folder, passives, conveyor, follower):
 # ICARUS
 
 def build(folder, step=STEP):
+    folder = os.path.abspath(folder)
     image = os.path.join(folder, "model.vvp")
     command = ["iverilog", "-g2012", "-I", folder, f"-Pbench.STEP={step!r}", "-o", image] + SOURCES
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -83,7 +84,7 @@ def sine_response(image, folder, frequencies, amplitude=SINE_AMPLITUDE):
     if os.path.exists(answer):
         os.remove(answer)
     simulate(image, folder, ["+mode=sine", f"+frequencies={stimulus}", f"+out={answer}",
-                             f"+amplitude={amplitude!r}"], "sine.log")
+                             f"+amplitude={float(amplitude)!r}"], "sine.log")
     return read_response(answer, frequencies)
 
 

@@ -119,3 +119,13 @@ def test_response_file_must_match_the_stimulus(tmp_path):
     path.write_text("1.0e2 1.0\n")
     with pytest.raises(run.ModelError):
         run.read_response(str(path), [100.0])
+
+
+def test_noise_density_extension_rolls_off_at_second_order():
+    import records
+
+    frequency, density = records.extended_density([10.0, 1e3, 5e3], [3e-7, 2e-7, 1e-7], top=50e3)
+    assert frequency[:3] == pytest.approx([10.0, 1e3, 5e3])
+    assert frequency[-1] == pytest.approx(50e3)
+    assert density[-1] == pytest.approx(1e-7 / 100, rel=1e-9)
+    assert np.all(np.diff(frequency) > 0)

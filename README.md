@@ -41,7 +41,7 @@ The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to 
 
 ## Results
 
-All figures come from one `signoff run signoff/kowsef.toml` on the final design. Every channel row simulates the three conveyors as extracted from their drawn layout (wiring capacitance included), with the bias block, the follower and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
+All figures come from one `signoff run signoff/kowsef.toml` on the final design, the one that `.ci/run` made in a fresh clone of commit 30878b8. Every channel row simulates the three conveyors as extracted from their drawn layout (wiring capacitance included), with the bias block, the follower and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
 
 ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "restored" come from the `tempco` and `noise` benches, which scale every res_xhigh_po length in the channel, the extracted conveyors included, by the kit's polynomial at the corner, which brings them closer to silicon. Rows marked "dropped" run the kit's model as ngspice runs it. The `noise` bench also adds the thermal noise of every res_xhigh_po body, which ngspice's .noise leaves out.
 
@@ -55,21 +55,22 @@ ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "rest
 | Conveyor tracking error (mV) | track | dropped | at most 5 | 0.076 | 0.051 | 0.067 | 0.083 |
 | Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 66.47 | 64.46 | 63.62 | 65.37 |
 | Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 71.76 | 76.41 | 70.92 | 70.58 |
-| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 56.69 |  | 55.14 |  |
+| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 58.05 |  | 56.17 |  |
 | Supply current (uA) | idd | dropped | at most 20 | 15.82 |  |  |  |
 | Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.047 | 0.09 | 0.064 | 0.032 |
 | Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | 0.046 | 0.128 | -0.001 | 0.045 |
 | Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 20.41 |  |  |  |
+| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.732 | 0.572 | 0.633 | 0.66 |
 | Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 5.522 | | | |
 | THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -38.3, median -44.47, 6 of 30 met | | | |
 
-Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.1 % at ss_hot and ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The stretch rows are not met in the same run: THD at tt is -57.2 dB against -60 dB, and noise is 56.7 uV against 40 uV. The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails, because P-to-N copy mismatch of the conveyors' X devices and copies makes second harmonic (see `doc/notes/conveyor.md`). That row, the stretch rows, the model's agreement row, the crossings where the cutoff leaves its window and the parts not built yet are listed in `signoff/pending` with their reasons. The noise of the clocked channel is an estimate from .noise with the switch held on.
+Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.1 % at ss_hot and ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The model's -3 dB frequency agrees with the transistors' within 0.73 % at every corner. The stretch rows are not met in the same run: THD at tt is -57.2 dB against -60 dB, and noise is 58.05 uV against 40 uV. The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails, because P-to-N copy mismatch of the conveyors' X devices and copies makes second harmonic (see `doc/notes/conveyor.md`). That row, the stretch rows and the crossings where the cutoff leaves its window are listed in `signoff/pending` with their reasons. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
 The same benches on the schematic conveyor, and the effect of the drawn cell, are in `doc/notes/layout.md`. The drawn conveyor passes DRC, LVS and its tracking row in `signoff run signoff/ccii.toml`.
 
 ## Use
 
-The project needs the machine's `signoff` command (the sign-off tool; see `signoff help`), ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. `make picture` also needs a Python with the klayout module (`PYTHON_EXE`).
+The project needs the machine's `signoff` command (the sign-off tool; see `signoff help`), ngspice, Magic, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. `make picture` also needs a Python with the klayout module (`PYTHON_EXE`).
 
     make            # draw the conveyor, then every main bench at typical, each figure printed met or not
     make test       # pytest, then signoff run on every configuration in signoff/
@@ -77,11 +78,17 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
     make crossings  # each block's shortest bench at the crossings of the specification's ranges
     make overdrive  # recovery and supply peak after a 2 Vpp burst at the four corners
     make picture    # redraw doc/ccii_layout.png from the drawn conveyor
+    make spectrum   # 0.5 s record of held samples on the model at tt, with THD, SFDR and SNDR
+    make dynamic-range  # SNDR against input amplitude on the model at tt, -80 to 0 dB of 1 Vpp
     make temperature    # the tempco bench at typical over 0 to 70 C, printed as a table
     make plots      # redraw the curves in doc/plots/ from the last sign-off run, the temperature run and the records (needs matplotlib)
     make block BENCH=ccii_track CORNER=ss_hot    # one block testbench from benches/blocks/
 
 `make` leaves out the mismatch samples and fails only when a bench gives no figure. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Model
+
+`model/kowsef.sv` is a real-number SystemVerilog model of the channel, run in Icarus with a fixed step. Each conveyor is its X impedance (RX + s LX), the X node capacitance whose current reaches each Z pin, its ZP and ZN current gains, its Z output impedances and its tracking range. The follower is its gain, offset, swing and output resistance, the passives are their values at the corner, and the sampler is the switch and 2 pF. The `model` bench extracts these from block runs at each corner on the same netlists, the extracted conveyor included, and compares the model's -3 dB frequency with the transistors' `ac` deck. The model carries the long records (`make spectrum`, `make dynamic-range`). `doc/notes/model.md` describes it, and `doc/datasheet.md` gives the channel's characteristics and curves.
 
 ## Layout of the repository
 
@@ -92,5 +99,6 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
 | `benches/blocks/` | Block-level testbenches used while designing each cell |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `layout/` | The Magic script that draws the conveyor, and the script that renders its picture |
+| `model/` | The real-number model, its testbench, the parameter extraction and the long records |
 | `tests/` | pytest cases for the measurement, scaling and noise scripts, and the planted faults in `tests/cases/` |
 | `doc/` | The design review table and design notes |

@@ -21,3 +21,15 @@ Breaking a biquad conveyor's x-to-xs join leaves the outer filter loop closed ar
 
 ## Block benches on a stand-in bias
 The first conveyor benches used ideal diode-connected stand-ins for the bias lines. The block loop then showed 75 degrees at ss_cold where the channel showed 50 degrees for the same conveyor, so the conveyor and bias benches now use `circuits/bias.spice`. Every follower block bench still runs on stand-ins, so none of them can see a change in the bias block, and `make crossings` runs the channel's `loop` bench beside them.
+
+## Noise integrated to 4.47 kHz
+The `noise` deck swept `dec 20 10 5k`, and ngspice's decade grid has no point on 5 kHz, so the sweep stopped at 4.47 kHz. The printed figure took ngspice's own integral, `onoise_total`, over that sweep and left the last tenth of the band out. The resistor bodies were not affected, because their AC sweeps end on 5 kHz. The deck now sweeps to 5.1 kHz and saves the output density, and `measure.py` integrates it from 10 Hz to exactly 5 kHz, with the density at each band edge interpolated on log frequency. A pytest case checks a flat density between grid points.
+
+Figures from `signoff sim signoff/kowsef.toml noise --corner tt,ss_hot` on the extracted conveyor, coefficient restored:
+
+| Corner | .noise to 4.47 kHz (uV) | .noise to 5 kHz (uV) | Output noise before (uV) | Output noise now (uV) |
+|---|---|---|---|---|
+| tt | 55.03 | 56.43 | 56.69 | 58.05 |
+| ss_hot | | 54.47 | 55.14 | 56.17 |
+
+Both corners still meet the specification's 60 uV, with 1.9 uV of margin at tt. The run also writes `density.txt`, the total output density with every res_xhigh_po body added, which the model's long records take as the shape of their injected noise.

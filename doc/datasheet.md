@@ -1,0 +1,94 @@
+# KOWSEF anti-alias filter channel
+
+KOWSEF is the anti-alias filter of one channel of a wearable high-density EMG patch, on SKY130 at transistor level, from one 1.8 V supply. It takes the 1 Vpp output of the channel's LNA, filters it with a second-order Butterworth low-pass at about 5 kHz, and drives the sampling switch of a 20 kS/s ADC. A rail-to-rail current conveyor turns the input into a current through R0, a biquad of two dual-output conveyors shapes it, and a class-AB follower drives the ADC's track-and-hold. Every signal is referred to vcm, a buffered copy of vdd/2 that the channel makes itself.
+
+The conveyor is drawn in Magic from the kit's device generators (73,133 um2, DRC and LVS clean) and every figure of the channel on transistors below was simulated with the three conveyors as extracted from that layout. The bias block, the followers and the passives are simulated as schematics.
+
+![Drawn conveyor](ccii_layout.png)
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.71 to 1.89 V |
+| vss | supply | ground |
+| vin | input | signal from the LNA, centred on vdd/2, 1 Vpp full scale |
+| iref | input | reference current, 0.5 uA sunk by the pin's source |
+| vout | output | filtered signal to the ADC's sampling switch, centred on vcm |
+| vcm | output | mid-supply reference, for the LNA's and ADC's common mode |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | 0 to 70 C |
+| Source | the LNA through 10 kOhm |
+| Load | transmission gate of nfet_01v8 and pfet_01v8 and 2 pF, clocked at 20 kHz, 50 % duty |
+| Reference current | 0.5 uA |
+
+The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C) and ff_cold (1.89 V, 0 C, low R and C).
+
+## Characteristics
+
+Unless stated, figures come from one `signoff run signoff/kowsef.toml` (the run that `.ci/run` made in a fresh clone of commit 30878b8), with the extracted conveyor in the channel. "Restored" figures come from the `tempco` and `noise` benches, which give every res_xhigh_po body the kit's temperature coefficient that ngspice drops, and are the best estimate of silicon. Min and max are the extremes over the four corners, and typ is tt.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| Low-pass -3 dB frequency | 100 Hz reference, coefficient dropped | 3.754 | 4.785 | 6.242 | 3.75 to 6.25 kHz | extracted, sign-off run |
+| Low-pass -3 dB frequency | restored | 3.803 | 4.788 | 6.191 | 3.75 to 6.25 kHz | extracted, sign-off run (tempco) |
+| Q | gain at -90 degrees over gain at 100 Hz, dropped | 0.7225 | 0.7327 | 0.7597 | 0.62 to 0.80 | extracted, sign-off run |
+| Q | restored | 0.6896 | 0.7313 | 0.7786 | 0.62 to 0.80 | extracted, sign-off run (tempco) |
+| THD at the low-pass output | 1 kHz, 1 Vpp | -59.68 | -57.15 | -54.44 | at most -50 dB | extracted, sign-off run |
+| THD, 30 mismatch samples | 1 kHz, 1 Vpp, tt | -53.44 | -44.47 (median) | -38.3 | at most -50 dB each | extracted, sign-off run, unmet |
+| Conveyor X-to-Y tracking error | Y from 0.3 to 1.5 V, against Y = 0.9 V | 0.051 | 0.076 | 0.083 | at most 5 mV | extracted cell, sign-off run |
+| Conveyor phase margin | lowest of the three, closed channel | 63.62 | 66.47 | | at least 55 deg | extracted, sign-off run |
+| Follower phase margin | lowest of the two, closed channel | 70.58 | 71.76 | | at least 55 deg | extracted, sign-off run |
+| Output noise | 10 Hz to 5 kHz, tt and ss_hot, every res_xhigh_po body added | 56.17 | 58.05 | 58.05 | at most 60 uV rms | extracted, sign-off run (noise) |
+| Supply current | tt, sampler clocked | | 15.82 | | at most 20 uA | extracted, sign-off run |
+| Gain to the held sample | 1 kHz, from power-up, dropped | 0.032 | 0.047 | 0.090 | -0.5 to 0.5 dB | extracted, sign-off run |
+| Gain to the held sample | restored | -0.001 | 0.046 | 0.128 | -0.5 to 0.5 dB | extracted, sign-off run (tempco) |
+| Rejection of 15 kHz folded to 5 kHz | tt, against 1 kHz | | 20.41 | | at least 13 dB | extracted, sign-off run |
+| Output offset | sigma of 30 mismatch samples, tt | | 5.52 | | at most 10 mV | extracted, sign-off run |
+| Model -3 dB frequency against the transistors | same corner | 0.572 | 0.732 | 0.732 | at most 3 % | model against extracted, sign-off run (model) |
+| Restored cutoff over temperature | tt process, 1.8 V, 0 to 70 C | 4.699 | 4.784 (30 C) | 4.805 | 3.75 to 6.25 kHz | extracted, `make temperature` |
+| Restored Q over temperature | tt process, 1.8 V, 0 to 70 C | 0.6826 | 0.7280 (30 C) | 0.7587 | 0.62 to 0.80 | extracted, `make temperature` |
+| Restored gain over temperature | tt process, 1.8 V, 0 to 70 C | -0.003 | 0.042 (30 C) | 0.075 | -0.5 to 0.5 dB | extracted, `make temperature` |
+
+Noise is an estimate from .noise with the switch held in track, because ngspice has no periodic noise analysis. Supply current, alias rejection and offset are run at tt only, as the specification asks.
+
+## Typical curves
+
+![Frequency response at the four corners](plots/response.png)
+
+![Output noise density at tt](plots/noise_density.png)
+
+![Restored cutoff, Q and gain over temperature at tt process](plots/temperature.png)
+
+![Output offset over 30 mismatch samples](plots/offset.png)
+
+![THD over 30 mismatch samples](plots/thd_mismatch.png)
+
+The plots are drawn by `doc/plots.py` (`make plots`) from the sign-off run's `values.csv` and run folders, from `make temperature`, and from the records of `make spectrum` and `make dynamic-range`. Each caption names its run.
+
+## Long records on the model
+
+The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its parameters from block runs at each corner on the same netlists, and its -3 dB frequency agrees with the transistors' within 0.73 % at every corner (the model note in `doc/notes` gives each corner). The long records run on it at tt, with the output noise injected as a seeded sequence shaped to the `noise` bench's density. The model is linear apart from its tracking and swing limits, so these records show noise and clipping, never the class-AB distortion of the transistors. The THD figure of the channel is the transistor `thd` bench's.
+
+| Record | Conditions | Figure | Source |
+|---|---|---|---|
+| Spectrum | 0.5 s, 10,000 held samples at 20 kS/s, 1 kHz at 1 Vpp, 4-term Blackman-Harris window | THD -96.2 dB, SFDR 90.5 dB, SNR 75.4 dB, SNDR 75.3 dB | model, `make spectrum` |
+| Injected noise | seeded, shaped to the `noise` bench's density at tt, rolled off at second order above 5 kHz | 62.1 uV rms at vout | model, `make spectrum` |
+| Dynamic range | SNDR at 1 kHz from -80 to 0 dB of 1 Vpp in 10 dB steps | 75.4 dB, peak SNDR 75.3 dB at 0 dB | model, `make dynamic-range` |
+
+![Spectrum of the held samples, 0.5 s at 20 kS/s, 1 kHz at 1 Vpp](plots/spectrum.png)
+
+![SNDR against input amplitude at 1 kHz](plots/sweep.png)
+
+## Unmet rows
+
+- THD under mismatch. Every one of 30 fixed-seed mismatch samples at tt must meet -50 dB. The extracted channel gives a worst sample of -38.3 dB and a median of -44.47 dB, and 6 of 30 samples meet the limit. P-to-N copy mismatch of the conveyors' X devices, copies and mirrors in weak inversion puts the even part of the class-AB currents on Z, and four recorded attempts (conveyor note in `doc/notes`) did not close it within the cutoff window, the noise row and the crossover distortion.
+- Stretch goals. THD at tt is -57.15 dB against the -60 dB goal, and noise is 58.05 uV against the 40 uV goal. The noise is the flicker noise of the conveyors' NMOS X devices and copies at the 0.18 uA quiescent current chosen for matching.
+- Crossings outside the sign-off corners. `make crossings` (coefficient restored) misses the cutoff window at three crossings (6.83 kHz at ss, 0 C, low R and C, 6.66 kHz at ss, 70 C, low R and C, and 3.52 kHz at ff, 70 C, high R and C) and the Q window at one (0.850), because the kit's R C spread and the conveyors' process dependence add up there. The conveyors' current-gain error reaches 0.92 to 1.29 % at two crossings against a 0.5 % design target (crossings note in `doc/notes`).
+
+The cutoff has only 0.1 % of margin at ss_hot and ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap.

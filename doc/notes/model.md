@@ -1,0 +1,57 @@
+# Channel model
+
+The model is real-number SystemVerilog (`model/kowsef.sv`, with its testbench `model/bench.sv`) run in Icarus with a fixed step. Each block is written as its equations:
+
+- A conveyor is X behind the impedance RX + s LX, which follows Y inside the tracking range and holds at its edges. ZP gives ALPHA_P times the current that leaves X, through the X resistor and through the X node capacitance CX_P, and ZN gives ALPHA_N times the same with CX_N, inverted. Each Z pin has its output resistance, and its capacitance is added to the node that it drives, as is Y's.
+- The follower is its gain, offset and swing, and its output resistance adds to the switch resistance of the sampler.
+- The sampler charges its hold capacitor over each step while the ADC clock is high, with the exact exponential, because the switch's time constant (about 20 ns) is far below the step.
+- R0, R1, R2, Rq, C1, C2 and the hold capacitor take their values at the corner.
+
+Node na is advanced on the rising edge of the step clock and nb on the falling edge. This staggered scheme adds no damping to the two-integrator loop. With ideal conveyors, 446 kOhm, 315.4 kOhm and 75 pF, the model gives f3db and Q within 0.01 % and 0.11 % of the textbook figures at a 100 ns step (`tests/test_model.py`).
+
+## Parameters at each corner
+
+The `model` bench in `signoff/kowsef.toml` runs, at each corner, on the netlists that signoff gives it (the extracted conveyor among them):
+
+| Deck | What it gives |
+|---|---|
+| `benches/model/conveyor.spice` | RX and LX from X against Y, ALPHA_P, ALPHA_N, CX_P and CX_N from each Z current against the X current, Y capacitance, Z output resistance and capacitance, and the tracking range (where X follows Y at a slope of at least 0.5) |
+| `benches/model/follower.spice` | gain, offset, swing, input capacitance, output resistance, and the switch resistance |
+| written by `benches/model.py` | every kit resistor and capacitor of `circuits/vi.spice`, `circuits/biquad.spice` and `benches/sampler.spice`, each placed alone at the corner |
+
+The passives are found by the nodes that they join in their subcircuit, so a capacitor added to C2 in `circuits/biquad.spice` moves the model as it moves the transistors. A kit device that has no place in the model stops the bench. The bench then writes `parameters.svh`, measures the model's sine response (a coarse sweep, then a fine one around the -3 dB and -90 degree points), runs the transistors' `ac` deck at the same corner, and prints `fc_error_pct`.
+
+At tt on the extracted conveyor: RX = 17.6 Ohm, LX = 0.91 H, CX_P = 7.24 pF, CX_N = 6.29 pF, ALPHA_P = 1.00005, ALPHA_N = 1.00018, Z output resistance 8.8 GOhm.
+
+## Agreement
+
+From `signoff sim signoff/kowsef.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, extracted conveyor:
+
+| Corner | Model f3db (kHz) | Transistor f3db (kHz) | Model Q | Transistor Q | fc_error_pct |
+|---|---|---|---|---|---|
+| tt | 4.7498 | 4.7849 | 0.7208 | 0.7327 | 0.732 |
+| ss_cold | 3.9253 | 3.9478 | 0.7539 | 0.7597 | 0.572 |
+| ss_hot | 3.7305 | 3.7543 | 0.7130 | 0.7225 | 0.633 |
+| ff_cold | 6.2010 | 6.2422 | 0.7227 | 0.7367 | 0.660 |
+
+The model reads 1 to 2 % low on Q at every corner, which is most of its cutoff error.
+
+## Failure met: Q far too low without the X inductance
+
+The first model had only RX and CX. It gave Q = 0.594 against 0.733 at tt and a cutoff 7.6 % low (7.2 to 8.1 % over the corners), with the leading Z current of the compensation capacitors counted in full. The conveyor deck showed why. X lags Y by about 2 us (X = Y (1 - j omega 2.05 us) at 5 kHz), because the X loop has finite bandwidth, and that lag cancels most of the capacitors' lead. The X port was given its inductance LX, taken from the imaginary part of (Y - X)/IX, and the lag enters the X current to first order (2 us against the 33 us of R C). The error fell to 0.57 to 0.73 %.
+
+## Long records
+
+`make spectrum` and `make dynamic-range` first run the `model` and `noise` benches at tt (`signoff sim signoff/kowsef.toml model noise --corner tt --samples 0 --out build/records/runs`), then `model/records.py` runs the model alone at a 250 ns step. The injected noise is a seeded Gaussian sequence (seed 1) shaped to the noise bench's `density.txt`, which ends just above 5 kHz, and above it the density is carried on at second order, as the filter rolls it off, up to 200 kHz. Each record settles for 2 ms and then keeps 10,000 held samples (0.5 s). The figures below come from the model, in the runs of both targets on the commit that follows 30878b8.
+
+| Record | Figure |
+|---|---|
+| `make spectrum`, 1 kHz at 1 Vpp | THD -96.2 dB, SFDR 90.5 dB, SNR 75.4 dB, SNDR 75.3 dB, injected noise 62.1 uV rms |
+| `make dynamic-range`, SNDR at -80, -70, ..., 0 dB of 1 Vpp | -4.2, 5.5, 15.4, 25.4, 35.4, 45.3, 55.3, 65.3, 75.3 dB |
+| Dynamic range | 75.4 dB |
+
+The injected noise (62.1 uV rms) is more than the noise row's 58.05 uV because it also holds the band above 5 kHz, which the sampler folds in. The SNDR rises at 1 dB per dB over the whole sweep, so the model's channel is noise-limited up to full scale. Its THD of -96.2 dB is only the model's clipping, and the transistors give -57.15 dB.
+
+## What the model leaves out
+
+The model is linear apart from the tracking and swing limits. It has no class-AB crossover or copy mismatch, so its THD shows only clipping, and the transistor `thd` bench (-57.15 dB at tt) is the figure for distortion. It has no flicker or thermal noise of its own. The long records inject the noise bench's output density instead.
