@@ -13,7 +13,7 @@ The conveyor is drawn in Magic from the kit's device generators (73,133 um2, DRC
 | vdd | supply | 1.71 to 1.89 V |
 | vss | supply | ground |
 | vin | input | signal from the LNA, centred on vdd/2, 1 Vpp full scale |
-| iref | input | reference current, 0.5 uA sunk by the pin's source |
+| iref | input | reference current, 0.5 uA drawn out of the pin by an external sink |
 | vout | output | filtered signal to the ADC's sampling switch, centred on vcm |
 | vcm | output | mid-supply reference, for the LNA's and ADC's common mode |
 

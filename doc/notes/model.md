@@ -52,6 +52,8 @@ The first model had only RX and CX. It gave Q = 0.594 against 0.733 at tt and a 
 
 The injected noise (62.1 uV rms) is more than the noise row's 58.05 uV because it also holds the band above 5 kHz, which the sampler folds in. The SNDR rises at 1 dB per dB over the whole sweep, so the model's channel is noise-limited up to full scale. Its THD of -96.2 dB is only the model's clipping, and the transistors give -57.15 dB.
 
+The first `make dynamic-range` gave -22.35 dB SNDR at every level, because `records.py` wrote each amplitude as a numpy repr that Icarus read as zero, so only the injected noise was recorded. The amplitude is now written as a plain float, and the testbench stops when the amplitude is not a positive number.
+
 ## What the model leaves out
 
 The model is linear apart from the tracking and swing limits. It has no class-AB crossover or copy mismatch, so its THD shows only clipping, and the transistor `thd` bench (-57.15 dB at tt) is the figure for distortion. It has no flicker or thermal noise of its own. The long records inject the noise bench's output density instead.
