@@ -51,9 +51,9 @@ Unless stated, figures come from one `signoff run signoff/kowsef.toml` (the run 
 | Rejection of 15 kHz folded to 5 kHz | tt, against 1 kHz | | 20.41 | | at least 13 dB | extracted, sign-off run |
 | Output offset | sigma of 30 mismatch samples, tt | | 5.52 | | at most 10 mV | extracted, sign-off run |
 | Model -3 dB frequency against the transistors | same corner | 0.572 | 0.732 | 0.732 | at most 3 % | model against extracted, sign-off run (model) |
-| Restored cutoff over temperature | tt process, 1.8 V, 0 to 70 C | 4.699 | 4.784 (30 C) | 4.805 | 3.75 to 6.25 kHz | extracted, `make temperature` |
-| Restored Q over temperature | tt process, 1.8 V, 0 to 70 C | 0.6826 | 0.7280 (30 C) | 0.7587 | 0.62 to 0.80 | extracted, `make temperature` |
-| Restored gain over temperature | tt process, 1.8 V, 0 to 70 C | -0.003 | 0.042 (30 C) | 0.075 | -0.5 to 0.5 dB | extracted, `make temperature` |
+| Restored cutoff over temperature | tt process, 1.8 V, 0 to 70 C | 4.699 | 4.784 (30 C) | 4.805 | 3.75 to 6.25 kHz | extracted, `make temperature` on d542fcd (circuits unchanged since) |
+| Restored Q over temperature | tt process, 1.8 V, 0 to 70 C | 0.6826 | 0.7280 (30 C) | 0.7587 | 0.62 to 0.80 | extracted, `make temperature` on d542fcd (circuits unchanged since) |
+| Restored gain over temperature | tt process, 1.8 V, 0 to 70 C | -0.003 | 0.042 (30 C) | 0.075 | -0.5 to 0.5 dB | extracted, `make temperature` on d542fcd (circuits unchanged since) |
 
 Noise is an estimate from .noise with the switch held in track, because ngspice has no periodic noise analysis. Supply current, alias rejection and offset are run at tt only, as the specification asks.
 
@@ -77,9 +77,9 @@ The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its par
 
 | Record | Conditions | Figure | Source |
 |---|---|---|---|
-| Spectrum | 0.5 s, 10,000 held samples at 20 kS/s, 1 kHz at 1 Vpp, 4-term Blackman-Harris window | THD -96.2 dB, SFDR 90.5 dB, SNR 75.4 dB, SNDR 75.3 dB | model, `make spectrum` |
-| Injected noise | seeded, shaped to the `noise` bench's density at tt, rolled off at second order above 5 kHz | 62.1 uV rms at vout | model, `make spectrum` |
-| Dynamic range | SNDR at 1 kHz from -80 to 0 dB of 1 Vpp in 10 dB steps | 75.4 dB, peak SNDR 75.3 dB at 0 dB | model, `make dynamic-range` |
+| Spectrum | 0.5 s, 10,000 held samples at 20 kS/s, 1 kHz at 1 Vpp, 4-term Blackman-Harris window | THD -96.2 dB, SFDR 90.5 dB, SNR 75.4 dB, SNDR 75.3 dB | model, `make spectrum` on 33915ec |
+| Injected noise | seeded, shaped to the `noise` bench's density at tt, rolled off at second order above 5 kHz | 62.1 uV rms at vout | model, `make spectrum` on 33915ec |
+| Dynamic range | SNDR at 1 kHz from -80 to 0 dB of 1 Vpp in 10 dB steps | 75.4 dB, peak SNDR 75.3 dB at 0 dB | model, `make dynamic-range` on 33915ec |
 
 ![Spectrum of the held samples, 0.5 s at 20 kS/s, 1 kHz at 1 Vpp](plots/spectrum.png)
 
