@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
 CROSSING_BENCHES := ccii_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
 
-.PHONY: all build picture channel block overdrive crossings temperature plots test pytest signoff
+.PHONY: all build picture channel block overdrive crossings temperature plots split spread test pytest signoff
 
 all: channel
 
@@ -30,12 +30,21 @@ picture: build
 	$(PYTHON_EXE) layout/render.py build/layout/ccii.gds doc/ccii_layout.png
 
 # MAIN BENCHES AT TYPICAL
-# Every figure is printed, met or not. Mismatch samples are left out, and the target fails
-# only when a bench gives no value.
+# Every figure is printed as its bench finishes, met or not. Mismatch samples are left out, and
+# the target fails only when a bench gives no value.
+# signoff prints a run's figures only when all its benches are done, so each bench runs on its
+# own, all at once, and its lines appear as it finishes.
 channel: build
-	@mkdir -p build; $(SIGNOFF) sim signoff/kowsef.toml $(MAIN_BENCHES) --corner tt --samples 0 \
-	  --out build/channel > build/channel.log 2>&1; code=$$?; cat build/channel.log; \
-	  [ $$code = 0 ] && ! grep -q "not measured" build/channel.log
+	@rm -rf build/channel; mkdir -p build/channel; \
+	for bench in $(MAIN_BENCHES); do \
+	  ( $(SIGNOFF) sim signoff/kowsef.toml $$bench --corner tt --samples 0 -j 1 --out build/channel/$$bench \
+	      > build/channel/$$bench.log 2>&1; echo $$? > build/channel/$$bench.code; \
+	    grep -v "^Not a sign-off" build/channel/$$bench.log ) & \
+	done; wait; status=0; \
+	for bench in $(MAIN_BENCHES); do \
+	  [ "$$(cat build/channel/$$bench.code)" = 0 ] || status=1; \
+	  grep -q "not measured" build/channel/$$bench/spec/table.md && status=1; \
+	done; tail -n 1 build/channel/ac.log; exit $$status
 
 # One block bench while designing, for example: make block BENCH=ccii_track CORNER=ss_hot
 CORNER ?= tt
@@ -46,26 +55,36 @@ block:
 # Each record prints its table for doc/notes, typed out by doc/records_table.py from the run folders.
 overdrive: build
 	@mkdir -p build; $(SIGNOFF) sim benches/records.toml overdrive --corner $(CORNERS) --samples 0 \
-	  --out build/overdrive > build/overdrive.log 2>&1; code=$$?; cat build/overdrive.log; \
+	  --out build/overdrive; code=$$?; \
 	  $(PYTHON) doc/records_table.py overdrive build/overdrive/spec > build/overdrive.md || code=1; \
-	  cat build/overdrive.md; [ $$code = 0 ] && ! grep -q "not measured" build/overdrive.log
+	  cat build/overdrive.md; [ $$code = 0 ] && ! grep -q "not measured" build/overdrive/spec/table.md
 
 # Each block's shortest bench at the crossings of the specification's ranges, with the
 # res_xhigh_po coefficient restored. signoff exits non-zero on a missed row, which is a
 # result here, so the target fails only when the table lacks a figure.
 crossings: build
 	@mkdir -p build; $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-	  --out build/crossings > build/crossings.log 2>&1; cat build/crossings.log; \
+	  --out build/crossings; \
 	  $(PYTHON) doc/records_table.py crossings build/crossings/spec > build/crossings.md; code=$$?; \
-	  cat build/crossings.md; [ $$code = 0 ] && ! grep -q "not measured" build/crossings.log
+	  cat build/crossings.md; [ $$code = 0 ] && ! grep -q "not measured" build/crossings/spec/table.md
 
 # Cutoff, Q and gain of the tempco bench over 0 to 70 C at typical process. A missed row is a
 # result here, so the target fails only when the table lacks a figure.
 TEMPERATURES := 0,10,20,30,40,50,60,70
 temperature: build
 	@mkdir -p build; $(SIGNOFF) sim signoff/kowsef.toml tempco --corner tt --samples 0 --at temp=$(TEMPERATURES) \
-	  --out build/temperature > build/temperature.log 2>&1; cat build/temperature.log; \
+	  --out build/temperature; \
 	  $(PYTHON) doc/plots.py --table --temperature build/temperature
+
+# MISMATCH STUDIES
+# The thd bench on the 30 fixed seeds at typical with mismatch in one group of devices at a time,
+# on the schematic. Each group runs in its own copy of the netlists under build/split.
+split:
+	$(PYTHON) benches/split.py --jobs 4 --out build/split | tee build/split.md
+
+# Copy errors of one conveyor and the thd bench on the same seeds, schematic beside extracted.
+spread: build
+	$(PYTHON) benches/spread.py --jobs 4 --out build/spread | tee build/spread.md
 
 # DATASHEET PLOTS
 # Drawn into doc/plots/ from the last sign-off run, the temperature run and the records.
@@ -77,8 +96,8 @@ plots:
 # Both records then run on the model alone, and their results go to build/records.
 records-runs: build
 	@mkdir -p build/records; $(SIGNOFF) sim signoff/kowsef.toml model noise --corner tt --samples 0 \
-	  --out build/records/runs > build/records/runs.log 2>&1; cat build/records/runs.log; \
-	  ! grep -q "not measured" build/records/runs.log
+	  --out build/records/runs; \
+	  ! grep -q "not measured" build/records/runs/spec/table.md
 
 spectrum: records-runs
 	$(PYTHON) model/records.py spectrum --runs build/records/runs/spec --out build/records \

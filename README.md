@@ -70,7 +70,7 @@ The same benches on the schematic conveyor, and the effect of the drawn cell, ar
 
 ## Use
 
-The project needs the machine's `signoff` command (the sign-off tool; see `signoff help`), ngspice, Magic, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. `make picture` also needs a Python with the klayout module (`PYTHON_EXE`).
+The project needs the machine's `signoff` command (the sign-off tool; see `signoff help`), ngspice, Magic, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, matplotlib and pytest (`.ci/run` installs the three Python packages). `make picture` also needs a Python with the klayout module (`PYTHON_EXE`).
 
     make            # draw the conveyor, then every main bench at typical, each figure printed met or not
     make test       # pytest, then signoff run on every configuration in signoff/
@@ -81,7 +81,7 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
     make spectrum   # 0.5 s record of held samples on the model at tt, with THD, SFDR and SNDR
     make dynamic-range  # SNDR against input amplitude on the model at tt, -80 to 0 dB of 1 Vpp
     make temperature    # the tempco bench at typical over 0 to 70 C, printed as a table
-    make plots      # redraw the curves in doc/plots/ from the last sign-off run, the temperature run and the records (needs matplotlib)
+    make plots      # redraw the curves in doc/plots/ from the last sign-off run, the temperature run and the records
     make block BENCH=ccii_track CORNER=ss_hot    # one block testbench from benches/blocks/
 
 `make` leaves out the mismatch samples and fails only when a bench gives no figure. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
