@@ -23,7 +23,7 @@ CAPACITOR_HZ = 1e3
 
 # Each passive of the model, found by the subcircuit that holds it and the nodes that it joins.
 ROLES = [
-    ("vi", ("x", "vcm"), "r0"),
+    ("vi", ("x", "iout"), "r0"),
     ("biquad", ("x1", "vcm"), "r1"),
     ("biquad", ("x2", "vcm"), "r2"),
     ("biquad", ("iin", "vcm"), "rq"),

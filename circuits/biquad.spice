@@ -16,17 +16,18 @@ IPROBE2 vss xs2 0
 XR2 x2 vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=60.50  $ same material and length as R0, so the gain holds over temperature
 
 * DAMPING AND CAPACITORS
-* Rq = 341 kOhm, above 0.707 R because the current of the compensation capacitors on x
-* is copied to Z too and lowers Q by about 7 %
-XRQ iin vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=47.76
+* Rq = 1.30 MOhm in parallel with R0, which also ends on iin, so the damping is 331 kOhm. That is
+* above 0.707 R because the current of the second conveyor's compensation capacitors on x is
+* copied to ZN too and lowers Q.
+XRQ iin vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=181.6
 
 * C1 = C2 in four plates each, centring the -3 dB point between ss_hot and ff_cold on the drawn conveyor
-XC1A iin vss sky130_fd_pr__cap_mim_m3_1 W=99.32 L=99.32
-XC1B iin vss sky130_fd_pr__cap_mim_m3_1 W=99.32 L=99.32
-XC1C iin vss sky130_fd_pr__cap_mim_m3_1 W=99.32 L=99.32
-XC1D iin vss sky130_fd_pr__cap_mim_m3_1 W=99.32 L=99.32
-XC2A vlp vss sky130_fd_pr__cap_mim_m3_1 W=99.32 L=99.32
-XC2B vlp vss sky130_fd_pr__cap_mim_m3_1 W=99.32 L=99.32
-XC2C vlp vss sky130_fd_pr__cap_mim_m3_1 W=99.32 L=99.32
-XC2D vlp vss sky130_fd_pr__cap_mim_m3_1 W=99.32 L=99.32
+XC1A iin vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
+XC1B iin vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
+XC1C iin vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
+XC1D iin vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
+XC2A vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
+XC2B vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
+XC2C vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
+XC2D vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
 .ends biquad

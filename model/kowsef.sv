@@ -17,18 +17,20 @@ module ccii #(
   parameter real RZ_N    = 1.0e12,  // ZN output resistance, ohm
   parameter real Y_LOW   = 0.0,     // tracking range, V
   parameter real Y_HIGH  = 1.8,
-  parameter real R       = 1.0e5,   // X resistor to vcm, ohm
+  parameter real R       = 1.0e5,   // X resistor, ohm
   parameter real STEP    = 1.0e-7   // s
 ) (
   input  real y,       // Y now
   input  real y_last,  // Y one step earlier
   input  real vcm,
+  input  real far,     // far end of the X resistor
   input  real zp,      // ZP and ZN pin voltages
   input  real zn,
+  output real ix,      // current out of X through the resistor
   output real izp,     // currents out of the Z pins
   output real izn
 );
-  real x, x_last, ix, slew;
+  real x, x_last, slew;
 
   function automatic real track(input real level);
     track = level < Y_LOW ? Y_LOW : (level > Y_HIGH ? Y_HIGH : level);
@@ -37,7 +39,7 @@ module ccii #(
   assign x      = track(y);
   assign x_last = track(y_last);
   assign slew   = (x - x_last) / STEP;
-  assign ix     = (x - vcm) / (R + RX) - LX * slew / ((R + RX) * (R + RX));
+  assign ix     = (x - far) / (R + RX) - LX * slew / ((R + RX) * (R + RX));
   assign izp    =  ALPHA_P * (ix + CX_P * slew) - (zp - vcm) / RZ_P;
   assign izn    = -ALPHA_N * (ix + CX_N * slew) - (zn - vcm) / RZ_N;
 endmodule
@@ -96,11 +98,11 @@ module kowsef #(
 );
   `include "parameters.svh"
 
-  localparam real C_NA = C1 + CONVEYOR_CZ_P + CONVEYOR_CZ_N + CONVEYOR_CY;
+  localparam real C_NA = C1 + CONVEYOR_CZ_N + CONVEYOR_CY;
   localparam real C_NB = C2 + CONVEYOR_CZ_P + CONVEYOR_CY + FOLLOWER_CIN;
 
   real vcm, na, na_last, nb, nb_last, vin_last, follower_out;
-  real iin, izn_unused, izp_unused, izp1, izn1, izp2, izn2;
+  real iin, izp0, izn0, ix1, izp1, izn1, ix2, izp2, izn2;
 
   initial begin
     vcm = VDD / 2.0;
@@ -114,22 +116,23 @@ module kowsef #(
   always @(posedge step) vin_last <= vin;
 
   // V-I CONVERTER
+  // R0 runs from X into na, so the X current itself is the filter's input and the Z pins idle.
   ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
          .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
          .R(R0), .STEP(STEP))
-    converter (.y(vin), .y_last(vin_last), .vcm(vcm), .zp(na), .zn(vcm), .izp(iin), .izn(izn_unused));
+    converter (.y(vin), .y_last(vin_last), .vcm(vcm), .far(na), .zp(vcm), .zn(vcm), .ix(iin), .izp(izp0), .izn(izn0));
 
   // FIRST INTEGRATOR
   ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
          .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
          .R(R1), .STEP(STEP))
-    first (.y(na), .y_last(na_last), .vcm(vcm), .zp(nb), .zn(vcm), .izp(izp1), .izn(izn1));
+    first (.y(na), .y_last(na_last), .vcm(vcm), .far(vcm), .zp(nb), .zn(vcm), .ix(ix1), .izp(izp1), .izn(izn1));
 
   // SECOND INTEGRATOR
   ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
          .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
          .R(R2), .STEP(STEP))
-    second (.y(nb), .y_last(nb_last), .vcm(vcm), .zp(vcm), .zn(na), .izp(izp2), .izn(izn2));
+    second (.y(nb), .y_last(nb_last), .vcm(vcm), .far(vcm), .zp(vcm), .zn(na), .ix(ix2), .izp(izp2), .izn(izn2));
 
   // NODES
   always @(posedge step) begin

@@ -83,7 +83,7 @@ def test_printed_value_once():
 
 # MODEL
 
-IDEAL_PASSIVES = {"vdd": 1.8, "r0": 446e3, "r1": 446e3, "r2": 446e3, "rq": 315.4e3, "c1": 75e-12, "c2": 75e-12,
+IDEAL_PASSIVES = {"vdd": 1.8, "r0": 446e3, "r1": 446e3, "r2": 446e3, "rq": 1.077e6, "c1": 75e-12, "c2": 75e-12,
                   "ch": 2e-12, "switch_ron": 1e4}
 IDEAL_CONVEYOR = {"rx": 0.0, "lx": 0.0, "cx_p": 0.0, "cx_n": 0.0, "alpha_p": 1.0, "alpha_n": 1.0, "rz_p": 1e15,
                   "rz_n": 1e15, "cz_p": 0.0, "cz_n": 0.0, "cy": 0.0, "y_low": 0.0, "y_high": 1.8}
@@ -104,7 +104,8 @@ def test_ideal_channel_gives_the_textbook_filter(tmp_path):
     image = run.build(str(tmp_path))
     f3db, q = run.lowpass(image, str(tmp_path))
     f0 = 1 / (2 * math.pi * 446e3 * 75e-12)
-    textbook_q = 315.4e3 / 446e3
+    # R0 ends on the input node, so it damps it beside Rq
+    textbook_q = 1 / (446e3 * (1 / 446e3 + 1 / 1.077e6))
     shape = 1 - 1 / (2 * textbook_q ** 2)
     assert q == pytest.approx(textbook_q, rel=5e-3)
     assert f3db == pytest.approx(f0 * math.sqrt(shape + math.sqrt(shape ** 2 + 1)), rel=5e-3)
