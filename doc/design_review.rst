@@ -9,7 +9,10 @@ shape and gain benches with the kit's res_xhigh_po temperature coefficient
 restored, and the thd bench on further mismatch seeds. Every finding now has a
 test or a run that would show it again. Findings R1 to R9 come from the first
 review, with its own severity, S1 to S3 from the second, rated here from their
-failing cases, F1 to F5 from the review of the first cut, and F6 and F7 from the model and its records.
+failing cases, F1 to F5 from the review of the first cut, F6 and F7 from the model and its records,
+and F8 to F12 from the review of the drawn conveyor and the model. The structural change that
+followed F9 (the V-I conveyor drives the filter from its X port) was reviewed from the
+specification and its plan note alone, and its findings are G1 to G4.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +208,99 @@ failing cases, F1 to F5 from the review of the first cut, and F6 and F7 from the
      - The sweep runs to 5.1 kHz and the density is integrated to 5 kHz
        exactly, with the edges interpolated.
      - Noise row at tt and ss_hot, and a pytest case on the band edges.
+   * - F8
+     - CI failed on a clean machine. ``tests/test_plots.py`` runs
+       ``doc/plots.py``, which imports matplotlib, and ``.ci/run`` installed
+       only numpy and pytest, so pytest stopped with one failure and
+       ``signoff run`` never started.
+     - Serious
+     - ``.ci/run`` installs numpy, pytest and matplotlib, and is run once in
+       a clean clone inside a fresh virtual environment with an empty HOME
+       before a submission.
+     - ``.ci/run`` itself, in that clean clone.
+   * - F9
+     - About one part in five met the THD limit at full swing. On the
+       extracted conveyor thd_mismatch gave 6 of 30 samples at or below
+       -50 dB (worst -38.3 dB, median -44.5 dB), and four attempts on sizes
+       alone did not close it.
+     - Serious
+     - ``make split`` put the X devices with their copies first, then the
+       ZN mirrors, with the V-I and second biquad conveyors carrying about
+       equal shares and the driver follower third. Four structures were
+       studied (attempts 5 to 8 in the conveyor note). The V-I conveyor now
+       drives na from its X port through R0, so its copy error leaves the
+       signal path. On the schematic the row went from 10 to 19 of 30
+       samples (median -48.5 to -52.2 dB), but on the extracted channel it
+       stays at 6 of 30 (worst -39.4 dB, median -46.4 dB). It stands in
+       the pending list with its figures.
+     - Project row thd_mismatch on 30 fixed-seed samples at tt, and
+       ``make split`` rerun on the final design (conveyor note).
+   * - F10
+     - The extracted cell's CI samples gave a median of -44.5 dB against
+       -48.3 dB on the schematic, and no run showed whether the drawn units
+       or the draws made the difference.
+     - Minor
+     - ``make spread`` runs the copy-error block bench and the ``thd``
+       bench on the same 30 seeds on both netlists. The ZP and ZN copy
+       errors of the drawn cell spread no wider than the schematic's (ZP
+       P-to-N difference sigma 0.99 % against 1.24 %, ZN 1.84 % against
+       2.06 %), so the drawn units do not widen the matched pairs' spread.
+       The thd samples (-44.5 against -48.5 dB median) differ more than the
+       copy errors explain. After the structural change the gap grew: the
+       sign-off run on the extracted channel gave a median of -46.4 dB and
+       the schematic -52.2 dB, on samples that do not correlate (0.03).
+       That is more than the 2 dB that ``make split`` shows between two
+       draws of one netlist, so the gap is not sampling spread alone, and
+       its cause is not found. F10 stays open.
+     - ``make spread``, outside CI (layout note). The open cause is part of
+       the thd_mismatch row's pending reason.
+   * - F11
+     - The model is linear, so its long records show clipping only and it
+       says nothing about the mismatch row.
+     - Minor
+     - None here. P and N halves with the class-AB law and copy gains drawn
+       per sample come with later work on the model, on the final structure.
+     - Not covered yet. It stands in the pending list.
+   * - F12
+     - The conveyor is drawn at about a tenth density, 73,133 um^2 in a 130
+       by 554 um strip.
+     - Minor
+     - None yet. The structure chosen for F9 keeps the conveyor cell as
+       drawn, so the cell was not redrawn. A floor plan nearer square with
+       the routing over the devices comes with the next redraw.
+     - Not covered yet. It stands in the pending list.
+   * - G1
+     - The plan quoted the cutoff at tt only. The kit's R C extremes meet at
+       ss and ff, and a one-material R C spread of 1.705 is wider than the
+       window's 1.667.
+     - Serious
+     - R1 stays res_high_po, which spreads less than res_xhigh_po, so Q
+       rises with R C and the -3 dB point stays in its window (cutoff note).
+       Rq and C1 = C2 were re-centred on the extracted conveyor.
+     - lp_f3db, lp_q and the coefficient-restored rows at every corner on
+       the extracted conveyor, and ``make crossings``.
+   * - G2
+     - The plan's own figure, -39.7 dB in the worst of 30 samples, misses
+       the THD limit by 10 dB.
+     - Serious
+     - Stated plainly in the plan and the conveyor note. The next steps are
+       the second conveyor's copy-and-mirror path and the driver follower.
+     - Project row thd_mismatch, in the pending list.
+   * - G3
+     - R0 now runs from X to na and carries about three quarters of na's
+       damping conductance, so the grounded-element claim holds only with
+       R0 counted in the V-I converter.
+     - Minor
+     - No circuit change. The V-I converter holds R0, as the
+       specification's block list places it, and every element of the
+       biquad returns to vcm or vss. The README and the structure note say
+       so.
+     - Not a figure. The README's block table and the structure note.
+   * - G4
+     - The plan said that R0 carries no standing current. At DC na sits at
+       minus the first conveyor's X offset, and any difference of the LNA's
+       common mode from vcm flows in R0.
+     - Minor
+     - The note was reworded. The output shift is (R2/R0) times that
+       difference, as before the change.
+     - Offset row (``offset`` bench, 30 samples).

@@ -1,26 +1,26 @@
 # KOWSEF
 
-KOWSEF is the anti-alias filter of one channel of a wearable high-density EMG patch, built at transistor level on SKY130 from one 1.8 V supply. A rail-to-rail second-generation current conveyor turns the 1 Vpp output of the channel's low-noise amplifier into a current through R0. Two dual-output conveyors form a current-mode biquad that gives a 5 kHz second-order Butterworth low-pass, and a class-AB follower drives the sampling switch of the channel's 20 kS/s ADC. Every conveyor and both followers have complementary NMOS and PMOS input pairs, so the filter stays clean over the full swing. Every signal is referred to vcm, the buffered mid-supply reference.
+KOWSEF is the anti-alias filter of one channel of a wearable high-density EMG patch, built at transistor level on SKY130 from one 1.8 V supply. A rail-to-rail second-generation current conveyor turns the 1 Vpp output of the channel's low-noise amplifier into a current through R0, which runs from its X port into the filter's input node, so the X stage's own current is the filter's input and no copy of it is needed. Two dual-output conveyors form a current-mode biquad that gives a 5 kHz second-order Butterworth low-pass, and a class-AB follower drives the sampling switch of the channel's 20 kS/s ADC. Every conveyor and both followers have complementary NMOS and PMOS input pairs, so the filter stays clean over the full swing. Every signal is referred to vcm, the buffered mid-supply reference.
 
 ```
- LNA --10k--> vin --[ vi: conveyor + R0 ]--> na --[ conveyor 1 + R1 ]--ZP--> nb --+--[ follower ]--> vout --> sampler (TG + 2 pF)
-                                             ^    Rq to vcm, C1 to vss          |    C2 to vss
-                                             +--------ZN--[ conveyor 2 + R2 ]<--+
+ LNA --10k--> vin --[ vi: conveyor, X --R0-- ]--> na --[ conveyor 1 + R1 ]--ZP--> nb --+--[ follower ]--> vout --> sampler (TG + 2 pF)
+                                                  ^    Rq to vcm, C1 to vss          |    C2 to vss
+                                                  +--------ZN--[ conveyor 2 + R2 ]<--+
  iref --[ bias ]--> bn bp cn cp to every conveyor and follower
  vdd/2 divider in bias --> vref --[ follower ]--> vcm
 ```
 
-With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is Rq/R and the pass-band gain is R2/R0. Scaling C1 and C2 together moves the pole frequency without touching Q, and Rq sets Q alone.
+With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is (R0 || Rq)/R and the pass-band gain is R2/R0. R0 damps na beside Rq, because its far end is the X port, which follows vin. Scaling C1 and C2 together moves the pole frequency without touching Q, and Rq sets Q alone. Every element of the biquad returns to vcm or vss, and R0 belongs to the V-I converter (`doc/notes/structure.md`).
 
 | Part | Value | Device |
 |---|---|---|
 | R0, R2 | 443 kOhm | res_xhigh_po |
 | R1 | 446 kOhm | res_high_po |
-| Rq | 341 kOhm | res_xhigh_po |
-| C1, C2 | 76 pF, four plates each | cap_mim_m3_1 |
+| Rq | 1.30 MOhm (331 kOhm with R0) | res_xhigh_po |
+| C1, C2 | 75 pF, four plates each | cap_mim_m3_1 |
 | iref | 0.5 uA | from the bench |
 
-R2 is the same resistor as R0, so the gain is a ratio of one material over the corners and over temperature. R1 is res_high_po, which the kit spreads less than res_xhigh_po, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). Rq is above 0.707 R because each conveyor copies the current of its compensation capacitors on x to Z, which lowers Q by about 7 % (with the second conveyor and Rq = 315 kOhm, the `ac` bench on the schematic gave Q = 0.657 at tt, in the runs recorded in `doc/notes/cutoff.md`).
+R2 is the same resistor as R0, so the gain is a ratio of one material over the corners and over temperature. R1 is res_high_po, which the kit spreads less than res_xhigh_po, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). The damping, R0 in parallel with Rq, is above 0.707 R because the second biquad conveyor copies the current of its compensation capacitors on x to ZN, which lowers Q (with an earlier conveyor and 315 kOhm of damping, the `ac` bench on the schematic gave Q = 0.657 at tt, in the runs recorded in `doc/notes/cutoff.md`).
 
 ## Blocks
 
@@ -41,32 +41,34 @@ The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to 
 
 ## Results
 
-All figures come from one `signoff run signoff/kowsef.toml` on the final design, the one that `.ci/run` made in a fresh clone of commit 30878b8. Every channel row simulates the three conveyors as extracted from their drawn layout (wiring capacitance included), with the bias block, the follower and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
+All figures come from one `signoff run signoff/kowsef.toml` on the design of commit 1868b14, run in the work tree before the documents were brought up to date (the circuits have not changed since). Every channel row simulates the three conveyors as extracted from their drawn layout (wiring capacitance included), with the bias block, the follower and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
 
 ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "restored" come from the `tempco` and `noise` benches, which scale every res_xhigh_po length in the channel, the extracted conveyors included, by the kit's polynomial at the corner, which brings them closer to silicon. Rows marked "dropped" run the kit's model as ngspice runs it. The `noise` bench also adds the thermal noise of every res_xhigh_po body, which ngspice's .noise leaves out.
 
 | Row | Bench | Coefficient | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.785 | 3.948 | 3.754 | 6.242 |
-| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.788 | 3.903 | 3.803 | 6.191 |
-| Q | ac | dropped | 0.62 to 0.80 | 0.7327 | 0.7597 | 0.7225 | 0.7367 |
-| Q | tempco | restored | 0.62 to 0.80 | 0.7313 | 0.7786 | 0.6896 | 0.7523 |
-| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -57.15 | -54.44 | -55.06 | -59.68 |
+| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.788 | 3.967 | 3.757 | 6.244 |
+| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.79 | 3.931 | 3.785 | 6.208 |
+| Q | ac | dropped | 0.62 to 0.80 | 0.7342 | 0.7603 | 0.7278 | 0.7361 |
+| Q | tempco | restored | 0.62 to 0.80 | 0.7327 | 0.7799 | 0.6933 | 0.7527 |
+| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -56.95 | -54.78 | -54.11 | -59.88 |
 | Conveyor tracking error (mV) | track | dropped | at most 5 | 0.076 | 0.051 | 0.067 | 0.083 |
-| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 66.47 | 64.46 | 63.62 | 65.37 |
-| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 71.76 | 76.41 | 70.92 | 70.58 |
-| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 58.05 |  | 56.17 |  |
+| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 66.44 | 64.11 | 63.56 | 65.34 |
+| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 71.77 | 76.42 | 70.92 | 70.58 |
+| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 54.55 |  | 53.39 |  |
 | Supply current (uA) | idd | dropped | at most 20 | 15.82 |  |  |  |
-| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.047 | 0.09 | 0.064 | 0.032 |
-| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | 0.046 | 0.128 | -0.001 | 0.045 |
-| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 20.41 |  |  |  |
-| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.732 | 0.572 | 0.633 | 0.66 |
-| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 5.522 | | | |
-| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -38.3, median -44.47, 6 of 30 met | | | |
+| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.004 | 0.021 | 0 | 0.004 |
+| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | 0.002 | 0.055 | -0.057 | 0.016 |
+| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 19.88 |  |  |  |
+| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.201 | 0.09 | 0.149 | 0.076 |
+| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 5.422 | | | |
+| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -39.38, median -46.43, 6 of 30 met | | | |
 
-Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.1 % at ss_hot and ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The model's -3 dB frequency agrees with the transistors' within 0.73 % at every corner. The stretch rows are not met in the same run: THD at tt is -57.2 dB against -60 dB, and noise is 58.05 uV against 40 uV. The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails, because P-to-N copy mismatch of the conveyors' X devices and copies makes second harmonic (see `doc/notes/conveyor.md`). That row, the stretch rows and the crossings where the cutoff leaves its window are listed in `signoff/pending` with their reasons. The noise of the clocked channel is an estimate from .noise with the switch held on.
+Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.2 % at ss_hot and 0.1 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The model's -3 dB frequency agrees with the transistors' within 0.21 % at every corner. The stretch rows are not met in the same run: THD at tt is -56.95 dB against -60 dB, and noise is 54.55 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
-The same benches on the schematic conveyor, and the effect of the drawn cell, are in `doc/notes/layout.md`. The drawn conveyor passes DRC, LVS and its tracking row in `signoff run signoff/ccii.toml`.
+The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails. P-to-N copy mismatch of the conveyors' X devices, copies and ZN mirrors makes second harmonic. Taking the V-I conveyor's copy out of the signal path took the schematic from 10 to 19 of the 30 samples (median -48.5 to -52.2 dB), but the extracted channel is still at 6 of 30 (worst -39.4 dB, median -46.4 dB), and why the extracted cell's samples are so much worse than the schematic's is not yet found (`doc/notes/conveyor.md`, `doc/notes/layout.md`). That row, the stretch rows and the crossings where the cutoff leaves its window are listed in `signoff/pending` with their reasons.
+
+The same benches on the schematic conveyor, and the effect of the drawn cell, are in `doc/notes/layout.md`. The drawn conveyor passes DRC, LVS and its tracking row in `signoff run signoff/ccii.toml` (SIGNOFF PASS in the same session).
 
 ## Use
 
@@ -78,6 +80,8 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
     make crossings  # each block's shortest bench at the crossings of the specification's ranges
     make overdrive  # recovery and supply peak after a 2 Vpp burst at the four corners
     make picture    # redraw doc/ccii_layout.png from the drawn conveyor
+    make split      # thd on the 30 seeds at tt with mismatch in one device group at a time, on the schematic
+    make spread     # copy errors and thd on the same seeds, schematic beside extracted conveyor
     make spectrum   # 0.5 s record of held samples on the model at tt, with THD, SFDR and SNDR
     make dynamic-range  # SNDR against input amplitude on the model at tt, -80 to 0 dB of 1 Vpp
     make temperature    # the tempco bench at typical over 0 to 70 C, printed as a table
@@ -88,7 +92,7 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
 
 ## Model
 
-`model/kowsef.sv` is a real-number SystemVerilog model of the channel, run in Icarus with a fixed step. Each conveyor is its X impedance (RX + s LX), the X node capacitance whose current reaches each Z pin, its ZP and ZN current gains, its Z output impedances and its tracking range. The follower is its gain, offset, swing and output resistance, the passives are their values at the corner, and the sampler is the switch and 2 pF. The `model` bench extracts these from block runs at each corner on the same netlists, the extracted conveyor included, and compares the model's -3 dB frequency with the transistors' `ac` deck. The model carries the long records (`make spectrum`, `make dynamic-range`). `doc/notes/model.md` describes it, and `doc/datasheet.md` gives the channel's characteristics and curves.
+`model/kowsef.sv` is a real-number SystemVerilog model of the channel, run in Icarus with a fixed step. Each conveyor is its X impedance (RX + s LX), the X node capacitance whose current reaches each Z pin, its ZP and ZN current gains, its Z output impedances and its tracking range, and the V-I conveyor's X current through R0 is the filter's input. The follower is its gain, offset, swing and output resistance, the passives are their values at the corner, and the sampler is the switch and 2 pF. The `model` bench extracts these from block runs at each corner on the same netlists, the extracted conveyor included, and compares the model's -3 dB frequency with the transistors' `ac` deck. The model carries the long records (`make spectrum`, `make dynamic-range`). `doc/notes/model.md` describes it, and `doc/datasheet.md` gives the channel's characteristics and curves.
 
 ## Layout of the repository
 

@@ -64,3 +64,47 @@ A resistor in series with each compensation capacitor would have added about 10 
 
 ## ZN gain error at a crossing
 The first conveyor's `ccii_track` block bench at ff, 70 C, 1.71 V and low R (a crossing outside the locked corners) gave a ZN gain error of 0.65 % against the 0.5 % design target, with ZP at 0.48 %. The second conveyor has not been run there yet, and the crossing runs stand in the pending list.
+
+## Where the second harmonic enters, by device group
+`make split` reruns the `thd` bench on the 30 fixed seeds at tt with mismatch in one group of devices at a time, on the schematic. A script (`benches/split.py`) copies the netlists into one folder a group and routes every kit device of the conveyor and the follower through a small wrapper that sets the kit's `mismatch_factor` from a switch, so the devices outside the group keep their nominal threshold. Every wrapped device still takes its random draw, so a group's devices see the same draws in every group's run. Under the sign-off tool's ngspice settings (ngbehavior=hsa), a wrapped device does not take the draw that the plain netlist gives it, so the groups are compared with the "all" row (every switch on through the wrappers), and the "plain" row is the netlist as CI runs it, another draw of the same statistics.
+
+Before the structural change (the design of attempt 4 with the capacitors re-centred on the drawn conveyor):
+
+| Mismatch in | HD2 worst (dB) | HD2 median (dB) | THD worst (dB) | THD median (dB) | THD at most -50 dB |
+|---|---|---|---|---|---|
+| all | -38.9 (sample 1) | -47.0 | -38.7 | -46.5 | 5 of 30 |
+| plain | -38.9 (sample 6) | -50.2 | -38.6 | -48.5 | 10 of 30 |
+| V-I conveyor | -43.0 (sample 25) | -53.2 | -42.7 | -52.0 | 20 of 30 |
+| first biquad conveyor | -53.8 (sample 6) | -61.2 | -52.8 | -57.2 | 30 of 30 |
+| second biquad conveyor | -41.6 (sample 9) | -53.0 | -41.5 | -51.8 | 19 of 30 |
+| driver follower | -48.9 (sample 7) | -59.3 | -45.9 | -55.2 | 26 of 30 |
+| X devices and Z copies, three conveyors | -40.4 (sample 30) | -50.1 | -40.3 | -49.8 | 15 of 30 |
+| ZN mirrors, three conveyors | -44.1 (sample 1) | -52.0 | -43.7 | -51.3 | 17 of 30 |
+| input pairs, three conveyors | -58.5 (sample 8) | -62.0 | -56.4 | -57.4 | 30 of 30 |
+| resistors and capacitors of vi and biquad | -62.6 | -62.6 | -57.6 | -57.6 | 30 of 30 |
+| bias block and vcm follower | -62.4 | -62.6 | -57.4 | -57.6 | 30 of 30 |
+
+The plain row (-38.6 dB, -48.5 dB, 10 of 30) is worse than the -40.2 dB, -48.3 dB and 12 of 30 recorded for attempt 4 above. That record was taken before the capacitors were re-centred on the drawn conveyor, and the difference was not run down further.
+
+The X devices and their Z copies set the worst samples, then the ZN mirrors. The input pairs, which set the X-to-Y tracking error, stay below -56 dB. Among the blocks, the V-I conveyor and the second biquad conveyor carry about equal shares, and the driver follower is the third. The first biquad conveyor, whose current is small at 1 kHz, is negligible.
+
+## Structural candidates
+Four structures were studied on the schematic with the same 30 seeds. The figures are from `signoff sim signoff/kowsef.toml ... --schematic`, each on its own branch of the work, and they are the recorded attempts 5 to 8 on the mismatch row. Devices that a candidate removes or adds change which device takes which draw, so single samples do not correspond across candidates.
+
+| Candidate | Worst | Median | Met | THD, ss_cold | Noise, tt and ss_hot | Supply, tt | Cutoff, ss_hot and ff_cold | Lowest conveyor margin |
+|---|---|---|---|---|---|---|---|---|
+| Present design, plain netlist | -38.6 dB | -48.5 dB | 10 | | | | | |
+| 5. Damping on the low-pass node, inversion on the first conveyor | -38.7 dB | -43.9 dB | 2 | -48.0 dB (missed) | 58.2 and 59.0 uV | 15.8 uA | 3.758 and 6.236 kHz | 64.7 deg |
+| 6. Single-output conveyors, larger PMOS devices | -39.0 dB | -47.9 dB | 10 | -53.7 dB | 57.7 and 56.0 uV | 14.6 uA | 3.751 and 6.249 kHz | 62.8 deg |
+| 7. X device and copy rotated at 30 kHz | -43.7 dB | -54.1 dB | 21 | -55.5 dB | 58.1 and 56.2 uV | 14.6 uA | 3.752 and 6.237 kHz | 68.0 deg |
+| 8. V-I conveyor drives na from its X port (chosen) | -39.7 dB | -52.1 dB | 19 | -55.5 dB | 54.3 and 52.9 uV | 15.8 uA | 3.694 and 6.141 kHz | 64.5 deg |
+
+- Attempt 5 takes the second conveyor's current through a single ZP copy, but the channel inverts. The V-I conveyor's and the second conveyor's X-to-Y errors then add at na where they used to cancel (nominal THD -48.8 dB at tt), the first conveyor carries 1.3 times the input current through its copy and mirror, and vcm's noise reaches vout with gain 2. R1 had to fall to 341 kOhm with C1 at 98 pF to keep na inside the tracking range.
+- Attempt 6 frees about 1.2 uA with conveyors that have only the output they use, but noise holds the quiescent current near 0.19 uA and the cutoff window holds the NMOS and mirror area down, so only the PMOS devices grew (W=80 L=4). It uses the cutoff window to 0.02 %.
+- Attempt 7 splits each X device and copy into two units that swap roles on every edge of a 30 kHz rotation, which folds its products to 10 kHz less the signal frequency after 20 kS/s sampling. THD counted over every spur to 10 kHz gives the same median. It needs a 60 kHz clock locked to the sampling clock, two new cells with 32 switches, and a sequencer with its bench, flow and logic fault. The 10 kHz rotation that the sampling clock alone allows gave 4 of 30.
+- Attempt 8 ties R0 from the V-I conveyor's X port to na, so the X current itself is the filter's input (doc/notes/structure.md). Its cutoff figures are before Rq and C were re-centred. A variant that also moved the inversion to the first conveyor gave -43.2 dB worst, -49.3 dB median and 10 of 28 met (two samples were stopped), with nominal THD of -52.6 dB at tt, for the same reason as attempt 5.
+
+Attempt 8 is built. It keeps the cancellation of the X-to-Y errors, takes the V-I conveyor's copy error out of the signal path, lowers the noise by about 4 uV, and needs no new cell, clock or logic. The second conveyor's copy-and-mirror path and the driver follower remain, so the row is still open.
+
+## Attempt 8 on the drawn conveyor
+With Rq at 1.30 MOhm and C1 = C2 of four 96.76 um plates, one `signoff run signoff/kowsef.toml` on commit 1868b14 with the three conveyors extracted gave a worst sample of -39.4 dB, a median of -46.4 dB and 6 of 30 at or below -50 dB. The schematic on the same seeds (the plain row of `make split`) gave -39.7 dB, -52.2 dB and 19 of 30. Before the change the extracted channel gave -38.3 dB, -44.5 dB and 6 of 30. So the structure pays on the schematic and hardly at all on the drawn cell. The schematic and extracted samples do not correlate, and the 6 dB gap between their medians is more than two draws of one netlist give, so the drawn cell adds some sensitivity to mismatch that is not found yet (layout note). Every other row is met at the four corners, with more margin on noise (54.55 uV at tt, 53.39 uV at ss_hot) than before.

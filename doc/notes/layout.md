@@ -152,6 +152,24 @@ The `.dc` sweep is kept as `tests/cases/track_dc.spice`, run by `tests/cases/tra
 
 The Z gain errors agree to the printed digit as well (tt: 0.057 and 0.079 %, ss_hot: 0.194 and 0.222 %).
 
+## Mismatch spread of the drawn cell
+The CI samples of the channel with the extracted conveyor gave a median thd_mismatch of -44.5 dB, against -48.5 dB on the schematic with the same seeds. `make spread` checks whether the drawn units widen the spread. It runs the copy-error block bench (`benches/blocks/ccii_copy.spice`, one conveyor with R0 on X, Y 0.45 V either side of vcm, so each side of the class-AB stage carries about 1 uA) and the `thd` bench on the same 30 seeds at tt, once on the schematic and once on the extracted cell. The copy error is the current error of a copy against its X device, so it is the matched pair's threshold spread seen where it matters, about sigma(delta Vth) over n kT/q at that current.
+
+| Figure | Netlist | Median | Sigma | Range |
+|---|---|---|---|---|
+| ZP copy error, PMOS side (%) | schematic | 0.24 | 1.35 | -2.15 to 2.96 |
+| ZP copy error, PMOS side (%) | extracted | -0.11 | 1.00 | -2.35 to 1.81 |
+| ZP copy error, NMOS side (%) | schematic | 0.15 | 0.72 | -1.15 to 1.30 |
+| ZP copy error, NMOS side (%) | extracted | 0.05 | 0.52 | -0.93 to 1.45 |
+| ZP copy error, PMOS less NMOS (%) | schematic | 0.03 | 1.24 | -2.21 to 2.47 |
+| ZP copy error, PMOS less NMOS (%) | extracted | -0.21 | 0.99 | -2.13 to 2.14 |
+| ZN copy error, PMOS less NMOS (%) | schematic | 0.07 | 2.06 | -3.61 to 4.10 |
+| ZN copy error, PMOS less NMOS (%) | extracted | 0.37 | 1.84 | -3.54 to 3.81 |
+| thd_mismatch (dB) | schematic | -48.52 | 4.71 | -56.87 to -38.63, 10 of 30 met |
+| thd_mismatch (dB) | extracted | -44.47 | 4.26 | -53.44 to -38.30, 6 of 30 met |
+
+These figures are from the design before the V-I conveyor was moved to drive na from its X port, and the cell is the same. The drawn cell's copy errors spread no wider than the schematic's, so the units, their common-centroid placement and the wiring do not widen the matched pairs' spread. The drawn devices are split into units that take their own draws, so a seed does not give the same device errors on the two netlists. The thd medians differ by more than the copy errors explain. `make split` shows the median of one netlist move by 2 dB between two draws of its devices. After the V-I conveyor was moved to drive na from its X port, the sign-off run on the extracted channel gave a median of -46.4 dB (6 of 30 met) where the schematic gave -52.2 dB (19 of 30), on samples that do not correlate. A 6 dB gap is more than two draws of one netlist give, so the extracted cell makes the channel more sensitive to mismatch in some way that the copy errors at 1 uA do not show. The cause is not found. Candidates for the next run are the quiescent current of each conveyor over the seeds (the translinear replicas are drawn in units too) and the split of `make split` on the extracted netlist.
+
 ## Planted faults
 
 | Fault | Patch | Caught by |

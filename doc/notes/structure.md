@@ -23,9 +23,9 @@ so that
 
     vb / vin = (R2 / R0) / (s^2 C1 C2 R1 R2 + s C2 R1 R2 (1/R0 + 1/Rq) + 1)
 
-The pole frequency is 1/sqrt(C1 C2 R1 R2) and the gain R2/R0, as before. Q is sqrt(C1 / (C2 R1 R2)) / (1/R0 + 1/Rq), so Rq still sets Q without moving the pole frequency, and C1 and C2 scaled together still move the pole frequency alone. For the same Q as the present 341 kOhm, Rq becomes 1/(1/341k - 1/443k), about 1.48 MOhm, of the same res_xhigh_po as R0, so Q stays a ratio of one material with R0 and R2. The channel does not invert.
+The pole frequency is 1/sqrt(C1 C2 R1 R2) and the gain R2/R0, as before. Q is sqrt(C1 / (C2 R1 R2)) / (1/R0 + 1/Rq), so Rq still sets Q without moving the pole frequency, and C1 and C2 scaled together still move the pole frequency alone. For the same Q as the present 341 kOhm, Rq becomes 1/(1/341k - 1/443k), about 1.48 MOhm, of the same res_xhigh_po as R0, so Q stays a ratio of one material with R0 and R2. On the extracted conveyor Q came out 3 % higher than before, because the V-I conveyor's compensation current no longer reaches na through a copy, so Rq was set to 1.30 MOhm and C1 = C2 to four plates of 96.76 um. The channel does not invert.
 
-At DC, na sits at vcm (vb is the integral of va), so R0 carries no standing current, and its current at 1 kHz is (vin - va)/R0 with va about 0.21 times vb, the same full-swing current as before.
+At DC, na sits at vcm less the first conveyor's X offset, because vb is the integral of va, so the standing current in R0 comes only from that offset and from any difference of the LNA's common mode from vcm, as before. Its current at 1 kHz is (vin - va)/R0 with va about 0.21 times vb, the same full-swing current as before.
 
 ## Why this one
 
@@ -49,3 +49,7 @@ From the schematic, `signoff sim signoff/kowsef.toml thd --corner tt --schematic
 - R0's thermal noise now enters na through the X port, while the V-I conveyor's ZP copy noise leaves the signal path.
 - The model must take the input current as (vin - va)/R0, and its parameter extraction must find R0 between x and na and Rq at its new length.
 - The V-I conveyor's copies and mirrors still draw current and area with no use. A conveyor without Z outputs would save both, but it is a new cell to draw.
+
+## Review
+
+The plan was reviewed from the specification and this note alone. The review re-derived the transfer function and the Rq value, and found the swings, the overdrive level of na and the noise no worse. Its four findings are rows G1 to G4 of `doc/design_review.rst`: the cutoff spread at the kit's R C extremes (held by R1's material, as before), the row still missed on the plan's own figures, the grounded-element wording, and the standing current in R0.
