@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # (configuration, bench, rows)
 RUNS = [
-    ("benches/spread.toml", "copy", ["zp_p", "zp_n", "zp_even", "zn_even"]),
+    ("benches/spread.toml", "copy", ["zp_p", "zp_n", "zp_even", "zn_even", "conveyor_supply"]),
     ("signoff/kowsef.toml", "thd", ["thd_mismatch"]),
 ]
 NETLISTS = [("schematic", ["--schematic"]), ("extracted", [])]

@@ -251,9 +251,11 @@ specification and its plan note alone, and its findings are G1 to G4.
        the schematic -52.2 dB, on samples that do not correlate (0.03).
        That is more than the 2 dB that ``make split`` shows between two
        draws of one netlist, so the gap is not sampling spread alone, and
-       its cause is not found. F10 stays open.
-     - ``make spread``, outside CI (layout note). The open cause is part of
-       the thd_mismatch row's pending reason.
+       its cause is not found. The conveyor's quiescent supply current also
+       spreads less on the drawn cell (sigma 0.09 against 0.14 uA). F10
+       stays open.
+     - ``make spread``, outside CI (layout note). The open cause stands in
+       the pending list as extracted_mismatch_gap.
    * - F11
      - The model is linear, so its long records show clipping only and it
        says nothing about the mismatch row.

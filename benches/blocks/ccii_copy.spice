@@ -13,7 +13,8 @@ XBIAS vdd vss iref bn bp cn cp vref bias
 * Y steps 0.45 V either side of vcm, so the PMOS side carries about 1 uA at the top and the NMOS
 * side at the bottom, as at the peaks of the 1 Vpp input.
 Vy y 0 {vcm}
-Xdut vdd vss y x x zp zn bn bp cn cp ccii
+Vconveyor vddc 0 {vdd}
+Xdut vddc vss y x x zp zn bn bp cn cp ccii
 Vix x xr 0
 XR0 xr cm vss sky130_fd_pr__res_xhigh_po_0p35 L=60.5
 Vzp zp 0 {vcm}
@@ -21,7 +22,7 @@ Vzn zn 0 {vcm}
 
 .control
 set num_threads=1
-save v(cm) i(vix) i(vzp) i(vzn)
+save v(cm) i(vix) i(vzp) i(vzn) i(vconveyor)
 
 * Values are kept in variables, because each op starts a new plot.
 op
@@ -35,6 +36,8 @@ let current = i(vzp)
 set izp_mid = "$&current"
 let current = i(vzn)
 set izn_mid = "$&current"
+let current = -i(vconveyor)
+set idd_mid = "$&current"
 
 alter vy dc = $low
 op
@@ -62,6 +65,7 @@ let zn_n_pct = 100 * (-($izn_low - $izn_mid) / ($ix_low - $ix_mid) - 1)
 let zp_even_pct = zp_p_pct - zp_n_pct
 let zn_even_pct = zn_p_pct - zn_n_pct
 let ix_peak_ua = 1e6 * $ix_high
-print zp_p_pct zp_n_pct zn_p_pct zn_n_pct zp_even_pct zn_even_pct ix_peak_ua
+let idd_ua = 1e6 * $idd_mid
+print zp_p_pct zp_n_pct zn_p_pct zn_n_pct zp_even_pct zn_even_pct ix_peak_ua idd_ua
 .endc
 .end

@@ -73,7 +73,7 @@ The plots are drawn by `doc/plots.py` (`make plots`) from the sign-off run's `va
 
 ## Long records on the model
 
-The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its parameters from block runs at each corner on the same netlists, and its -3 dB frequency agrees with the transistors' within 0.73 % at every corner (the model note in `doc/notes` gives each corner). The long records run on it at tt, with the output noise injected as a seeded sequence shaped to the `noise` bench's density. The model is linear apart from its tracking and swing limits, so these records show noise and clipping, never the class-AB distortion of the transistors. The THD figure of the channel is the transistor `thd` bench's.
+The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its parameters from block runs at each corner on the same netlists, and its -3 dB frequency agrees with the transistors' within 0.21 % at every corner (the model note in `doc/notes` gives each corner). The records below were run before the V-I conveyor was moved to its X port, on the model and noise density of that design, and were not rerun. The long records run on it at tt, with the output noise injected as a seeded sequence shaped to the `noise` bench's density. The model is linear apart from its tracking and swing limits, so these records show noise and clipping, never the class-AB distortion of the transistors. The THD figure of the channel is the transistor `thd` bench's.
 
 | Record | Conditions | Figure | Source |
 |---|---|---|---|

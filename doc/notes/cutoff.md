@@ -51,4 +51,4 @@ The plain cutoff has 0.1 % of margin at both ends. That is all that the kit's R 
 
 
 ## Re-centred after the V-I conveyor moved to its X port
-With R0 ending on na, Rq was first set to 1.48 MOhm, the value that gives the old damping in parallel with R0. On the extracted conveyor that gave Q = 0.757 at tt and 0.784 at ss_cold, 3 % above the old design, because the V-I conveyor's compensation current no longer reaches na through a copy, and the cutoff fell to 3.680 kHz at ss_hot. Rq went to 1.30 MOhm (L = 181.6 um), which brought Q back to 0.735, and C1 and C2 were then scaled together to plates of 96.76 um. `signoff sim signoff/kowsef.toml ac --corner tt,ss_cold,ss_hot,ff_cold` on the extracted conveyor gave 4.788, 3.967, 3.757 and 6.244 kHz, a span of 1.662 to 1, and the sign-off run on commit 1868b14 gave the same figures with the coefficient-restored cutoff at 3.785 to 6.208 kHz and the restored Q at 0.693 to 0.780.
+With R0 ending on na, Rq was first set to 1.48 MOhm, the value that gives the old damping in parallel with R0. On the extracted conveyor that gave Q = 0.757 at tt and 0.784 at ss_cold, 3 % above the old design, most likely because the V-I conveyor's compensation current no longer reaches na through a copy, and the cutoff fell to 3.680 kHz at ss_hot. Rq went to 1.30 MOhm (L = 181.6 um), which brought Q back to 0.735, and C1 and C2 were then scaled together to plates of 96.76 um. `signoff sim signoff/kowsef.toml ac --corner tt,ss_cold,ss_hot,ff_cold` on the extracted conveyor gave 4.788, 3.967, 3.757 and 6.244 kHz, a span of 1.662 to 1, and the sign-off run on commit 1868b14 gave the same figures with the coefficient-restored cutoff at 3.785 to 6.208 kHz and the restored Q at 0.693 to 0.780.

@@ -165,10 +165,12 @@ The CI samples of the channel with the extracted conveyor gave a median thd_mism
 | ZP copy error, PMOS less NMOS (%) | extracted | -0.21 | 0.99 | -2.13 to 2.14 |
 | ZN copy error, PMOS less NMOS (%) | schematic | 0.07 | 2.06 | -3.61 to 4.10 |
 | ZN copy error, PMOS less NMOS (%) | extracted | 0.37 | 1.84 | -3.54 to 3.81 |
+| Conveyor supply current at Y = vcm (uA) | schematic | 3.209 | 0.137 | 2.861 to 3.390 |
+| Conveyor supply current at Y = vcm (uA) | extracted | 3.212 | 0.091 | 3.062 to 3.358 |
 | thd_mismatch (dB) | schematic | -48.52 | 4.71 | -56.87 to -38.63, 10 of 30 met |
 | thd_mismatch (dB) | extracted | -44.47 | 4.26 | -53.44 to -38.30, 6 of 30 met |
 
-These figures are from the design before the V-I conveyor was moved to drive na from its X port, and the cell is the same. The drawn cell's copy errors spread no wider than the schematic's, so the units, their common-centroid placement and the wiring do not widen the matched pairs' spread. The drawn devices are split into units that take their own draws, so a seed does not give the same device errors on the two netlists. The thd medians differ by more than the copy errors explain. `make split` shows the median of one netlist move by 2 dB between two draws of its devices. After the V-I conveyor was moved to drive na from its X port, the sign-off run on the extracted channel gave a median of -46.4 dB (6 of 30 met) where the schematic gave -52.2 dB (19 of 30), on samples that do not correlate. A 6 dB gap is more than two draws of one netlist give, so the extracted cell makes the channel more sensitive to mismatch in some way that the copy errors at 1 uA do not show. The cause is not found. Candidates for the next run are the quiescent current of each conveyor over the seeds (the translinear replicas are drawn in units too) and the split of `make split` on the extracted netlist.
+These figures are from the design before the V-I conveyor was moved to drive na from its X port, and the cell is the same. The supply-current lines were added to the block bench afterwards and come from a second run of it on the same seeds (`signoff sim benches/spread.toml copy --corner tt --samples 30`, with and without `--schematic`). The drawn cell's copy errors spread no wider than the schematic's, so the units, their common-centroid placement and the wiring do not widen the matched pairs' spread. The drawn devices are split into units that take their own draws, so a seed does not give the same device errors on the two netlists. The thd medians differ by more than the copy errors explain. `make split` shows the median of one netlist move by 2 dB between two draws of its devices. After the V-I conveyor was moved to drive na from its X port, the sign-off run on the extracted channel gave a median of -46.4 dB (6 of 30 met) where the schematic gave -52.2 dB (19 of 30), on samples that do not correlate. A 6 dB gap is more than two draws of one netlist give, so the extracted cell makes the channel more sensitive to mismatch in some way that the copy errors at 1 uA do not show. The cause is not found. The conveyor's quiescent supply current spreads less on the extracted cell, so the translinear replicas are not it either. What is left is dynamic: the DC copy errors and quiescent current are alike, so the drawn cell's wiring capacitance on its high-impedance nodes, acting in the class-AB crossover, is the next suspect. The split of `make split` on the extracted netlist would show which group it is in, and was not run.
 
 ## Planted faults
 

@@ -2,12 +2,12 @@
 
 The model is real-number SystemVerilog (`model/kowsef.sv`, with its testbench `model/bench.sv`) run in Icarus with a fixed step. Each block is written as its equations:
 
-- A conveyor is X behind the impedance RX + s LX, which follows Y inside the tracking range and holds at its edges. ZP gives ALPHA_P times the current that leaves X, through the X resistor and through the X node capacitance CX_P, and ZN gives ALPHA_N times the same with CX_N, inverted. Each Z pin has its output resistance, and its capacitance is added to the node that it drives, as is Y's.
+- A conveyor is X behind the impedance RX + s LX, which follows Y inside the tracking range and holds at its edges. The X current flows through the X resistor to its far end, which is vcm for the biquad conveyors and na for the V-I conveyor, whose X current is the filter's input. ZP gives ALPHA_P times the current that leaves X, through the X resistor and through the X node capacitance CX_P, and ZN gives ALPHA_N times the same with CX_N, inverted. Each Z pin has its output resistance, and its capacitance is added to the node that it drives, as is Y's.
 - The follower is its gain, offset and swing, and its output resistance adds to the switch resistance of the sampler.
 - The sampler charges its hold capacitor over each step while the ADC clock is high, with the exact exponential, because the switch's time constant (about 20 ns) is far below the step.
 - R0, R1, R2, Rq, C1, C2 and the hold capacitor take their values at the corner.
 
-Node na is advanced on the rising edge of the step clock and nb on the falling edge. This staggered scheme adds no damping to the two-integrator loop. With ideal conveyors, 446 kOhm, 315.4 kOhm and 75 pF, the model gives f3db and Q within 0.01 % and 0.11 % of the textbook figures at a 100 ns step (`tests/test_model.py`).
+Node na is advanced on the rising edge of the step clock and nb on the falling edge. This staggered scheme adds no damping to the two-integrator loop. With ideal conveyors, 446 kOhm for R0, R1 and R2, 1.077 MOhm for Rq (315.4 kOhm of damping with R0) and 75 pF, the model gives f3db and Q within 0.01 % and 0.11 % of the textbook figures at a 100 ns step (`tests/test_model.py`).
 
 ## Parameters at each corner
 
@@ -25,16 +25,16 @@ At tt on the extracted conveyor: RX = 17.6 Ohm, LX = 0.91 H, CX_P = 7.24 pF, CX_
 
 ## Agreement
 
-From `signoff sim signoff/kowsef.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, extracted conveyor:
+From the `model` bench in `signoff run signoff/kowsef.toml` on commit 1868b14, extracted conveyor, with the V-I conveyor driving na from its X port:
 
 | Corner | Model f3db (kHz) | Transistor f3db (kHz) | Model Q | Transistor Q | fc_error_pct |
 |---|---|---|---|---|---|
-| tt | 4.7498 | 4.7849 | 0.7208 | 0.7327 | 0.732 |
-| ss_cold | 3.9253 | 3.9478 | 0.7539 | 0.7597 | 0.572 |
-| ss_hot | 3.7305 | 3.7543 | 0.7130 | 0.7225 | 0.633 |
-| ff_cold | 6.2010 | 6.2422 | 0.7227 | 0.7367 | 0.660 |
+| tt | 4.7780 | 4.7877 | 0.7312 | 0.7342 | 0.201 |
+| ss_cold | 3.9635 | 3.9670 | 0.7636 | 0.7603 | 0.090 |
+| ss_hot | 3.7516 | 3.7572 | 0.7269 | 0.7278 | 0.149 |
+| ff_cold | 6.2388 | 6.2435 | 0.7325 | 0.7361 | 0.076 |
 
-The model reads 1 to 2 % low on Q at every corner, which is most of its cutoff error.
+Before the change the model read 1 to 2 % low on Q at every corner, and the cutoff error was 0.57 to 0.73 %. The V-I conveyor's ZP copy of its compensation current, which the model takes to first order, no longer reaches na. That is the likely reason for the closer agreement, but no run splits it.
 
 ## Failure met: Q far too low without the X inductance
 
@@ -42,7 +42,7 @@ The first model had only RX and CX. It gave Q = 0.594 against 0.733 at tt and a 
 
 ## Long records
 
-`make spectrum` and `make dynamic-range` first run the `model` and `noise` benches at tt (`signoff sim signoff/kowsef.toml model noise --corner tt --samples 0 --out build/records/runs`), then `model/records.py` runs the model alone at a 250 ns step. The injected noise is a seeded Gaussian sequence (seed 1) shaped to the noise bench's `density.txt`, which ends just above 5 kHz, and above it the density is carried on at second order, as the filter rolls it off, up to 200 kHz. Each record settles for 2 ms and then keeps 10,000 held samples (0.5 s). The figures below come from the model, in the runs of both targets on the tree of commit 33915ec.
+`make spectrum` and `make dynamic-range` first run the `model` and `noise` benches at tt (`signoff sim signoff/kowsef.toml model noise --corner tt --samples 0 --out build/records/runs`), then `model/records.py` runs the model alone at a 250 ns step. The injected noise is a seeded Gaussian sequence (seed 1) shaped to the noise bench's `density.txt`, which ends just above 5 kHz, and above it the density is carried on at second order, as the filter rolls it off, up to 200 kHz. Each record settles for 2 ms and then keeps 10,000 held samples (0.5 s). The figures below come from the model, in the runs of both targets on the tree of commit 33915ec, before the V-I conveyor was moved to its X port. They were not rerun on the present design.
 
 | Record | Figure |
 |---|---|
