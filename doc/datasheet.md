@@ -51,9 +51,9 @@ Unless stated, figures come from one `signoff run signoff/kowsef.toml` on commit
 | Rejection of 15 kHz folded to 5 kHz | tt, against 1 kHz | | 19.88 | | at least 13 dB | extracted, sign-off run |
 | Output offset | sigma of 30 mismatch samples, tt | | 5.42 | | at most 10 mV | extracted, sign-off run |
 | Model -3 dB frequency against the transistors | same corner | 0.076 | 0.201 | 0.201 | at most 3 % | model against extracted, sign-off run (model) |
-| Restored cutoff over temperature | tt process, 1.8 V, 0 to 70 C | 4.699 | 4.784 (30 C) | 4.805 | 3.75 to 6.25 kHz | extracted, `make temperature` on d542fcd (circuits unchanged since) |
-| Restored Q over temperature | tt process, 1.8 V, 0 to 70 C | 0.6826 | 0.7280 (30 C) | 0.7587 | 0.62 to 0.80 | extracted, `make temperature` on d542fcd (circuits unchanged since) |
-| Restored gain over temperature | tt process, 1.8 V, 0 to 70 C | -0.003 | 0.042 (30 C) | 0.075 | -0.5 to 0.5 dB | extracted, `make temperature` on d542fcd (circuits unchanged since) |
+| Restored cutoff over temperature | tt process, 1.8 V, 0 to 70 C | 4.669 | 4.784 (30 C) | 4.825 | 3.75 to 6.25 kHz | extracted, `make temperature` on 855e601 |
+| Restored Q over temperature | tt process, 1.8 V, 0 to 70 C | 0.6846 | 0.7294 (30 C) | 0.7603 | 0.62 to 0.80 | extracted, `make temperature` on 855e601 |
+| Restored gain over temperature | tt process, 1.8 V, 0 to 70 C | -0.039 | -0.000 (30 C) | 0.027 | -0.5 to 0.5 dB | extracted, `make temperature` on 855e601 |
 
 Noise is an estimate from .noise with the switch held in track, because ngspice has no periodic noise analysis. Supply current, alias rejection and offset are run at tt only, as the specification asks.
 
@@ -69,7 +69,7 @@ Noise is an estimate from .noise with the switch held in track, because ngspice 
 
 ![THD over 30 mismatch samples](plots/thd_mismatch.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from the sign-off run's `values.csv` and run folders, from `make temperature`, and from the records of `make spectrum` and `make dynamic-range`. Each caption names its run.
+The plots are drawn by `doc/plots.py` (`make plots`) from the sign-off run's `values.csv` and run folders, from `make temperature`, and from the records of `make spectrum` and `make dynamic-range`. Each caption names its run. The first five were redrawn from the runs on 1868b14 and 855e601, and the spectrum and sweep below still come from the records on 33915ec.
 
 ## Long records on the model
 
