@@ -108,3 +108,22 @@ Attempt 8 is built. It keeps the cancellation of the X-to-Y errors, takes the V-
 
 ## Attempt 8 on the drawn conveyor
 With Rq at 1.30 MOhm and C1 = C2 of four 96.76 um plates, one `signoff run signoff/kowsef.toml` on commit 1868b14 with the three conveyors extracted gave a worst sample of -39.4 dB, a median of -46.4 dB and 6 of 30 at or below -50 dB. The schematic on the same seeds (the plain row of `make split`) gave -39.7 dB, -52.2 dB and 19 of 30. Before the change the extracted channel gave -38.3 dB, -44.5 dB and 6 of 30. So the structure pays on the schematic and hardly at all on the drawn cell. The schematic and extracted samples do not correlate, and the 6 dB gap between their medians is more than two draws of one netlist give, so the drawn cell adds some sensitivity to mismatch that is not found yet (layout note). Every other row is met at the four corners, with more margin on noise (54.55 uV at tt, 53.39 uV at ss_hot) than before.
+
+## Split on the present design
+`make split` on commit 1868b14 (schematic, the same 30 seeds):
+
+| Mismatch in | HD2 worst (dB) | HD2 median (dB) | THD worst (dB) | THD median (dB) | THD at most -50 dB |
+|---|---|---|---|---|---|
+| all | -40.5 (sample 9) | -51.5 | -40.4 | -50.3 | 15 of 30 |
+| plain | -39.9 (sample 15) | -54.9 | -39.7 | -52.2 | 19 of 30 |
+| V-I conveyor | -55.5 (sample 20) | -61.4 | -52.3 | -56.5 | 30 of 30 |
+| first biquad conveyor | -53.6 (sample 6) | -60.1 | -52.7 | -56.9 | 30 of 30 |
+| second biquad conveyor | -41.9 (sample 9) | -52.7 | -41.7 | -51.7 | 19 of 30 |
+| driver follower | -49.1 (sample 7) | -58.4 | -45.9 | -55.1 | 26 of 30 |
+| X devices and Z copies, three conveyors | -45.6 (sample 14) | -52.2 | -45.3 | -51.3 | 17 of 30 |
+| ZN mirrors, three conveyors | -44.0 (sample 1) | -52.2 | -43.7 | -51.5 | 17 of 30 |
+| input pairs, three conveyors | -57.7 (sample 8) | -60.7 | -55.9 | -57.2 | 30 of 30 |
+| resistors and capacitors of vi and biquad | -61.2 (sample 1) | -61.2 | -57.3 | -57.3 | 30 of 30 |
+| bias block and vcm follower | -61.1 (sample 29) | -61.2 | -57.2 | -57.3 | 30 of 30 |
+
+The V-I conveyor's share fell from -43.0 to -55.5 dB in its worst sample, and what is left of it is its X-to-Y error. The second biquad conveyor (-41.9 dB worst, its copy and ZN mirror path) is now the largest share, then the driver follower (-49.1 dB), which was not split further. The row needs both brought near -56 dB in the worst sample, for example the second conveyor's Z path rotated as in attempt 7 and a follower with more loop gain at 2 kHz.
