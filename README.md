@@ -41,7 +41,7 @@ The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to 
 
 ## Results
 
-All figures come from one `signoff run signoff/kowsef.toml` on the design of commit 1868b14, run in the work tree before the documents were brought up to date (the circuits have not changed since). Every channel row simulates the three conveyors as extracted from their drawn layout (wiring capacitance included), with the bias block, the follower and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
+All figures come from one `signoff run signoff/kowsef.toml` on the design of commit 1868b14, run in the work tree. The `.ci/run` of commit f933b17 in a fresh clone (circuits unchanged) gave an identical `values.csv`. Every channel row simulates the three conveyors as extracted from their drawn layout (wiring capacitance included), with the bias block, the follower and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
 
 ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "restored" come from the `tempco` and `noise` benches, which scale every res_xhigh_po length in the channel, the extracted conveyors included, by the kit's polynomial at the corner, which brings them closer to silicon. Rows marked "dropped" run the kit's model as ngspice runs it. The `noise` bench also adds the thermal noise of every res_xhigh_po body, which ngspice's .noise leaves out.
 

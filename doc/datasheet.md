@@ -69,17 +69,17 @@ Noise is an estimate from .noise with the switch held in track, because ngspice 
 
 ![THD over 30 mismatch samples](plots/thd_mismatch.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from the sign-off run's `values.csv` and run folders, from `make temperature`, and from the records of `make spectrum` and `make dynamic-range`. Each caption names its run. The first five were redrawn from the runs on 1868b14 and 855e601, and the spectrum and sweep below still come from the records on 33915ec.
+The plots are drawn by `doc/plots.py` (`make plots`) from the sign-off run's `values.csv` and run folders, from `make temperature`, and from the records of `make spectrum` and `make dynamic-range`. Each caption names its run. The plots were redrawn from the sign-off run on 1868b14, `make temperature` on 855e601 and the records on f933b17.
 
 ## Long records on the model
 
-The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its parameters from block runs at each corner on the same netlists, and its -3 dB frequency agrees with the transistors' within 0.21 % at every corner (the model note in `doc/notes` gives each corner). The records below were run before the V-I conveyor was moved to its X port, on the model and noise density of that design, and were not rerun. The long records run on it at tt, with the output noise injected as a seeded sequence shaped to the `noise` bench's density. The model is linear apart from its tracking and swing limits, so these records show noise and clipping, never the class-AB distortion of the transistors. The THD figure of the channel is the transistor `thd` bench's.
+The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its parameters from block runs at each corner on the same netlists, and its -3 dB frequency agrees with the transistors' within 0.21 % at every corner (the model note in `doc/notes` gives each corner). The long records run on it at tt, with the output noise injected as a seeded sequence shaped to the `noise` bench's density. The model is linear apart from its tracking and swing limits, so these records show noise and clipping, never the class-AB distortion of the transistors. The THD figure of the channel is the transistor `thd` bench's.
 
 | Record | Conditions | Figure | Source |
 |---|---|---|---|
-| Spectrum | 0.5 s, 10,000 held samples at 20 kS/s, 1 kHz at 1 Vpp, 4-term Blackman-Harris window | THD -96.2 dB, SFDR 90.5 dB, SNR 75.4 dB, SNDR 75.3 dB | model, `make spectrum` on 33915ec |
-| Injected noise | seeded, shaped to the `noise` bench's density at tt, rolled off at second order above 5 kHz | 62.1 uV rms at vout | model, `make spectrum` on 33915ec |
-| Dynamic range | SNDR at 1 kHz from -80 to 0 dB of 1 Vpp in 10 dB steps | 75.4 dB, peak SNDR 75.3 dB at 0 dB | model, `make dynamic-range` on 33915ec |
+| Spectrum | 0.5 s, 10,000 held samples at 20 kS/s, 1 kHz at 1 Vpp, 4-term Blackman-Harris window | THD -96.8 dB, SFDR 91.0 dB, SNR 75.9 dB, SNDR 75.8 dB | model, `make spectrum` on f933b17 |
+| Injected noise | seeded, shaped to the `noise` bench's density at tt, rolled off at second order above 5 kHz | 58.4 uV rms at vout | model, `make spectrum` on f933b17 |
+| Dynamic range | SNDR at 1 kHz from -80 to 0 dB of 1 Vpp in 10 dB steps | 75.9 dB, peak SNDR 75.8 dB at 0 dB | model, `make dynamic-range` on f933b17 |
 
 ![Spectrum of the held samples, 0.5 s at 20 kS/s, 1 kHz at 1 Vpp](plots/spectrum.png)
 

@@ -42,18 +42,18 @@ The first model had only RX and CX. It gave Q = 0.594 against 0.733 at tt and a 
 
 ## Long records
 
-`make spectrum` and `make dynamic-range` first run the `model` and `noise` benches at tt (`signoff sim signoff/kowsef.toml model noise --corner tt --samples 0 --out build/records/runs`), then `model/records.py` runs the model alone at a 250 ns step. The injected noise is a seeded Gaussian sequence (seed 1) shaped to the noise bench's `density.txt`, which ends just above 5 kHz, and above it the density is carried on at second order, as the filter rolls it off, up to 200 kHz. Each record settles for 2 ms and then keeps 10,000 held samples (0.5 s). The figures below come from the model, in the runs of both targets on the tree of commit 33915ec, before the V-I conveyor was moved to its X port. They were not rerun on the present design.
+`make spectrum` and `make dynamic-range` first run the `model` and `noise` benches at tt (`signoff sim signoff/kowsef.toml model noise --corner tt --samples 0 --out build/records/runs`), then `model/records.py` runs the model alone at a 250 ns step. The injected noise is a seeded Gaussian sequence (seed 1) shaped to the noise bench's `density.txt`, which ends just above 5 kHz, and above it the density is carried on at second order, as the filter rolls it off, up to 200 kHz. Each record settles for 2 ms and then keeps 10,000 held samples (0.5 s). The figures below come from the model, in the runs of both targets on the tree of commit f933b17, where the V-I conveyor drives na from its X port.
 
 | Record | Figure |
 |---|---|
-| `make spectrum`, 1 kHz at 1 Vpp | THD -96.2 dB, SFDR 90.5 dB, SNR 75.4 dB, SNDR 75.3 dB, injected noise 62.1 uV rms |
-| `make dynamic-range`, SNDR at -80, -70, ..., 0 dB of 1 Vpp | -4.2, 5.5, 15.4, 25.4, 35.4, 45.3, 55.3, 65.3, 75.3 dB |
-| Dynamic range | 75.4 dB |
+| `make spectrum`, 1 kHz at 1 Vpp | THD -96.8 dB, SFDR 91.0 dB, SNR 75.9 dB, SNDR 75.8 dB, injected noise 58.4 uV rms |
+| `make dynamic-range`, SNDR at -80, -70, ..., 0 dB of 1 Vpp | -3.7, 6.0, 15.9, 25.8, 35.8, 45.8, 55.8, 65.8, 75.8 dB |
+| Dynamic range | 75.9 dB |
 
-The injected noise (62.1 uV rms) is more than the noise row's 58.05 uV because it also holds the band above 5 kHz, which the sampler folds in. The SNDR rises at 1 dB per dB over the whole sweep, so the model's channel is noise-limited up to full scale. Its THD of -96.2 dB is only the model's clipping, and the transistors give -57.15 dB.
+The injected noise (58.4 uV rms) is more than the noise row's 54.55 uV because it also holds the band above 5 kHz, which the sampler folds in. The SNDR rises at 1 dB per dB over the whole sweep, so the model's channel is noise-limited up to full scale. Its THD of -96.8 dB is only the model's clipping, and the transistors give -56.95 dB. Before the change (commit 33915ec) the same records gave SNDR 75.3 dB and a dynamic range of 75.4 dB, with 62.1 uV injected.
 
 The first `make dynamic-range` gave -22.35 dB SNDR at every level, because `records.py` wrote each amplitude as a numpy repr that Icarus read as zero, so only the injected noise was recorded. The amplitude is now written as a plain float, and the testbench stops when the amplitude is not a positive number.
 
 ## What the model leaves out
 
-The model is linear apart from the tracking and swing limits. It has no class-AB crossover or copy mismatch, so its THD shows only clipping, and the transistor `thd` bench (-57.15 dB at tt) is the figure for distortion. It has no flicker or thermal noise of its own. The long records inject the noise bench's output density instead.
+The model is linear apart from the tracking and swing limits. It has no class-AB crossover or copy mismatch, so its THD shows only clipping, and the transistor `thd` bench (-56.95 dB at tt) is the figure for distortion. It has no flicker or thermal noise of its own. The long records inject the noise bench's output density instead.
