@@ -89,7 +89,7 @@ The plain row (-38.6 dB, -48.5 dB, 10 of 30) is worse than the -40.2 dB, -48.3 d
 The X devices and their Z copies set the worst samples, then the ZN mirrors. The input pairs, which set the X-to-Y tracking error, stay below -56 dB. Among the blocks, the V-I conveyor and the second biquad conveyor carry about equal shares, and the driver follower is the third. The first biquad conveyor, whose current is small at 1 kHz, is negligible.
 
 ## Structural candidates
-Four structures were studied on the schematic with the same 30 seeds. The figures are from `signoff sim signoff/kowsef.toml ... --schematic`, each on its own branch of the work, and they are the recorded attempts 5 to 8 on the mismatch row. Devices that a candidate removes or adds change which device takes which draw, so single samples do not correspond across candidates.
+Four structures were studied on the schematic with the same 30 seeds. The figures are from `signoff sim signoff/kowsef.toml ... --schematic`, each candidate on its own copy of the netlists, and they are the recorded attempts 5 to 8 on the mismatch row. Only attempt 8 was kept in the project. Devices that a candidate removes or adds change which device takes which draw, so single samples do not correspond across candidates.
 
 | Candidate | Worst | Median | Met | THD, ss_cold | Noise, tt and ss_hot | Supply, tt | Cutoff, ss_hot and ff_cold | Lowest conveyor margin |
 |---|---|---|---|---|---|---|---|---|
