@@ -66,9 +66,9 @@ ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "rest
 
 Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.2 % at ss_hot and 0.1 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The model's -3 dB frequency agrees with the transistors' within 0.21 % at every corner. The stretch rows are not met in the same run: THD at tt is -56.95 dB against -60 dB, and noise is 54.55 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
-The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails. P-to-N copy mismatch of the conveyors' X devices, copies and ZN mirrors makes second harmonic. Taking the V-I conveyor's copy out of the signal path took the schematic from 10 to 19 of the 30 samples (median -48.5 to -52.2 dB), but the extracted channel is still at 6 of 30 (worst -39.4 dB, median -46.4 dB), and why the extracted cell's samples are so much worse than the schematic's is not yet found (`doc/notes/conveyor.md`, `doc/notes/layout.md`). That row, the stretch rows and the crossings where the cutoff leaves its window are listed in `signoff/pending` with their reasons.
+The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails. P-to-N copy mismatch of the conveyors' X devices, copies and ZN mirrors makes second harmonic. Taking the V-I conveyor's copy out of the signal path took the schematic from 10 to 19 of the 30 samples (median -48.5 to -52.2 dB, the plain rows of `make split` before and after the change), but the extracted channel in this sign-off run is still at 6 of 30 (worst -39.4 dB, median -46.4 dB), and why the extracted cell's samples are so much worse than the schematic's is not yet found (`doc/notes/conveyor.md`, `doc/notes/layout.md`). That row, the stretch rows and the crossings where the cutoff leaves its window are listed in `signoff/pending` with their reasons.
 
-The same benches on the schematic conveyor, and the effect of the drawn cell, are in `doc/notes/layout.md`. The drawn conveyor passes DRC, LVS and its tracking row in `signoff run signoff/ccii.toml` (SIGNOFF PASS in the same session).
+The same benches on the schematic conveyor, and the effect of the drawn cell, are in `doc/notes/layout.md` for the design before the X-port change (the cell is the same). The drawn conveyor passes DRC, LVS and its tracking row in `signoff run signoff/ccii.toml` (SIGNOFF PASS in the clean `.ci/run` on f933b17).
 
 ## Use
 

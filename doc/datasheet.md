@@ -2,7 +2,7 @@
 
 KOWSEF is the anti-alias filter of one channel of a wearable high-density EMG patch, on SKY130 at transistor level, from one 1.8 V supply. It takes the 1 Vpp output of the channel's LNA, filters it with a second-order Butterworth low-pass at about 5 kHz, and drives the sampling switch of a 20 kS/s ADC. A rail-to-rail current conveyor turns the input into a current through R0, which runs from its X port into the filter's input node, a biquad of two dual-output conveyors shapes it, and a class-AB follower drives the ADC's track-and-hold. Every signal is referred to vcm, a buffered copy of vdd/2 that the channel makes itself.
 
-The conveyor is drawn in Magic from the kit's device generators (73,133 um2, DRC and LVS clean) and every figure of the channel on transistors below was simulated with the three conveyors as extracted from that layout. The bias block, the followers and the passives are simulated as schematics.
+The conveyor is drawn in Magic from the kit's device generators (73,133 um2, DRC and LVS clean in `signoff run signoff/ccii.toml` of the clean `.ci/run` on f933b17) and every figure of the channel on transistors below was simulated with the three conveyors as extracted from that layout. The bias block, the followers and the passives are simulated as schematics.
 
 ![Drawn conveyor](ccii_layout.png)
 
@@ -87,8 +87,8 @@ The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its par
 
 ## Unmet rows
 
-- THD under mismatch. Every one of 30 fixed-seed mismatch samples at tt must meet -50 dB. The extracted channel gives a worst sample of -39.38 dB and a median of -46.43 dB, and 6 of 30 samples meet the limit (the schematic gives 19 of 30). P-to-N copy mismatch of the conveyors' X devices, copies and mirrors in weak inversion puts the even part of the class-AB currents on Z. Eight recorded attempts (conveyor note in `doc/notes`) did not close it. The last of them takes the V-I conveyor's copy out of the signal path, and the second biquad conveyor's copy and mirror path and the driver follower remain.
-- Stretch goals. THD at tt is -56.95 dB against the -60 dB goal, and noise is 54.55 uV against the 40 uV goal. The noise is the flicker noise of the conveyors' NMOS X devices and copies at the 0.18 uA quiescent current chosen for matching.
-- Crossings outside the sign-off corners. `make crossings` (coefficient restored) misses the cutoff window at three crossings (6.93 kHz at ss, 0 C, low R and C, 6.66 kHz at ss, 70 C, low R and C, and 3.49 kHz at ff, 70 C, high R and C) and the Q window at one (0.839), because the kit's R C spread and the conveyors' process dependence add up there. The conveyors' current-gain error reaches 0.92 to 1.29 % at two crossings against a 0.5 % design target (crossings note in `doc/notes`).
+- THD under mismatch. Every one of 30 fixed-seed mismatch samples at tt must meet -50 dB. The extracted channel gives a worst sample of -39.38 dB and a median of -46.43 dB, and 6 of 30 samples meet the limit, in the sign-off run on 1868b14 (the schematic gives 19 of 30, plain row of `make split` on the same commit). P-to-N copy mismatch of the conveyors' X devices, copies and mirrors in weak inversion puts the even part of the class-AB currents on Z. Eight recorded attempts (conveyor note in `doc/notes`) did not close it. The last of them takes the V-I conveyor's copy out of the signal path, and the second biquad conveyor's copy and mirror path and the driver follower remain.
+- Stretch goals. THD at tt is -56.95 dB against the -60 dB goal, and noise is 54.55 uV against the 40 uV goal (extracted, sign-off run on 1868b14). The largest share of the noise is the flicker noise of the conveyors' NMOS X devices, copies and mirrors at the 0.18 uA quiescent current chosen for matching.
+- Crossings outside the sign-off corners. `make crossings` on 1868b14 (extracted conveyor, coefficient restored) misses the cutoff window at three crossings (6.93 kHz at ss, 0 C, low R and C, 6.66 kHz at ss, 70 C, low R and C, and 3.49 kHz at ff, 70 C, high R and C) and the Q window at one (0.839), because the kit's R C spread and the conveyors' process dependence add up there. The conveyors' current-gain error reaches 0.92 to 1.29 % at two crossings against a 0.5 % design target (crossings note in `doc/notes`).
 
-The cutoff has only 0.2 % of margin at ss_hot and 0.1 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap.
+The cutoff has only 0.2 % of margin at ss_hot and 0.1 % at ff_cold in the sign-off run, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap.

@@ -33,3 +33,9 @@ Figures from `signoff sim signoff/kowsef.toml noise --corner tt,ss_hot` on the e
 | ss_hot | | 54.47 | 55.14 | 56.17 |
 
 Both corners still meet the specification's 60 uV, with 1.9 uV of margin at tt. The run also writes `density.txt`, the total output density with every res_xhigh_po body added, which the model's long records take as the shape of their injected noise.
+
+## CI failed on a clean machine
+`tests/test_plots.py` runs `doc/plots.py`, which imports matplotlib, while `.ci/run` installed only numpy and pytest. The runs on this machine passed because an earlier `make plots` had installed the package by hand, and a clean clone in a fresh virtual environment stopped in pytest before `signoff run` started. `.ci/run` now installs numpy, pytest and matplotlib, and it is run once in a fresh clone inside a fresh virtual environment with an empty HOME before a submission.
+
+## Split runs that read another group's samples
+The first `make split` wrote each group's runs under a relative folder, which signoff resolved inside the group's copy of the tree, so the script found no samples where it looked and stopped. The run folder is now an absolute path. The first check of the wrappers also failed: with every switch on they gave other samples than the plain netlist, because under the sign-off tool's ngbehavior=hsa a wrapped device does not take the random draw that the plain netlist gives it. Each device still takes the same draw in every wrapped run, so the groups are compared with the all-wrapped row, and the plain row is printed beside it as another draw of the same statistics (conveyor note).
