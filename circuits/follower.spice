@@ -11,9 +11,11 @@ XMP3 tp bp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58
 * These turn on as tp nears vdd - 0.25 V, where the PMOS pair runs out of headroom. A third of the tail
 * goes to each fold node, which holds the summing branches and so the output quiescent current, and a
 * third is mirrored into the NMOS tail. Only one pair works at a time, so gm stays flat across the range.
-XMP14 fnl cp tp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cp cascode size, sets the switch point
-XMP15 fnr cp tp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cp cascode size, sets the switch point
-XMP16 sw cp tp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cp cascode size, sets the switch point
+* The three split the tail, so their mismatch is the NMOS pair's own offset, and the hand-over sits
+* inside the signal swing. They are large and equal to hold that step near the pairs' own offset.
+XMP14 fnl cp tp vdd sky130_fd_pr__pfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 128 um^2 for matching, W/L of 2 sets the switch point
+XMP15 fnr cp tp vdd sky130_fd_pr__pfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches XMP14
+XMP16 sw cp tp vdd sky130_fd_pr__pfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches XMP14
 XMN16 sw sw vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit mirror input
 
 * NMOS INPUT PAIR
