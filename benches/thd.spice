@@ -12,8 +12,13 @@ VCLOCKB clockb 0 pulse({vdd} 0 0 10n 10n 24.99u 50u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout)
+save v(vout) i(vdd)
 tran 0.2u 3m 0 1u
 wrdata thd.txt v(vout)
+
+* SUPPLY CURRENT UNDER SIGNAL
+meas tran idd_signal avg i(vdd) from=1m to=3m
+let idd_signal_ua = -idd_signal * 1e6
+echo "idd_signal_ua = $&idd_signal_ua"
 .endc
 .end
