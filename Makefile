@@ -12,10 +12,10 @@ CROSSING_BENCHES := ccii_track ccii_loop bias_compliance follower_dc follower_lo
 all: channel
 
 # LAYOUT
-# The conveyor is drawn from the kit's generators by layout/ccii.tcl, with sizes read from
-# circuits/ccii.spice; bias and follower stay schematics.
+# Both conveyors are drawn from the kit's generators by layout/ccii.tcl, with sizes read from
+# their schematics; bias and follower stay schematics.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-build: build/layout/ccii.gds
+build: build/layout/ccii.gds build/layout/ccii_vi/ccii_vi.gds
 
 build/layout/ccii.gds: layout/ccii.tcl circuits/ccii.spice
 	@mkdir -p build/layout
@@ -23,6 +23,13 @@ build/layout/ccii.gds: layout/ccii.tcl circuits/ccii.spice
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
 	@tail -n 1 build/layout/magic.log
 	@test -s build/layout/ccii.gds
+
+build/layout/ccii_vi/ccii_vi.gds: layout/ccii_vi.tcl layout/ccii.tcl circuits/ccii_vi.spice
+	@mkdir -p build/layout/ccii_vi
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii_vi.tcl > build/layout/ccii_vi/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/ccii_vi/magic.log; exit 1; }
+	@tail -n 1 build/layout/ccii_vi/magic.log
+	@test -s build/layout/ccii_vi/ccii_vi.gds
 
 # The picture in doc/ is committed, so it is redrawn by hand after a layout change.
 # PYTHON_EXE must have the klayout module.

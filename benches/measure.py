@@ -397,15 +397,30 @@ def run_noise(folder, temperature_c, low=10.0, high=5e3):
     write_density(folder, temperature_c, transfers)
 
 
-def run_track(folder, reference_v=0.9, low=0.3, high=1.5):
-    table = read_table(os.path.join(folder, "track.txt"))
+def tracking_span(table, low, high):
     y = column(table, "v(y)")
     keep = (y >= low - 1e-6) & (y <= high + 1e-6)
-    if y[keep].min() > low + 1e-3 or y[keep].max() < high - 1e-3:
+    if not np.any(keep) or y[keep].min() > low + 1e-3 or y[keep].max() < high - 1e-3:
         raise MeasureError("the sweep does not cover the tracking range")
+    return y, keep
+
+
+def tracking_error(table, reference_v=0.9, low=0.3, high=1.5):
+    """Largest change of X - Y across the range, against its value at the reference, in volts."""
+    y, keep = tracking_span(table, low, high)
     error = column(table, "v(x)") - y
-    at_reference = np.interp(reference_v, y, error)
-    print(f"track_err_mv = {np.max(np.abs(error[keep] - at_reference)) * 1e3:.3f}")
+    return float(np.max(np.abs(error[keep] - np.interp(reference_v, y, error))))
+
+
+def run_track_vi(folder):
+    table = read_table(os.path.join(folder, "track.txt"))
+    print(f"track_err_mv = {tracking_error(table) * 1e3:.3f}")
+
+
+def run_track(folder, reference_v=0.9, low=0.3, high=1.5):
+    table = read_table(os.path.join(folder, "track.txt"))
+    y, keep = tracking_span(table, low, high)
+    print(f"track_err_mv = {tracking_error(table, reference_v, low, high) * 1e3:.3f}")
 
     x_current = column(table, "i(vr0)")
     for output in ("zp", "zn"):
@@ -421,7 +436,7 @@ def run_track(folder, reference_v=0.9, low=0.3, high=1.5):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the KOWSEF benches from the tables their decks write.")
-    parser.add_argument("figure", choices=["ac", "thd", "loop", "channel", "noise", "track"])
+    parser.add_argument("figure", choices=["ac", "thd", "loop", "channel", "noise", "track", "track_vi"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--temp", type=float, default=None)
     args = parser.parse_args(argv)
@@ -438,7 +453,7 @@ def main(argv=None):
             run_noise(args.dir, temperature)
         else:
             {"ac": run_ac, "thd": run_thd, "loop": run_loop,
-             "channel": run_channel, "track": run_track}[args.figure](args.dir)
+             "channel": run_channel, "track": run_track, "track_vi": run_track_vi}[args.figure](args.dir)
     except MeasureError as error:
         print(f"measure {args.figure}: {error}", file=sys.stderr)
         return 1

@@ -142,12 +142,14 @@ def patch_circuits(folder, plan):
         with open(path(name), "w") as handle:
             handle.write(text)
 
-    texts = {name: read(name) for name in ("ccii.spice", "follower.spice", "bias.spice", "vi.spice",
-                                           "biquad.spice", "kowsef.spice")}
+    texts = {name: read(name) for name in ("ccii.spice", "ccii_vi.spice", "follower.spice", "bias.spice",
+                                           "vi.spice", "biquad.spice", "kowsef.spice")}
 
-    conveyor, wrappers = wrap_devices(texts["ccii.spice"], "ccii", conveyor_switch)
-    conveyor = add_parameters(conveyor, "ccii", list(CONVEYOR_SWITCHES.values()) + [CONVEYOR_REST])
-    texts["ccii.spice"] = conveyor + wrapper_text(wrappers)
+    # The V-I conveyor has no Z copies or mirrors, but takes the same switches as ccii.
+    for cell in ("ccii", "ccii_vi"):
+        conveyor, wrappers = wrap_devices(texts[f"{cell}.spice"], cell, conveyor_switch)
+        conveyor = add_parameters(conveyor, cell, list(CONVEYOR_SWITCHES.values()) + [CONVEYOR_REST])
+        texts[f"{cell}.spice"] = conveyor + wrapper_text(wrappers)
 
     follower, wrappers = wrap_devices(texts["follower.spice"], "follower", lambda name: "mmfollower")
     follower = add_parameters(follower, "follower", ["mmfollower"])

@@ -1,7 +1,7 @@
 .subckt vi vdd vss vin vcm iout bn bp cn cp
-* The X current itself feeds the filter through R0, so no copy mismatch reaches iout. The Z
-* outputs idle at vcm.
-XCONV vdd vss vin x xs vcm vcm bn bp cn cp ccii
+* The X current itself feeds the filter through R0, so the conveyor needs no Z outputs, and
+* none draws current into vcm.
+XCONV vdd vss vin x xs bn bp cn cp ccii_vi
 
 * LOOP-BREAK PROBE
 * Carries nothing in operation. The loop bench sets the AC magnitudes for Tian's method.

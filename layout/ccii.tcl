@@ -2,14 +2,16 @@
 
 # NETLIST
 # Sizes come from the schematic, so a change of W, L or resistor length there follows here.
+# layout/ccii_vi.tcl sets its own cell, folder and floor plan and then runs this script.
 
 set root [pwd]
-set netlist [file join $root circuits ccii.spice]
-set outdir [file join $root build layout]
+if {![info exists cell]} {set cell ccii}
+if {![info exists outdir]} {set outdir [file join $root build layout]}
+set netlist [file join $root circuits $cell.spice]
 file mkdir $outdir
 foreach old [glob -nocomplain -directory $outdir *.mag *.gds] {file delete $old}
 
-proc read_netlist {path} {
+proc read_netlist {path cell} {
     set handle [open $path]
     set text [read $handle]
     close $handle
@@ -29,7 +31,7 @@ proc read_netlist {path} {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string index $line 0] eq "*"} continue
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq "ccii"} {
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
             set inside 1
             set ports [lrange $words 2 end]
             continue
@@ -54,7 +56,7 @@ proc read_netlist {path} {
     return [list $ports $devices]
 }
 
-lassign [read_netlist $netlist] ports devices
+lassign [read_netlist $netlist $cell] ports devices
 
 proc kind_of {model} {
     if {[string match "*__nfet*" $model]} {return nmos}
@@ -75,6 +77,7 @@ proc kind_of {model} {
 # The PMOS input pair gets two units a device, not four, because 3.75 um units simulate with about
 # 5 % more transconductance than the schematic's 15 um device and cost the conveyor loop 1.4 degrees.
 
+if {![info exists groups]} {
 set groups {
     {nmos vss {
         {dummy XMMNIC XMMNOC XMMNOC XMMNIC XMMNIC XMMNOC XMMNOC XMMNIC dummy}
@@ -102,6 +105,7 @@ set groups {
         {dummy XMMPI XMMPO XMMPO XMMPI XMMPI XMMPO XMMPO XMMPI dummy}
         {dummy XMMPIC XMMPOC XMMPOC XMMPIC XMMPIC XMMPOC XMMPOC XMMPIC dummy}
     }}
+}
 }
 
 set row_limit 10            ;# devices in one extra row
@@ -319,7 +323,7 @@ proc channel {nets y} {
 # PLACEMENT AND LOCAL ROUTING
 
 cd $outdir
-load ccii
+load $cell
 box 0 0 0 0
 set channels {}             ;# {tracks terminals}
 set rings {}                ;# {kind net x1 y1 x2 y2}
@@ -652,8 +656,8 @@ foreach net $ports {
 
 # OUTPUT
 select clear
-save ccii
+save $cell
 writeall force
-gds write ccii.gds
-puts "ccii: [llength [cellname list children]] device cells, spines [llength $spine_nets] and [llength $local_nets] local, top [format %.1f $top_y] um"
+gds write $cell.gds
+puts "$cell: [llength [cellname list children]] device cells, spines [llength $spine_nets] and [llength $local_nets] local, top [format %.1f $top_y] um"
 quit -noprompt
