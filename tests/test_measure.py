@@ -307,6 +307,30 @@ def test_track_error_takes_worst_end(tmp_path, low, high):
     assert lines["track_err_mv"] == pytest.approx(3.0, abs=0.01)
 
 
+@pytest.mark.parametrize("low, high", [(-4e-3, 2e-3), (2e-3, -4e-3)])
+def test_track_vi_takes_worst_end(tmp_path, low, high):
+    y = np.linspace(0.2, 1.6, 141)
+    x = y + np.interp(y, [0.3, 0.9, 1.5], [low, 0.0, high]) - 0.7e-3
+    write_table(tmp_path / "track.txt", ["v(y)", "v(x)", "i(vr0)"], np.column_stack([y, x, (x - 0.9) / 446e3]))
+    lines = run_capture(lambda: measure.run_track_vi(str(tmp_path)))
+    assert lines["track_err_mv"] == pytest.approx(4.0, abs=0.01)
+    assert set(lines) == {"track_err_mv"}
+
+
+def test_track_vi_short_sweep_fails(tmp_path):
+    y = np.linspace(0.5, 1.6, 111)
+    write_table(tmp_path / "track.txt", ["v(y)", "v(x)", "i(vr0)"], np.column_stack([y, y, y / 446e3]))
+    with pytest.raises(MeasureError):
+        measure.run_track_vi(str(tmp_path))
+
+
+def test_track_vi_needs_x(tmp_path):
+    y = np.linspace(0.2, 1.6, 141)
+    write_table(tmp_path / "track.txt", ["v(y)", "i(vr0)"], np.column_stack([y, y / 446e3]))
+    with pytest.raises(MeasureError):
+        measure.run_track_vi(str(tmp_path))
+
+
 def test_track_current_gain_signs(tmp_path):
     track_table(tmp_path / "track.txt", 0.0, 0.0, 1.003, 0.996)
     lines = run_capture(lambda: measure.run_track(str(tmp_path)))
