@@ -28,9 +28,8 @@ Vclk clk 0 pulse(0 {vdd} 10u 10n 10n 24.99u 50u)
 Vclkb clkb 0 pulse({vdd} 0 10u 10n 10n 24.99u 50u)
 Rclk clk gn 1k
 Rclkb clkb gp 1k
-XSN out gn hold vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP out gp hold vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCH hold vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+.include benches/sampler.spice
+Xsampler vdd vss out hold gn gp sampler
 
 .control
 set num_threads=1
