@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
 CROSSING_BENCHES := ccii_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
 
-.PHONY: all build picture channel block overdrive crossings temperature plots split spread test pytest signoff
+.PHONY: all build picture channel block overdrive crossings temperature plots split spread handover test pytest signoff
 
 all: channel
 
@@ -85,6 +85,15 @@ split:
 # Copy errors of one conveyor and the thd bench on the same seeds, schematic beside extracted.
 spread: build
 	$(PYTHON) benches/spread.py --jobs 4 --out build/spread | tee build/spread.md
+
+# The driver follower's output error over the swing on the 30 fixed seeds at typical, on the
+# schematic, with the sigma of its change across the swing printed beside the offset sigma at vdd/2.
+# Its rows are stretch rows, so the target fails only when a figure is missing.
+handover:
+	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml follower_handover --corner tt --samples 30 -j 2 \
+	  --out build/handover > build/handover.log 2>&1; \
+	  grep "^row follower_handover" build/handover.log; tail -n 1 build/handover.log; \
+	  test -s build/handover/spec/values.csv && ! grep -q "not measured" build/handover/spec/table.md
 
 # DATASHEET PLOTS
 # Drawn into doc/plots/ from the last sign-off run, the temperature run and the records.
