@@ -52,3 +52,16 @@ The plain cutoff has 0.1 % of margin at both ends. That is all that the kit's R 
 
 ## Re-centred after the V-I conveyor moved to its X port
 With R0 ending on na, Rq was first set to 1.48 MOhm, the value that gives the old damping in parallel with R0. On the extracted conveyor that gave Q = 0.757 at tt and 0.784 at ss_cold, 3 % above the old design, most likely because the V-I conveyor's compensation current no longer reaches na through a copy, and the cutoff fell to 3.680 kHz at ss_hot. Rq went to 1.30 MOhm (L = 181.6 um), which brought Q back to 0.735, and C1 and C2 were then scaled together to plates of 96.76 um. `signoff sim signoff/kowsef.toml ac --corner tt,ss_cold,ss_hot,ff_cold` on the extracted conveyor gave 4.788, 3.967, 3.757 and 6.244 kHz, a span of 1.662 to 1, and the sign-off run on commit 1868b14 gave the same figures with the coefficient-restored cutoff at 3.785 to 6.208 kHz and the restored Q at 0.693 to 0.780.
+
+## Re-centred for the V-I conveyor cell and the larger follower switch
+The driver follower's larger tail switch devices (commit 318e300) raised the extracted channel's cutoff at ff_cold from 6.2435 to 6.2614 kHz, past the window, and left the other corners within 0.1 %. Why a change in the follower moves the cutoff at one corner was not run down. The V-I conveyor cell without Z outputs then gave 3.7585 kHz at ss_hot and 6.2563 kHz at ff_cold, a span of 1.6646 to 1. C1 and C2 were scaled together to plates of 96.84 um, and `signoff sim signoff/kowsef.toml ac tempco --corner tt,ss_hot,ff_cold,ss_cold` on commit 9adcfae gave:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cutoff, coefficient dropped (kHz) | 4.780 | 3.956 | 3.753 | 6.246 |
+| Q, coefficient dropped | 0.733 | 0.759 | 0.727 | 0.736 |
+| cutoff, coefficient restored (kHz) | 4.783 | 3.921 | 3.781 | 6.209 |
+| Q, coefficient restored | 0.732 | 0.779 | 0.693 | 0.753 |
+
+The margin is now 0.07 % at ss_hot and 0.06 % at ff_cold.
+

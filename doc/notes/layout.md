@@ -172,6 +172,11 @@ The CI samples of the channel with the extracted conveyor gave a median thd_mism
 
 These figures are from the design before the V-I conveyor was moved to drive na from its X port, and the cell is the same. The supply-current lines were added to the block bench afterwards and come from a second run of it on the same seeds (`signoff sim benches/spread.toml copy --corner tt --samples 30`, with and without `--schematic`). The drawn cell's copy errors spread no wider than the schematic's, so the units, their common-centroid placement and the wiring do not widen the matched pairs' spread. The drawn devices are split into units that take their own draws, so a seed does not give the same device errors on the two netlists. The thd medians differ by more than the copy errors explain. `make split` shows the median of one netlist move by 2 dB between two draws of its devices. After the V-I conveyor was moved to drive na from its X port, the sign-off run on the extracted channel gave a median of -46.4 dB (6 of 30 met) where the schematic gave -52.2 dB (19 of 30), on samples that do not correlate. A 6 dB gap is more than two draws of one netlist give, so the extracted cell makes the channel more sensitive to mismatch in some way that the copy errors at 1 uA do not show. The cause is not found. The conveyor's quiescent supply current spreads less on the extracted cell, so the translinear replicas are not it either. What is left is dynamic: the DC copy errors and quiescent current are alike, so the drawn cell's wiring capacitance on its high-impedance nodes, acting in the class-AB crossover, is the next suspect. The split of `make split` on the extracted netlist would show which group it is in, and was not run.
 
+## V-I conveyor cell
+`ccii_vi` is the V-I conveyor without its Z copies and mirrors (supply note). `layout/ccii_vi.tcl` sets the cell name, its own folder (`build/layout/ccii_vi/`) and a floor plan of the `ccii` rows less the Z rows, and then runs `layout/ccii.tcl`, so both cells are drawn by the same placement and wiring code. Each X device keeps its four units with a dummy at each end. The `ccii` cell drawn by the parameterised script is the same layout as before, compared shape for shape with KLayout's layout diff.
+
+`signoff run signoff/ccii_vi.toml` on commit 9adcfae gave SIGNOFF PASS: DRC clean, LVS matched, 55,528 um^2, and a tracking error of 0.076, 0.051, 0.066 and 0.083 mV at tt, ss_cold, ss_hot and ff_cold on the extracted cell, the same as `ccii` to the printed digit. The capacitor_via fault breaks the shared wiring code, so it opens the capacitors of both cells, and it is run in `signoff/ccii.toml`.
+
 ## Planted faults
 
 | Fault | Patch | Caught by |
