@@ -14,7 +14,8 @@ REFERENCE_HZ = 100.0
 FIT_LOW_HZ = 1e3
 FIT_HIGH_HZ = 20e3
 TRACKING_SLOPE = 0.5
-SWEEP = "v-sweep"
+CONVEYOR_LEVEL = "v(y)"
+FOLLOWER_LEVEL = "v(in)"
 PRINTED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -37,11 +38,14 @@ def slope_on_omega(frequency, values):
 
 
 def tracking_range(level, follows, centre):
-    """Edges of the span around centre over which follows rises at least TRACKING_SLOPE per volt of level."""
+    """Edges of the span around centre over which follows rises at least TRACKING_SLOPE per volt of level.
+
+    The edges fall on points of the sweep, so they are found to within one of its steps.
+    """
     if level.size < 5 or np.any(np.diff(level) <= 0):
-        raise MeasureError("the DC sweep must rise over at least five points")
+        raise MeasureError("the sweep must rise over at least five points")
     if not level[0] < centre < level[-1]:
-        raise MeasureError(f"the DC sweep does not reach {centre:g} V")
+        raise MeasureError(f"the sweep does not reach {centre:g} V")
     slope = np.gradient(follows, level)
     middle = int(np.argmin(np.abs(level - centre)))
     if slope[middle] < TRACKING_SLOPE:
@@ -94,7 +98,7 @@ def conveyor_parameters(folder, vcm):
         parameters[f"cz_{pin[1]}"] = slope_on_omega(column(run, "frequency").real, -current.imag)
 
     dc = read_table(os.path.join(folder, "conveyor_dc.txt"))
-    parameters["y_low"], parameters["y_high"] = tracking_range(column(dc, SWEEP), column(dc, "v(x)"), vcm)
+    parameters["y_low"], parameters["y_high"] = tracking_range(column(dc, CONVEYOR_LEVEL), column(dc, "v(x)"), vcm)
     return parameters
 
 
@@ -112,7 +116,7 @@ def follower_parameters(folder, vcm):
     in_run = read_table(os.path.join(folder, "follower_in.txt"), complex_columns=True)
     out_run = read_table(os.path.join(folder, "follower_out.txt"), complex_columns=True)
     dc = read_table(os.path.join(folder, "follower_dc.txt"))
-    level, out = column(dc, SWEEP), column(dc, "v(out)")
+    level, out = column(dc, FOLLOWER_LEVEL), column(dc, "v(out)")
     low, high = tracking_range(level, out, vcm)
     with open(os.path.join(folder, "run.log")) as handle:
         log = handle.read()

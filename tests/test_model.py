@@ -35,10 +35,19 @@ def conveyor_tables(folder, zn_sign=-1.0):
     for pin in ("p", "n"):
         current = -(1 / CONVEYOR[f"rz_{pin}"] + s * CONVEYOR[f"cz_{pin}"])
         write_complex(folder / f"conveyor_z{pin}.txt", frequency, [(f"i(vz{pin})", current)])
-    level = np.arange(0, 361) * 0.005
-    follows = np.clip(level, 0.05, 1.7)
-    write_table(folder / "conveyor_dc.txt", ["v-sweep", "v(x)", "i(vix)"],
-                np.column_stack([level, follows, (follows - 0.9) / LOAD]))
+    level, follows = staircase(0.05, 1.7)
+    write_table(folder / "conveyor_dc.txt", ["time", "v(y)", "v(x)", "i(vix)"],
+                np.column_stack([np.arange(level.size) * STAIR_TIME, level, follows, (follows - 0.9) / LOAD]))
+
+
+STAIR_STEP = 0.01
+STAIR_TIME = 50e-6
+
+
+def staircase(low, high, supply=1.8):
+    """Levels of the decks' staircase, read at the end of each step, and a clamped copy of them."""
+    level = np.arange(0, round(supply / STAIR_STEP) + 1) * STAIR_STEP
+    return level, np.clip(level, low, high)
 
 
 def test_conveyor_parameters_known_answer(tmp_path):
@@ -68,9 +77,81 @@ def test_conveyor_missing_or_garbled_table_fails(tmp_path):
 
 
 def test_tracking_range_needs_the_centre():
-    level = np.linspace(0, 1.8, 361)
+    level = np.linspace(0, 1.8, 181)
     with pytest.raises(MeasureError):
         extract.tracking_range(level, np.full(level.size, 0.5), 0.9)
+    with pytest.raises(MeasureError):
+        extract.tracking_range(level[level < 0.85], level[level < 0.85], 0.9)
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 1.45), (0.35, 1.7)])
+def test_tracking_range_edges_within_one_step(low, high):
+    # unequal margins at the two ends, so swapped edges would fail
+    level, follows = staircase(low, high)
+    found_low, found_high = extract.tracking_range(level, follows, 0.9)
+    assert found_low == pytest.approx(low, abs=STAIR_STEP + 1e-9)
+    assert found_high == pytest.approx(high, abs=STAIR_STEP + 1e-9)
+    # a follower whose gain is 0.6 still tracks, and one at 0.4 does not
+    assert extract.tracking_range(level, 0.6 * follows, 0.9)[0] == pytest.approx(low, abs=STAIR_STEP + 1e-9)
+    with pytest.raises(MeasureError):
+        extract.tracking_range(level, 0.4 * follows, 0.9)
+
+
+def test_tracking_range_needs_a_rising_staircase():
+    level, follows = staircase(0.05, 1.7)
+    # a repeated last step, as a staircase run past the supply leaves, fails instead of being read
+    repeated = np.append(level, level[-1])
+    with pytest.raises(MeasureError):
+        extract.tracking_range(repeated, np.append(follows, follows[-1]), 0.9)
+    with pytest.raises(MeasureError):
+        extract.tracking_range(level[::-1], follows[::-1], 0.9)
+
+
+def test_conveyor_tracking_needs_the_staircase_columns(tmp_path):
+    conveyor_tables(tmp_path)
+    level, follows = staircase(0.05, 1.7)
+    # the .dc sweep's table of the earlier deck is not read as the staircase
+    write_table(tmp_path / "conveyor_dc.txt", ["v-sweep", "v(x)", "i(vix)"],
+                np.column_stack([level, follows, follows / LOAD]))
+    with pytest.raises(MeasureError):
+        extract.conveyor_parameters(str(tmp_path), 0.9)
+
+
+# FOLLOWER
+
+FOLLOWER = {"gain": 0.9995, "offset": -1.5e-3, "cin": 4.9e-13, "rout": 3.3, "switch_ron": 1.02e4}
+
+
+def follower_tables(folder, swing=(0.02, 1.75)):
+    frequency = 10 ** (2 + np.arange(24) / 10)
+    s = 2j * math.pi * frequency
+    gain = np.full(frequency.size, FOLLOWER["gain"], dtype=complex)
+    write_complex(folder / "follower_in.txt", frequency,
+                  [("v(out)", gain), ("v(hold)", gain), ("i(vin)", -s * FOLLOWER["cin"])])
+    rout = np.full(frequency.size, FOLLOWER["rout"], dtype=complex)
+    write_complex(folder / "follower_out.txt", frequency, [("v(out)", rout), ("v(hold)", rout)])
+    level, _ = staircase(0.0, 1.8)
+    out = np.clip(0.9 + FOLLOWER["offset"] + FOLLOWER["gain"] * (level - 0.9), *swing)
+    write_table(folder / "follower_dc.txt", ["time", "v(in)", "v(out)", "tail_n"],
+                np.column_stack([np.arange(level.size) * STAIR_TIME, level, out, np.zeros(level.size)]))
+    (folder / "run.log").write_text(f"switch_ron = {FOLLOWER['switch_ron']:.6e}\n")
+
+
+def test_follower_parameters_known_answer(tmp_path):
+    follower_tables(tmp_path)
+    parameters = extract.follower_parameters(str(tmp_path), 0.9)
+    for name, value in FOLLOWER.items():
+        assert parameters[name] == pytest.approx(value, rel=2e-3), name
+    # the swing is the output at the edges of the tracking range, which the staircase finds within a step
+    assert parameters["swing_low"] == pytest.approx(0.02, abs=STAIR_STEP)
+    assert parameters["swing_high"] == pytest.approx(1.75, abs=STAIR_STEP)
+
+
+def test_follower_missing_staircase_fails(tmp_path):
+    follower_tables(tmp_path)
+    os.remove(tmp_path / "follower_dc.txt")
+    with pytest.raises(MeasureError):
+        extract.follower_parameters(str(tmp_path), 0.9)
 
 
 def test_printed_value_once():

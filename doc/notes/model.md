@@ -15,13 +15,39 @@ The `model` bench in `signoff/kowsef.toml` runs, at each corner, on the netlists
 
 | Deck | What it gives |
 |---|---|
-| `benches/model/conveyor.spice` | RX and LX from X against Y, ALPHA_P, ALPHA_N, CX_P and CX_N from each Z current against the X current, Y capacitance, Z output resistance and capacitance, and the tracking range (where X follows Y at a slope of at least 0.5) |
-| `benches/model/follower.spice` | gain, offset, swing, input capacitance, output resistance, and the switch resistance |
+| `benches/model/conveyor.spice` | RX and LX from X against Y, ALPHA_P, ALPHA_N, CX_P and CX_N from each Z current against the X current, Y capacitance, Z output resistance and capacitance, and the tracking range (where X follows Y at a slope of at least 0.5, read on a staircase of Y) |
+| `benches/model/follower.spice` | gain, offset, swing (read on a staircase of the input), input capacitance, output resistance, and the switch resistance |
 | written by `benches/model.py` | every kit resistor and capacitor of `circuits/vi.spice`, `circuits/biquad.spice` and `benches/sampler.spice`, each placed alone at the corner |
 
 The passives are found by the nodes that they join in their subcircuit, so a capacitor added to C2 in `circuits/biquad.spice` moves the model as it moves the transistors. A kit device that has no place in the model stops the bench. The bench then writes `parameters.svh`, measures the model's sine response (a coarse sweep, then a fine one around the -3 dB and -90 degree points), runs the transistors' `ac` deck at the same corner, and prints `fc_error_pct`.
 
 At tt on the extracted conveyor: RX = 17.6 Ohm, LX = 0.91 H, CX_P = 7.24 pF, CX_N = 6.29 pF, ALPHA_P = 1.00005, ALPHA_N = 1.00018, Z output resistance 8.8 GOhm.
+
+## Staircase in place of the .dc sweeps
+
+Both block decks used to sweep their input from 0 V to the supply in 5 mV steps with `.dc`. Under the sign-off tool's HSPICE compatibility ngspice runs gmin stepping at every `.dc` point, and the design review of the structural change measured 21 to 26 minutes for the conveyor's sweep on the extracted cell with the machine under load 12, past the bench's 30 minute time-out at ff_cold. Each deck now raises its input from 0 V to the supply in a staircase of 10 mV steps of 50 us in a transient, as `benches/track.spice` does, and reads each step at its end, where the linearized points fall. The staircase source stays at zero until the control section switches it on, so the small-signal runs keep their operating point at vcm.
+
+We checked that the 50 us steps settle. On the extracted conveyor at tt, X read on the staircase is within 16 uV of the `.dc` sweep over the whole supply, and the follower's output is within 0.5 uV over 0.05 to 1.75 V (13 uV at 1.79 V, against the rail). The tracking range is still where X follows Y at a slope of at least 0.5, and its edges are now found to within 10 mV instead of 5 mV (0.030 to 1.760 V at tt, against 0.025 to 1.760 V). The model clips only at those edges, and a 1 V peak-to-peak input at tt stays at least 0.36 V inside them, so the cutoff, Q and THD do not move. The model's sine response at tt is the same to nine digits.
+
+Wall time of `signoff sim signoff/kowsef.toml model --corner tt --samples 0 -j 1` with the conveyor extracted, timed with /usr/bin/time, before (the `.dc` decks of commit e13d1a6) and after (the staircase decks that replaced them):
+
+| Decks | Whole bench | Load average during the run | Conveyor deck | Follower deck |
+|---|---|---|---|---|
+| `.dc` sweeps | 5 min 48 s | 1.7 rising to 8.6 | 4 min 25 s | 21 s |
+| staircase | 1 min 26 s | 12.0 to 12.2 | 9 s | 2 s |
+
+The machine was busier during the second run, so the bench is at least four times faster and the conveyor deck about thirty times. The rest of the bench is the model's own sine sweeps in Icarus (about 50 s) and the transistors' `ac` deck (about 10 s). At ss_cold, ss_hot and ff_cold the conveyor deck took 245 to 268 s with the `.dc` sweep and 8 to 12 s with the staircase, with two or three other ngspice runs of ours on the machine (load 5 to 12).
+
+The model's figures at the four corners from the same runs (`--corner ss_cold,ss_hot,ff_cold` for the other three), conveyor extracted:
+
+| Corner | Model f3db (kHz) | Transistor f3db (kHz) | Model Q | Transistor Q | fc_error_pct, `.dc` | fc_error_pct, staircase |
+|---|---|---|---|---|---|---|
+| tt | 4.7839 | 4.7912 | 0.7317 | 0.7344 | 0.152 | 0.152 |
+| ss_cold | 3.9627 | 3.9670 | 0.7635 | 0.7601 | 0.106 | 0.106 |
+| ss_hot | 3.7546 | 3.7607 | 0.7272 | 0.7284 | 0.163 | 0.163 |
+| ff_cold | 6.2434 | 6.2614 | 0.7328 | 0.7377 | 0.288 | 0.288 |
+
+Every figure is the same with either deck. The agreement table below is from commit 1868b14. Since then the driver follower's tail switch devices grew (commit 318e300), the transistors' cutoff at ff_cold rose from 6.2435 to 6.2614 kHz and the model's from 6.2388 to 6.2434 kHz, and the error there went from 0.076 to 0.288 %, a tenth of the 3 % limit. Why the larger switch moves the channel's cutoff at ff_cold was not run down.
 
 ## Agreement
 
