@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
 CROSSING_BENCHES := ccii_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
 
-.PHONY: all build picture channel block overdrive crossings temperature plots split spread test pytest signoff
+.PHONY: all build picture channel block overdrive crossings temperature plots split spread yield-runs yield test pytest signoff
 
 all: channel
 
@@ -106,6 +106,35 @@ spectrum: records-runs
 dynamic-range: records-runs
 	$(PYTHON) model/records.py dynamic-range --runs build/records/runs/spec --out build/records --jobs 4 \
 	  | tee build/records/dynamic-range.txt
+
+# MISMATCH SAMPLES ON THE MODEL
+# The model bench at typical gives the nominal parameters, the copy and follower benches on the 30
+# fixed seeds give the spreads, and the transistors' thd bench is timed on two samples beside its
+# nominal run, all three at once, so the wall time is that of one sample. The model then runs
+# YIELD_SAMPLES samples drawn with YIELD_SEED. A missed row is a result here, so the runs fail only
+# when a table lacks a figure.
+YIELD_SAMPLES ?= 1000
+YIELD_SEED ?= 1
+yield-runs: build
+	@rm -rf build/yield; mkdir -p build/yield; \
+	  $(SIGNOFF) sim signoff/kowsef.toml model --corner tt --samples 0 -j 1 --out build/yield/model \
+	    > build/yield/model.log 2>&1; \
+	  $(SIGNOFF) sim benches/model/mismatch.toml copy follower --corner tt --samples 30 -j 3 --out build/yield/mismatch \
+	    > build/yield/mismatch.log 2>&1; \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) sim signoff/kowsef.toml thd --corner tt --samples 2 -j 3 --out build/yield/transistor \
+	    > build/yield/transistor.log 2>&1; \
+	  echo $$(( $$(date +%s) - start )) > build/yield/transistor_seconds; \
+	  for run in model mismatch transistor; do \
+	    test -f build/yield/$$run/spec/table.md && ! grep -q "not measured" build/yield/$$run/spec/table.md \
+	      || { echo "yield: no figures in build/yield/$$run (see build/yield/$$run.log)"; exit 1; }; \
+	  done
+
+yield: yield-runs
+	@$(PYTHON) model/mismatch.py samples --runs build/yield/model/spec --mismatch build/yield/mismatch/spec \
+	  --count $(YIELD_SAMPLES) --seed $(YIELD_SEED) --jobs 3 --out build/yield/samples \
+	  --transistor-sample-s $$(cat build/yield/transistor_seconds) > build/yield/yield.txt; code=$$?; \
+	  cat build/yield/yield.txt; exit $$code
 
 test: pytest signoff
 

@@ -67,9 +67,36 @@ module bench;
     end
   endtask
 
+  // VOUT FOR THD
+  // The output over the whole run, from an input that starts at vcm as the transistors' thd bench
+  // starts, written every few steps over the last window.
+  task automatic vout_record(input real frequency, input real stop, input real window, input int every);
+    int steps, first;
+    steps = $rtoi(stop / STEP + 0.5);
+    first = steps - $rtoi(window / STEP + 0.5);
+    for (int k = 0; k <= steps; k++) begin
+      @(negedge step);
+      vin = vcm + amplitude * $sin(2.0 * PI * frequency * STEP * k);
+      if (k >= first && (k - first) % every == 0)
+        $fdisplay(outputs, "%.9e %.12e", STEP * k, vout);
+    end
+  endtask
+
+  // MISMATCH
+  // A sample's copy gain errors of the two Z outputs that carry the signal (the first integrator's
+  // ZP into nb and the second's ZN into na) and the driver's step, each zero unless given.
+  task automatic mismatch();
+    real value;
+    if ($value$plusargs("first_zp_p=%f", value)) dut.first.zp_p = 1.0 + value;
+    if ($value$plusargs("first_zp_n=%f", value)) dut.first.zp_n = 1.0 + value;
+    if ($value$plusargs("second_zn_p=%f", value)) dut.second.zn_p = 1.0 + value;
+    if ($value$plusargs("second_zn_n=%f", value)) dut.second.zn_n = 1.0 + value;
+    if ($value$plusargs("driver_step=%f", value)) dut.driver.step_error = value;
+  endtask
+
   initial begin
-    real frequency;
-    int settle, samples;
+    real frequency, stop, window;
+    int settle, samples, every;
 
     vcm = dut.VDD / 2.0;
     vin = vcm;
@@ -124,6 +151,18 @@ module bench;
         end
       end
       record(frequency, settle, samples);
+    end else if (mode == "thd") begin
+      if (!$value$plusargs("tone=%f", frequency) || !$value$plusargs("stop=%f", stop)
+          || !$value$plusargs("window=%f", window) || !$value$plusargs("every=%d", every)) begin
+        $display("bench: a thd run needs +tone, +stop, +window and +every");
+        $fatal(1);
+      end
+      if (!(window > 0.0) || !(stop >= window) || every < 1) begin
+        $display("bench: +window must be positive, +stop at least +window and +every at least one");
+        $fatal(1);
+      end
+      mismatch();
+      vout_record(frequency, stop, window, every);
     end else begin
       $display("bench: unknown mode %s", mode);
       $fatal(1);

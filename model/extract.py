@@ -10,6 +10,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from measure import MeasureError, column, read_table  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import mismatch  # noqa: E402
+
 REFERENCE_HZ = 100.0
 FIT_LOW_HZ = 1e3
 FIT_HIGH_HZ = 20e3
@@ -99,7 +102,22 @@ def conveyor_parameters(folder, vcm):
 
     dc = read_table(os.path.join(folder, "conveyor_dc.txt"))
     parameters["y_low"], parameters["y_high"] = tracking_range(column(dc, CONVEYOR_LEVEL), column(dc, "v(x)"), vcm)
+    with open(os.path.join(folder, "run.log")) as handle:
+        parameters["iq"] = quiescent_current(handle.read())
     return parameters
+
+
+def quiescent_current(log_text):
+    """Quiescent current of each half of the X stage, from the copies of the two halves at rest.
+
+    The deck prints the PMOS half's copy on ZP and the NMOS half's mirrored copy on ZN. Their
+    geometric mean is the IQ of the class-AB law ip in = IQ^2.
+    """
+    pmos = positive("PMOS half at rest", printed(log_text, "half_p"))
+    nmos = positive("NMOS half at rest", printed(log_text, "half_n"))
+    if not 0.5 < pmos / nmos < 2:
+        raise MeasureError(f"the halves at rest differ too much ({pmos:g} and {nmos:g} A)")
+    return math.sqrt(pmos * nmos)
 
 
 # FOLLOWER AND SWITCH
@@ -112,7 +130,7 @@ def printed(text, name):
 
 
 def follower_parameters(folder, vcm):
-    """Gain, offset, swing, input capacitance and output resistance, and the switch resistance."""
+    """Gain, offset, swing, input capacitance, output resistance, the hand-over and the switch resistance."""
     in_run = read_table(os.path.join(folder, "follower_in.txt"), complex_columns=True)
     out_run = read_table(os.path.join(folder, "follower_out.txt"), complex_columns=True)
     dc = read_table(os.path.join(folder, "follower_dc.txt"))
@@ -128,4 +146,14 @@ def follower_parameters(folder, vcm):
         "cin": slope_on_omega(column(in_run, "frequency").real, -column(in_run, "i(vin)").imag),
         "rout": positive("follower output resistance", float(at_reference(out_run, "v(out)").real)),
         "switch_ron": positive("switch resistance", printed(log, "switch_ron")),
+        **handover(dc),
     }
+
+
+def handover(dc):
+    """Centre and width of the input pairs' hand-over, from the NMOS pair's tail current on the staircase."""
+    try:
+        centre, width = mismatch.handover(column(dc, FOLLOWER_LEVEL), column(dc, "tail_n"))
+    except mismatch.MismatchError as error:
+        raise MeasureError(f"follower hand-over: {error}") from None
+    return {"handover": centre, "handover_width": width}

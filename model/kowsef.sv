@@ -4,8 +4,11 @@
 
 // CONVEYOR
 // X follows Y inside the tracking range and holds at its edges, behind the X impedance RX + s LX.
-// ZP copies the current that leaves X, through the X resistor and the X node capacitance, and ZN
-// copies it inverted. The X loop's lag is taken to first order, which holds far below its bandwidth.
+// The X stage carries the current that leaves X, through the X resistor and the X node capacitance,
+// in a PMOS and an NMOS half under the class-AB law: ip - in is that current and ip in = IQ^2. ZP
+// copies ip and in with its own gains, and ZN copies them inverted through its mirrors with its own.
+// The gains are one unless a mismatch sample sets them, and then the even part of ip + in reaches Z.
+// The X loop's lag is taken to first order, which holds far below its bandwidth.
 module ccii #(
   parameter real RX      = 0.0,     // X series resistance, ohm
   parameter real LX      = 0.0,     // X series inductance, H
@@ -17,6 +20,7 @@ module ccii #(
   parameter real RZ_N    = 1.0e12,  // ZN output resistance, ohm
   parameter real Y_LOW   = 0.0,     // tracking range, V
   parameter real Y_HIGH  = 1.8,
+  parameter real IQ      = 0.0,     // quiescent current of each half of the X stage, A
   parameter real R       = 1.0e5,   // X resistor, ohm
   parameter real STEP    = 1.0e-7   // s
 ) (
@@ -30,26 +34,44 @@ module ccii #(
   output real izp,     // currents out of the Z pins
   output real izn
 );
-  real x, x_last, slew;
+  real x, x_last, slew, stage_p, stage_n;
+
+  // Copy gains of each Z output, PMOS half and NMOS half
+  real zp_p = 1.0;
+  real zp_n = 1.0;
+  real zn_p = 1.0;
+  real zn_n = 1.0;
 
   function automatic real track(input real level);
     track = level < Y_LOW ? Y_LOW : (level > Y_HIGH ? Y_HIGH : level);
   endfunction
 
-  assign x      = track(y);
-  assign x_last = track(y_last);
-  assign slew   = (x - x_last) / STEP;
-  assign ix     = (x - far) / (R + RX) - LX * slew / ((R + RX) * (R + RX));
-  assign izp    =  ALPHA_P * (ix + CX_P * slew) - (zp - vcm) / RZ_P;
-  assign izn    = -ALPHA_N * (ix + CX_N * slew) - (zn - vcm) / RZ_N;
+  // PMOS half of the X stage when it carries the current stage, under ip in = IQ^2
+  function automatic real half_p(input real stage);
+    half_p = 0.5 * (stage + $sqrt(stage * stage + 4.0 * IQ * IQ));
+  endfunction
+
+  assign x       = track(y);
+  assign x_last  = track(y_last);
+  assign slew    = (x - x_last) / STEP;
+  assign ix      = (x - far) / (R + RX) - LX * slew / ((R + RX) * (R + RX));
+  // The X stage's current as each output copies it
+  assign stage_p = ix + CX_P * slew;
+  assign stage_n = ix + CX_N * slew;
+  assign izp     =  ALPHA_P * (zp_p * half_p(stage_p) - zp_n * (half_p(stage_p) - stage_p)) - (zp - vcm) / RZ_P;
+  assign izn     = -ALPHA_N * (zn_p * half_p(stage_n) - zn_n * (half_p(stage_n) - stage_n)) - (zn - vcm) / RZ_N;
 endmodule
 
 // FOLLOWER
+// The output error moves by the sample's step as the input pairs hand over, along a logistic share
+// centred on HANDOVER, and the step is zero unless a mismatch sample sets it.
 module follower #(
-  parameter real GAIN       = 1.0,
-  parameter real OFFSET     = 0.0,  // V
-  parameter real SWING_LOW  = 0.0,  // V
-  parameter real SWING_HIGH = 1.8
+  parameter real GAIN           = 1.0,
+  parameter real OFFSET         = 0.0,   // V
+  parameter real SWING_LOW      = 0.0,   // V
+  parameter real SWING_HIGH     = 1.8,
+  parameter real HANDOVER       = 0.9,   // input where the NMOS pair has half its tail, V
+  parameter real HANDOVER_WIDTH = 0.05   // V
 ) (
   input  real in,
   input  real vcm,
@@ -57,7 +79,14 @@ module follower #(
 );
   real ideal;
 
-  assign ideal = vcm + OFFSET + GAIN * (in - vcm);
+  // Change of the output error from the PMOS pair's range to the NMOS pair's, V
+  real step_error = 0.0;
+
+  function automatic real share(input real level);
+    share = 1.0 / (1.0 + $exp(-(level - HANDOVER) / HANDOVER_WIDTH));
+  endfunction
+
+  assign ideal = vcm + OFFSET + GAIN * (in - vcm) + step_error * (share(in) - share(vcm));
   assign out   = ideal < SWING_LOW ? SWING_LOW : (ideal > SWING_HIGH ? SWING_HIGH : ideal);
 endmodule
 
@@ -118,19 +147,19 @@ module kowsef #(
   // V-I CONVERTER
   // R0 runs from X into na, so the X current itself is the filter's input and the Z pins idle.
   ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
-         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
+         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH), .IQ(CONVEYOR_IQ),
          .R(R0), .STEP(STEP))
     converter (.y(vin), .y_last(vin_last), .vcm(vcm), .far(na), .zp(vcm), .zn(vcm), .ix(iin), .izp(izp0), .izn(izn0));
 
   // FIRST INTEGRATOR
   ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
-         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
+         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH), .IQ(CONVEYOR_IQ),
          .R(R1), .STEP(STEP))
     first (.y(na), .y_last(na_last), .vcm(vcm), .far(vcm), .zp(nb), .zn(vcm), .ix(ix1), .izp(izp1), .izn(izn1));
 
   // SECOND INTEGRATOR
   ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
-         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH),
+         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH), .IQ(CONVEYOR_IQ),
          .R(R2), .STEP(STEP))
     second (.y(nb), .y_last(nb_last), .vcm(vcm), .far(vcm), .zp(vcm), .zn(na), .ix(ix2), .izp(izp2), .izn(izn2));
 
@@ -147,7 +176,7 @@ module kowsef #(
 
   // ADC DRIVER AND INPUT
   follower #(.GAIN(FOLLOWER_GAIN), .OFFSET(FOLLOWER_OFFSET), .SWING_LOW(FOLLOWER_SWING_LOW),
-             .SWING_HIGH(FOLLOWER_SWING_HIGH))
+             .SWING_HIGH(FOLLOWER_SWING_HIGH), .HANDOVER(FOLLOWER_HANDOVER), .HANDOVER_WIDTH(FOLLOWER_HANDOVER_WIDTH))
     driver (.in(nb), .vcm(vcm), .out(follower_out));
 
   assign vout = follower_out + vnoise;

@@ -17,8 +17,9 @@ STEP = 1e-7
 SINE_AMPLITUDE = 0.05
 
 PASSIVES = ["vdd", "r0", "r1", "r2", "rq", "c1", "c2", "ch", "switch_ron"]
-CONVEYOR = ["rx", "lx", "cx_p", "cx_n", "alpha_p", "alpha_n", "rz_p", "rz_n", "cz_p", "cz_n", "cy", "y_low", "y_high"]
-FOLLOWER = ["gain", "offset", "swing_low", "swing_high", "cin", "rout"]
+CONVEYOR = ["rx", "lx", "cx_p", "cx_n", "alpha_p", "alpha_n", "rz_p", "rz_n", "cz_p", "cz_n", "cy", "y_low", "y_high",
+            "iq"]
+FOLLOWER = ["gain", "offset", "swing_low", "swing_high", "cin", "rout", "handover", "handover_width"]
 
 
 class ModelError(Exception):

@@ -18,6 +18,7 @@ from test_measure import write_complex, write_table  # noqa: E402
 CONVEYOR = {"rx": 20.0, "lx": 0.9, "cx_p": 7e-12, "cx_n": 6e-12, "alpha_p": 1.002, "alpha_n": 0.997,
             "rz_p": 8e9, "rz_n": 5e9, "cz_p": 1.7e-13, "cz_n": 1.5e-13, "cy": 2.5e-13}
 LOAD = 446e3
+HALF_P, HALF_N = 0.16e-6, 0.20e-6
 
 
 # BLOCK TABLES
@@ -38,6 +39,7 @@ def conveyor_tables(folder, zn_sign=-1.0):
     level, follows = staircase(0.05, 1.7)
     write_table(folder / "conveyor_dc.txt", ["time", "v(y)", "v(x)", "i(vix)"],
                 np.column_stack([np.arange(level.size) * STAIR_TIME, level, follows, (follows - 0.9) / LOAD]))
+    (folder / "run.log").write_text(f"half_p = {HALF_P:.6e}\nhalf_n = {HALF_N:.6e}\n")
 
 
 STAIR_STEP = 0.01
@@ -57,6 +59,20 @@ def test_conveyor_parameters_known_answer(tmp_path):
         assert parameters[name] == pytest.approx(value, rel=2e-3), name
     assert parameters["y_low"] == pytest.approx(0.05, abs=0.006)
     assert parameters["y_high"] == pytest.approx(1.7, abs=0.006)
+    assert parameters["iq"] == pytest.approx(0.178885e-6, rel=1e-5)
+
+
+def test_quiescent_current_needs_both_halves_near_each_other():
+    assert extract.quiescent_current("half_p = 1.8e-07\nhalf_n = 1.8e-07\n") == pytest.approx(1.8e-7)
+    with pytest.raises(MeasureError):
+        extract.quiescent_current("half_p = 1.8e-07\n")
+    with pytest.raises(MeasureError):
+        extract.quiescent_current("half_p = 1.8e-07\nhalf_n = -1.8e-07\n")
+    # a copy off its half by more than two, as when a Z pin is left at vcm, is not read as the law's IQ
+    with pytest.raises(MeasureError):
+        extract.quiescent_current("half_p = 4.0e-07\nhalf_n = 1.8e-07\n")
+    with pytest.raises(MeasureError):
+        extract.quiescent_current("half_p = 1.8e-07\nhalf_n = 4.0e-07\n")
 
 
 def test_conveyor_zn_of_the_wrong_sign_fails(tmp_path):
@@ -119,7 +135,8 @@ def test_conveyor_tracking_needs_the_staircase_columns(tmp_path):
 
 # FOLLOWER
 
-FOLLOWER = {"gain": 0.9995, "offset": -1.5e-3, "cin": 4.9e-13, "rout": 3.3, "switch_ron": 1.02e4}
+FOLLOWER = {"gain": 0.9995, "offset": -1.5e-3, "cin": 4.9e-13, "rout": 3.3, "switch_ron": 1.02e4, "handover": 1.11,
+            "handover_width": 0.05}
 
 
 def follower_tables(folder, swing=(0.02, 1.75)):
@@ -132,8 +149,9 @@ def follower_tables(folder, swing=(0.02, 1.75)):
     write_complex(folder / "follower_out.txt", frequency, [("v(out)", rout), ("v(hold)", rout)])
     level, _ = staircase(0.0, 1.8)
     out = np.clip(0.9 + FOLLOWER["offset"] + FOLLOWER["gain"] * (level - 0.9), *swing)
+    tail = 460e-9 / (1 + np.exp(-(level - FOLLOWER["handover"]) / FOLLOWER["handover_width"]))
     write_table(folder / "follower_dc.txt", ["time", "v(in)", "v(out)", "tail_n"],
-                np.column_stack([np.arange(level.size) * STAIR_TIME, level, out, np.zeros(level.size)]))
+                np.column_stack([np.arange(level.size) * STAIR_TIME, level, out, tail]))
     (folder / "run.log").write_text(f"switch_ron = {FOLLOWER['switch_ron']:.6e}\n")
 
 
@@ -145,6 +163,15 @@ def test_follower_parameters_known_answer(tmp_path):
     # the swing is the output at the edges of the tracking range, which the staircase finds within a step
     assert parameters["swing_low"] == pytest.approx(0.02, abs=STAIR_STEP)
     assert parameters["swing_high"] == pytest.approx(1.75, abs=STAIR_STEP)
+
+
+def test_follower_without_a_hand_over_fails(tmp_path):
+    follower_tables(tmp_path)
+    table = np.loadtxt(tmp_path / "follower_dc.txt", skiprows=1)
+    table[:, 3] = 0.0
+    write_table(tmp_path / "follower_dc.txt", ["time", "v(in)", "v(out)", "tail_n"], table)
+    with pytest.raises(MeasureError):
+        extract.follower_parameters(str(tmp_path), 0.9)
 
 
 def test_follower_missing_staircase_fails(tmp_path):
@@ -167,8 +194,9 @@ def test_printed_value_once():
 IDEAL_PASSIVES = {"vdd": 1.8, "r0": 446e3, "r1": 446e3, "r2": 446e3, "rq": 1.077e6, "c1": 75e-12, "c2": 75e-12,
                   "ch": 2e-12, "switch_ron": 1e4}
 IDEAL_CONVEYOR = {"rx": 0.0, "lx": 0.0, "cx_p": 0.0, "cx_n": 0.0, "alpha_p": 1.0, "alpha_n": 1.0, "rz_p": 1e15,
-                  "rz_n": 1e15, "cz_p": 0.0, "cz_n": 0.0, "cy": 0.0, "y_low": 0.0, "y_high": 1.8}
-IDEAL_FOLLOWER = {"gain": 1.0, "offset": 0.0, "swing_low": 0.0, "swing_high": 1.8, "cin": 0.0, "rout": 0.0}
+                  "rz_n": 1e15, "cz_p": 0.0, "cz_n": 0.0, "cy": 0.0, "y_low": 0.0, "y_high": 1.8, "iq": 0.18e-6}
+IDEAL_FOLLOWER = {"gain": 1.0, "offset": 0.0, "swing_low": 0.0, "swing_high": 1.8, "cin": 0.0, "rout": 0.0,
+                  "handover": 1.11, "handover_width": 0.05}
 
 
 def test_parameters_must_all_be_given(tmp_path):
@@ -211,3 +239,65 @@ def test_noise_density_extension_rolls_off_at_second_order():
     assert frequency[-1] == pytest.approx(50e3)
     assert density[-1] == pytest.approx(1e-7 / 100, rel=1e-9)
     assert np.all(np.diff(frequency) > 0)
+
+
+# MISMATCH IN THE MODEL
+
+def harmonics_of(image, folder, **draws):
+    import mismatch
+
+    values = [draws.get(name, 0.0) for name in mismatch.DRAWS]
+    record = os.path.join(folder, "vout.txt")
+    run.simulate(image, folder, ["+mode=thd", f"+out={record}", "+amplitude=0.5", "+tone=1000.0", "+stop=0.003",
+                                 "+window=0.002", "+every=5"] + mismatch.plusargs(values), "thd.log")
+    thd, amplitudes = mismatch.thd_of_record(record)
+    return thd, 20 * np.log10(amplitudes[1] / amplitudes[0])
+
+
+@pytest.fixture(scope="module")
+def ideal_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ideal")
+    run.write_parameters(str(folder), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER)
+    return run.build(str(folder)), str(folder)
+
+
+def test_model_without_mismatch_has_no_distortion(ideal_image):
+    thd, _ = harmonics_of(*ideal_image)
+    assert thd < -150
+
+
+def test_copy_gains_give_second_harmonic_from_the_even_part(ideal_image):
+    image, folder = ideal_image
+    _, one = harmonics_of(image, folder, second_zn_p=0.02)
+    _, double = harmonics_of(image, folder, second_zn_p=0.04)
+    _, opposite = harmonics_of(image, folder, second_zn_p=0.02, second_zn_n=-0.02)
+    _, equal = harmonics_of(image, folder, second_zn_p=0.02, second_zn_n=0.02)
+    _, first = harmonics_of(image, folder, first_zp_n=-0.02)
+    # about c = 0.18 of the even error at IQ = 0.18 uA and a 1.12 uA peak
+    assert -51 < one < -47
+    assert double - one == pytest.approx(6.02, abs=0.1)
+    assert opposite - one == pytest.approx(6.02, abs=0.1)
+    # equal gains on both halves change only the gain
+    assert equal < one - 40
+    # the first integrator carries about a fifth of the current at 1 kHz, near class A
+    assert -75 < first < -58
+
+
+def test_driver_step_distorts_in_proportion(ideal_image):
+    image, folder = ideal_image
+    one, _ = harmonics_of(image, folder, driver_step=2e-3)
+    double, _ = harmonics_of(image, folder, driver_step=4e-3)
+    turned, _ = harmonics_of(image, folder, driver_step=-2e-3)
+    assert -75 < one < -45
+    assert double - one == pytest.approx(6.02, abs=0.1)
+    assert turned == pytest.approx(one, abs=0.05)
+
+
+def test_thd_run_needs_its_arguments(ideal_image):
+    image, folder = ideal_image
+    with pytest.raises(run.ModelError):
+        run.simulate(image, folder, ["+mode=thd", f"+out={os.path.join(folder, 'v.txt')}", "+amplitude=0.5",
+                                     "+tone=1000.0", "+stop=0.001", "+window=0.002", "+every=5"], "bad.log")
+    with pytest.raises(run.ModelError):
+        run.simulate(image, folder, ["+mode=thd", f"+out={os.path.join(folder, 'v.txt')}", "+amplitude=0.5",
+                                     "+tone=1000.0"], "bad.log")

@@ -49,6 +49,36 @@ alter @vzn[acmag] = 1
 ac dec 10 100 20k
 wrdata conveyor_zn.txt i(vzn)
 
+* CLASS-AB HALVES
+* With ZP at vss its NMOS copy has no drain voltage, so ZP carries the copy of the X stage's PMOS half
+* alone. With ZN at vss its NMOS mirror is off, and ZN carries the mirrored copy of the NMOS half.
+* Y at vcm gives the quiescent current, and Y 0.45 V either side the halves at the copy bench's steps.
+* Each op starts a new plot, so every level is taken afresh from the sources.
+alter vzp dc = 0
+alter vzn dc = 0
+op
+let half_p = i(vzp)
+let half_n = i(vzn)
+print half_p half_n
+let level = @vcm[dc] + 0.45
+alter vy dc = $&level
+op
+let half_p_up = i(vzp)
+let half_n_up = i(vzn)
+let ix_up = i(vix)
+print half_p_up half_n_up ix_up
+let level = @vcm[dc] - 0.45
+alter vy dc = $&level
+op
+let half_p_down = i(vzp)
+let half_n_down = i(vzn)
+let ix_down = i(vix)
+print half_p_down half_n_down ix_down
+let level = @vcm[dc]
+alter vy dc = $&level
+alter vzp dc = $&level
+alter vzn dc = $&level
+
 * TRACKING RANGE
 * A .dc sweep on the extracted cell runs gmin stepping at every point under HSPICE compatibility,
 * so Y climbs from 0 V to the supply in a staircase, and each step is read at its end, where the

@@ -1,0 +1,312 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import mismatch  # noqa: E402
+from mismatch import MismatchError  # noqa: E402
+from test_measure import write_table  # noqa: E402
+
+IQ = 0.18e-6
+PEAK = 1.0e-6
+
+
+# CLASS-AB LAW
+
+def test_halves_hold_the_class_ab_law():
+    stage = np.array([-2e-6, -PEAK, 0.0, 0.3e-6, PEAK])
+    pmos = mismatch.pmos_half(stage, IQ)
+    nmos = pmos - stage
+    assert pmos * nmos == pytest.approx(np.full(stage.size, IQ * IQ), rel=1e-9)
+    assert pmos[2] == pytest.approx(IQ)
+    # by hand: 0.5 (1 + sqrt(1 + 4 0.18^2)) uA
+    assert pmos[4] == pytest.approx(1.031413e-6, rel=1e-6)
+
+
+def test_pmos_share_known_answer_and_symmetry():
+    share = mismatch.pmos_share(PEAK, IQ)
+    assert share == pytest.approx(0.851413, rel=1e-5)
+    assert mismatch.pmos_share(-PEAK, IQ) == pytest.approx(1 - share, rel=1e-9)
+    # class B: the PMOS half carries the whole step up and nothing of the step down
+    assert mismatch.pmos_share(PEAK, 1e-12) == pytest.approx(1.0, abs=1e-5)
+    assert mismatch.pmos_share(-PEAK, 1e-12) == pytest.approx(0.0, abs=1e-5)
+    # class A: each half carries half
+    assert mismatch.pmos_share(1e-9, 1e-3) == pytest.approx(0.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("current, iq", [(0.0, IQ), (PEAK, 0.0), (PEAK, -IQ), (float("nan"), IQ)])
+def test_pmos_share_needs_a_step_and_a_quiescent_current(current, iq):
+    with pytest.raises(MismatchError):
+        mismatch.pmos_share(current, iq)
+
+
+@pytest.mark.parametrize("pmos, nmos", [(0.02, -0.005), (-0.005, 0.02), (0.011, 0.011)])
+def test_half_errors_recover_each_half(pmos, nmos):
+    high = pmos * mismatch.pmos_share(PEAK, IQ) + nmos * (1 - mismatch.pmos_share(PEAK, IQ))
+    low = pmos * mismatch.pmos_share(-PEAK, IQ) + nmos * (1 - mismatch.pmos_share(-PEAK, IQ))
+    found = mismatch.half_errors(high, low, PEAK, IQ)
+    assert found == pytest.approx((pmos, nmos), abs=1e-12)
+
+
+def test_half_errors_fail_when_the_steps_do_not_separate_the_halves():
+    with pytest.raises(MismatchError):
+        mismatch.half_errors(0.01, 0.01, 1e-9, 1e-3)
+
+
+# FOLLOWER
+
+def test_handover_known_logistic():
+    level = np.arange(0, 181) * 0.01
+    tail = 460e-9 * mismatch.logistic(level, 1.11, 0.05)
+    assert mismatch.handover(level, tail) == pytest.approx((1.11, 0.05), rel=1e-4)
+
+
+def test_handover_fails_on_a_falling_or_absent_tail():
+    level = np.arange(0, 181) * 0.01
+    with pytest.raises(MismatchError):
+        mismatch.handover(level, 460e-9 * mismatch.logistic(level, 1.11, -0.05))
+    with pytest.raises(MismatchError):
+        mismatch.handover(level, np.zeros(level.size))
+    with pytest.raises(MismatchError):
+        mismatch.handover(level, np.full(level.size, np.nan))
+    # a step with no point inside it
+    with pytest.raises(MismatchError):
+        mismatch.handover(level, np.where(level > 1.1, 1.0, 0.0))
+
+
+def test_error_change_known_answer_and_sign():
+    level = np.arange(0, 181) * 0.01
+    assert mismatch.error_change(level, 0.01 * (level - 0.9), 0.9) == pytest.approx(0.009, rel=1e-9)
+    assert mismatch.error_change(level, -0.01 * (level - 0.9), 0.9) == pytest.approx(-0.009, rel=1e-9)
+    # a step of 2 mV between 1.0 and 1.2 V, all of it inside the span
+    assert mismatch.error_change(level, np.where(level > 1.1, 2e-3, 0.0), 0.9) == pytest.approx(2e-3)
+
+
+def test_error_change_needs_the_span():
+    level = np.arange(50, 131) * 0.01
+    with pytest.raises(MismatchError):
+        mismatch.error_change(level, level * 0, 0.9)
+    with pytest.raises(MismatchError):
+        mismatch.error_change(level[::-1], level * 0, 0.9)
+
+
+@pytest.mark.parametrize("step", [2e-3, -1.5e-3])
+def test_step_fit_recovers_the_step_with_its_sign(step):
+    level = np.arange(0, 181) * 0.01
+    nominal = 1e-5 * np.sin(level)
+    error = nominal + 0.4e-3 + step * mismatch.logistic(level, 1.11, 0.05)
+    found, residual = mismatch.step_fit(level, error, nominal, 1.11, 0.05, 0.9)
+    assert found == pytest.approx(step, rel=1e-9)
+    assert residual < 1e-12
+
+
+def test_step_fit_needs_one_grid():
+    level = np.arange(0, 181) * 0.01
+    with pytest.raises(MismatchError):
+        mismatch.step_fit(level, level, level[:-1], 1.11, 0.05, 0.9)
+
+
+def test_follower_error_reads_the_staircase(tmp_path):
+    level = np.arange(0, 181) * 0.01
+    write_table(tmp_path / "follower_dc.txt", ["time", "v(in)", "v(out)", "tail_n"],
+                np.column_stack([level * 5e-3, level, level + 1e-3, level * 0]))
+    found_level, error = mismatch.follower_error(str(tmp_path))
+    assert found_level == pytest.approx(level)
+    assert error == pytest.approx(np.full(level.size, 1e-3), abs=1e-12)
+    os.remove(tmp_path / "follower_dc.txt")
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.follower_error(str(tmp_path))
+
+
+def test_error_change_command_prints_the_figure(tmp_path, capsys):
+    level = np.arange(0, 181) * 0.01
+    write_table(tmp_path / "follower_dc.txt", ["time", "v(in)", "v(out)", "tail_n"],
+                np.column_stack([level * 5e-3, level, level + 3e-3 * (level > 1.1), level * 0]))
+    assert mismatch.main(["error-change", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert capsys.readouterr().out.strip() == "err_change_mv = 3.0000"
+    assert mismatch.main(["error-change", "--dir", str(tmp_path / "none"), "--vdd", "1.8"]) == 1
+
+
+# SAMPLE TABLES
+
+def write_values(path, rows):
+    with open(path, "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        for row, where, value in rows:
+            handle.write(f"{row},{where},{value},%,extracted\n")
+
+
+def test_read_samples_keeps_samples_only(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, [("zp_p", "tt", "0.5"), ("zp_p", "tt sample 2", "0.25"), ("zp_p", "tt sample 1", "-0.125"),
+                        ("zn_p", "tt sample 1", "1.5")])
+    found = mismatch.read_samples(str(path), ["zp_p", "zn_p"])
+    assert found == {"zp_p": {1: -0.125, 2: 0.25}, "zn_p": {1: 1.5}}
+
+
+@pytest.mark.parametrize("value", ["n/a", "nan"])
+def test_read_samples_fails_on_garbled_values(tmp_path, value):
+    path = tmp_path / "values.csv"
+    write_values(path, [("zp_p", "tt sample 1", value)])
+    with pytest.raises(MismatchError):
+        mismatch.read_samples(str(path), ["zp_p"])
+
+
+def test_read_samples_fails_on_a_missing_row_or_file(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, [("zp_p", "tt sample 1", "0.1")])
+    with pytest.raises(MismatchError):
+        mismatch.read_samples(str(path), ["zp_p", "zn_p"])
+    with pytest.raises(MismatchError):
+        mismatch.read_samples(str(tmp_path / "none.csv"), ["zp_p"])
+
+
+def test_sample_folders(tmp_path):
+    for name in ("tt", "tt_sample_1", "tt_sample_12", "ss_hot_sample_1", "tt_sample_x"):
+        (tmp_path / name).mkdir()
+    folders, nominal = mismatch.sample_folders(str(tmp_path), "tt")
+    assert sorted(folders) == [1, 12]
+    assert nominal == str(tmp_path / "tt")
+    with pytest.raises(MismatchError):
+        mismatch.sample_folders(str(tmp_path), "ff_cold")
+
+
+# SPREADS
+
+def test_copy_spreads_known_answer():
+    generator = np.random.default_rng(3)
+    halves = {name: generator.standard_normal(30) * sigma + mean
+              for name, sigma, mean in (("zp_p", 0.02, 0.001), ("zp_n", 0.008, 0.0), ("zn_p", 0.025, -0.002),
+                                        ("zn_n", 0.012, 0.0))}
+    # halves that move against each other, so that a covariance read as a spread alone would show
+    halves["zn_n"] -= 0.5 * halves["zn_p"]
+    currents = 1e-6 * (1 + 0.01 * generator.standard_normal(30))
+    copy = {row: {} for row in mismatch.COPY_ROWS}
+    for k in range(30):
+        copy["ix_peak"][k + 1] = currents[k] * 1e6
+        for output in ("zp", "zn"):
+            pmos, nmos = halves[f"{output}_p"][k], halves[f"{output}_n"][k]
+            up, down = mismatch.pmos_share(currents[k], IQ), mismatch.pmos_share(-currents[k], IQ)
+            copy[f"{output}_p"][k + 1] = 100 * (pmos * up + nmos * (1 - up))
+            copy[f"{output}_n"][k + 1] = 100 * (pmos * down + nmos * (1 - down))
+    spreads, detail = mismatch.copy_spreads(copy, IQ)
+    for output in ("zp", "zn"):
+        expected = np.cov(halves[f"{output}_p"], halves[f"{output}_n"])
+        assert np.asarray(spreads[output]) == pytest.approx(expected, rel=1e-9, abs=1e-15), output
+    assert spreads["zn"][0][1] < 0
+    for name, values in halves.items():
+        assert detail["means"][name] == pytest.approx(np.mean(values), abs=1e-12), name
+
+
+def test_copy_spreads_need_three_samples_with_every_figure():
+    copy = {row: {1: 0.1, 2: 0.2} for row in mismatch.COPY_ROWS}
+    copy["ix_peak"] = {1: 1.0, 2: 1.0}
+    with pytest.raises(MismatchError):
+        mismatch.copy_spreads(copy, IQ)
+
+
+# DRAWS
+
+SPREADS = {"zp": [[4e-4, 0.0], [0.0, 0.64e-4]], "zn": [[6.25e-4, -0.6e-4], [-0.6e-4, 1.44e-4]], "driver_step": 1.5e-3}
+
+
+def test_draw_is_seeded_and_has_each_spread():
+    first = mismatch.draw(SPREADS, 40000, seed=7)
+    assert np.array_equal(first, mismatch.draw(SPREADS, 40000, seed=7))
+    assert not np.array_equal(first, mismatch.draw(SPREADS, 40000, seed=8))
+    covariance = np.cov(first.T)
+    assert covariance[:2, :2] == pytest.approx(np.array(SPREADS["zp"]), rel=0.03, abs=2e-6)
+    assert covariance[2:4, 2:4] == pytest.approx(np.array(SPREADS["zn"]), rel=0.03, abs=2e-6)
+    assert math.sqrt(covariance[4, 4]) == pytest.approx(1.5e-3, rel=0.02)
+    # the two outputs and the driver are drawn apart
+    assert abs(np.corrcoef(first[:, 0], first[:, 2])[0, 1]) < 0.03
+    assert abs(np.corrcoef(first[:, 3], first[:, 4])[0, 1]) < 0.03
+    assert np.all(np.abs(np.mean(first, axis=0)) < 0.03 * np.sqrt(np.diag(covariance)))
+
+
+def test_draw_fails_on_missing_or_bad_spreads():
+    with pytest.raises(MismatchError):
+        mismatch.draw({name: value for name, value in SPREADS.items() if name != "zn"}, 10, 1)
+    with pytest.raises(MismatchError):
+        mismatch.draw(dict(SPREADS, zp=[[float("nan"), 0.0], [0.0, 1e-4]]), 10, 1)
+    with pytest.raises(MismatchError):
+        mismatch.draw(dict(SPREADS, zp=[[1e-4, 0.0]]), 10, 1)
+    # a correlation above one is no covariance
+    with pytest.raises(MismatchError):
+        mismatch.draw(dict(SPREADS, zp=[[1e-4, 2e-4], [2e-4, 1e-4]]), 10, 1)
+    with pytest.raises(MismatchError):
+        mismatch.draw(SPREADS, 0, 1)
+
+
+# STATISTICS
+
+@pytest.mark.parametrize("successes, trials, low, high", [
+    (5, 10, 0.236593, 0.763407),
+    (0, 10, 0.0, 0.277533),
+    (10, 10, 0.722467, 1.0),
+    (950, 1000, 0.934686, 0.961870),
+])
+def test_wilson_interval_known_answers(successes, trials, low, high):
+    assert mismatch.wilson_interval(successes, trials) == pytest.approx((low, high), abs=2e-6)
+
+
+@pytest.mark.parametrize("successes, trials", [(11, 10), (-1, 10), (0, 0), (2.5, 10)])
+def test_wilson_interval_fails_on_bad_counts(successes, trials):
+    with pytest.raises(MismatchError):
+        mismatch.wilson_interval(successes, trials)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_thd_summary_picks_the_worst_in_either_order(order):
+    values = [-60.0, -52.0, -50.0, -45.0, -39.0][::order]
+    summary = mismatch.thd_summary(values)
+    assert summary["worst"] == -39.0
+    assert summary["best"] == -60.0
+    assert summary["median"] == -50.0
+    assert summary["upper_quartile"] == -45.0
+    # -50 dB itself meets the limit
+    assert summary["met"] == 3
+    assert summary["count"] == 5
+
+
+@pytest.mark.parametrize("values", [[], [-50.0, float("nan")], [-50.0, float("inf")]])
+def test_thd_summary_fails_on_missing_or_garbled_values(values):
+    with pytest.raises(MismatchError):
+        mismatch.thd_summary(values)
+
+
+def test_thd_of_record_known_harmonics(tmp_path):
+    # HD2 at -40 dB with its sign turned, HD3 at -50 dB, so THD is 20 log10(sqrt(0.01^2 + 0.00316^2))
+    time = np.arange(0, 4001) * 0.5e-6 + 1e-3
+    phase = 2 * math.pi * 1e3 * time
+    vout = 0.9 + 0.5 * np.sin(phase) - 0.005 * np.cos(2 * phase) + 0.5 * 10 ** (-2.5) * np.sin(3 * phase)
+    path = tmp_path / "vout.txt"
+    np.savetxt(path, np.column_stack([time, vout]))
+    thd, amplitudes = mismatch.thd_of_record(str(path))
+    assert thd == pytest.approx(20 * math.log10(math.hypot(0.01, 10 ** (-2.5))), abs=0.01)
+    assert amplitudes[0] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_thd_of_record_fails_on_a_garbled_or_short_record(tmp_path):
+    path = tmp_path / "vout.txt"
+    path.write_text("0 0.9\n1e-6 oops\n")
+    with pytest.raises(MismatchError):
+        mismatch.thd_of_record(str(path))
+    np.savetxt(path, np.column_stack([np.arange(100) * 1e-6, np.zeros(100)]))
+    with pytest.raises(MismatchError):
+        mismatch.thd_of_record(str(path))
+
+
+def test_plusargs_need_every_draw():
+    assert mismatch.plusargs([0.01, -0.02, 0.0, 0.0, 1e-3])[1] == "+first_zp_n=-0.02"
+    with pytest.raises(MismatchError):
+        mismatch.plusargs([0.01, 0.0])
+    with pytest.raises(MismatchError):
+        mismatch.plusargs([0.01, 0.0, 0.0, float("nan"), 0.0])
