@@ -2,10 +2,12 @@
 
 The model is real-number SystemVerilog (`model/kowsef.sv`, with its testbench `model/bench.sv`) run in Icarus with a fixed step. Each block is written as its equations:
 
-- A conveyor is X behind the impedance RX + s LX, which follows Y inside the tracking range and holds at its edges. The X current flows through the X resistor to its far end, which is vcm for the biquad conveyors and na for the V-I conveyor, whose X current is the filter's input. ZP gives ALPHA_P times the current that leaves X, through the X resistor and through the X node capacitance CX_P, and ZN gives ALPHA_N times the same with CX_N, inverted. Each Z pin has its output resistance, and its capacitance is added to the node that it drives, as is Y's.
-- The follower is its gain, offset and swing, and its output resistance adds to the switch resistance of the sampler.
+- A conveyor is X behind the impedance RX + s LX, which follows Y inside the tracking range and holds at its edges. The X current flows through the X resistor to its far end, which is vcm for the biquad conveyors and na for the V-I conveyor, whose X current is the filter's input. The X stage carries the current that leaves X, through the X resistor and through the X node capacitance, in a PMOS and an NMOS half under the class-AB law. ZP copies both halves and gives ALPHA_P times their difference, with CX_P as the node capacitance, and ZN gives ALPHA_N times the same with CX_N, inverted through its mirrors. Each Z pin has its output resistance, and its capacitance is added to the node that it drives, as is Y's.
+- The follower is its gain, offset and swing, and its output resistance adds to the switch resistance of the sampler. Its output error can step across the hand-over between its input pairs.
 - The sampler charges its hold capacitor over each step while the ADC clock is high, with the exact exponential, because the switch's time constant (about 20 ns) is far below the step.
 - R0, R1, R2, Rq, C1, C2 and the hold capacitor take their values at the corner.
+
+Without mismatch every copy gain is one and the step is zero, and the equations reduce exactly to a linear conveyor and follower. The mismatch samples are described below.
 
 Node na is advanced on the rising edge of the step clock and nb on the falling edge. This staggered scheme adds no damping to the two-integrator loop. With ideal conveyors, 446 kOhm for R0, R1 and R2, 1.077 MOhm for Rq (315.4 kOhm of damping with R0) and 75 pF, the model gives f3db and Q within 0.01 % and 0.11 % of the textbook figures at a 100 ns step (`tests/test_model.py`).
 
@@ -15,13 +17,15 @@ The `model` bench in `signoff/kowsef.toml` runs, at each corner, on the netlists
 
 | Deck | What it gives |
 |---|---|
-| `benches/model/conveyor.spice` | RX and LX from X against Y, ALPHA_P, ALPHA_N, CX_P and CX_N from each Z current against the X current, Y capacitance, Z output resistance and capacitance, and the tracking range (where X follows Y at a slope of at least 0.5, read on a staircase of Y) |
-| `benches/model/follower.spice` | gain, offset, swing (read on a staircase of the input), input capacitance, output resistance, and the switch resistance |
+| `benches/model/conveyor.spice` | RX and LX from X against Y, ALPHA_P, ALPHA_N, CX_P and CX_N from each Z current against the X current, Y capacitance, Z output resistance and capacitance, the tracking range (where X follows Y at a slope of at least 0.5, read on a staircase of Y), and the quiescent current IQ of the X stage's halves |
+| `benches/model/follower.spice` | gain, offset, swing (read on a staircase of the input), input capacitance, output resistance, the hand-over between the input pairs, and the switch resistance |
 | written by `benches/model.py` | every kit resistor and capacitor of `circuits/vi.spice`, `circuits/biquad.spice` and `benches/sampler.spice`, each placed alone at the corner |
 
 The passives are found by the nodes that they join in their subcircuit, so a capacitor added to C2 in `circuits/biquad.spice` moves the model as it moves the transistors. A kit device that has no place in the model stops the bench. The bench then writes `parameters.svh`, measures the model's sine response (a coarse sweep, then a fine one around the -3 dB and -90 degree points), runs the transistors' `ac` deck at the same corner, and prints `fc_error_pct`.
 
-At tt on the extracted conveyor: RX = 17.6 Ohm, LX = 0.91 H, CX_P = 7.24 pF, CX_N = 6.29 pF, ALPHA_P = 1.00005, ALPHA_N = 1.00018, Z output resistance 8.8 GOhm.
+At tt on the extracted conveyor: RX = 17.6 Ohm, LX = 0.91 H, CX_P = 7.24 pF, CX_N = 6.29 pF, ALPHA_P = 1.00005, ALPHA_N = 1.00018, Z output resistance 8.8 GOhm, IQ = 0.1751 uA. The follower's NMOS pair takes half its tail at 1.122 V, over a width of 0.060 V.
+
+The conveyor deck reads IQ with both Z pins held at vss. ZP's NMOS copy then has no drain voltage, so ZP carries the copy of the PMOS half alone, and ZN's NMOS mirror is off, so ZN carries the mirrored copy of the NMOS half. IQ is the geometric mean of the two at Y = vcm (0.17505 and 0.17509 uA at tt). The hand-over is a logistic fitted to the NMOS pair's tail current on the follower's staircase.
 
 ## Staircase in place of the .dc sweeps
 
@@ -66,6 +70,87 @@ Before the change the model read 1 to 2 % low on Q at every corner, and the cuto
 
 The first model had only RX and CX. It gave Q = 0.594 against 0.733 at tt and a cutoff 7.6 % low (7.2 to 8.1 % over the corners), with the leading Z current of the compensation capacitors counted in full. The conveyor deck showed why. X lags Y by about 2 us (X = Y (1 - j omega 2.05 us) at 5 kHz), because the X loop has finite bandwidth, and that lag cancels most of the capacitors' lead. The X port was given its inductance LX, taken from the imaginary part of (Y - X)/IX, and the lag enters the X current to first order (2 us against the 33 us of R C). The error fell to 0.57 to 0.73 %.
 
+## Mismatch
+
+A mismatch sample of the model draws the copy gains of the two Z outputs that carry the signal, the first integrator's ZP into nb and the second integrator's ZN into na, and the driver follower's step. The V-I conveyor's Z pins idle, so its copies carry nothing. Each conveyor's X stage carries its current t in two halves:
+
+    t    = IX + CX dX/dt                 (CX_P for ZP, CX_N for ZN)
+    ip   = (t + sqrt(t^2 + 4 IQ^2)) / 2,  in = ip - t,   so ip - in = t and ip in = IQ^2
+    IZP  =  ALPHA_P ((1 + dZP,p) ip - (1 + dZP,n) in) - (VZP - vcm) / RZ_P
+    IZN  = -ALPHA_N ((1 + dZN,p) ip - (1 + dZN,n) in) - (VZN - vcm) / RZ_N
+    VOUT = vcm + OFFSET + GAIN (VIN - vcm) + S (s(VIN) - s(vcm)),   s(v) = 1 / (1 + exp(-(v - VH) / WH))
+
+With unequal gains on the two halves, the even part of ip + in reaches Z, and that makes the second harmonic. Each sample draws the pair (dZP,p, dZP,n) from a normal law with the covariance of the ZP copies, the pair (dZN,p, dZN,n) from that of the ZN copies, and S from a normal law with the step's sigma. The three are independent.
+
+The spreads come from block runs at the same corner on the fixed seeds 1 to 30, with the conveyor extracted (`signoff sim benches/model/mismatch.toml copy follower --corner tt --samples 30 -j 3`, run by `make yield`):
+
+- The copy bench (`benches/blocks/ccii_copy.spice`, the same deck as `make spread`) steps Y by 0.45 V either side of vcm and gives each output's copy error on the step up, e_up, and on the step down, e_down. Under the law, a step of the X current from zero to I gives e = dp u(I) + dn (1 - u(I)), with u(I) = (ip(I) - IQ) / I. So each sample's e_up and e_down, at I = +-ix_peak, give its dp and dn, and the covariance is taken over the 30 samples about their mean, which holds the nominal part.
+- The follower deck of the model bench, on the same seeds, gives each sample's output error over its input staircase. The sample's error less the nominal one is fitted as a + S s(v) over vcm +- 0.5 V, and the sigma of S over the 30 samples is the step's spread.
+
+| Spread at tt | PMOS half | NMOS half | Correlation | Even error (PMOS less NMOS) |
+|---|---|---|---|---|
+| ZP copy gain | 1.195 % | 0.608 % | -0.14 | 1.415 % |
+| ZN copy gain (copy and mirror) | 1.462 % | 1.671 % | -0.40 | 2.626 % |
+
+The step S has a sigma of 1.273 mV. The fit of a + S s(v) leaves at most 0.084 mV rms in any sample, and the first principal component of the 30 error curves holds 99.7 % of their variance, so the hand-over's logistic is the shape of the follower's mismatch. The nominal copy bench gives even errors of -0.015 % (ZP) and 0.021 % (ZN), and the nominal follower an error change of 0.017 mV over the same span, so the model leaves the nominal parts out.
+
+The covariance is kept whole because ZN's halves are correlated at -0.40, and the even error, which sets the second harmonic, has a sigma of 2.63 % where independent halves with the same spreads would give 2.22 % (1.5 dB less). About -0.14 of it comes from taking the halves through the law, whose share u differs from the measured one (next paragraph), and with 30 samples the rest is 1.5 standard errors from zero. We did not run it down further.
+
+The law is a model of the class-AB stage, and the halves measured on the extracted cell follow it only near rest. With both Z pins held at vss through the conveyor deck's staircase (a copy of the deck, run on the model bench's tt netlists), the product ip in rises from IQ^2 at rest to 2.2 to 3.2 times IQ^2 at X currents of 1.2 uA either way, because the smaller half settles at 50 to 80 nA instead of falling as IQ^2 / ip. Two figures matter:
+
+- The second-harmonic content of ip + in for a 1.12 uA sine (the second integrator's X current at 1 Vpp) is 0.190 of the peak with the measured halves and 0.177 with the law, 0.6 dB less.
+- The share u at the copy bench's step is 0.907 with the measured halves and 0.855 with the law. The spreads are taken through the same law as the model uses, so the model gives back each sample's copy-bench figures exactly, and the even errors that it carries are 1.15 times those that the measured halves would give.
+
+Together the model's second harmonic for a given copy-bench sample comes out about 0.6 dB above what the measured halves would give.
+
+As a cross-check, the kit's threshold mismatch at the drawn areas gives 0.74 mV between a PMOS copy and its X device (W=50 L=2.5) and 0.30 mV for the NMOS ones (W=50 L=5). In weak inversion, where gm/I is at most about 30 per volt, that is at most about 2.2 % and 0.9 %. The copy bench's spreads (1.20 and 0.61 % on ZP) sit below those bounds, as they should with the devices nearer moderate inversion across the step. The model takes the bench's spreads, not the bound.
+
+The nominal model keeps its agreement, because the equations reduce exactly to the linear ones. `signoff sim signoff/kowsef.toml model --corner ss_cold,ss_hot,ff_cold --samples 0 -j 1` and the tt run of `make yield` on commit b9cca0f gave fc_error_pct of 0.152 (tt), 0.106 (ss_cold), 0.163 (ss_hot) and 0.288 % (ff_cold), the same as before the change.
+
+## Mismatch samples against the transistors
+
+The transistors' `thd` bench was run on the extracted channel at tt on 60 samples, the 30 seeds of CI (`signoff sim signoff/kowsef.toml thd --corner tt --samples 30 -j 2 --out build/thd/ci`) and 30 more (`--seed 1 --out build/thd/seed1`). The tool numbers a sample's seed 10000 times the `--seed` value plus the sample's number, so the second set is seeds 10001 to 10030. Seeds 201 to 230, which the design review used, can't be drawn this way. Both runs were on the circuits of commit e13d1a6, with the follower's tail switch at W=16 L=8 (commit 318e300). The model drew 1000 samples with seed 1 at tt (`make yield` on commit b9cca0f), and each sample's THD is read from vout over the last two periods of a 3 ms run at 1 kHz and 1 Vpp, as `benches/measure.py` reads the transistors' run. `model/compare.py` types out the tables and draws the plot.
+
+| Samples | Count | Median (dB) | Upper quartile (dB) | Worst (dB) | At or below -50 dB | 95 % interval of the share |
+|---|---|---|---|---|---|---|
+| extracted, seeds 1 to 30 | 30 | -46.76 | -43.25 | -39.63 | 10 | 19 to 51 % |
+| extracted, seeds 10001 to 10030 | 30 | -49.03 | -46.20 | -39.26 | 13 | 27 to 61 % |
+| extracted, all 60 | 60 | -47.95 | -44.65 | -39.26 | 23 | 27 to 51 % |
+| model | 1000 | -50.23 | -45.56 | -36.14 | 512 | 48 to 54 % |
+| model with the transistors' nominal -56.87 dB added in power | 1000 | -49.38 | -45.25 | -36.10 | 466 | 44 to 50 % |
+
+| Second harmonic | Count | Median (dB) | Upper quartile (dB) | Worst (dB) |
+|---|---|---|---|---|
+| extracted, all 60 | 60 | -48.69 | -45.13 | -39.29 |
+| model | 1000 | -50.30 | -45.64 | -36.20 |
+
+![THD and HD2 of the model's samples and the extracted channel's](../plots/thd_model_mismatch.png)
+
+The upper half of the distributions agrees. The model's upper quartile is 0.9 dB below the transistors' (0.5 dB on HD2), inside the transistors' bootstrap 95 % interval of -46.3 to -43.1 dB. Among 60 draws of the model the worst is -38.7 dB in the median case, against -39.26 dB on the transistors. The model's median is 2.3 dB lower, just outside the transistors' interval of -49.9 to -46.3 dB, and its lower half runs far below theirs (best -84 dB against -62 dB). The transistors' nominal run gives -56.87 dB (HD2 -60.9 dB, HD3 -70.2 dB, HD4 -60.5 dB), which no model sample has, and with that floor added in power the model's median moves to -49.4 dB, inside the interval. A two-sample Kolmogorov-Smirnov test separates the THD distributions (D = 0.27, p = 0.0005), and with the floor added it no longer does at 5 % (D = 0.17, p = 0.07). On HD2 alone D is 0.17 (p = 0.06). The model's third harmonic (median -85 dB against -63 dB) is the floor that it lacks.
+
+The share at or below -50 dB is 51 % on the model and 47 % with the floor, against 38 % (23 of 60) on the transistors, whose interval of 27 to 51 % holds the second figure. The two transistor sets differ from each other by 2.3 dB at the median, which is the sampling spread of 30 samples.
+
+## Yield on 1000 samples
+
+`make yield` runs the model bench at tt, the block runs on the 30 seeds and one transistor `thd` sample (two samples beside the nominal run, all three at once), and then 1000 model samples drawn with seed 1, three at a time. On commit b9cca0f it printed:
+
+    iq_ua = 0.1751
+    zp_p_sigma_pct = 1.1952
+    zp_n_sigma_pct = 0.6080
+    zp_halves_correlation = -0.140
+    zp_even_sigma_pct = 1.4149
+    zn_p_sigma_pct = 1.4621
+    zn_n_sigma_pct = 1.6707
+    zn_halves_correlation = -0.402
+    zn_even_sigma_pct = 2.6259
+    driver_step_sigma_mv = 1.2727
+    nominal model: THD -212.28 dB
+    model, 1000 samples, seed 1: 512 of 1000 at or below -50 dB (51.2 %, 95 % Wilson interval 48.1 to 54.3 %)
+    model, 1000 samples, seed 1: median -50.23 dB, upper quartile -45.56 dB, worst -36.14 dB, best -84.06 dB
+    time: 581 s for 1000 model samples (0.58 s each, 3 jobs), against 60 s for one transistor sample
+
+A model sample took 0.58 s of wall time against 60 s for a transistor sample, about a hundred times less. The model bench and the block runs that give the parameters and spreads took 3.5 minutes, and the whole target 14 minutes. The 60 transistor samples above took 52 to 58 s each (median of each run) with two at once. Beside the model's 51.2 % (48.1 to 54.3 %), the transistors give 23 of 60 (38 %, Wilson interval 27 to 51 %), and the model with the nominal floor added in power gives 46.6 % (43.5 to 49.7 %). The yield at -50 dB is near one half. The row that holds every one of 30 samples to the limit would pass with a probability of about 0.5 to the power 30, so it can't close on today's spreads.
+
 ## Long records
 
 `make spectrum` and `make dynamic-range` first run the `model` and `noise` benches at tt (`signoff sim signoff/kowsef.toml model noise --corner tt --samples 0 --out build/records/runs`), then `model/records.py` runs the model alone at a 250 ns step. The injected noise is a seeded Gaussian sequence (seed 1) shaped to the noise bench's `density.txt`, which ends just above 5 kHz, and above it the density is carried on at second order, as the filter rolls it off, up to 200 kHz. Each record settles for 2 ms and then keeps 10,000 held samples (0.5 s). The figures below come from the model, in the runs of both targets on the tree of commit f933b17, where the V-I conveyor drives na from its X port.
@@ -82,4 +167,4 @@ The first `make dynamic-range` gave -22.35 dB SNDR at every level, because `reco
 
 ## What the model leaves out
 
-The model is linear apart from the tracking and swing limits. It has no class-AB crossover or copy mismatch, so its THD shows only clipping, and the transistor `thd` bench (-56.95 dB at tt) is the figure for distortion. It has no flicker or thermal noise of its own. The long records inject the noise bench's output density instead.
+Without mismatch the model is linear apart from the tracking and swing limits, so its nominal THD shows only clipping, and the transistor `thd` bench (-56.87 dB at tt on commit e13d1a6) is the figure for nominal distortion. The long records run the nominal model and are unchanged by the mismatch. The mismatch samples carry the copy gains of the two Z outputs in the signal path and the driver's step, and they leave out the X-to-Y errors of the input pairs (at most -55.9 dB of THD in `make split`), the V-I conveyor's own share, a copy gain that changes with the current, and every corner but tt. The model has no flicker or thermal noise of its own. The long records inject the noise bench's output density instead.
