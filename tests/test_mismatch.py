@@ -310,3 +310,87 @@ def test_plusargs_need_every_draw():
         mismatch.plusargs([0.01, 0.0])
     with pytest.raises(MismatchError):
         mismatch.plusargs([0.01, 0.0, 0.0, float("nan"), 0.0])
+
+
+# RUN FOLDERS
+
+def follower_run(folder, step, offset=0.0):
+    level = np.arange(0, 181) * 0.01
+    error = 2e-5 * (level - 0.9) + offset + step * mismatch.logistic(level, 1.12, 0.06)
+    tail = 460e-9 * mismatch.logistic(level, 1.12, 0.06)
+    folder.mkdir(parents=True)
+    write_table(folder / "follower_dc.txt", ["time", "v(in)", "v(out)", "tail_n"],
+                np.column_stack([level * 5e-3, level, level + error, tail]))
+
+
+STEPS = {1: 1.5e-3, 2: -0.5e-3, 3: 2.5e-3, 4: -2.0e-3}
+
+
+def test_follower_spread_known_steps(tmp_path):
+    follower_run(tmp_path / "tt", 0.0)
+    for sample, step in STEPS.items():
+        follower_run(tmp_path / f"tt_sample_{sample}", step, offset=1e-3 * sample)
+    folders, nominal = mismatch.sample_folders(str(tmp_path), "tt")
+    sigma, detail = mismatch.follower_spread(folders, nominal, 1.12, 0.06, 0.9)
+    assert detail["steps"] == pytest.approx(STEPS, abs=1e-9)
+    assert sigma == pytest.approx(np.std(list(STEPS.values()), ddof=1), rel=1e-6)
+
+
+def test_follower_spread_needs_one_staircase(tmp_path):
+    follower_run(tmp_path / "tt", 0.0)
+    for sample, step in STEPS.items():
+        follower_run(tmp_path / f"tt_sample_{sample}", step)
+    table = np.loadtxt(tmp_path / "tt_sample_2" / "follower_dc.txt", skiprows=1)[:-1]
+    write_table(tmp_path / "tt_sample_2" / "follower_dc.txt", ["time", "v(in)", "v(out)", "tail_n"], table)
+    folders, nominal = mismatch.sample_folders(str(tmp_path), "tt")
+    with pytest.raises(MismatchError):
+        mismatch.follower_spread(folders, nominal, 1.12, 0.06, 0.9)
+
+
+PARAMETERS = """localparam real VDD = 1.8000000000e+00;
+localparam real CONVEYOR_IQ = 1.8000000000e-07;
+localparam real FOLLOWER_HANDOVER = 1.1200000000e+00;
+localparam real FOLLOWER_HANDOVER_WIDTH = 6.0000000000e-02;
+"""
+
+
+def mismatch_runs(root, parameters=PARAMETERS):
+    model = root / "runs" / "model" / "tt" / "model"
+    model.mkdir(parents=True)
+    (model / "parameters.svh").write_text(parameters)
+    spec = root / "mismatch"
+    follower_run(spec / "follower" / "tt", 0.0)
+    rows = []
+    generator = np.random.default_rng(5)
+    for sample in range(1, 7):
+        follower_run(spec / "follower" / f"tt_sample_{sample}", 1e-3 * generator.standard_normal())
+        for row in mismatch.COPY_ROWS:
+            value = 1.0 + 0.01 * generator.standard_normal() if row == "ix_peak" else generator.standard_normal()
+            rows.append((row, f"tt sample {sample}", f"{value:.6f}"))
+    write_values(spec / "values.csv", rows)
+    return str(root / "runs"), str(spec)
+
+
+def test_parameters_of_reads_the_model_parameters(tmp_path):
+    runs, _ = mismatch_runs(tmp_path)
+    path, values = mismatch.parameters_of(runs, "tt")
+    assert values["CONVEYOR_IQ"] == pytest.approx(1.8e-7)
+    assert values["VDD"] == pytest.approx(1.8)
+    with pytest.raises(MismatchError):
+        mismatch.parameters_of(runs, "ss_hot")
+
+
+def test_spreads_command_gives_every_spread(tmp_path):
+    runs, spec = mismatch_runs(tmp_path)
+    spreads, _, follower, _ = mismatch.spreads_command(runs, spec, "tt")
+    assert sorted(spreads) == ["driver_step", "zn", "zp"]
+    assert np.asarray(spreads["zp"]).shape == (2, 2)
+    assert spreads["driver_step"] == pytest.approx(np.std(list(follower["steps"].values()), ddof=1))
+    # every sample draws without complaint from what was found
+    assert mismatch.draw(spreads, 5, 1).shape == (5, len(mismatch.DRAWS))
+
+
+def test_spreads_command_needs_the_model_parameters(tmp_path):
+    runs, spec = mismatch_runs(tmp_path, PARAMETERS.replace("CONVEYOR_IQ", "CONVEYOR_RX"))
+    with pytest.raises(MismatchError):
+        mismatch.spreads_command(runs, spec, "tt")

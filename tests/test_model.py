@@ -301,3 +301,21 @@ def test_thd_run_needs_its_arguments(ideal_image):
     with pytest.raises(run.ModelError):
         run.simulate(image, folder, ["+mode=thd", f"+out={os.path.join(folder, 'v.txt')}", "+amplitude=0.5",
                                      "+tone=1000.0"], "bad.log")
+
+
+def test_model_samples_are_seeded(tmp_path):
+    import mismatch
+
+    run.write_parameters(str(tmp_path), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER)
+    spreads = {"zp": [[1.4e-4, 0.0], [0.0, 0.4e-4]], "zn": [[2.1e-4, -1e-4], [-1e-4, 2.8e-4]], "driver_step": 1.3e-3}
+    parameters = str(tmp_path / "parameters.svh")
+    nominal, draws, figures = mismatch.model_samples(parameters, spreads, 3, 11, 3, str(tmp_path / "first"))
+    _, again_draws, again = mismatch.model_samples(parameters, spreads, 3, 11, 3, str(tmp_path / "again"))
+    _, other_draws, _ = mismatch.model_samples(parameters, spreads, 3, 12, 3, str(tmp_path / "other"))
+    assert nominal[0] < -150
+    assert np.array_equal(draws, again_draws) and np.array_equal(figures, again)
+    assert not np.array_equal(draws, other_draws)
+    assert figures.shape == (3, 3)
+    # THD holds at least the second harmonic
+    assert np.all(figures[:, 0] >= figures[:, 1] - 1e-6)
+    assert np.all(figures[:, 0] < -30) and np.all(figures[:, 0] > -90)
