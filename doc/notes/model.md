@@ -105,11 +105,11 @@ Together the model's second harmonic for a given copy-bench sample comes out abo
 
 As a cross-check, the kit's threshold mismatch at the drawn areas gives 0.74 mV between a PMOS copy and its X device (W=50 L=2.5) and 0.30 mV for the NMOS ones (W=50 L=5). In weak inversion, where gm/I is at most about 30 per volt, that is at most about 2.2 % and 0.9 %. The copy bench's spreads (1.20 and 0.61 % on ZP) sit below those bounds, as they should with the devices nearer moderate inversion across the step. The model takes the bench's spreads, not the bound.
 
-The nominal model keeps its agreement, because the equations reduce exactly to the linear ones. `signoff sim signoff/kowsef.toml model --corner ss_cold,ss_hot,ff_cold --samples 0 -j 1` and the tt run of `make yield` on commit b9cca0f gave fc_error_pct of 0.152 (tt), 0.106 (ss_cold), 0.163 (ss_hot) and 0.288 % (ff_cold), the same as before the change.
+The nominal model keeps its agreement, because the equations reduce exactly to the linear ones. `signoff sim signoff/kowsef.toml model --corner ss_cold,ss_hot,ff_cold --samples 0 -j 1` and the tt run of `make yield`, with the model of commits b9cca0f and a9a2904 (the same model), gave fc_error_pct of 0.152 (tt), 0.106 (ss_cold), 0.163 (ss_hot) and 0.288 % (ff_cold), the same as before the change.
 
 ## Mismatch samples against the transistors
 
-The transistors' `thd` bench was run on the extracted channel at tt on 60 samples, the 30 seeds of CI (`signoff sim signoff/kowsef.toml thd --corner tt --samples 30 -j 2 --out build/thd/ci`) and 30 more (`--seed 1 --out build/thd/seed1`). The tool numbers a sample's seed 10000 times the `--seed` value plus the sample's number, so the second set is seeds 10001 to 10030. Seeds 201 to 230, which the design review used, can't be drawn this way. Both runs were on the circuits of commit e13d1a6, with the follower's tail switch at W=16 L=8 (commit 318e300). The model drew 1000 samples with seed 1 at tt (`make yield` on commit b9cca0f), and each sample's THD is read from vout over the last two periods of a 3 ms run at 1 kHz and 1 Vpp, as `benches/measure.py` reads the transistors' run. `model/compare.py` types out the tables and draws the plot.
+The transistors' `thd` bench was run on the extracted channel at tt on 60 samples, the 30 seeds of CI (`signoff sim signoff/kowsef.toml thd --corner tt --samples 30 -j 2 --out build/thd/ci`) and 30 more (`--seed 1 --out build/thd/seed1`). The tool numbers a sample's seed 10000 times the `--seed` value plus the sample's number, so the second set is seeds 10001 to 10030. Seeds 201 to 230, which the design review used, can't be drawn this way. Both runs were on the circuits of commit e13d1a6, with the follower's tail switch at W=16 L=8 (commit 318e300). The model drew 1000 samples with seed 1 at tt (`make yield` on commit a9a2904), and each sample's THD is read from vout over the last two periods of a 3 ms run at 1 kHz and 1 Vpp, as `benches/measure.py` reads the transistors' run. `model/compare.py` types out the tables and draws the plot.
 
 | Samples | Count | Median (dB) | Upper quartile (dB) | Worst (dB) | At or below -50 dB | 95 % interval of the share |
 |---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The share at or below -50 dB is 51 % on the model and 47 % with the floor, again
 
 ## Yield on 1000 samples
 
-`make yield` runs the model bench at tt, the block runs on the 30 seeds and one transistor `thd` sample (two samples beside the nominal run, all three at once), and then 1000 model samples drawn with seed 1, three at a time. On commit b9cca0f it printed:
+`make yield` runs the model bench at tt, the block runs on the 30 seeds and one transistor `thd` sample (two samples beside the nominal run, all three at once), and then 1000 model samples drawn with seed 1, three at a time. On commit a9a2904 it printed:
 
     iq_ua = 0.1751
     zp_p_sigma_pct = 1.1952
@@ -147,9 +147,9 @@ The share at or below -50 dB is 51 % on the model and 47 % with the floor, again
     nominal model: THD -212.28 dB
     model, 1000 samples, seed 1: 512 of 1000 at or below -50 dB (51.2 %, 95 % Wilson interval 48.1 to 54.3 %)
     model, 1000 samples, seed 1: median -50.23 dB, upper quartile -45.56 dB, worst -36.14 dB, best -84.06 dB
-    time: 581 s for 1000 model samples (0.58 s each, 3 jobs), against 60 s for one transistor sample
+    time: 522 s for 1000 model samples (0.52 s each, 3 jobs), against 44 s for one transistor sample
 
-A model sample took 0.58 s of wall time against 60 s for a transistor sample, about a hundred times less. The model bench and the block runs that give the parameters and spreads took 3.5 minutes, and the whole target 14 minutes. The 60 transistor samples above took 52 to 58 s each (median of each run) with two at once. Beside the model's 51.2 % (48.1 to 54.3 %), the transistors give 23 of 60 (38 %, Wilson interval 27 to 51 %), and the model with the nominal floor added in power gives 46.6 % (43.5 to 49.7 %). The yield at -50 dB is near one half. The row that holds every one of 30 samples to the limit would pass with a probability of about 0.5 to the power 30, so it can't close on today's spreads.
+A model sample took 0.52 s of wall time against 44 s for a transistor sample, about 85 times less. The model bench and the block runs that give the parameters and spreads took 3.2 minutes, and the whole target 13 minutes. An earlier run of the same code gave the same figures, with 581 s for the model samples against 60 s for the transistor sample on a busier machine. The 60 transistor samples above took 52 to 58 s each (median of each run) with two at once. Beside the model's 51.2 % (48.1 to 54.3 %), the transistors give 23 of 60 (38 %, Wilson interval 27 to 51 %), and the model with the nominal floor added in power gives 46.6 % (43.5 to 49.7 %). The yield at -50 dB is near one half. The row that holds every one of 30 samples to the limit would pass with a probability of about 0.5 to the power 30, so it can't close on today's spreads.
 
 ## Long records
 
