@@ -10,11 +10,15 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from measure import MeasureError, column, read_table  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import mismatch  # noqa: E402
+
 REFERENCE_HZ = 100.0
 FIT_LOW_HZ = 1e3
 FIT_HIGH_HZ = 20e3
 TRACKING_SLOPE = 0.5
-SWEEP = "v-sweep"
+CONVEYOR_LEVEL = "v(y)"
+FOLLOWER_LEVEL = "v(in)"
 PRINTED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -37,11 +41,14 @@ def slope_on_omega(frequency, values):
 
 
 def tracking_range(level, follows, centre):
-    """Edges of the span around centre over which follows rises at least TRACKING_SLOPE per volt of level."""
+    """Edges of the span around centre over which follows rises at least TRACKING_SLOPE per volt of level.
+
+    The edges fall on points of the sweep, so they are found to within one of its steps.
+    """
     if level.size < 5 or np.any(np.diff(level) <= 0):
-        raise MeasureError("the DC sweep must rise over at least five points")
+        raise MeasureError("the sweep must rise over at least five points")
     if not level[0] < centre < level[-1]:
-        raise MeasureError(f"the DC sweep does not reach {centre:g} V")
+        raise MeasureError(f"the sweep does not reach {centre:g} V")
     slope = np.gradient(follows, level)
     middle = int(np.argmin(np.abs(level - centre)))
     if slope[middle] < TRACKING_SLOPE:
@@ -94,8 +101,23 @@ def conveyor_parameters(folder, vcm):
         parameters[f"cz_{pin[1]}"] = slope_on_omega(column(run, "frequency").real, -current.imag)
 
     dc = read_table(os.path.join(folder, "conveyor_dc.txt"))
-    parameters["y_low"], parameters["y_high"] = tracking_range(column(dc, SWEEP), column(dc, "v(x)"), vcm)
+    parameters["y_low"], parameters["y_high"] = tracking_range(column(dc, CONVEYOR_LEVEL), column(dc, "v(x)"), vcm)
+    with open(os.path.join(folder, "run.log")) as handle:
+        parameters["iq"] = quiescent_current(handle.read())
     return parameters
+
+
+def quiescent_current(log_text):
+    """Quiescent current of each half of the X stage, from the copies of the two halves at rest.
+
+    The deck prints the PMOS half's copy on ZP and the NMOS half's mirrored copy on ZN. Their
+    geometric mean is the IQ of the class-AB law ip in = IQ^2.
+    """
+    pmos = positive("PMOS half at rest", printed(log_text, "half_p"))
+    nmos = positive("NMOS half at rest", printed(log_text, "half_n"))
+    if not 0.5 < pmos / nmos < 2:
+        raise MeasureError(f"the halves at rest differ too much ({pmos:g} and {nmos:g} A)")
+    return math.sqrt(pmos * nmos)
 
 
 # FOLLOWER AND SWITCH
@@ -108,11 +130,11 @@ def printed(text, name):
 
 
 def follower_parameters(folder, vcm):
-    """Gain, offset, swing, input capacitance and output resistance, and the switch resistance."""
+    """Gain, offset, swing, input capacitance, output resistance, the hand-over and the switch resistance."""
     in_run = read_table(os.path.join(folder, "follower_in.txt"), complex_columns=True)
     out_run = read_table(os.path.join(folder, "follower_out.txt"), complex_columns=True)
     dc = read_table(os.path.join(folder, "follower_dc.txt"))
-    level, out = column(dc, SWEEP), column(dc, "v(out)")
+    level, out = column(dc, FOLLOWER_LEVEL), column(dc, "v(out)")
     low, high = tracking_range(level, out, vcm)
     with open(os.path.join(folder, "run.log")) as handle:
         log = handle.read()
@@ -124,4 +146,14 @@ def follower_parameters(folder, vcm):
         "cin": slope_on_omega(column(in_run, "frequency").real, -column(in_run, "i(vin)").imag),
         "rout": positive("follower output resistance", float(at_reference(out_run, "v(out)").real)),
         "switch_ron": positive("switch resistance", printed(log, "switch_ron")),
+        **handover(dc),
     }
+
+
+def handover(dc):
+    """Centre and width of the input pairs' hand-over, from the NMOS pair's tail current on the staircase."""
+    try:
+        centre, width = mismatch.handover(column(dc, FOLLOWER_LEVEL), column(dc, "tail_n"))
+    except mismatch.MismatchError as error:
+        raise MeasureError(f"follower hand-over: {error}") from None
+    return {"handover": centre, "handover_width": width}
