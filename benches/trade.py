@@ -1,0 +1,481 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# LIMITS
+THD_LIMIT_DB = -50.0
+NOISE_LIMIT_UV = 60.0
+SUPPLY_LIMIT_UA = 20.0
+PM_LIMIT_DEG = 55.0
+CUTOFF_WINDOW_KHZ = (3.75, 6.25)
+Q_WINDOW = (0.62, 0.80)
+HD2_TARGET_PCT = 0.08  # every one of 30 samples at -50 dB with 90 % confidence
+
+VARIANT = "ccii_trade"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+NOISE_CORNERS = ["tt", "ss_hot"]
+
+DEVICE = re.compile(r"^(X\w+)((?:\s+[^\s=$;]+)+?)\s+(sky130_fd_pr__\w+)((?:\s+\w+=\S+)*)(\s*[$;].*)?$")
+NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class TradeError(Exception):
+    pass
+
+
+# DEVICE GROUPS
+# The kit's models are binned in L, so a copy keeps the geometry of the X device that it copies.
+# A W=100 L=5 copy of the W=50 L=2.5 pfet carries 9.4 % less current, so the ZN copies grow
+# together with the X devices and every device sized as them. Cascodes keep their size.
+COPIES = ["XMXP", "XMXN", "XMZPP", "XMZPN", "XMZNP", "XMZNN", "XMRA1", "XMRB1", "XMLP", "XMLN"]
+MIRRORS = ["XMMNI", "XMMNO", "XMMPI", "XMMPO"]
+
+# 0.350 uA of X quiescent current at tt, against 0.175 uA at W = 2.0 and 0.98
+QUIESCENT_X2 = {"XMRA2": ("width", 0.91), "XMRB2": ("width", 0.446)}
+
+
+def scaled(names, factor):
+    return {name: ("scale", factor) for name in names}
+
+
+def merged(*parts):
+    result = {}
+    for part in parts:
+        for name, change in part.items():
+            if name in result:
+                raise TradeError(f"{name} is changed twice")
+            result[name] = change
+    return result
+
+
+# HALF IMPEDANCE AT NA
+# R0 and R2 at half hold the gain. C2 doubled would hold the pole but needs 1/Rq = 1/Rq0 - 1/R0,
+# which is negative, so C1 doubles and Rq halves, and every coefficient of the biquad holds.
+# Rq is longer than half (77.2 against 90.8 um) because the second conveyor's compensation
+# current on ZN lowers Q by half as much against half of R2.
+HALF_R_LENGTH = 30.26
+HALF_RQ_LENGTH = 77.2
+HALF_IMPEDANCE = [
+    ("vi.spice", "XR0", ("set", "L", HALF_R_LENGTH)),
+    ("biquad.spice", "XR2", ("set", "L", HALF_R_LENGTH)),
+    ("biquad.spice", "XRQ", ("set", "L", HALF_RQ_LENGTH)),
+    ("biquad.spice", "XC1A", ("duplicate", "XC1E")),
+    ("biquad.spice", "XC1B", ("duplicate", "XC1F")),
+    ("biquad.spice", "XC1C", ("duplicate", "XC1G")),
+    ("biquad.spice", "XC1D", ("duplicate", "XC1H")),
+]
+
+
+class Point:
+    def __init__(self, name, label, devices=None, passives=None):
+        self.name = name
+        self.label = label
+        self.devices = devices or {}
+        self.passives = passives or []
+
+
+POINTS = [
+    Point("baseline", "Present second conveyor"),
+    Point("copy4", "X devices and copies area x4 (W, L x2)", scaled(COPIES, 2)),
+    Point("mirror4", "ZN mirrors area x4 (W, L x2)", scaled(MIRRORS, 2)),
+    Point("both4", "Copies and mirrors area x4", scaled(COPIES + MIRRORS, 2)),
+    Point("iq2", "Quiescent current x2 (XMRA2 W=0.91, XMRB2 W=0.446)", dict(QUIESCENT_X2)),
+    Point("both4_iq2", "Copies and mirrors area x4, quiescent x2",
+          merged(scaled(COPIES + MIRRORS, 2), QUIESCENT_X2)),
+    Point("half_z", "R0, R2 x0.5, C1 x2, Rq 0.57 MOhm", passives=HALF_IMPEDANCE),
+]
+POINT_NAMES = [point.name for point in POINTS]
+
+
+# NETLIST VARIANTS
+
+def format_number(value):
+    text = f"{value:.6g}"
+    if "e" in text:
+        raise TradeError(f"{value} is out of range for a size in um")
+    return text
+
+
+def parameters_of(text):
+    pairs = re.findall(r"(\w+)=(\S+)", text)
+    keys = [key.lower() for key, _ in pairs]
+    if len(set(keys)) != len(keys):
+        raise TradeError(f"a parameter repeats in {text.strip()!r}")
+    return pairs
+
+
+def number(value, where):
+    if not NUMBER.match(value):
+        raise TradeError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def resize_device(line, change):
+    """A MOS line with ("scale", f) on W and L, or ("width", w) on W alone.
+
+    Junction areas follow W, and perimeters grow by twice the change of W.
+    """
+    match = DEVICE.match(line)
+    if not match:
+        raise TradeError(f"not a kit device line: {line.strip()!r}")
+    name, pins, model, text, _ = match.groups()
+    if "fet" not in model:
+        raise TradeError(f"{name} is a {model}, not a MOS device")
+    kind, value = change
+    if not isinstance(value, (int, float)) or value <= 0:
+        raise TradeError(f"{name}: {kind} {value!r} is not a positive number")
+    pairs = parameters_of(text)
+    values = {key.lower(): number(raw, f"{name} {key}") for key, raw in pairs}
+    for key in ("w", "l"):
+        if key not in values:
+            raise TradeError(f"{name} has no {key.upper()}")
+
+    if kind == "scale":
+        width, length = values["w"] * value, values["l"] * value
+    elif kind == "width":
+        width, length = value, values["l"]
+    else:
+        raise TradeError(f"{name}: unknown change {kind!r}")
+    new = {"w": width, "l": length}
+    for key in ("ad", "as"):
+        if key in values:
+            new[key] = values[key] * width / values["w"]
+    for key in ("pd", "ps"):
+        if key in values:
+            new[key] = values[key] + 2 * (width - values["w"])
+
+    settings = " ".join(f"{key}={format_number(new[key.lower()])}" if key.lower() in new else f"{key}={raw}"
+                        for key, raw in pairs)
+    return f"{name}{pins} {model} {settings}  $ trade: {kind} {format_number(value)}"
+
+
+def conveyor_variant(text, name, changes):
+    """The conveyor subcircuit renamed to name, with {device: change} applied."""
+    header = re.compile(r"^\.subckt\s+ccii\b", re.IGNORECASE | re.MULTILINE)
+    ender = re.compile(r"^\.ends\s+ccii\b", re.IGNORECASE | re.MULTILINE)
+    if len(header.findall(text)) != 1 or len(ender.findall(text)) != 1:
+        raise TradeError("the conveyor netlist needs one .subckt ccii and one .ends ccii")
+    lines, found = [], {}
+    for line in text.splitlines():
+        first = line.split()[0] if line.split() else ""
+        if first in changes:
+            found[first] = found.get(first, 0) + 1
+            line = resize_device(line, changes[first])
+        lines.append(line)
+    missing = [device for device in changes if found.get(device) != 1]
+    if missing:
+        raise TradeError(f"devices not found once in the conveyor: {missing}")
+    result = header.sub(f".subckt {name}", "\n".join(lines) + "\n")
+    return ender.sub(f".ends {name}", result)
+
+
+def one_instance(text, file_name, instance):
+    found = re.findall(rf"^{re.escape(instance)}\s.*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise TradeError(f"{file_name} has {len(found)} lines for {instance}, not one")
+    return found[0]
+
+
+def use_variant(biquad, instance, name):
+    line = one_instance(biquad, "biquad.spice", instance)
+    code, dollar, comment = line.partition("$")
+    tokens = code.split()
+    if tokens.count("ccii") != 1 or tokens[-1] != "ccii":
+        raise TradeError(f"{instance} does not end on the ccii subcircuit: {line!r}")
+    return biquad.replace(line, " ".join(tokens[:-1] + [name]) + (f"  ${comment}" if dollar else ""), 1)
+
+
+def edit_passive(text, file_name, instance, edit):
+    """("set", KEY, value) sets one parameter, and ("duplicate", NEW) repeats the line as NEW."""
+    line = one_instance(text, file_name, instance)
+    if edit[0] == "set":
+        _, key, value = edit
+        code = line.partition("$")[0]
+        pattern = re.compile(rf"(\s{key}=)(\S+)", re.IGNORECASE)
+        if len(pattern.findall(code)) != 1:
+            raise TradeError(f"{file_name} {instance} has no single {key}")
+        code = pattern.sub(lambda match: match.group(1) + format_number(value), code)
+        return text.replace(line, f"{code.rstrip()}  $ trade: {key}={format_number(value)}", 1)
+    if edit[0] == "duplicate":
+        new_name = edit[1]
+        if re.search(rf"^{re.escape(new_name)}\s", text, re.MULTILINE):
+            raise TradeError(f"{file_name} already has {new_name}")
+        return text.replace(line, line + "\n" + new_name + line[len(instance):], 1)
+    raise TradeError(f"unknown passive edit {edit[0]!r}")
+
+
+def write_point(tree, point, root=ROOT):
+    """Copy circuits, benches and signoff under tree, with the point's second conveyor."""
+    if os.path.isdir(tree):
+        shutil.rmtree(tree)
+    os.makedirs(tree)
+    for part in ("circuits", "benches", "signoff"):
+        shutil.copytree(os.path.join(root, part), os.path.join(tree, part))
+
+    texts = {}
+    for name in ("ccii.spice", "biquad.spice", "vi.spice"):
+        with open(os.path.join(tree, "circuits", name)) as handle:
+            texts[name] = handle.read()
+    variant = conveyor_variant(texts["ccii.spice"], VARIANT, point.devices)
+    texts["biquad.spice"] = use_variant(texts["biquad.spice"], "XCONV2", VARIANT)
+    for file_name, instance, edit in point.passives:
+        if file_name not in ("biquad.spice", "vi.spice"):
+            raise TradeError(f"passive edits are for biquad.spice and vi.spice, not {file_name}")
+        texts[file_name] = edit_passive(texts[file_name], file_name, instance, edit)
+    texts["biquad.spice"] += (f"\n* SECOND CONVEYOR OF TRADE POINT {point.name.upper()}\n"
+                              "* Generated by benches/trade.py from circuits/ccii.spice.\n" + variant)
+
+    for name in ("biquad.spice", "vi.spice"):
+        with open(os.path.join(tree, "circuits", name), "w") as handle:
+            handle.write(texts[name])
+
+
+# STATISTICS
+
+def hd2_rms_pct(hd2_db):
+    """Rms over the samples of the HD2 amplitude, in % of the fundamental."""
+    values = list(hd2_db)
+    if not values:
+        raise TradeError("no HD2 values")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TradeError(f"HD2 value {value!r} is not a finite number")
+    amplitudes = [100 * 10 ** (value / 20) for value in values]
+    return math.sqrt(sum(amplitude ** 2 for amplitude in amplitudes) / len(amplitudes))
+
+
+def mismatch_summary(samples, limit=THD_LIMIT_DB):
+    """Figures of the thd_mismatch row from {sample: (thd_db, hd2_db)}."""
+    if not samples:
+        raise TradeError("no samples")
+    thd = {index: value[0] for index, value in samples.items()}
+    worst = max(thd, key=lambda index: thd[index])
+    return {
+        "hd2_rms_pct": hd2_rms_pct(value[1] for value in samples.values()),
+        "thd_worst_db": thd[worst],
+        "worst_sample": worst,
+        "thd_median_db": statistics.median(thd.values()),
+        "met": sum(value <= limit for value in thd.values()),
+        "samples": len(samples),
+    }
+
+
+# RUN FOLDERS
+
+def read_figures(path):
+    """Every 'name = number' line of a log, as {name: [values in order]}."""
+    if not os.path.isfile(path):
+        raise TradeError(f"missing {path}")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match and NUMBER.match(match.group(2)):
+                figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def one_figure(path, name):
+    values = read_figures(path).get(name)
+    if not values:
+        raise TradeError(f"{path} lacks {name}")
+    return values[-1]
+
+
+def read_samples(spec, samples):
+    found = {}
+    for sample in range(1, samples + 1):
+        log = os.path.join(spec, "thd", f"tt_sample_{sample}", "post.log")
+        found[sample] = (one_figure(log, "thd_db"), one_figure(log, "hd2_db"))
+    return found
+
+
+def lowest_margin(spec, corners):
+    """(margin, corner, loop) of the lowest conveyor phase margin over the corners."""
+    lowest = None
+    for corner in corners:
+        figures = read_figures(os.path.join(spec, "loop", corner, "post.log"))
+        margins = {name: values[-1] for name, values in figures.items()
+                   if re.match(r"^pm_(input|first|second)_(low|mid|high)_deg$", name)}
+        if len(margins) != 9:
+            raise TradeError(f"loop at {corner} gave {len(margins)} conveyor margins, not 9")
+        for name, value in sorted(margins.items()):
+            if lowest is None or value < lowest[0]:
+                lowest = (value, corner, name[3:-4])
+    return lowest
+
+
+def read_corners(corners_spec, noise_spec):
+    result = {"f3db_khz": {}, "q": {}, "thd_db": {}, "noise_uv": {}}
+    for corner in CORNERS:
+        ac = os.path.join(corners_spec, "ac", corner, "post.log")
+        result["f3db_khz"][corner] = one_figure(ac, "f3db_khz")
+        result["q"][corner] = one_figure(ac, "q")
+        result["thd_db"][corner] = one_figure(os.path.join(corners_spec, "thd", corner, "post.log"), "thd_db")
+    thd = os.path.join(corners_spec, "thd", "tt")
+    result["hd2_db"] = one_figure(os.path.join(thd, "post.log"), "hd2_db")
+    result["idd_signal_ua"] = one_figure(os.path.join(thd, "run.log"), "idd_signal_ua")
+    result["pm"] = lowest_margin(corners_spec, CORNERS)
+    for corner in NOISE_CORNERS:
+        log = os.path.join(noise_spec, "noise", corner, "command.log")
+        result["noise_uv"][corner] = one_figure(log, "noise_uv")
+    return result
+
+
+def read_point(folder, samples):
+    figures = mismatch_summary(read_samples(os.path.join(folder, "mismatch", "spec"), samples))
+    figures.update(read_corners(os.path.join(folder, "corners", "spec"), os.path.join(folder, "noise", "spec")))
+    return figures
+
+
+# RUNS
+
+def commands(folder, samples, jobs, signoff):
+    base = [signoff, "sim", "signoff/kowsef.toml"]
+    tail = ["--schematic", "-j", str(jobs)]
+    return [
+        ("mismatch", base + ["thd", "--corner", "tt", "--samples", str(samples)] + tail
+         + ["--out", os.path.join(folder, "mismatch")]),
+        ("noise", base + ["noise", "--corner", ",".join(NOISE_CORNERS), "--samples", "0"] + tail
+         + ["--out", os.path.join(folder, "noise")]),
+        ("corners", base + ["thd", "loop", "ac", "--corner", ",".join(CORNERS), "--samples", "0"] + tail
+         + ["--out", os.path.join(folder, "corners")]),
+    ]
+
+
+def run_point(point, out, samples, jobs, signoff, reuse=False):
+    folder = os.path.abspath(os.path.join(out, point.name))
+    if reuse:
+        try:
+            return read_point(folder, samples)
+        except TradeError:
+            pass
+    tree = os.path.join(folder, "tree")
+    write_point(tree, point)
+    for name, command in commands(folder, samples, jobs, signoff):
+        started = time.time()
+        with open(os.path.join(folder, f"{name}.log"), "w") as log:
+            log.write(" ".join(command) + "\n")
+            log.flush()
+            subprocess.run(command, cwd=tree, stdout=log, stderr=subprocess.STDOUT)
+        print(f"trade: {point.name} {name} took {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    return read_point(folder, samples)
+
+
+# TABLE
+
+COLUMNS = ["Point", "Change", "HD2 rms (%)", "Against baseline (dB)", "Nominal HD2, tt (dB)", "THD worst (dB)",
+           "THD median (dB)", "Met of 30", "Noise tt / ss_hot (uV)", "Supply at full swing, tt (uA)",
+           "Lowest conveyor margin (deg)", "Cutoff ss_hot / ff_cold (kHz)", "Span", "Q", "Nominal THD, worst (dB)",
+           "Limits missed"]
+LIMITS = ["Limit", "", f"{HD2_TARGET_PCT} for 30 of 30", "", "", f"{THD_LIMIT_DB:g}", "", "30",
+          f"{NOISE_LIMIT_UV:g}", f"{SUPPLY_LIMIT_UA:g}", f"{PM_LIMIT_DEG:g}",
+          f"{CUTOFF_WINDOW_KHZ[0]} to {CUTOFF_WINDOW_KHZ[1]}", f"{CUTOFF_WINDOW_KHZ[1] / CUTOFF_WINDOW_KHZ[0]:.4f}",
+          f"{Q_WINDOW[0]} to {Q_WINDOW[1]}", f"{THD_LIMIT_DB:g}", ""]
+ROTATION = ["rotation", "Attempt 7, X device and copy rotated at 30 kHz, on the design before the X-port change "
+            "(recorded, not rerun). Needs a 60 kHz clock locked to the sampling clock, two new cells with "
+            "32 switches, and a sequencer with its bench, flow and logic fault",
+            "", "", "", "-43.7", "-54.1", "21", "58.1 / 56.2", "14.6 at rest", "68.0", "3.752 / 6.237", "1.6623",
+            "", "-55.5 (ss_cold)", "thd_mismatch"]
+
+
+def span(figures):
+    return figures["f3db_khz"]["ff_cold"] / figures["f3db_khz"]["ss_hot"]
+
+
+def missed(figures):
+    """Limits that a point misses. The cutoff counts by its span, because C1 and C2 scaled together
+    move both ends alike."""
+    checks = [
+        ("thd_mismatch", figures["met"] < figures["samples"]),
+        ("noise", max(figures["noise_uv"].values()) > NOISE_LIMIT_UV),
+        ("supply", figures["idd_signal_ua"] > SUPPLY_LIMIT_UA),
+        ("margin", figures["pm"][0] < PM_LIMIT_DEG),
+        ("cutoff span", span(figures) > CUTOFF_WINDOW_KHZ[1] / CUTOFF_WINDOW_KHZ[0]),
+        ("Q", not all(Q_WINDOW[0] <= value <= Q_WINDOW[1] for value in figures["q"].values())),
+        ("thd", max(figures["thd_db"].values()) > THD_LIMIT_DB),
+    ]
+    return [name for name, failed in checks if failed]
+
+
+def table_cells(point, figures, baseline_rms=None):
+    if figures is None:
+        return [point.name, point.label, "not run"] + [""] * (len(COLUMNS) - 3)
+    against = "" if baseline_rms is None else f"{20 * math.log10(figures['hd2_rms_pct'] / baseline_rms):+.1f}"
+    worst_corner = max(figures["thd_db"], key=lambda corner: figures["thd_db"][corner])
+    margin, margin_corner, loop = figures["pm"]
+    return [
+        point.name, point.label, f"{figures['hd2_rms_pct']:.3f}", against, f"{figures['hd2_db']:.1f}",
+        f"{figures['thd_worst_db']:.1f} (sample {figures['worst_sample']})", f"{figures['thd_median_db']:.1f}",
+        str(figures["met"]), f"{figures['noise_uv']['tt']:.1f} / {figures['noise_uv']['ss_hot']:.1f}",
+        f"{figures['idd_signal_ua']:.2f}", f"{margin:.1f} ({loop}, {margin_corner})",
+        f"{figures['f3db_khz']['ss_hot']:.3f} / {figures['f3db_khz']['ff_cold']:.3f}", f"{span(figures):.4f}",
+        f"{min(figures['q'].values()):.3f} to {max(figures['q'].values()):.3f}",
+        f"{figures['thd_db'][worst_corner]:.1f} ({worst_corner})", ", ".join(missed(figures)) or "none",
+    ]
+
+
+def table(points, results):
+    baseline = results.get("baseline")
+    baseline_rms = baseline["hd2_rms_pct"] if baseline else None
+    rows = [COLUMNS, ["---"] * len(COLUMNS), LIMITS]
+    rows += [table_cells(point, results[point.name], baseline_rms) for point in points]
+    rows.append(ROTATION)
+    return "\n".join("| " + " | ".join(row) + " |" for row in rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The trade on the second conveyor's ZN path for thd_mismatch")
+    parser.add_argument("--points", default=",".join(POINT_NAMES))
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "trade"))
+    parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--reuse", action="store_true", help="read points whose runs are all there")
+    parser.add_argument("--write-only", action="store_true", help="write the trees and run nothing")
+    arguments = parser.parse_args(argv)
+
+    names = arguments.points.split(",")
+    unknown = [name for name in names if name not in POINT_NAMES]
+    if unknown:
+        raise TradeError(f"unknown points {unknown}")
+    if not 1 <= arguments.jobs <= 3:
+        raise TradeError("between 1 and 3 ngspice jobs at once")
+    points = [point for point in POINTS if point.name in names]
+    if arguments.write_only:
+        for point in points:
+            write_point(os.path.join(arguments.out, point.name, "tree"), point)
+        return 0
+    if shutil.which(arguments.signoff) is None:
+        raise TradeError(f"{arguments.signoff} is not installed")
+
+    results = {}
+    for point in points:
+        try:
+            results[point.name] = run_point(point, arguments.out, arguments.samples, arguments.jobs,
+                                            arguments.signoff, arguments.reuse)
+        except TradeError as error:
+            print(f"trade: {point.name}: {error}", file=sys.stderr, flush=True)
+            results[point.name] = None
+        print(f"trade: {point.name} done", file=sys.stderr, flush=True)
+    print(table(points, results))
+    return 1 if any(value is None for value in results.values()) else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except TradeError as error:
+        print(f"trade: {error}", file=sys.stderr)
+        sys.exit(1)
