@@ -82,6 +82,13 @@ temperature: build
 split:
 	$(PYTHON) benches/split.py --jobs 4 --out build/split | tee build/split.md
 
+# The second conveyor's ZN path against the noise, supply, loop and cutoff limits, on the
+# schematic. Each point runs in its own copy of the netlists under build/trade.
+.PHONY: trade
+trade:
+	@mkdir -p build; $(PYTHON) benches/trade.py --jobs 3 --out build/trade > build/trade.md; code=$$?; \
+	  cat build/trade.md; exit $$code
+
 # Copy errors of one conveyor and the thd bench on the same seeds, schematic beside extracted.
 spread: build
 	$(PYTHON) benches/spread.py --jobs 4 --out build/spread | tee build/spread.md
