@@ -40,6 +40,8 @@ class TradeError(Exception):
 # together with the X devices and every device sized as them. Cascodes keep their size.
 COPIES = ["XMXP", "XMXN", "XMZPP", "XMZPN", "XMZNP", "XMZNN", "XMRA1", "XMRB1", "XMLP", "XMLN"]
 MIRRORS = ["XMMNI", "XMMNO", "XMMPI", "XMMPO"]
+ZN_PATH = ["XMXP", "XMXPC", "XMXN", "XMXNC", "XMZNP", "XMZNPC", "XMZNN", "XMZNNC", "XMMNI", "XMMNIC", "XMMNO",
+           "XMMNOC", "XMMPI", "XMMPIC", "XMMPO", "XMMPOC"]
 
 # 0.350 uA of X quiescent current at tt, against 0.175 uA at W = 2.0 and 0.98
 QUIESCENT_X2 = {"XMRA2": ("width", 0.91), "XMRB2": ("width", 0.446)}
@@ -78,11 +80,13 @@ HALF_IMPEDANCE = [
 
 
 class Point:
-    def __init__(self, name, label, devices=None, passives=None):
+    def __init__(self, name, label, devices=None, passives=None, mismatch=True, ideal=()):
         self.name = name
         self.label = label
         self.devices = devices or {}
         self.passives = passives or []
+        self.mismatch = mismatch
+        self.ideal = list(ideal)
 
 
 POINTS = [
@@ -94,6 +98,8 @@ POINTS = [
     Point("both4_iq2", "Copies and mirrors area x4, quiescent x2",
           merged(scaled(COPIES + MIRRORS, 2), QUIESCENT_X2)),
     Point("half_z", "R0, R2 x0.5, C1 x2, Rq 0.57 MOhm", passives=HALF_IMPEDANCE),
+    Point("zn_ideal", "ZN path (X devices, ZN copies, mirrors, cascodes) without mismatch", ideal=ZN_PATH),
+    Point("ideal", "Whole conveyor without mismatch", mismatch=False),
 ]
 POINT_NAMES = [point.name for point in POINTS]
 
@@ -160,8 +166,42 @@ def resize_device(line, change):
     return f"{name}{pins} {model} {settings}  $ trade: {kind} {format_number(value)}"
 
 
-def conveyor_variant(text, name, changes):
-    """The conveyor subcircuit renamed to name, with {device: change} applied."""
+def ideal_subcircuit(lines, name, ideal):
+    """Move the ideal devices into a subcircuit of their own with mismatch_factor at 0.
+
+    Returns the conveyor's lines, with one instance in place of the first moved device, and the
+    new subcircuit's lines.
+    """
+    kept, moved, ports, place = [], [], [], None
+    for line in lines:
+        first = line.split()[0] if line.split() else ""
+        if first not in ideal:
+            kept.append(line)
+            continue
+        match = DEVICE.match(line)
+        if not match:
+            raise TradeError(f"not a kit device line: {line.strip()!r}")
+        for net in match.group(2).split():
+            if net not in ports:
+                ports.append(net)
+        moved.append(line)
+        if place is None:
+            place = len(kept)
+    found = [line.split()[0] for line in moved]
+    missing = [device for device in ideal if found.count(device) != 1]
+    if missing:
+        raise TradeError(f"devices not found once in the conveyor: {missing}")
+    kept.insert(place, f"XIDEAL {' '.join(ports)} {name}  $ trade: devices without mismatch")
+    inner = [f".subckt {name} {' '.join(ports)}", ".param mismatch_factor=0"] + moved + [f".ends {name}"]
+    return kept, inner
+
+
+def conveyor_variant(text, name, changes, mismatch=True, ideal=()):
+    """The conveyor subcircuit renamed to name, with {device: change} applied.
+
+    Without mismatch, the kit's mismatch_factor is 0 for every device of the variant, and the
+    devices listed in ideal take it from a subcircuit of their own.
+    """
     header = re.compile(r"^\.subckt\s+ccii\b", re.IGNORECASE | re.MULTILINE)
     ender = re.compile(r"^\.ends\s+ccii\b", re.IGNORECASE | re.MULTILINE)
     if len(header.findall(text)) != 1 or len(ender.findall(text)) != 1:
@@ -176,8 +216,15 @@ def conveyor_variant(text, name, changes):
     missing = [device for device in changes if found.get(device) != 1]
     if missing:
         raise TradeError(f"devices not found once in the conveyor: {missing}")
+    inner = []
+    if ideal:
+        lines, inner = ideal_subcircuit(lines, f"{name}_ideal", ideal)
     result = header.sub(f".subckt {name}", "\n".join(lines) + "\n")
-    return ender.sub(f".ends {name}", result)
+    if not mismatch:
+        result = re.sub(rf"^(\.subckt {name}\b.*)$", r"\1\n.param mismatch_factor=0", result, count=1,
+                        flags=re.MULTILINE)
+    result = ender.sub(f".ends {name}", result)
+    return result + "".join(line + "\n" for line in inner)
 
 
 def one_instance(text, file_name, instance):
@@ -227,7 +274,7 @@ def write_point(tree, point, root=ROOT):
     for name in ("ccii.spice", "biquad.spice", "vi.spice"):
         with open(os.path.join(tree, "circuits", name)) as handle:
             texts[name] = handle.read()
-    variant = conveyor_variant(texts["ccii.spice"], VARIANT, point.devices)
+    variant = conveyor_variant(texts["ccii.spice"], VARIANT, point.devices, point.mismatch, point.ideal)
     texts["biquad.spice"] = use_variant(texts["biquad.spice"], "XCONV2", VARIANT)
     for file_name, instance, edit in point.passives:
         if file_name not in ("biquad.spice", "vi.spice"):

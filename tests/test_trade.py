@@ -75,6 +75,32 @@ def test_every_device_of_the_groups_is_in_the_conveyor():
     assert variant.count("$ trade:") == len(changes)
 
 
+def test_variant_without_mismatch_sets_the_factor_inside_itself_only():
+    text = read(os.path.join(ROOT, "circuits", "ccii.spice"))
+    lines = trade.conveyor_variant(text, "ccii_trade", {}, mismatch=False).splitlines()
+    assert lines[1] == ".param mismatch_factor=0"
+    assert sum("mismatch_factor" in line for line in lines) == 1
+    assert "mismatch_factor" not in trade.conveyor_variant(text, "ccii_trade", {})
+
+
+def test_ideal_devices_move_to_their_own_subcircuit_without_mismatch():
+    text = read(os.path.join(ROOT, "circuits", "ccii.spice"))
+    variant = trade.conveyor_variant(text, "ccii_trade", {"XMMNI": ("scale", 2)}, ideal=["XMMNI", "XMMNO"])
+    outer, _, inner = variant.partition(".ends ccii_trade\n")
+    assert "XIDEAL mnid mni vss mnod ccii_trade_ideal" in outer
+    assert "\nXMMNI " not in outer and "\nXMMNO " not in outer and "\nXMZNP " in outer
+    assert inner.splitlines() == [
+        ".subckt ccii_trade_ideal mnid mni vss mnod",
+        ".param mismatch_factor=0",
+        "XMMNI mnid mni vss vss sky130_fd_pr__nfet_01v8 W=100 L=10 nf=1 ad=29 as=29 pd=200.58 ps=200.58"
+        "  $ trade: scale 2",
+        next(line for line in text.splitlines() if line.startswith("XMMNO ")),
+        ".ends ccii_trade_ideal",
+    ]
+    with pytest.raises(trade.TradeError):
+        trade.conveyor_variant(text, "ccii_trade", {}, ideal=["XMMNI", "XMNOPE"])
+
+
 def test_variant_fails_on_a_missing_device_or_subcircuit():
     text = read(os.path.join(ROOT, "circuits", "ccii.spice"))
     with pytest.raises(trade.TradeError):
