@@ -21,6 +21,9 @@ CUTOFF_WINDOW_KHZ = (3.75, 6.25)
 Q_WINDOW = (0.62, 0.80)
 HD2_TARGET_PCT = 0.08  # every one of 30 samples at -50 dB with 90 % confidence
 
+# A sample whose supply current under signal leaves this range sits on a false DC solution
+SANE_SUPPLY_UA = (1.0, 100.0)
+
 VARIANT = "ccii_trade"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 NOISE_CORNERS = ["tt", "ss_hot"]
@@ -303,18 +306,27 @@ def hd2_rms_pct(hd2_db):
 
 
 def mismatch_summary(samples, limit=THD_LIMIT_DB):
-    """Figures of the thd_mismatch row from {sample: (thd_db, hd2_db)}."""
+    """Figures of the thd_mismatch row from {sample: (thd_db, hd2_db, idd_signal_ua)}.
+
+    A sample on a false DC solution has no distortion figure, so it counts as missed and stays
+    out of the statistics, and its number is returned in "invalid".
+    """
     if not samples:
         raise TradeError("no samples")
-    thd = {index: value[0] for index, value in samples.items()}
+    invalid = sorted(index for index, value in samples.items()
+                     if not SANE_SUPPLY_UA[0] <= value[2] <= SANE_SUPPLY_UA[1])
+    thd = {index: value[0] for index, value in samples.items() if index not in invalid}
+    if not thd:
+        raise TradeError("no sample has a valid operating point")
     worst = max(thd, key=lambda index: thd[index])
     return {
-        "hd2_rms_pct": hd2_rms_pct(value[1] for value in samples.values()),
+        "hd2_rms_pct": hd2_rms_pct(samples[index][1] for index in thd),
         "thd_worst_db": thd[worst],
         "worst_sample": worst,
         "thd_median_db": statistics.median(thd.values()),
         "met": sum(value <= limit for value in thd.values()),
         "samples": len(samples),
+        "invalid": invalid,
     }
 
 
@@ -343,8 +355,10 @@ def one_figure(path, name):
 def read_samples(spec, samples):
     found = {}
     for sample in range(1, samples + 1):
-        log = os.path.join(spec, "thd", f"tt_sample_{sample}", "post.log")
-        found[sample] = (one_figure(log, "thd_db"), one_figure(log, "hd2_db"))
+        folder = os.path.join(spec, "thd", f"tt_sample_{sample}")
+        post = os.path.join(folder, "post.log")
+        found[sample] = (one_figure(post, "thd_db"), one_figure(post, "hd2_db"),
+                         one_figure(os.path.join(folder, "run.log"), "idd_signal_ua"))
     return found
 
 
@@ -422,18 +436,19 @@ def run_point(point, out, samples, jobs, signoff, reuse=False):
 
 # TABLE
 
-COLUMNS = ["Point", "Change", "HD2 rms (%)", "Against baseline (dB)", "Nominal HD2, tt (dB)", "THD worst (dB)",
+COLUMNS = ["Point", "Change", "HD2 rms (%)", "Against baseline (dB)", "Second conveyor's share (%)",
+           "Nominal HD2, tt (dB)", "THD worst (dB)",
            "THD median (dB)", "Met of 30", "Noise tt / ss_hot (uV)", "Supply at full swing, tt (uA)",
            "Lowest conveyor margin (deg)", "Cutoff ss_hot / ff_cold (kHz)", "Span", "Q", "Nominal THD, worst (dB)",
            "Limits missed"]
-LIMITS = ["Limit", "", f"{HD2_TARGET_PCT} for 30 of 30", "", "", f"{THD_LIMIT_DB:g}", "", "30",
+LIMITS = ["Limit", "", f"{HD2_TARGET_PCT} for 30 of 30", "", "", "", f"{THD_LIMIT_DB:g}", "", "30",
           f"{NOISE_LIMIT_UV:g}", f"{SUPPLY_LIMIT_UA:g}", f"{PM_LIMIT_DEG:g}",
           f"{CUTOFF_WINDOW_KHZ[0]} to {CUTOFF_WINDOW_KHZ[1]}", f"{CUTOFF_WINDOW_KHZ[1] / CUTOFF_WINDOW_KHZ[0]:.4f}",
           f"{Q_WINDOW[0]} to {Q_WINDOW[1]}", f"{THD_LIMIT_DB:g}", ""]
 ROTATION = ["rotation", "Attempt 7, X device and copy rotated at 30 kHz, on the design before the X-port change "
             "(recorded, not rerun). Needs a 60 kHz clock locked to the sampling clock, two new cells with "
             "32 switches, and a sequencer with its bench, flow and logic fault",
-            "", "", "", "-43.7", "-54.1", "21", "58.1 / 56.2", "14.6 at rest", "68.0", "3.752 / 6.237", "1.6623",
+            "", "", "", "", "-43.7", "-54.1", "21", "58.1 / 56.2", "14.6 at rest", "68.0", "3.752 / 6.237", "1.6623",
             "", "-55.5 (ss_cold)", "thd_mismatch"]
 
 
@@ -456,16 +471,30 @@ def missed(figures):
     return [name for name, failed in checks if failed]
 
 
-def table_cells(point, figures, baseline_rms=None):
+def met_cell(figures):
+    invalid = figures["invalid"]
+    if not invalid:
+        return str(figures["met"])
+    return f"{figures['met']} (sample {', '.join(map(str, invalid))} on a false DC solution)"
+
+
+def share_pct(rms, ideal_rms):
+    """The second conveyor's part of the HD2 rms, with the rest taken from the point without its
+    mismatch and the two parts independent."""
+    return math.sqrt(max(rms ** 2 - ideal_rms ** 2, 0.0))
+
+
+def table_cells(point, figures, baseline_rms=None, ideal_rms=None):
     if figures is None:
         return [point.name, point.label, "not run"] + [""] * (len(COLUMNS) - 3)
     against = "" if baseline_rms is None else f"{20 * math.log10(figures['hd2_rms_pct'] / baseline_rms):+.1f}"
+    share = "" if ideal_rms is None else f"{share_pct(figures['hd2_rms_pct'], ideal_rms):.3f}"
     worst_corner = max(figures["thd_db"], key=lambda corner: figures["thd_db"][corner])
     margin, margin_corner, loop = figures["pm"]
     return [
-        point.name, point.label, f"{figures['hd2_rms_pct']:.3f}", against, f"{figures['hd2_db']:.1f}",
+        point.name, point.label, f"{figures['hd2_rms_pct']:.3f}", against, share, f"{figures['hd2_db']:.1f}",
         f"{figures['thd_worst_db']:.1f} (sample {figures['worst_sample']})", f"{figures['thd_median_db']:.1f}",
-        str(figures["met"]), f"{figures['noise_uv']['tt']:.1f} / {figures['noise_uv']['ss_hot']:.1f}",
+        met_cell(figures), f"{figures['noise_uv']['tt']:.1f} / {figures['noise_uv']['ss_hot']:.1f}",
         f"{figures['idd_signal_ua']:.2f}", f"{margin:.1f} ({loop}, {margin_corner})",
         f"{figures['f3db_khz']['ss_hot']:.3f} / {figures['f3db_khz']['ff_cold']:.3f}", f"{span(figures):.4f}",
         f"{min(figures['q'].values()):.3f} to {max(figures['q'].values()):.3f}",
@@ -474,10 +503,11 @@ def table_cells(point, figures, baseline_rms=None):
 
 
 def table(points, results):
-    baseline = results.get("baseline")
+    baseline, ideal = results.get("baseline"), results.get("ideal")
     baseline_rms = baseline["hd2_rms_pct"] if baseline else None
+    ideal_rms = ideal["hd2_rms_pct"] if ideal else None
     rows = [COLUMNS, ["---"] * len(COLUMNS), LIMITS]
-    rows += [table_cells(point, results[point.name], baseline_rms) for point in points]
+    rows += [table_cells(point, results[point.name], baseline_rms, ideal_rms) for point in points]
     rows.append(ROTATION)
     return "\n".join("| " + " | ".join(row) + " |" for row in rows)
 

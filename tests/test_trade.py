@@ -173,8 +173,8 @@ def test_hd2_rms_fails_on_missing_or_garbled_values(values):
 
 
 @pytest.mark.parametrize("samples, worst", [
-    ({1: (-45.0, -46.0), 2: (-55.0, -60.0), 3: (-50.0, -52.0)}, 1),
-    ({1: (-55.0, -60.0), 2: (-50.0, -52.0), 3: (-45.0, -46.0)}, 3),
+    ({1: (-45.0, -46.0, 19.3), 2: (-55.0, -60.0, 19.3), 3: (-50.0, -52.0, 19.3)}, 1),
+    ({1: (-55.0, -60.0, 19.3), 2: (-50.0, -52.0, 19.3), 3: (-45.0, -46.0, 19.3)}, 3),
 ])
 def test_summary_picks_the_worst_sample_in_either_order(samples, worst):
     summary = trade.mismatch_summary(samples)
@@ -183,32 +183,54 @@ def test_summary_picks_the_worst_sample_in_either_order(samples, worst):
     assert summary["thd_median_db"] == -50.0
     assert summary["met"] == 2
     assert summary["samples"] == 3
+    assert summary["invalid"] == []
 
 
-def test_summary_fails_without_samples():
+def test_a_false_dc_solution_counts_as_missed_and_stays_out_of_the_statistics():
+    samples = {1: (-55.0, -60.0, 19.3), 2: (-21.2, -27.1, -349758.0), 3: (-52.0, -54.0, 19.1)}
+    summary = trade.mismatch_summary(samples)
+    assert summary["invalid"] == [2]
+    assert summary["met"] == 2
+    assert summary["worst_sample"] == 3
+    assert summary["hd2_rms_pct"] == pytest.approx(trade.hd2_rms_pct([-60.0, -54.0]))
+    assert "sample 2 on a false DC solution" in trade.met_cell(summary)
+
+
+def test_share_of_the_second_conveyor():
+    assert trade.share_pct(0.5, 0.3) == pytest.approx(0.4)
+    assert trade.share_pct(0.3, 0.5) == 0.0
+
+
+def test_summary_fails_without_samples_or_valid_ones():
     with pytest.raises(trade.TradeError):
         trade.mismatch_summary({})
+    with pytest.raises(trade.TradeError):
+        trade.mismatch_summary({1: (-21.2, -27.1, -349758.0)})
 
 
 # RUN FOLDERS
 
 def write_samples(spec, values):
-    for sample, (thd, hd2) in values.items():
-        write(os.path.join(spec, "thd", f"tt_sample_{sample}", "post.log"),
-              f"thd_db = {thd}\nhd2_db = {hd2}\nhd3_db = -70.00\n")
+    for sample, (thd, hd2, idd) in values.items():
+        folder = os.path.join(spec, "thd", f"tt_sample_{sample}")
+        write(os.path.join(folder, "post.log"), f"thd_db = {thd}\nhd2_db = {hd2}\nhd3_db = -70.00\n")
+        write(os.path.join(folder, "run.log"), f"idd_signal = -1.9e-05 from= 1e-03 to= 3e-03\nidd_signal_ua = {idd}\n")
 
 
-def test_samples_are_read_from_the_post_logs(tmp_path):
-    write_samples(str(tmp_path), {1: (-52.5, -55.0), 2: (-41.25, -42.0)})
-    assert trade.read_samples(str(tmp_path), 2) == {1: (-52.5, -55.0), 2: (-41.25, -42.0)}
+def test_samples_are_read_from_the_logs(tmp_path):
+    write_samples(str(tmp_path), {1: (-52.5, -55.0, 19.25), 2: (-41.25, -42.0, 18.5)})
+    assert trade.read_samples(str(tmp_path), 2) == {1: (-52.5, -55.0, 19.25), 2: (-41.25, -42.0, 18.5)}
 
 
-def test_missing_or_garbled_sample_fails(tmp_path):
-    write_samples(str(tmp_path), {1: (-52.5, -55.0), 2: (-41.25, "nan")})
+@pytest.mark.parametrize("values", [
+    {1: (-52.5, -55.0, 19.25), 2: (-41.25, "nan", 18.5)},
+    {1: (-52.5, -55.0, 19.25), 2: (-41.25, -42.0, "garbled")},
+    {1: (-52.5, -55.0, 19.25)},
+])
+def test_missing_or_garbled_sample_fails(tmp_path, values):
+    write_samples(str(tmp_path), values)
     with pytest.raises(trade.TradeError):
         trade.read_samples(str(tmp_path), 2)
-    with pytest.raises(trade.TradeError):
-        trade.read_samples(str(tmp_path), 3)
 
 
 def write_loop(spec, corner, lowest_name=None, lowest=None, drop=None):
@@ -263,3 +285,14 @@ def figures(**changes):
 ])
 def test_each_limit_is_judged(changes, expected):
     assert trade.missed(figures(**changes)) == expected
+
+
+def test_table_rows_have_every_column():
+    point = trade.POINTS[0]
+    summary = figures(hd2_rms_pct=0.282, hd2_db=-61.3, thd_worst_db=-41.4, worst_sample=15, thd_median_db=-52.8,
+                      met=21, invalid=[])
+    text = trade.table([point], {point.name: summary})
+    rows = [line for line in text.splitlines()]
+    assert {row.count(" | ") for row in rows} == {len(trade.COLUMNS) - 1}
+    assert "| 0.282 | +0.0 |" in rows[3]
+    assert trade.table([point], {point.name: None}).splitlines()[3].startswith("| baseline | Present second conveyor | not run |")
