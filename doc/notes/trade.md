@@ -1,0 +1,85 @@
+# Trade on the second conveyor's ZN path
+
+After the driver follower's fix, most of what is left of the thd_mismatch row sits on the second biquad conveyor (XCONV2). Its ZN output closes the filter loop through a copy and a mirror in series on each side: XMZNP and XMZNPC into the NMOS mirror XMMNI and XMMNO, and XMZNN and XMZNNC into the PMOS mirror XMMPI and XMMPO. The P-to-N spread of that path, about 2 %, gives HD2 of about 0.18 times the spread at today's quiescent-to-peak ratio of 0.16. Every one of 30 samples at -50 dB with 90 % confidence needs the random HD2 near 0.08 %, about 12 dB below today's.
+
+We mapped the static levers on that conveyor (gate area, quiescent current, impedance level) against the noise, supply, loop and cutoff limits, and bounded them with the same conveyor run without mismatch. No point meets the row. The nearest, four times the area of the copies and mirrors at twice the quiescent current, meets 27 of 30 samples and misses the cutoff span and the nominal THD at ss_cold.
+
+## Points
+
+The conveyor's cascodes keep their size in every point, and only XCONV2 changes unless a passive is named.
+
+| Point | Change |
+|---|---|
+| baseline | None, the present conveyor written as the variant |
+| copy4 | XMXP, XMXN, the ZP and ZN copies, the translinear replicas XMRA1 and XMRB1 and the clamp detectors XMLP and XMLN at twice W and L (PMOS W=100 L=5, NMOS W=100 L=10) |
+| mirror4 | XMMNI, XMMNO, XMMPI and XMMPO at twice W and L |
+| both4 | copy4 and mirror4 together |
+| iq2 | XMRA2 at W=0.91 (from 2.0) and XMRB2 at W=0.446 (from 0.98), for 0.350 uA of X quiescent current at tt against 0.175 uA |
+| both4_iq2 | both4 and iq2 together (0.345 uA at tt) |
+| half_z | R0 and R2 at L=30.26 um (223 kOhm), Rq at L=77.2 um (about 0.57 MOhm), C1 of eight plates (150 pF), conveyor unchanged |
+| zn_ideal | The ZN path (X devices, ZN copies, mirrors and every cascode of them) in a subcircuit of its own with the kit's mismatch_factor at 0 |
+| ideal | The whole conveyor with mismatch_factor at 0 |
+
+The two bound points are not designs. They give the most that any change confined to the ZN path, or to the whole conveyor, can deliver on these seeds, rotation included.
+
+## Runs
+
+`make trade` runs `benches/trade.py`, which writes each point's copy of `circuits/`, `benches/` and `signoff/` under `build/trade/POINT/tree`. It generates the variant subcircuit `ccii_trade` from the conveyor's netlist, appends it to the copy's biquad netlist and points XCONV2 at it, so the project's circuits are never edited. The variant has no layout, so every point, the baseline included, runs the conveyors as schematics (`--schematic`). Each point takes three runs with three ngspice jobs each:
+
+- `signoff sim signoff/kowsef.toml thd --corner tt --samples 30`, the 30 fixed seeds with mismatch on every device as in CI's samples
+- `signoff sim signoff/kowsef.toml noise --corner tt,ss_hot --samples 0`
+- `signoff sim signoff/kowsef.toml thd loop ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0`
+
+The HD2 rms is the rms over the samples of the HD2 amplitude that the thd bench prints, so it contains the nominal HD2 (-61.3 dB, 0.086 %). The second conveyor's share is the square root of the point's mean square less that of the ideal point, with the two parts taken as independent. The lowest conveyor margin is over the three conveyor loops at the three input levels and four corners. The supply current is the thd bench's average over two periods of the 1 Vpp input at tt.
+
+The cutoff is judged by its span, the ff_cold over the ss_hot -3 dB point, against the window's 1.667, because C1 and C2 scaled together move both ends alike. On the schematic even the baseline's ff_cold point (6.293 kHz) is above the window, because the capacitors were centred on the extracted conveyor.
+
+Resizing keeps the order of the devices, so the area and current points take the same draws as the baseline and their samples correspond (sample 15 is the worst in five of them). Whether the two bound points leave the other devices' draws in place was not checked. The baseline's 30 values of hd2_db equal, sample by sample, those of `signoff sim signoff/kowsef.toml thd --corner tt --schematic --samples 30` on the plain netlist in the same work tree.
+
+## Results
+
+All figures come from the schematic. The simulations are those of `make trade` on commit 9f6a971 (54 minutes with three ngspice jobs on a shared machine). The table below was typed out from the same run folders by `python3 benches/trade.py --reuse --out build/trade` on commit 539bcd1, which adds the check for a false DC solution and the share column, with the circuits, the benches and the variant writer unchanged.
+
+| Point | Change | HD2 rms (%) | Against baseline (dB) | Second conveyor's share (%) | Nominal HD2, tt (dB) | THD worst (dB) | THD median (dB) | Met of 30 | Noise tt / ss_hot (uV) | Supply at full swing, tt (uA) | Lowest conveyor margin (deg) | Cutoff ss_hot / ff_cold (kHz) | Span | Q | Nominal THD, worst (dB) | Limits missed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Limit |  | 0.08 for 30 of 30 |  |  |  | -50 |  | 30 | 60 | 20 | 55 | 3.75 to 6.25 | 1.6667 | 0.62 to 0.8 | -50 |  |
+| baseline | Present second conveyor | 0.282 | +0.0 | 0.252 | -61.3 | -41.4 (sample 15) | -52.8 | 21 | 54.7 / 53.0 | 19.30 | 64.3 (first_mid, ss_hot) | 3.777 / 6.293 | 1.6662 | 0.731 to 0.762 | -54.5 (ss_hot) | thd_mismatch |
+| copy4 | X devices and copies area x4 (W, L x2) | 0.255 | -0.9 | 0.221 | -61.3 | -44.4 (sample 15) | -51.2 | 20 | 53.5 / 52.3 | 19.29 | 54.5 (second_mid, ss_cold) | 3.837 / 6.440 | 1.6783 | 0.743 to 0.779 | -50.4 (ss_cold) | thd_mismatch, margin, cutoff span |
+| mirror4 | ZN mirrors area x4 (W, L x2) | 0.231 | -1.7 | 0.192 | -61.1 | -43.2 (sample 15) | -50.9 | 21 | 53.6 / 52.4 | 19.30 | 64.4 (first_mid, ss_hot) | 3.853 / 6.447 | 1.6730 | 0.746 to 0.796 | -48.5 (ss_cold) | thd_mismatch, cutoff span, thd |
+| both4 | Copies and mirrors area x4 | 0.167 | -4.6 | 0.107 | -61.3 | -46.4 (sample 15) | -49.4 | 7 | 52.4 / 51.6 | 19.29 | 54.8 (second_mid, ss_cold) | 3.914 / 6.600 | 1.6862 | 0.758 to 0.817 | -45.3 (ss_cold) | thd_mismatch, margin, cutoff span, Q, thd |
+| iq2 | Quiescent current x2 (XMRA2 W=0.91, XMRB2 W=0.446) | 0.235 | -1.6 | 0.197 | -61.4 | -43.7 (sample 15) | -53.8 | 22 | 67.3 / 64.9 | 19.88 | 64.4 (first_mid, ss_hot) | 3.758 / 6.249 | 1.6628 | 0.728 to 0.754 | -54.2 (ss_hot) | thd_mismatch, noise |
+| both4_iq2 | Copies and mirrors area x4, quiescent x2 | 0.150 | -5.5 | 0.079 | -61.5 | -47.8 (sample 16) | -53.5 | 27 | 58.0 / 56.8 | 19.85 | 57.9 (second_mid, ss_cold) | 3.831 / 6.431 | 1.6787 | 0.741 to 0.782 | -48.0 (ss_cold) | thd_mismatch, cutoff span, thd |
+| half_z | R0, R2 x0.5, C1 x2, Rq 0.57 MOhm | 0.289 | +0.2 | 0.259 | -62.4 | -41.9 (sample 15) | -51.6 | 18 | 49.5 / 49.0 | 23.43 | 64.5 (first_mid, ss_hot) | 3.771 / 6.278 | 1.6647 | 0.732 to 0.764 | -54.0 (ss_hot) | thd_mismatch, supply |
+| zn_ideal | ZN path (X devices, ZN copies, mirrors, cascodes) without mismatch | 0.132 | -6.6 | 0.031 | -61.3 | -49.3 (sample 16) | -55.5 | 29 | 54.7 / 53.0 | 19.30 | 64.3 (first_mid, ss_hot) | 3.777 / 6.293 | 1.6662 | 0.731 to 0.762 | -54.5 (ss_hot) | thd_mismatch |
+| ideal | Whole conveyor without mismatch | 0.128 | -6.9 | 0.000 | -61.3 | -49.5 (sample 25) | -55.8 | 28 (sample 13 on a false DC solution) | 54.7 / 53.0 | 19.30 | 64.3 (first_mid, ss_hot) | 3.777 / 6.293 | 1.6662 | 0.731 to 0.762 | -54.5 (ss_hot) | thd_mismatch |
+| rotation | Attempt 7, X device and copy rotated at 30 kHz, on the design before the X-port change (recorded, not rerun). Needs a 60 kHz clock locked to the sampling clock, two new cells with 32 switches, and a sequencer with its bench, flow and logic fault |  |  |  |  | -43.7 | -54.1 | 21 | 58.1 / 56.2 | 14.6 at rest | 68.0 | 3.752 / 6.237 | 1.6623 |  | -55.5 (ss_cold) | thd_mismatch |
+
+The rotation row is attempt 7 of the conveyor notes, recorded on the design before the V-I conveyor drove the filter from its X port, and its supply current is the row at rest of that time. It was not rerun.
+
+## Where the limits cut
+
+Gate area cuts on distortion, the loop and the cutoff. Copies and mirrors at four times their area take the second conveyor's share from 0.252 to 0.107 %, but at today's quiescent current the larger gates slow the class-AB handover. The nominal HD3 at tt rises from -71.3 to -52.6 dB, and at ss_cold, where the X quiescent current is only 0.075 uA, to -47.2 dB. The mirrors cause most of it (mirror4 alone gives -50.8 dB of HD3 at ss_cold), and the median of the samples gets worse (-49.4 dB, 7 of 30). The larger X gates take the second conveyor's loop to 54.5 and 54.8 degrees at ss_cold, below the 55 degree limit, and both4 raises Q at ss_cold to 0.817. Every area point widens the cutoff span beyond the window (1.673 to 1.686), so no re-centring of C1 and C2 brings both ends in.
+
+Quiescent current cuts on noise and supply. Doubling it alone takes the share to 0.197 % but the noise to 67.3 uV at tt, because the flicker noise of the second conveyor's copies grows with the current. With four times the area the noise comes back to 58.0 uV, because the copies' flicker noise goes as the current over the square root of the area. The supply current at full swing rises by 0.58 uA to 19.88 uA (19.85 uA with the areas), so about 0.15 uA is left and a further step of current does not fit.
+
+The impedance level gives nothing. With na at half impedance the HD2 rms is 0.289 %, because the quiescent-to-peak ratio halves with the impedance. The V-I conveyor and the second conveyor then carry twice the signal current, and the supply current at full swing is 23.43 uA. The 5 uV of noise that it frees could pay for more quiescent current, but the supply is already over its limit.
+
+The bounds show that the second conveyor is not the whole row. With its ZN path free of mismatch the HD2 rms is 0.132 %, and with the whole conveyor free it is 0.128 %, 6.6 and 6.9 dB below the baseline and still about 4 dB above the 0.08 % target. Samples 16 (-49.3 dB) and 25 (-49.5 dB) still miss. The rest of the channel carries 0.128 % on its own (by the split of the conveyor notes, mostly the V-I conveyor's X-to-Y error, the first conveyor and the driver follower), so no change confined to the second conveyor, static or dynamic, meets the row with 90 % confidence. The rotation of attempt 7 is bounded by zn_ideal as well.
+
+## Nearest point
+
+both4_iq2 comes nearest. It takes the second conveyor's share from 0.252 to 0.079 %, 10 dB down, and the HD2 rms of the channel to 0.150 %. It meets 27 of 30 samples (worst -47.8 dB, median -53.5 dB), with 58.0 uV of noise at tt, 19.85 uA at full swing and 57.9 degrees of margin. It misses the cutoff span (1.6787) and the nominal THD at ss_cold (-48.0 dB, with HD3 at -50.9 dB and HD2 at -55.2 dB), and its noise, supply and margin are each within 3 uV, 0.2 uA and 3 degrees of their limits. Even with the cutoff and ss_cold distortion fixed, its HD2 rms would need about another 5 dB from the other blocks.
+
+## Failures met
+
+**Copies scaled alone are off ratio.** The kit's models are binned in L, so a copy at twice the W and L of its X device carries a different current at the same gate voltage. On the `ccii_copy` deck at tt the ZN gain errors were -9.4 % on the PMOS side and +16.5 % on the NMOS side, against 0.05 % and 0.03 % at today's sizes, which by the estimate above would give HD2 near -27 dB. Two-by-two arrays of the X device's own size gave +12.3 % and +8.2 %. The copy point therefore scales the X devices and every device sized as them, and its ZN errors are then 0.05 % and 0.02 %. These runs used a scratch copy of the netlists with the variant as the conveyor cell and were not kept.
+
+**C2 can't follow R2.** The biquad gives vb/vin = (R2/R0) / (s^2 C1 C2 R1 R2 + s C2 R1 R2 (1/R0 + 1/Rq) + 1). With R0 and R2 halved and C2 doubled, the s term holds only if 1/Rq falls by 1/R0, which is negative, because R0 at half damps na more than R0 and Rq do today. Doubling C1 instead holds C1 C2 R1 R2, and Rq at half holds the s term, so every coefficient is the same and only the node na changes its impedance level.
+
+**Rq at half length raised Q.** With Rq at 90.8 um, Q at tt was 0.769 against 0.737, because the second conveyor's compensation current, copied to ZN, lowers Q by half as much against half of R2. Rq at 77.2 um gives 0.7374 on `signoff sim signoff/kowsef.toml ac --corner tt --schematic` in the point's tree, the baseline's value.
+
+**A false DC solution in one sample.** Sample 13 of the ideal point settled in the initial transient solution, after dynamic gmin stepping, with the first conveyor's node sbo (the source of XMB2 on XRB2) at 288 V. The junction clamp XMKR2 was then forward biased and the supply delivered -0.35 A, and the thd bench read -21.2 dB. Its deck reproduces this under the sign-off tool's ngbehavior=hsa and converges to the right point (19.0 uA) without it. The clamp of the conveyor notes bounds the node but does not keep the solver off this solution, so any change of netlist can land a sample on it. The script now flags a sample whose supply current under signal is outside 1 to 100 uA, counts it as missed and leaves it out of the statistics.
+
+## Calibration
+
+The sizes for the quiescent and impedance points come from scratch decks on the schematic that were not kept, on the same circuits as the runs above. An operating point with probes in the X devices' sources gave 0.175 uA of X quiescent current at tt, 0.075 uA at ss_cold, 0.158 uA at ss_hot and 0.197 uA at ff_cold. XMRA2 at W=1.0 and XMRB2 at W=0.49 gave 0.328 uA at tt, and W=0.91 and 0.446 gave 0.350 uA (0.345 uA with the copies at four times their area). The res_xhigh_po_0p35 body read 446.0 kOhm at L=60.5 um, 222.9 kOhm at 30.25 um, 1.339 MOhm at 181.6 um and 669.5 kOhm at 90.8 um at tt.
