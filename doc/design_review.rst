@@ -12,7 +12,9 @@ review, with its own severity, S1 to S3 from the second, rated here from their
 failing cases, F1 to F5 from the review of the first cut, F6 and F7 from the model and its records,
 and F8 to F12 from the review of the drawn conveyor and the model. The structural change that
 followed F9 (the V-I conveyor drives the filter from its X port) was reviewed from the
-specification and its plan note alone, and its findings are G1 to G4.
+specification and its plan note alone, and its findings are G1 to G4. A review of
+that change, with its CI repeated in a clean clone and the thd bench on further
+seeds, gave H1 to H5 and closed F10.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +76,9 @@ specification and its plan note alone, and its findings are G1 to G4.
        only for C1 and C2 scaled together.
      - Minor
      - The plan now scales C1 and C2 together.
-     - A planted doubled-C2 fault that moves the cutoff. Not planted yet; it
-       stands in the pending list.
+     - The planted fault c2_doubled (``tests/cases/biquad_c2_doubled.patch``)
+       doubles C2 alone, which lowers Q by the square root of two, and the
+       lp_q row catches it at every corner.
    * - R8
      - THD shares were added as RSS, but harmonics of one cause add in
        amplitude (-60, -58 and -62 dB sum to -50.3 dB).
