@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac thd track loop noise offset idd channel tempco
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
-CROSSING_BENCHES := ccii_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
+CROSSING_BENCHES := ccii_track ccii_vi_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
 
 .PHONY: all build picture channel block overdrive crossings temperature plots split spread handover yield-runs yield test pytest signoff
 

@@ -124,17 +124,18 @@ def main(argv=None):
             passives = passive_values(instances, handle.read())
 
         blocks = {}
-        for block in ("conveyor", "follower"):
+        for block in ("conveyor", "converter", "follower"):
             source = os.path.join(ROOT, "benches", "model", f"{block}.spice")
             blocks[block] = run_deck(os.path.join(folder, block), block, deck_text(source, header, netlist))
         conveyor = extract.conveyor_parameters(blocks["conveyor"], vdd / 2)
         conveyor.pop("load")
+        converter = extract.converter_parameters(blocks["converter"], vdd / 2)
         follower = extract.follower_parameters(blocks["follower"], vdd / 2)
         passives.update(vdd=vdd, switch_ron=follower.pop("switch_ron"))
 
         model_folder = os.path.join(folder, "model")
         os.makedirs(model_folder, exist_ok=True)
-        run.write_parameters(model_folder, passives, conveyor, follower)
+        run.write_parameters(model_folder, passives, conveyor, follower, converter)
         model_f3db, model_q = run.lowpass(run.build(model_folder), model_folder)
 
         ac_folder = run_deck(os.path.join(folder, "ac"), "ac",

@@ -306,7 +306,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ac and channel benches with the res_xhigh_po temperature coefficient restored.")
     add_run_arguments(parser)
     parser.add_argument("--deck", help="run this deck alone and print what it prints")
-    parser.add_argument("--post", choices=["ac", "loop", "track"], help="figures of the --deck run from measure.py")
+    parser.add_argument("--post", choices=["ac", "loop", "track", "track_vi"], help="figures of the --deck run from measure.py")
     args = parser.parse_args(argv)
     try:
         temperature = run_temperature(args)

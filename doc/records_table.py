@@ -15,6 +15,7 @@ CROSSING_ROWS = [
     ("ccii_track", "track_err_mv", "Conveyor tracking error (mV)", "at most 5 (specification)", max),
     ("ccii_track", "zp_gain_err_pct", "ZP current-gain error (%)", "within 0.5 (target)", max),
     ("ccii_track", "zn_gain_err_pct", "ZN current-gain error (%)", "within 0.5 (target)", max),
+    ("ccii_vi_track", "track_err_mv", "V-I conveyor tracking error (mV)", "at most 5 (specification)", max),
     ("ccii_loop", "pm_deg", "Conveyor phase margin, lowest (deg)", "at least 55 (specification)", min),
     ("ccii_loop", "gm_db", "Conveyor gain margin, lowest (dB)", "at least 6 (target)", min),
     ("bias_compliance", "sink_excess_mv", "Unit sink Vds over vdsat + 4kT/q (mV)", "above 0 (project)", min),

@@ -107,6 +107,18 @@ def conveyor_parameters(folder, vcm):
     return parameters
 
 
+def converter_parameters(folder, vcm):
+    """X impedance and tracking range of the V-I conveyor, which has no Z outputs."""
+    y_run = read_table(os.path.join(folder, "converter_y.txt"), complex_columns=True)
+    frequency = column(y_run, "frequency").real
+    x_impedance = (1 - column(y_run, "v(x)")) / column(y_run, "i(vix)")
+    positive("X load resistance", float((at_reference(y_run, "v(x)") / at_reference(y_run, "i(vix)")).real))
+    parameters = {"rx": float(x_impedance[0].real), "lx": slope_on_omega(frequency, x_impedance.imag)}
+    dc = read_table(os.path.join(folder, "converter_dc.txt"))
+    parameters["y_low"], parameters["y_high"] = tracking_range(column(dc, CONVEYOR_LEVEL), column(dc, "v(x)"), vcm)
+    return parameters
+
+
 def quiescent_current(log_text):
     """Quiescent current of each half of the X stage, from the copies of the two halves at rest.
 

@@ -146,9 +146,8 @@ module kowsef #(
 
   // V-I CONVERTER
   // R0 runs from X into na, so the X current itself is the filter's input. The ccii_vi cell has no
-  // Z outputs, so these are left open, and its X port takes the parameters of the ccii block run.
-  ccii #(.RX(CONVEYOR_RX), .LX(CONVEYOR_LX), .CX_P(CONVEYOR_CX_P), .CX_N(CONVEYOR_CX_N), .ALPHA_P(CONVEYOR_ALPHA_P), .ALPHA_N(CONVEYOR_ALPHA_N),
-         .RZ_P(CONVEYOR_RZ_P), .RZ_N(CONVEYOR_RZ_N), .Y_LOW(CONVEYOR_Y_LOW), .Y_HIGH(CONVEYOR_Y_HIGH), .IQ(CONVEYOR_IQ),
+  // Z outputs, so the module's are left open, and its X port comes from its own block run.
+  ccii #(.RX(CONVERTER_RX), .LX(CONVERTER_LX), .Y_LOW(CONVERTER_Y_LOW), .Y_HIGH(CONVERTER_Y_HIGH), .IQ(CONVEYOR_IQ),
          .R(R0), .STEP(STEP))
     converter (.y(vin), .y_last(vin_last), .vcm(vcm), .far(na), .zp(vcm), .zn(vcm), .ix(iin), .izp(izp0), .izn(izn0));
 

@@ -19,6 +19,7 @@ SINE_AMPLITUDE = 0.05
 PASSIVES = ["vdd", "r0", "r1", "r2", "rq", "c1", "c2", "ch", "switch_ron"]
 CONVEYOR = ["rx", "lx", "cx_p", "cx_n", "alpha_p", "alpha_n", "rz_p", "rz_n", "cz_p", "cz_n", "cy", "y_low", "y_high",
             "iq"]
+CONVERTER = ["rx", "lx", "y_low", "y_high"]
 FOLLOWER = ["gain", "offset", "swing_low", "swing_high", "cin", "rout", "handover", "handover_width"]
 
 
@@ -28,9 +29,10 @@ class ModelError(Exception):
 
 # PARAMETERS
 
-def parameter_lines(passives, conveyor, follower):
+def parameter_lines(passives, conveyor, follower, converter):
     """The localparam lines of parameters.svh. Every parameter must be given, and none more."""
-    groups = [("", PASSIVES, passives), ("CONVEYOR_", CONVEYOR, conveyor), ("FOLLOWER_", FOLLOWER, follower)]
+    groups = [("", PASSIVES, passives), ("CONVEYOR_", CONVEYOR, conveyor), ("FOLLOWER_", FOLLOWER, follower),
+              ("CONVERTER_", CONVERTER, converter)]
     lines = []
     for prefix, names, values in groups:
         missing = [name for name in names if name not in values]
@@ -45,10 +47,10 @@ def parameter_lines(passives, conveyor, follower):
     return lines
 
 
-def write_parameters(folder, passives, conveyor, follower):
+def write_parameters(folder, passives, conveyor, follower, converter):
     path = os.path.join(folder, "parameters.svh")
     with open(path, "w") as handle:
-        handle.write("\n".join(parameter_lines(passives, conveyor, follower)) + "\n")
+        handle.write("\n".join(parameter_lines(passives, conveyor, follower, converter)) + "\n")
     return path
 
 

@@ -62,6 +62,33 @@ def test_conveyor_parameters_known_answer(tmp_path):
     assert parameters["iq"] == pytest.approx(0.178885e-6, rel=1e-5)
 
 
+def converter_tables(folder):
+    frequency = 10 ** (2 + np.arange(24) / 10)
+    s = 2j * math.pi * frequency
+    ix = 1 / (LOAD + 25.0 + s * 0.8)
+    write_complex(folder / "converter_y.txt", frequency, [("v(x)", ix * LOAD), ("i(vy)", -s * 1e-13), ("i(vix)", ix)])
+    level, follows = staircase(0.04, 1.75)
+    write_table(folder / "converter_dc.txt", ["time", "v(y)", "v(x)", "i(vix)"],
+                np.column_stack([np.arange(level.size) * STAIR_TIME, level, follows, (follows - 0.9) / LOAD]))
+
+
+def test_converter_parameters_known_answer(tmp_path):
+    converter_tables(tmp_path)
+    parameters = extract.converter_parameters(str(tmp_path), 0.9)
+    assert set(parameters) == set(run.CONVERTER)
+    assert parameters["rx"] == pytest.approx(25.0, rel=2e-3)
+    assert parameters["lx"] == pytest.approx(0.8, rel=2e-3)
+    assert parameters["y_low"] == pytest.approx(0.04, abs=0.006)
+    assert parameters["y_high"] == pytest.approx(1.75, abs=0.006)
+
+
+def test_converter_missing_table_fails(tmp_path):
+    converter_tables(tmp_path)
+    os.remove(tmp_path / "converter_dc.txt")
+    with pytest.raises(MeasureError):
+        extract.converter_parameters(str(tmp_path), 0.9)
+
+
 def test_quiescent_current_needs_both_halves_near_each_other():
     assert extract.quiescent_current("half_p = 1.8e-07\nhalf_n = 1.8e-07\n") == pytest.approx(1.8e-7)
     with pytest.raises(MeasureError):
@@ -195,6 +222,7 @@ IDEAL_PASSIVES = {"vdd": 1.8, "r0": 446e3, "r1": 446e3, "r2": 446e3, "rq": 1.077
                   "ch": 2e-12, "switch_ron": 1e4}
 IDEAL_CONVEYOR = {"rx": 0.0, "lx": 0.0, "cx_p": 0.0, "cx_n": 0.0, "alpha_p": 1.0, "alpha_n": 1.0, "rz_p": 1e15,
                   "rz_n": 1e15, "cz_p": 0.0, "cz_n": 0.0, "cy": 0.0, "y_low": 0.0, "y_high": 1.8, "iq": 0.18e-6}
+IDEAL_CONVERTER = {"rx": 0.0, "lx": 0.0, "y_low": 0.0, "y_high": 1.8}
 IDEAL_FOLLOWER = {"gain": 1.0, "offset": 0.0, "swing_low": 0.0, "swing_high": 1.8, "cin": 0.0, "rout": 0.0,
                   "handover": 1.11, "handover_width": 0.05}
 
@@ -203,13 +231,13 @@ def test_parameters_must_all_be_given(tmp_path):
     conveyor = dict(IDEAL_CONVEYOR)
     del conveyor["lx"]
     with pytest.raises(run.ModelError):
-        run.write_parameters(str(tmp_path), IDEAL_PASSIVES, conveyor, IDEAL_FOLLOWER)
+        run.write_parameters(str(tmp_path), IDEAL_PASSIVES, conveyor, IDEAL_FOLLOWER, IDEAL_CONVERTER)
     with pytest.raises(run.ModelError):
-        run.write_parameters(str(tmp_path), dict(IDEAL_PASSIVES, r0=float("nan")), IDEAL_CONVEYOR, IDEAL_FOLLOWER)
+        run.write_parameters(str(tmp_path), dict(IDEAL_PASSIVES, r0=float("nan")), IDEAL_CONVEYOR, IDEAL_FOLLOWER, IDEAL_CONVERTER)
 
 
 def test_ideal_channel_gives_the_textbook_filter(tmp_path):
-    run.write_parameters(str(tmp_path), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER)
+    run.write_parameters(str(tmp_path), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER, IDEAL_CONVERTER)
     image = run.build(str(tmp_path))
     f3db, q = run.lowpass(image, str(tmp_path))
     f0 = 1 / (2 * math.pi * 446e3 * 75e-12)
@@ -257,7 +285,7 @@ def harmonics_of(image, folder, **draws):
 @pytest.fixture(scope="module")
 def ideal_image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ideal")
-    run.write_parameters(str(folder), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER)
+    run.write_parameters(str(folder), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER, IDEAL_CONVERTER)
     return run.build(str(folder)), str(folder)
 
 
@@ -306,7 +334,7 @@ def test_thd_run_needs_its_arguments(ideal_image):
 def test_model_samples_are_seeded(tmp_path):
     import mismatch
 
-    run.write_parameters(str(tmp_path), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER)
+    run.write_parameters(str(tmp_path), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER, IDEAL_CONVERTER)
     spreads = {"zp": [[1.4e-4, 0.0], [0.0, 0.4e-4]], "zn": [[2.1e-4, -1e-4], [-1e-4, 2.8e-4]], "driver_step": 1.3e-3}
     parameters = str(tmp_path / "parameters.svh")
     nominal, draws, figures = mismatch.model_samples(parameters, spreads, 3, 11, 3, str(tmp_path / "first"))

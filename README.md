@@ -1,6 +1,6 @@
 # KOWSEF
 
-KOWSEF is the anti-alias filter of one channel of a wearable high-density EMG patch, built at transistor level on SKY130 from one 1.8 V supply. A rail-to-rail second-generation current conveyor turns the 1 Vpp output of the channel's low-noise amplifier into a current through R0, which runs from its X port into the filter's input node, so the X stage's own current is the filter's input and no copy of it is needed. Two dual-output conveyors form a current-mode biquad that gives a 5 kHz second-order Butterworth low-pass, and a class-AB follower drives the sampling switch of the channel's 20 kS/s ADC. Every conveyor and both followers have complementary NMOS and PMOS input pairs, so the filter stays clean over the full swing. Every signal is referred to vcm, the buffered mid-supply reference.
+KOWSEF is the anti-alias filter of one channel of a wearable high-density EMG patch, built at transistor level on SKY130 from one 1.8 V supply. A rail-to-rail second-generation current conveyor turns the 1 Vpp output of the channel's low-noise amplifier into a current through R0, which runs from its X port into the filter's input node, so the X stage's own current is the filter's input and no copy of it is needed. That conveyor is a cell of its own without Z outputs. Two dual-output conveyors form a current-mode biquad that gives a 5 kHz second-order Butterworth low-pass, and a class-AB follower drives the sampling switch of the channel's 20 kS/s ADC. Every conveyor and both followers have complementary NMOS and PMOS input pairs, so the filter stays clean over the full swing. Every signal is referred to vcm, the buffered mid-supply reference.
 
 ```
  LNA --10k--> vin --[ vi: conveyor, X --R0-- ]--> na --[ conveyor 1 + R1 ]--ZP--> nb --+--[ follower ]--> vout --> sampler (TG + 2 pF)
@@ -26,14 +26,15 @@ R2 is the same resistor as R0, so the gain is a ratio of one material over the c
 
 | Block | File | Ports |
 |---|---|---|
-| Conveyor | `circuits/ccii.spice` | vdd vss y x xs zp zn bn bp cn cp |
+| Conveyor, dual output | `circuits/ccii.spice` | vdd vss y x xs zp zn bn bp cn cp |
+| Conveyor of the V-I converter | `circuits/ccii_vi.spice` | vdd vss y x xs bn bp cn cp |
 | Bias and vdd/2 reference | `circuits/bias.spice` | vdd vss iref bn bp cn cp vref |
 | Follower | `circuits/follower.spice` | vdd vss in out fb bn bp cn cp |
 | V-I converter | `circuits/vi.spice` | vdd vss vin vcm iout bn bp cn cp |
 | Biquad | `circuits/biquad.spice` | vdd vss iin vlp vcm bn bp cn cp |
 | Channel | `circuits/kowsef.spice` | vdd vss vin iref vout vcm |
 
-The conveyor is drawn by `layout/ccii.tcl` from the kit's device generators in Magic, with its sizes read from `circuits/ccii.spice`, and `make build` writes `build/layout/ccii.gds`. The input pairs are common-centroid, each X device is interdigitated with its ZP and ZN copies, and the compensation capacitors are arrays of 20 um MIM units. `doc/notes/layout.md` describes the cell.
+Both conveyors are drawn by `layout/ccii.tcl` from the kit's device generators in Magic, with their sizes read from their schematics, and `make build` writes `build/layout/ccii.gds` and `build/layout/ccii_vi/ccii_vi.gds`. `ccii_vi` is `ccii` without the Z copies and mirrors, and `layout/ccii_vi.tcl` gives its floor plan. The input pairs are common-centroid, each X device is interdigitated with its ZP and ZN copies, and the compensation capacitors are arrays of 20 um MIM units. `doc/notes/layout.md` describes the cells, and each has a configuration of kind analog (`signoff/ccii.toml`, `signoff/ccii_vi.toml`) with the tracking row on it alone.
 
 ![Drawn conveyor](doc/ccii_layout.png)
 
@@ -74,14 +75,17 @@ The same benches on the schematic conveyor, and the effect of the drawn cell, ar
 
 The project needs the machine's `signoff` command (the sign-off tool; see `signoff help`), ngspice, Magic, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, matplotlib and pytest (`.ci/run` installs the three Python packages). `make picture` also needs a Python with the klayout module (`PYTHON_EXE`).
 
-    make            # draw the conveyor, then every main bench at typical, each figure printed met or not
+    make            # draw the conveyors, then every main bench at typical, each figure printed met or not
     make test       # pytest, then signoff run on every configuration in signoff/
-    make build      # draw the conveyor into build/layout/ccii.gds
+    make build      # draw both conveyors into build/layout/
     make crossings  # each block's shortest bench at the crossings of the specification's ranges
     make overdrive  # recovery and supply peak after a 2 Vpp burst at the four corners
     make picture    # redraw doc/ccii_layout.png from the drawn conveyor
     make split      # thd on the 30 seeds at tt with mismatch in one device group at a time, on the schematic
     make spread     # copy errors and thd on the same seeds, schematic beside extracted conveyor
+    make handover   # the driver follower's output step across its input pairs' hand-over, 30 seeds at tt
+    make trade      # the second conveyor's ZN path against thd_mismatch, noise, supply, margin and cutoff
+    make yield      # 1000 mismatch samples of the model at tt, the share at or below -50 dB with its interval
     make spectrum   # 0.5 s record of held samples on the model at tt, with THD, SFDR and SNDR
     make dynamic-range  # SNDR against input amplitude on the model at tt, -80 to 0 dB of 1 Vpp
     make temperature    # the tempco bench at typical over 0 to 70 C, printed as a table
@@ -92,7 +96,7 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
 
 ## Model
 
-`model/kowsef.sv` is a real-number SystemVerilog model of the channel, run in Icarus with a fixed step. Each conveyor is its X impedance (RX + s LX), the X node capacitance whose current reaches each Z pin, its ZP and ZN current gains, its Z output impedances and its tracking range, and the V-I conveyor's X current through R0 is the filter's input. The follower is its gain, offset, swing and output resistance, the passives are their values at the corner, and the sampler is the switch and 2 pF. The `model` bench extracts these from block runs at each corner on the same netlists, the extracted conveyor included, and compares the model's -3 dB frequency with the transistors' `ac` deck. The model carries the long records (`make spectrum`, `make dynamic-range`). `doc/notes/model.md` describes it, and `doc/datasheet.md` gives the channel's characteristics and curves.
+`model/kowsef.sv` is a real-number SystemVerilog model of the channel, run in Icarus with a fixed step. Each conveyor is its X impedance (RX + s LX), the X node capacitance whose current reaches each Z pin, a PMOS and an NMOS half of its X stage under the class-AB law, its ZP and ZN current gains, its Z output impedances and its tracking range, and the V-I conveyor's X current through R0 is the filter's input. The follower is its gain, offset, swing and output resistance, the passives are their values at the corner, and the sampler is the switch and 2 pF. The `model` bench extracts these from block runs at each corner on the same netlists, the extracted conveyor included, and compares the model's -3 dB frequency with the transistors' `ac` deck. A mismatch sample draws the copy gains of each half at the two Z outputs in the signal path and the driver follower's step across its hand-over, from block runs on the 30 fixed seeds, and `make yield` runs 1000 such samples. The model carries the long records (`make spectrum`, `make dynamic-range`). `doc/notes/model.md` describes it, and `doc/datasheet.md` gives the channel's characteristics and curves.
 
 ## Layout of the repository
 
@@ -102,7 +106,7 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
 | `benches/` | ngspice testbenches, the ADC input model (`sampler.spice`) and the measurement script (`measure.py`) |
 | `benches/blocks/` | Block-level testbenches used while designing each cell |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `layout/` | The Magic script that draws the conveyor, and the script that renders its picture |
+| `layout/` | The Magic scripts that draw the two conveyors, and the script that renders a picture |
 | `model/` | The real-number model, its testbench, the parameter extraction and the long records |
 | `tests/` | pytest cases for the measurement, scaling and noise scripts, and the planted faults in `tests/cases/` |
 | `doc/` | The design review table and design notes |

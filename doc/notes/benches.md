@@ -20,7 +20,7 @@ The bodies that the first deck missed add 10.1 uV in quadrature at tt (R2 5.7 uV
 Breaking a biquad conveyor's x-to-xs join leaves the outer filter loop closed around the open conveyor, so the return ratio rises from below one with a leading phase up to the filter's corner, passes near -180 degrees where the two loops meet, and only then follows the conveyor's own loop. Phase unwrapped from 10 Hz was meaningless there. `measure.py` now judges every fall of |T| through one with the phase taken in (-360, 0], and the rise below the corner belongs to the filter loop, whose shape the lp_f3db and lp_q rows judge.
 
 ## Block benches on a stand-in bias
-The first conveyor benches used ideal diode-connected stand-ins for the bias lines. The block loop then showed 75 degrees at ss_cold where the channel showed 50 degrees for the same conveyor, so the conveyor and bias benches now use `circuits/bias.spice`. Every follower block bench still runs on stand-ins, so none of them can see a change in the bias block, and `make crossings` runs the channel's `loop` bench beside them.
+The first conveyor benches used ideal diode-connected stand-ins for the bias lines. The block loop then showed 75 degrees at ss_cold where the channel showed 50 degrees for the same conveyor, so the conveyor and bias benches now use `circuits/bias.spice`. Every follower block bench but `follower_handover` still runs on stand-ins, so none of them can see a change in the bias block, and `make crossings` runs the channel's `loop` bench beside them.
 
 ## Noise integrated to 4.47 kHz
 The `noise` deck swept `dec 20 10 5k`, and ngspice's decade grid has no point on 5 kHz, so the sweep stopped at 4.47 kHz. The printed figure took ngspice's own integral, `onoise_total`, over that sweep and left the last tenth of the band out. The resistor bodies were not affected, because their AC sweeps end on 5 kHz. The deck now sweeps to 5.1 kHz and saves the output density, and `measure.py` integrates it from 10 Hz to exactly 5 kHz, with the density at each band edge interpolated on log frequency. A pytest case checks a flat density between grid points.

@@ -107,7 +107,7 @@ Four structures were studied on the schematic with the same 30 seeds. The figure
 Attempt 8 is built. It keeps the cancellation of the X-to-Y errors, takes the V-I conveyor's copy error out of the signal path, lowers the noise by about 4 uV, and needs no new cell, clock or logic. The second conveyor's copy-and-mirror path and the driver follower remain, so the row is still open.
 
 ## Attempt 8 on the drawn conveyor
-With Rq at 1.30 MOhm and C1 = C2 of four 96.76 um plates, one `signoff run signoff/kowsef.toml` on commit 1868b14 with the three conveyors extracted gave a worst sample of -39.4 dB, a median of -46.4 dB and 6 of 30 at or below -50 dB. The schematic on the same seeds (the plain row of `make split`) gave -39.7 dB, -52.2 dB and 19 of 30. Before the change the extracted channel gave -38.3 dB, -44.5 dB and 6 of 30. So the structure pays on the schematic and hardly at all on the drawn cell. The schematic and extracted samples do not correlate, and the 6 dB gap between their medians is more than two draws of one netlist give, so the drawn cell adds some sensitivity to mismatch that is not found yet (layout note). Every other row is met at the four corners, with more margin on noise (54.55 uV at tt, 53.39 uV at ss_hot) than before.
+With Rq at 1.30 MOhm and C1 = C2 of four 96.76 um plates, one `signoff run signoff/kowsef.toml` on commit 1868b14 with the three conveyors extracted gave a worst sample of -39.4 dB, a median of -46.4 dB and 6 of 30 at or below -50 dB. The schematic on the same seeds (the plain row of `make split`) gave -39.7 dB, -52.2 dB and 19 of 30. Before the change the extracted channel gave -38.3 dB, -44.5 dB and 6 of 30. So the structure pays on the schematic and hardly at all on the drawn cell. The schematic and extracted samples do not correlate. We first read the 6 dB gap between their medians as a sensitivity of the drawn cell, but 60 samples on each netlist of the final design show no gap, so it was the spread of 30 draws (layout note). Every other row is met at the four corners, with more margin on noise (54.55 uV at tt, 53.39 uV at ss_hot) than before.
 
 ## Split on the present design
 `make split` on commit 1868b14 (schematic, the same 30 seeds):
@@ -127,3 +127,10 @@ With Rq at 1.30 MOhm and C1 = C2 of four 96.76 um plates, one `signoff run signo
 | bias block and vcm follower | -61.1 (sample 29) | -61.2 | -57.2 | -57.3 | 30 of 30 |
 
 The V-I conveyor's share fell from -43.0 to -55.5 dB in its worst sample, and what is left of it is its X-to-Y error. The second biquad conveyor (-41.9 dB worst, its copy and ZN mirror path) is now the largest share, then the driver follower (-49.1 dB), which was not split further. The row needs both brought near -56 dB in the worst sample, for example the second conveyor's Z path rotated as in attempt 7 and a follower with more loop gain at 2 kHz.
+
+## Where the row stands
+Two changes followed the split above. The driver follower's tail switch devices were made large and equal, which cut its output step across the hand-over from 3.82 to 1.21 mV sigma (follower note), and the V-I conveyor became a cell without Z outputs (supply note). On the 30 CI seeds with the conveyors extracted the row went from 6 to 16 of 30 met (worst -40.94 dB, median -50.61 dB), and 30 further samples gave 13 of 30.
+
+`make trade` then mapped the second conveyor, which now carries the largest share (trade note). Its ZN copies and mirrors at four times their area with twice the quiescent current met 27 of 30 on the schematic, but widened the cutoff span past the window and gave -48.0 dB of nominal THD at ss_cold. The same conveyor with no mismatch at all still gave 28 of 30, so what is left of the row is spread over the whole channel. The model with mismatch puts the share of parts at or below -50 dB near one half (`make yield`, 51 % of 1000 samples, model note), and 29 of 60 extracted samples agree.
+
+A row that holds every one of 30 samples to -50 dB at a yield near one half can't be met, so thd_mismatch carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in the pending list.

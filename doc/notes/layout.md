@@ -170,7 +170,20 @@ The CI samples of the channel with the extracted conveyor gave a median thd_mism
 | thd_mismatch (dB) | schematic | -48.52 | 4.71 | -56.87 to -38.63, 10 of 30 met |
 | thd_mismatch (dB) | extracted | -44.47 | 4.26 | -53.44 to -38.30, 6 of 30 met |
 
-These figures are from the design before the V-I conveyor was moved to drive na from its X port, and the cell is the same. The supply-current lines were added to the block bench afterwards and come from a second run of it on the same seeds (`signoff sim benches/spread.toml copy --corner tt --samples 30`, with and without `--schematic`). The drawn cell's copy errors spread no wider than the schematic's, so the units, their common-centroid placement and the wiring do not widen the matched pairs' spread. The drawn devices are split into units that take their own draws, so a seed does not give the same device errors on the two netlists. The thd medians differ by more than the copy errors explain. `make split` shows the median of one netlist move by 2 dB between two draws of its devices. After the V-I conveyor was moved to drive na from its X port, the sign-off run on the extracted channel gave a median of -46.4 dB (6 of 30 met) where the schematic gave -52.2 dB (19 of 30), on samples that do not correlate. A 6 dB gap is more than two draws of one netlist give, so the extracted cell makes the channel more sensitive to mismatch in some way that the copy errors at 1 uA do not show. The cause is not found. The conveyor's quiescent supply current spreads less on the extracted cell, so the translinear replicas are not it either. What is left is dynamic: the DC copy errors and quiescent current are alike, so the drawn cell's wiring capacitance on its high-impedance nodes, acting in the class-AB crossover, is the next suspect. The split of `make split` on the extracted netlist would show which group it is in, and was not run.
+These figures are from the design before the V-I conveyor was moved to drive na from its X port, and the cell is the same. The supply-current lines were added to the block bench afterwards and come from a second run of it on the same seeds (`signoff sim benches/spread.toml copy --corner tt --samples 30`, with and without `--schematic`). The drawn cell's copy errors spread no wider than the schematic's, so the units, their common-centroid placement and the wiring do not widen the matched pairs' spread. The drawn devices are split into units that take their own draws, so a seed does not give the same device errors on the two netlists. The thd medians differ by more than the copy errors explain. `make split` shows the median of one netlist move by 2 dB between two draws of its devices. After the V-I conveyor was moved to drive na from its X port, the sign-off run on the extracted channel gave a median of -46.4 dB (6 of 30 met) where the schematic gave -52.2 dB (19 of 30), on samples that do not correlate. This note then called a 6 dB gap more than two draws of one netlist give. That does not hold. Thirty samples of a distribution this wide move their median by several dB from one draw to the next, and the runs below show no gap.
+
+On the final design (V-I conveyor without Z outputs, larger follower tail switch, commit 13c1848), the `thd` bench was run at tt on the 30 CI seeds and on the 30 samples of `--seed 1`, once with the conveyors extracted and once on the schematic (`signoff sim signoff/kowsef.toml thd --corner tt --samples 30 [--seed 1] [--schematic]`):
+
+| Samples | Netlist | Worst (dB) | Median (dB) | Upper quartile (dB) | At or below -50 dB |
+|---|---|---|---|---|---|
+| CI seeds | extracted | -40.94 | -50.61 | -46.04 | 16 of 30 |
+| CI seeds | schematic | -42.93 | -50.78 | -48.17 | 17 of 30 |
+| `--seed 1` | extracted | -39.29 | -49.69 | -46.27 | 13 of 30 |
+| `--seed 1` | schematic | -40.03 | -48.61 | -45.94 | 13 of 30 |
+| pooled | extracted | -39.29 | -49.93 | | 29 of 60 |
+| pooled | schematic | -42.93 | -49.91 | | 30 of 60 |
+
+The pooled medians differ by 0.02 dB, with a bootstrap 95 % interval of -2.0 to +1.9 dB, and the samples of one seed on the two netlists correlate at only 0.32 and 0.22, because the drawn devices are split into units that take their own draws. The drawn cell does not make the channel more sensitive to mismatch.
 
 ## V-I conveyor cell
 `ccii_vi` is the V-I conveyor without its Z copies and mirrors (supply note). `layout/ccii_vi.tcl` sets the cell name, its own folder (`build/layout/ccii_vi/`) and a floor plan of the `ccii` rows less the Z rows, and then runs `layout/ccii.tcl`, so both cells are drawn by the same placement and wiring code. Each X device keeps its four units with a dummy at each end. The `ccii` cell drawn by the parameterised script is the same layout as before, compared shape for shape with KLayout's layout diff.

@@ -38,7 +38,7 @@ Resizing keeps the order of the devices, so the area and current points take the
 
 ## Results
 
-All figures come from the schematic. The simulations are those of `make trade` on commit 9f6a971 (54 minutes with three ngspice jobs on a shared machine). The table below was typed out from the same run folders by `python3 benches/trade.py --reuse --out build/trade` on commit 539bcd1, which adds the check for a false DC solution and the share column, with the circuits, the benches and the variant writer unchanged.
+All figures come from the schematic. The simulations are those of `make trade` on commit 9f6a971 (54 minutes with three ngspice jobs on a shared machine). The table below was typed out from the same run folders by `python3 benches/trade.py --reuse --out build/trade` on commit 539bcd1, which adds the check for a false DC solution and the share column, with the circuits, the benches and the variant writer unchanged. Commit 9f6a971 still had the V-I conveyor as the dual-output cell. The cell without Z outputs that followed takes about 1.7 uA off every point's supply at full swing (supply note). The points were not rerun on it, and its draws differ, so the baseline on the CI seeds gives 17 of 30 on the schematic there against 21 here.
 
 | Point | Change | HD2 rms (%) | Against baseline (dB) | Second conveyor's share (%) | Nominal HD2, tt (dB) | THD worst (dB) | THD median (dB) | Met of 30 | Noise tt / ss_hot (uV) | Supply at full swing, tt (uA) | Lowest conveyor margin (deg) | Cutoff ss_hot / ff_cold (kHz) | Span | Q | Nominal THD, worst (dB) | Limits missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
