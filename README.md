@@ -42,34 +42,35 @@ The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to 
 
 ## Results
 
-All figures come from one `signoff run signoff/kowsef.toml` on the design of commit 1868b14, run in the work tree. The `.ci/run` of commit f933b17 in a fresh clone (circuits unchanged) gave an identical `values.csv`. Every channel row simulates the three conveyors as extracted from their drawn layout (wiring capacitance included), with the bias block, the follower and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
+All figures come from one `signoff run signoff/kowsef.toml` on commit 62a1b8d, run in a clean work tree, except the model row. The model's V-I converter then got a block run of its own cell (commit 4424df7), and its row comes from `signoff sim signoff/kowsef.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on that commit. Every channel row simulates the three conveyors as extracted from their drawn layouts (wiring capacitance included), with the bias block, the followers and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
 
 ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "restored" come from the `tempco` and `noise` benches, which scale every res_xhigh_po length in the channel, the extracted conveyors included, by the kit's polynomial at the corner, which brings them closer to silicon. Rows marked "dropped" run the kit's model as ngspice runs it. The `noise` bench also adds the thermal noise of every res_xhigh_po body, which ngspice's .noise leaves out.
 
 | Row | Bench | Coefficient | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.788 | 3.967 | 3.757 | 6.244 |
-| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.79 | 3.931 | 3.785 | 6.208 |
-| Q | ac | dropped | 0.62 to 0.80 | 0.7342 | 0.7603 | 0.7278 | 0.7361 |
-| Q | tempco | restored | 0.62 to 0.80 | 0.7327 | 0.7799 | 0.6933 | 0.7527 |
-| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -56.95 | -54.78 | -54.11 | -59.88 |
+| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.78 | 3.956 | 3.752 | 6.246 |
+| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.783 | 3.921 | 3.781 | 6.209 |
+| Q | ac | dropped | 0.62 to 0.80 | 0.7333 | 0.7589 | 0.7274 | 0.7364 |
+| Q | tempco | restored | 0.62 to 0.80 | 0.7318 | 0.7786 | 0.6928 | 0.7531 |
+| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -56.79 | -54.14 | -54.55 | -58.92 |
 | Conveyor tracking error (mV) | track | dropped | at most 5 | 0.076 | 0.051 | 0.067 | 0.083 |
-| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 66.44 | 64.11 | 63.56 | 65.34 |
-| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 71.77 | 76.42 | 70.92 | 70.58 |
-| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 54.55 |  | 53.39 |  |
-| Supply current (uA) | idd | dropped | at most 20 | 15.82 |  |  |  |
-| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.004 | 0.021 | 0 | 0.004 |
-| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | 0.002 | 0.055 | -0.057 | 0.016 |
-| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 19.88 |  |  |  |
-| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.201 | 0.09 | 0.149 | 0.076 |
-| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 5.422 | | | |
-| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -39.38, median -46.43, 6 of 30 met | | | |
+| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 66.26 | 64.19 | 63.35 | 65.28 |
+| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 71.91 | 76.56 | 71.04 | 70.7 |
+| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 54.58 |  | 52.98 |  |
+| Supply current at rest (uA) | idd | dropped | at most 20 | 15.1 |  |  |  |
+| Supply current, 1 Vpp at 1 kHz (uA) | thd | dropped | at most 20 | 17.58 |  |  |  |
+| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.001 | 0.021 | -0.006 | 0.003 |
+| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | -0 | 0.055 | -0.063 | 0.015 |
+| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 19.94 |  |  |  |
+| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.122 | 0.031 | 0.128 | 0.247 |
+| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 5.232 | | | |
+| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -40.94, median -50.61, 16 of 30 met | | | |
 
-Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored. The margins are thin on the cutoff, 0.2 % at ss_hot and 0.1 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The model's -3 dB frequency agrees with the transistors' within 0.21 % at every corner. The stretch rows are not met in the same run: THD at tt is -56.95 dB against -60 dB, and noise is 54.55 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
+Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored, and so is the supply current with the full-swing input (17.58 uA). The margins are thin on the cutoff, 0.07 % at ss_hot and 0.06 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The noise has 5.4 uV of margin at tt and 7.0 uV at ss_hot. The stretch rows are not met: THD at tt is -56.79 dB against -60 dB, and noise is 54.58 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
-The project's thd_mismatch row holds every mismatch sample to the THD limit, and it fails. P-to-N copy mismatch of the conveyors' X devices, copies and ZN mirrors makes second harmonic. Taking the V-I conveyor's copy out of the signal path took the schematic from 10 to 19 of the 30 samples (median -48.5 to -52.2 dB, the plain rows of `make split` before and after the change), but the extracted channel in this sign-off run is still at 6 of 30 (worst -39.4 dB, median -46.4 dB), and why the extracted cell's samples are so much worse than the schematic's is not yet found (`doc/notes/conveyor.md`, `doc/notes/layout.md`). That row, the stretch rows and the crossings where the cutoff leaves its window are listed in `signoff/pending` with their reasons.
+The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output, and about half of all parts meet -50 dB at full swing: 16 of the 30 CI samples on the extracted conveyors, 29 of 60 with 30 further samples, and 51 % of 1000 samples of the model with mismatch (`make yield`). The driver follower's larger tail switch and the V-I conveyor without Z outputs took the extracted channel from 6 to 16 of 30. `make trade` shows that no static change of the second conveyor meets the row inside the cutoff, THD, noise and supply limits, and that conveyor with no mismatch at all still leaves 2 of 30 samples above -50 dB (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the stretch rows and the crossings where the cutoff leaves its window.
 
-The same benches on the schematic conveyor, and the effect of the drawn cell, are in `doc/notes/layout.md` for the design before the X-port change (the cell is the same). The drawn conveyor passes DRC, LVS and its tracking row in `signoff run signoff/ccii.toml` (SIGNOFF PASS in the clean `.ci/run` on f933b17).
+Both drawn conveyors pass DRC, LVS and their tracking row, `ccii` in `signoff run signoff/ccii.toml` and `ccii_vi` in `signoff run signoff/ccii_vi.toml` (SIGNOFF PASS on 13c1848, whose cells are those of 62a1b8d).
 
 ## Use
 

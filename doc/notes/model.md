@@ -66,6 +66,18 @@ From the `model` bench in `signoff run signoff/kowsef.toml` on commit 1868b14, e
 
 Before the change the model read 1 to 2 % low on Q at every corner, and the cutoff error was 0.57 to 0.73 %. The V-I conveyor's ZP copy of its compensation current, which the model takes to first order, no longer reaches na. That is the likely reason for the closer agreement, but no run splits it.
 
+## V-I converter's own cell
+The V-I conveyor became a cell without Z outputs (`ccii_vi`, supply note). Its X port is lighter by the gates of the Z copies, so the model bench runs a third block deck, `benches/model/converter.spice`, with that cell under test, and the converter's RX, LX and tracking range come from it (`CONVERTER_` parameters). At tt its LX is 0.818 H against 0.910 H for `ccii`. From `signoff sim signoff/kowsef.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit 4424df7, conveyors extracted:
+
+| Corner | Model f3db (kHz) | Transistor f3db (kHz) | Model Q | Transistor Q | fc_error_pct |
+|---|---|---|---|---|---|
+| tt | 4.7746 | 4.7804 | 0.7286 | 0.7333 | 0.122 |
+| ss_cold | 3.9549 | 3.9561 | 0.7600 | 0.7589 | 0.031 |
+| ss_hot | 3.7477 | 3.7525 | 0.7247 | 0.7274 | 0.128 |
+| ff_cold | 6.2307 | 6.2461 | 0.7290 | 0.7364 | 0.247 |
+
+With the `ccii` block run standing in for the converter, the same tree read 0.088, 0.009, 0.100 and 0.206 %, closer by chance, since that X port is not the one in the channel.
+
 ## Failure met: Q far too low without the X inductance
 
 The first model had only RX and CX. It gave Q = 0.594 against 0.733 at tt and a cutoff 7.6 % low (7.2 to 8.1 % over the corners), with the leading Z current of the compensation capacitors counted in full. The conveyor deck showed why. X lags Y by about 2 us (X = Y (1 - j omega 2.05 us) at 5 kHz), because the X loop has finite bandwidth, and that lag cancels most of the capacitors' lead. The X port was given its inductance LX, taken from the imaginary part of (Y - X)/IX, and the lag enters the X current to first order (2 us against the 33 us of R C). The error fell to 0.57 to 0.73 %.
@@ -131,6 +143,7 @@ The upper half of the distributions agrees. The model's upper quartile is 0.9 dB
 The share at or below -50 dB is 51 % on the model and 47 % with the floor, against 38 % (23 of 60) on the transistors, whose interval of 27 to 51 % holds the second figure. The two transistor sets differ from each other by 2.3 dB at the median, which is the sampling spread of 30 samples.
 
 ## Yield on 1000 samples
+The runs in this section and the one above were made before the V-I conveyor became its own cell. The spreads come from the `ccii` copy bench and the follower, which that change left alone, and the V-I converter's copies carried no signal then either.
 
 `make yield` runs the model bench at tt, the block runs on the 30 seeds and one transistor `thd` sample (two samples beside the nominal run, all three at once), and then 1000 model samples drawn with seed 1, three at a time. On commit a9a2904 it printed:
 
