@@ -41,7 +41,7 @@ Unless stated, figures come from one `signoff run signoff/kowsef.toml` on commit
 | Q | restored | 0.6928 | 0.7318 | 0.7786 | 0.62 to 0.80 | extracted, sign-off run (tempco) |
 | THD at the low-pass output | 1 kHz, 1 Vpp | -58.92 | -56.79 | -54.14 | at most -50 dB | extracted, sign-off run |
 | THD, 30 mismatch samples | 1 kHz, 1 Vpp, tt | -59.80 | -50.61 (median) | -40.94 | at most -50 dB each | extracted, sign-off run, out of reach (16 of 30 met) |
-| Yield at -50 dB THD | 1 kHz, 1 Vpp, tt, mismatch | | 51 % (48 to 54 %) | | none | model, 1000 samples, `make yield` on a9a2904 |
+| Yield at -50 dB THD | 1 kHz, 1 Vpp, tt, mismatch | | 51 % (48 to 54 %) | | none | model, 1000 samples, `make yield` on 10e4788 |
 | Yield at -50 dB THD | 1 kHz, 1 Vpp, tt, mismatch | | 48 % (36 to 61 %), 29 of 60 | | none | extracted, CI seeds and `--seed 1` on 13c1848 |
 | Conveyor X-to-Y tracking error | Y from 0.3 to 1.5 V, against Y = 0.9 V | 0.051 | 0.076 | 0.083 | at most 5 mV | extracted cell, sign-off run |
 | Conveyor phase margin | lowest of the three, closed channel | 63.35 | 66.26 | | at least 55 deg | extracted, sign-off run |

@@ -143,7 +143,7 @@ The upper half of the distributions agrees. The model's upper quartile is 0.9 dB
 The share at or below -50 dB is 51 % on the model and 47 % with the floor, against 38 % (23 of 60) on the transistors, whose interval of 27 to 51 % holds the second figure. The two transistor sets differ from each other by 2.3 dB at the median, which is the sampling spread of 30 samples.
 
 ## Yield on 1000 samples
-The runs in this section and the one above were made before the V-I conveyor became its own cell. The spreads come from the `ccii` copy bench and the follower, which that change left alone, and the V-I converter's copies carried no signal then either.
+The runs in the section above and the first run below were made before the V-I conveyor became its own cell. The spreads come from the `ccii` copy bench and the follower, which that change left alone, and the V-I converter's copies carried no signal then either. `make yield` on commit 10e4788, with the V-I converter's own cell and block run, printed 513 of 1000 at or below -50 dB (51.3 %, 95 % Wilson interval 48.2 to 54.4 %), a median of -50.23 dB, an upper quartile of -45.57 dB and a worst sample of -36.14 dB, in 484 s for the 1000 samples (0.48 s each, 3 jobs) against 39 s for one transistor sample.
 
 `make yield` runs the model bench at tt, the block runs on the 30 seeds and one transistor `thd` sample (two samples beside the nominal run, all three at once), and then 1000 model samples drawn with seed 1, three at a time. On commit a9a2904 it printed:
 
