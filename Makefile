@@ -162,7 +162,7 @@ yield: yield-runs
 test: pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --basetemp=build/pytest
 
 signoff:
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
