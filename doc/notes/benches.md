@@ -45,3 +45,6 @@ After C1 and C2 were re-centred to plates of 96.84 um, the sign-off run on commi
 
 ## Model bench's block sweeps on a busy machine
 The model bench's conveyor deck swept Y with `.dc` in 5 mV steps, and on the extracted cell ngspice ran gmin stepping at every point. On a machine with other work it took 21 to 26 minutes and passed the bench's time-out at ff_cold, so `.ci/run` failed. Both block decks of the model bench now step their input in a staircase transient as the track bench does (model note).
+
+## Out-of-reach records written as sentences
+The first out_of_reach list of thd_mismatch gave each attempt as a sentence. The sign-off tool reads each entry as the path of a record and reported that no such file exists, so the row stood as an error beside its pending line. The list now names the notes that hold the attempts, and a scratch configuration with the same form gave the row as unmet and recorded as out of reach.
