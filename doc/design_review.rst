@@ -14,7 +14,9 @@ and F8 to F12 from the review of the drawn conveyor and the model. The structura
 followed F9 (the V-I conveyor drives the filter from its X port) was reviewed from the
 specification and its plan note alone, and its findings are G1 to G4. A review of
 that change, with its CI repeated in a clean clone and the thd bench on further
-seeds, gave H1 to H5 and closed F10.
+seeds, gave H1 to H5 and closed F10. The V-I conveyor's own cell without Z outputs,
+which followed H4, was reviewed from the specification and its notes, and its
+findings are I1 and I2.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +364,20 @@ seeds, gave H1 to H5 and closed F10.
      - R7 names the planted fault. Every follower block bench includes
        ``benches/sampler.spice``.
      - Not a figure. R7 above and the follower block benches.
+   * - I1
+     - The model's V-I converter took its X port from the block run of
+       ``ccii``, whose Z copies load the X loop. The converter's own cell
+       gave an LX 10 to 13 % lower (0.819 against 0.912 H at tt).
+     - Minor
+     - The model bench runs ``benches/model/converter.spice`` on
+       ``ccii_vi``, and the converter takes its RX, LX and tracking range
+       from it. The agreement is 0.031 to 0.247 % over the corners.
+     - ``model`` bench at every corner, model_agreement row, and the
+       converter's tests in ``tests/test_model.py``.
+   * - I2
+     - The crossings ran no bench of the new cell, so ``make crossings``
+       gave no tracking figure for ``ccii_vi``.
+     - Minor
+     - ``benches/crossings.toml`` has ``ccii_vi_track`` with its tracking
+       row. It gave 0.039 to 0.216 mV at the four crossings.
+     - ``make crossings``, outside CI (crossings note).
