@@ -68,7 +68,7 @@ ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "rest
 
 Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored, and so is the supply current with the full-swing input (17.58 uA). The margins are thin on the cutoff, 0.07 % at ss_hot and 0.06 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The noise has 5.4 uV of margin at tt and 7.0 uV at ss_hot. The stretch rows are not met: THD at tt is -56.79 dB against -60 dB, and noise is 54.58 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
-The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output, and about half of all parts meet -50 dB at full swing: 16 of the 30 CI samples on the extracted conveyors, 29 of 60 with 30 further samples, and 51 % of 1000 samples of the model with mismatch (`make yield`). The driver follower's larger tail switch and the V-I conveyor without Z outputs took the extracted channel from 6 to 16 of 30. `make trade` shows that no static change of the second conveyor meets the row inside the cutoff, THD, noise and supply limits, and that conveyor with no mismatch at all still leaves 2 of 30 samples above -50 dB (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the stretch rows and the crossings where the cutoff leaves its window.
+The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output, and about half of all parts meet -50 dB at full swing: 16 of the 30 CI samples on the extracted conveyors in this sign-off run, 29 of 60 with the 30 samples of `--seed 1` (extracted, `signoff sim signoff/kowsef.toml thd --corner tt --samples 30 --seed 1` on 13c1848, whose circuits are those of 62a1b8d), and 51 % of 1000 samples of the model with mismatch (model, `make yield` on 10e4788). The driver follower's larger tail switch and the V-I conveyor without Z outputs took the extracted channel from 6 of 30 (sign-off run on 1868b14) to 16 of 30. `make trade` on 9f6a971 (schematic, with the earlier V-I conveyor) shows that no static change of the second conveyor meets the row inside the cutoff, THD, noise and supply limits, and that conveyor with no mismatch at all still leaves 2 of 30 samples above -50 dB (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the stretch rows and the crossings where the cutoff leaves its window.
 
 Both drawn conveyors pass DRC, LVS and their tracking row, `ccii` in `signoff run signoff/ccii.toml` and `ccii_vi` in `signoff run signoff/ccii_vi.toml` (SIGNOFF PASS on 13c1848, whose cells are those of 62a1b8d).
 

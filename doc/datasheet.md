@@ -42,7 +42,7 @@ Unless stated, figures come from one `signoff run signoff/kowsef.toml` on commit
 | THD at the low-pass output | 1 kHz, 1 Vpp | -58.92 | -56.79 | -54.14 | at most -50 dB | extracted, sign-off run |
 | THD, 30 mismatch samples | 1 kHz, 1 Vpp, tt | -59.80 | -50.61 (median) | -40.94 | at most -50 dB each | extracted, sign-off run, out of reach (16 of 30 met) |
 | Yield at -50 dB THD | 1 kHz, 1 Vpp, tt, mismatch | | 51 % (48 to 54 %) | | none | model, 1000 samples, `make yield` on 10e4788 |
-| Yield at -50 dB THD | 1 kHz, 1 Vpp, tt, mismatch | | 48 % (36 to 61 %), 29 of 60 | | none | extracted, CI seeds and `--seed 1` on 13c1848 |
+| Yield at -50 dB THD | 1 kHz, 1 Vpp, tt, mismatch | | 48 % (36 to 61 %), 29 of 60 | | none | extracted, sign-off run on 62a1b8d and `thd --samples 30 --seed 1` on 13c1848 (same circuits) |
 | Conveyor X-to-Y tracking error | Y from 0.3 to 1.5 V, against Y = 0.9 V | 0.051 | 0.076 | 0.083 | at most 5 mV | extracted cell, sign-off run |
 | Conveyor phase margin | lowest of the three, closed channel | 63.35 | 66.26 | | at least 55 deg | extracted, sign-off run |
 | Follower phase margin | lowest of the two, closed channel | 70.70 | 71.91 | | at least 55 deg | extracted, sign-off run |
@@ -60,7 +60,7 @@ Unless stated, figures come from one `signoff run signoff/kowsef.toml` on commit
 
 The yield intervals are 95 % Wilson intervals. The model's samples draw the copy gains of the two Z outputs in the signal path and the driver follower's step from block runs on the 30 fixed seeds (model note). The temperature sweep was not rerun on the present design, whose cutoff at tt is 0.1 % lower.
 
-Noise is an estimate from .noise with the switch held in track, because ngspice has no periodic noise analysis. Supply current, alias rejection and offset are run at tt only, as the specification asks. At 1.89 V and 0 C the supply current with the full-swing input reads about 20.4 uA with the earlier V-I conveyor (commit 1d80fff), and that corner was not rerun on the present one.
+Noise is an estimate from .noise with the switch held in track, because ngspice has no periodic noise analysis. Supply current, alias rejection and offset are run at tt only, as the specification asks. At 1.89 V and 0 C the supply current with the full-swing input read about 20.4 uA with the earlier V-I conveyor (extracted, `signoff sim signoff/kowsef.toml thd --corner ff_cold` on commit 1d80fff), and that corner was not rerun on the present one.
 
 ## Typical curves
 
@@ -92,7 +92,7 @@ The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its par
 
 ## Unmet rows
 
-- THD under mismatch. Every one of 30 fixed-seed mismatch samples at tt must meet -50 dB, and the row is out of reach. About half of all parts meet it. The extracted channel gives a worst sample of -40.94 dB, a median of -50.61 dB and 16 of 30 met in the sign-off run on 62a1b8d, and 29 of 60 with 30 further samples. The model gives 51 % of 1000 samples. P-to-N copy mismatch of the conveyors' class-AB stages puts the even part of their currents on Z. The records of the attempts are in the conveyor, follower, supply, trade and model notes in `doc/notes`.
+- THD under mismatch. Every one of 30 fixed-seed mismatch samples at tt must meet -50 dB, and the row is out of reach. About half of all parts meet it. The extracted channel gives a worst sample of -40.94 dB, a median of -50.61 dB and 16 of 30 met in the sign-off run on 62a1b8d, and 29 of 60 with the 30 samples of `--seed 1` (extracted, on 13c1848). The model gives 51 % of 1000 samples (model, `make yield` on 10e4788). P-to-N copy mismatch of the conveyors' class-AB stages puts the even part of their currents on Z. The records of the attempts are in the conveyor, follower, supply, trade and model notes in `doc/notes`.
 - Stretch goals. THD at tt is -56.79 dB against the -60 dB goal, and noise is 54.58 uV against the 40 uV goal (extracted, sign-off run on 62a1b8d). The largest share of the noise is the flicker noise of the conveyors' NMOS X devices, copies and mirrors at the 0.18 uA quiescent current chosen for matching.
 - Crossings outside the sign-off corners. `make crossings` on 62a1b8d (extracted conveyors, coefficient restored) misses the cutoff window at three crossings (6.91 kHz at ss, 0 C, low R and C, 6.64 kHz at ss, 70 C, low R and C, and 3.49 kHz at ff, 70 C, high R and C) and the Q window at one (0.838), because the kit's R C spread and the conveyors' process dependence add up there. The conveyors' current-gain error reaches 0.92 to 1.29 % at two crossings against a 0.5 % design target (crossings note in `doc/notes`).
 
