@@ -1,0 +1,232 @@
+"""Types out the headroom decks of the two conveyor cells from their schematics.
+
+    python3 benches/blocks/headroom.py
+
+Each deck lists every MOS of the conveyor and of the bias block that must be saturated, so
+the device lines are written by this script and the decks are committed beside it.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Devices that are off or in triode in normal operation, with the reason printed in the deck.
+LEFT_OUT = {
+    "XMLP": "gate clamp detector, its sink in triode until overdrive",
+    "XMLPS": "gate clamp detector sink, in triode until overdrive",
+    "XMLPF": "gate clamp follower, off until overdrive",
+    "XMLN": "gate clamp detector, its source in triode until overdrive",
+    "XMLNS": "gate clamp detector source, in triode until overdrive",
+    "XMLNF": "gate clamp follower, off until overdrive",
+    "XMKR1": "junction clamp, off",
+    "XMKR2": "junction clamp, off",
+    "XNST1": "start-up diode, reverse-biased once running",
+}
+
+# Input pairs and tails hand over across the swing by design. Each pair counts only where its
+# tail carries at least 90 % of the current of a unit device with the same gate and size.
+PAIRS = {
+    "XMNT": (["XMN1", "XMN2"], "XMTDS"),
+    "XMPT": (["XMP1", "XMP2"], "XMCNS"),
+}
+
+# Class-AB halves carry a small part of their quiescent current at the far end of the swing, where
+# their Vds is large, so each counts while it carries at least a tenth of its current at Y = 0.9 V.
+CLASS_AB = ["XMAP", "XMAN", "XMFP", "XMFN"]
+
+Y_LEVELS = ["0.3", "0.9", "1.5"]
+CURRENTS = [("full", "1"), ("tenth", "0.1")]
+
+
+def mos_devices(path, cell):
+    devices = []
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].upper().startswith("X"):
+            continue
+        model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise SystemExit(f"headroom: no kit model on {words[0]} in {path}")
+        if "fet" in model:
+            devices.append((words[0], model))
+    if not devices:
+        raise SystemExit(f"headroom: no MOS found in {cell} of {path}")
+    return devices
+
+
+def probe(instance, device, model):
+    return f"@m.{instance}.{device.lower()}.m{model}"
+
+
+def check_lines(instance, device, model, group):
+    at = probe(instance, device, model)
+    name = f"{instance}.{device}"
+    return [
+        f"let vds = abs({at}[vds])",
+        f"let vdsat = abs({at}[vdsat])",
+        "let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4",
+        "let mg = 1000*(vds - need)",
+        f"if mg < {group}",
+        f"  let {group} = mg",
+        f"  set {group}_device = {name}",
+        "end",
+    ]
+
+
+def deck(cell):
+    conveyor = mos_devices(ROOT / "circuits" / f"{cell}.spice", cell)
+    bias = mos_devices(ROOT / "circuits" / "bias.spice", "bias")
+    models = dict(conveyor)
+    ports = "vdd vss y x xs bn bp cn cp" if cell == "ccii_vi" else "vdd vss y x xs zp zn bn bp cn cp"
+    lines = [
+        f"{cell} headroom: X quiescent current and the lowest saturation margin at two bias currents",
+        "",
+        "* SUPPLY AND BIAS",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vcm cm 0 {vdd/2}",
+        "Iref iref 0 0.5u",
+        "Xbias vdd vss iref bn bp cn cp vref bias",
+        "",
+        "* CONVEYOR AND R0",
+        "* R0 is a string of a 1x and a 9x segment. The 9x segment is shorted at full current and used",
+        "* at a tenth of it, as the resistors of the 500 Hz mode are.",
+        "Vy y 0 0.9",
+        f"Xdut {ports.replace('xs', 'x')} {cell}".replace(" y x x ", " y x x "),
+        "Vix x r0a 0",
+        "XR0A r0a r0b vss sky130_fd_pr__res_xhigh_po_0p35 L=60.5",
+        "XR0B r0b cm vss sky130_fd_pr__res_xhigh_po_0p35 L=544.5",
+        "Rshort r0b cm 1m",
+    ]
+    if cell == "ccii":
+        lines += ["Vzp zp cm 0", "Vzn zn cm 0"]
+    lines += [
+        "",
+        "* THERMAL VOLTAGE",
+        "Bthermal thermal 0 V = 8.617333e-5*(temper + 273.15)",
+        "",
+        "* LEFT OUT",
+    ]
+    for device, reason in LEFT_OUT.items():
+        if device in models or device in dict(bias):
+            lines.append(f"* {device}: {reason}")
+    lines += [
+        "* XMNT, XMPT and their pairs: counted only where the tail carries 90 % of a unit's current",
+        "* XMAP, XMAN, XMFP, XMFN: counted while they carry a tenth of their current at Y = 0.9 V",
+        "",
+        ".control",
+        "set num_threads=1",
+        "",
+        "foreach level 1 0.1",
+        "  if $level = 1",
+        "    alter iref dc = 0.5u",
+        "    alter rshort = 1m",
+        "  else",
+        "    alter iref dc = 0.05u",
+        "    alter rshort = 1e15",
+        "  end",
+        "",
+        "  * QUIESCENT REFERENCE",
+        "  alter vy dc = 0.9",
+        "  op",
+        "  let thermal4 = 4*v(thermal)",
+    ]
+    for device in CLASS_AB:
+        if device in models:
+            lines.append(f"  let q = abs({probe('xdut', device, models[device])}[id])")
+            lines.append(f"  set q_{device.lower()} = \"$&q\"")
+    lines += [
+        f"  let ixq_na = 1e9*abs({probe('xdut', 'XMXN', models['XMXN'])}[id])",
+        f"  let ixqp_na = 1e9*abs({probe('xdut', 'XMXP', models['XMXP'])}[id])",
+        "  if $level = 1",
+        "    echo \"ixq_na_full = $&ixq_na\"",
+        "    echo \"ixqp_na_full = $&ixqp_na\"",
+        "  else",
+        "    echo \"ixq_na_tenth = $&ixq_na\"",
+        "    echo \"ixqp_na_tenth = $&ixqp_na\"",
+        "  end",
+        "",
+        "  foreach level_y 0.3 0.9 1.5",
+        "    alter vy dc = $level_y",
+        "    op",
+        "    let thermal4 = 4*v(thermal)",
+        "    let conveyor = 1e6",
+        "    let biasing = 1e6",
+        "    set conveyor_device = none",
+        "    set biasing_device = none",
+        "",
+    ]
+    body = []
+    for device, model in conveyor:
+        if device in LEFT_OUT:
+            continue
+        tail = next((t for t, (pair, _) in PAIRS.items() if device == t or device in pair), None)
+        if tail is not None:
+            unit = PAIRS[tail][1]
+            body += [
+                f"let tail = abs({probe('xdut', tail, models[tail])}[id])",
+                f"let unit = abs({probe('xdut', unit, models[unit])}[id])",
+                "if tail ge 0.9*unit",
+                *["  " + line for line in check_lines("xdut", device, model, "conveyor")],
+                "end",
+            ]
+        elif device in CLASS_AB:
+            body += [
+                f"let on = abs({probe('xdut', device, model)}[id])",
+                f"if on ge 0.1*$q_{device.lower()}",
+                *["  " + line for line in check_lines("xdut", device, model, "conveyor")],
+                "end",
+            ]
+        else:
+            body += check_lines("xdut", device, model, "conveyor")
+    for device, model in bias:
+        if device in LEFT_OUT:
+            continue
+        body += check_lines("xbias", device, model, "biasing")
+    lines += ["    " + line for line in body]
+    lines += [
+        "",
+        "    set tag = none",
+    ]
+    for level, scale in CURRENTS:
+        for y in Y_LEVELS:
+            lines += [
+                f"    if $level = {scale}",
+                f"      if $level_y = {y}",
+                f"        set tag = {level}_y{y.replace('.', '')}",
+                "      end",
+                "    end",
+            ]
+    lines += [
+        "    echo \"margin_mv_$tag = $&conveyor\"",
+        "    echo \"bias_margin_mv_$tag = $&biasing\"",
+        "    echo \"lowest, $tag: $conveyor_device, $biasing_device\"",
+        "  end",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    for cell in ("ccii", "ccii_vi"):
+        path = ROOT / "benches" / "blocks" / f"{cell}_headroom.spice"
+        path.write_text(deck(cell))
+        print(f"wrote {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
