@@ -100,13 +100,14 @@ trade:
 spread: build
 	$(PYTHON) benches/spread.py --jobs 4 --out build/spread | tee build/spread.md
 
-# The driver follower's output error over the swing on the 30 fixed seeds at typical, on the
-# schematic, with the sigma of its change across the swing printed beside the offset sigma at vdd/2.
-# Its rows are stretch rows, so the target fails only when a figure is missing.
+# The driver follower's output error and the V-I conveyor's X-to-Y error over the swing on the 30
+# fixed seeds at typical, on the schematic, with the sigma of each change across the swing printed
+# beside the offset sigma at vdd/2. Their rows are stretch rows, so the target fails only when a
+# figure is missing.
 handover:
-	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml follower_handover --corner tt --samples 30 -j 2 \
-	  --out build/handover > build/handover.log 2>&1; \
-	  grep "^row follower_handover" build/handover.log; tail -n 1 build/handover.log; \
+	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml follower_handover ccii_vi_handover --corner tt \
+	  --samples 30 -j 2 --out build/handover > build/handover.log 2>&1; \
+	  grep -E "^row (follower|ccii_vi)_handover" build/handover.log; tail -n 1 build/handover.log; \
 	  test -s build/handover/spec/values.csv && ! grep -q "not measured" build/handover/spec/table.md
 
 # DATASHEET PLOTS
