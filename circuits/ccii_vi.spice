@@ -4,8 +4,8 @@
 XMN1 fao y tn vss sky130_fd_pr__nfet_01v8 W=30 L=3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 90 um2 for flicker noise and offset
 XMN2 far xs tn vss sky130_fd_pr__nfet_01v8 W=30 L=3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ matches XMN1
 XMNT tn bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, uncascoded so the pair reaches low Y
-XMP1 fbo y tp tp sky130_fd_pr__pfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 45 um2 for offset, own well for headroom, L=3 as XMN1
-XMP2 fbr xs tp tp sky130_fd_pr__pfet_01v8 W=15 L=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ matches XMP1
+XMP1 fbo y tp tp sky130_fd_pr__pfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 320 um2, the threshold sigma of XMN1, so the hand-over steps little; own well for headroom
+XMP2 fbr xs tp tp sky130_fd_pr__pfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matches XMP1
 XMPT tp bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, uncascoded so the pair reaches high Y
 
 * FOLDED SUMMING STAGE
