@@ -134,3 +134,60 @@ Two changes followed the split above. The driver follower's tail switch devices 
 `make trade` then mapped the second conveyor, which now carries the largest share (trade note). Its ZN copies and mirrors at four times their area with twice the quiescent current met 27 of 30 on the schematic, but widened the cutoff span past the window and gave -48.0 dB of nominal THD at ss_cold. The same conveyor with no mismatch at all still gave 28 of 30, so what is left of the row is spread over the whole channel. The model with mismatch puts the share of parts at or below -50 dB near one half (`make yield`, 51 % of 1000 samples, model note), and 29 of 60 extracted samples agree.
 
 A row that holds every one of 30 samples to -50 dB at a yield near one half can't be met, so thd_mismatch carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in the pending list.
+
+## X-to-Y step where the V-I conveyor's pairs hand over
+The V-I conveyor drives R0 from its X port, and the filter passes R0's current to the output with gain 1, so its X-to-Y error reaches vout as the driver follower's output error does. Its NMOS pair carries the upper part of the swing and its PMOS pair the lower part, and the error there is each pair's offset weighted by its share of the transconductance. The pairs hand over inside the 0.4 to 1.4 V swing, so the error steps between the two ends of the swing. The offset row reads vdd/2 alone and can't see this step. The design review (Review of the mismatch decision, J2) put its sigma near 1.3 mV from the pairs' threshold mismatch alone.
+
+The `ccii_vi_handover` block bench biases the cell from `circuits/bias.spice`, joins x to xs, returns R0 to a vdd/2 source, drives Y through the LNA's 10 kOhm and sweeps it over vdd/2 +- 0.6 V in 10 mV steps with `.dc`. It prints the error at vdd/2 (`offset_mv`), the error at vdd/2 + 0.5 V less that at vdd/2 - 0.5 V (`handover_step_mv`), the largest signed deviation from the error at vdd/2 over the swing (`handover_dev_mv`), and the inputs where the NMOS tail carries 10 % and 90 % of the two tails' current. The sweep runs 0.1 V past each end of the swing so that the hand-over is found there too, and the share is also printed at both ends of the swing. Three stretch rows in `benches/blocks/blocks.toml` hold the sigma of the first three over the 30 fixed seeds at tt to the follower's 2 mV. `make handover` runs this bench beside the follower's.
+
+### Before and after
+The PMOS pair went from W=15 L=3 (45 um^2) to W=40 L=8 (320 um^2), at the same W/L. Its threshold sigma is then 0.33 mV a device against 0.35 mV for the NMOS pair's 90 um^2, so the two pairs are matched to the same sigma. Nothing else in the cell changed.
+
+Figures from `make handover`, schematic, 30 samples at tt, before on commit 61b06d3 and after on commit 3bb3b33:
+
+| PMOS pair | Step sigma (mV) | Largest deviation sigma (mV) | Offset sigma at vdd/2 (mV) | Worst step (mV) |
+|---|---|---|---|---|
+| W=15 L=3 (before) | 1.85 | 1.77 | 2.29 | 4.32 |
+| W=40 L=8 (after) | 1.60 | 1.59 | 2.28 | 3.77 |
+
+The step row was met before and stays met. The offset row is missed both times, because the error at vdd/2 comes mostly from XRB1, XRB2 and the top sources XMT1a to XMT2b, which this change leaves alone. The change of the step from sample to sample has a sigma of 0.66 mV.
+
+Without mismatch (`signoff sim benches/blocks/blocks.toml ccii_vi_handover --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, before on commit 4feb3c6 and after on 3bb3b33) the hand-over hardly moved. It is given as the inputs where the NMOS tail carries 10 % and 90 % of the two tails' current. The step without mismatch is under 0.1 mV at every corner.
+
+| Corner | Swing (V) | Hand-over, before (V) | Hand-over, after (V) | NMOS share at the bottom of the swing | PMOS tail at vdd/2, before and after (nA) |
+|---|---|---|---|---|---|
+| tt | 0.40 to 1.40 | 0.341 to 0.963 | 0.341 to 0.959 | 0.24 | 70.1, 65.6 |
+| ss_cold | 0.355 to 1.355 | 0.393 to 0.803 | 0.393 to 0.799 | 0.04 | 10.6, 10.2 |
+| ss_hot | 0.355 to 1.355 | 0.297 to 0.952 | 0.297 to 0.949 | 0.22 | 100.6, 94.3 |
+| ff_cold | 0.445 to 1.445 | 0.362 to 1.003 | 0.362 to 0.999 | 0.32 | 68.1, 64.0 |
+
+The NMOS pair runs out of headroom at the bottom of the swing, where its tail falls to a quarter of the total at tt and to 4 % at ss_cold, and the PMOS pair shuts off near 0.8 to 1.0 V. So both ends of the hand-over lie inside the swing at every corner, and matching the pairs was the fix within reach. Moving the hand-over out of the swing would need an NMOS pair that keeps its whole tail current down to 0.355 V at ss_cold, and a PMOS tail switched off above that. The nfet_01v8_lvt pair tried below keeps only about 40 % of its tail current there.
+
+### Where the step comes from
+The step was larger than the estimate from the pairs alone. Each device's share was found on a scratch copy of the cell at tt without mismatch, by a 1 mV source in series with each gate (a threshold shift) or a 1 % change of each degeneration resistor, scaled by the kit's sigma for that device. These linear shares add to a step sigma of 1.47 mV before and 1.27 mV after, against 1.85 and 1.60 mV from the 30 samples.
+
+| Devices | Threshold or resistance sigma, one device | Step sigma, before (mV) | Step sigma, after (mV) |
+|---|---|---|---|
+| XRB1, XRB2 (res_xhigh_po, L=34) | 1.35 % | 1.16 | 1.18 |
+| XMP1, XMP2 | 0.87 mV before, 0.33 mV after | 0.84 | 0.31 |
+| XMN1, XMN2 | 0.35 mV | 0.34 | 0.34 |
+| XMT1a to XMT2b, XMB1, XMB2 | 0.37 to 0.52 mV | 0.09 | 0.10 |
+
+The largest share is the folding mirror's degeneration resistors. A ratio error between XRB1 and XRB2 offsets the mirror's output by that fraction of its current, and the current in XMB1 and XMB2 changes across the swing, because the PMOS pair's current joins it at the bottom and the NMOS pair's current leaves the top sources. The pairs' transconductance also falls where the NMOS tail runs out of headroom. So a resistor mismatch gives an error that steps across the hand-over, by about 1.9 times as much at the bottom of the swing as at the top. XRB1 and XRB2 belong to the refit of the bias stack (design review, J1 and J5), which makes them res_high_po, and they were left as they are here. On scratch copies with XRB1 and XRB2 as res_high_po of L=251 (about 250 kOhm, 0.22 % sigma), the same bench on the 30 seeds gave a step sigma of 1.09 mV with the old PMOS pair and 0.52 mV with the new one, and an offset sigma of 1.10 and 1.06 mV. The resistor model takes another number of random draws, so these samples are another draw and are not paired with those above.
+
+### Other sizes and structures tried
+On scratch copies of the same tree, with the sign-off tool's model header and ngspice settings and the same 30 seeds (schematic, tt). Plain ngspice without the tool's start-up settings (ngbehavior=hsa) draws other samples from the same seed, so the scratch runs load them too.
+
+| PMOS pair | Area (um^2) | Step sigma (mV) | Step sigma, XRB as res_high_po (mV) |
+|---|---|---|---|
+| W=15 L=3 | 45 | 1.85 | 1.09 |
+| W=30 L=6 | 180 | 1.63 | 0.62 |
+| W=40 L=8 | 320 | 1.60 | 0.52 |
+
+An NMOS pair of nfet_01v8_lvt (W=30 L=3, with the W=30 L=6 PMOS pair) keeps its tail at the bottom of the swing (share 0.45 at tt and 0.28 at ss_cold), so the mirror current and the transconductance change less, and its linear step sigma was 0.52 mV with the res_xhigh_po resistors. Its kit threshold sigma is 1.6 times that of nfet_01v8, both pairs work together over more of the swing, and the gain margin of a scratch block loop bench (cell alone, R0 to vdd/2, tt, Y from 0.3 to 1.5 V) fell from 6.7 to 5.7 dB near Y = 0.6 to 0.7 V, where both pairs conduct. With res_high_po resistors it would gain little over the larger PMOS pair, so it was not taken.
+
+### Checks on the new pair
+- Loop. `signoff sim signoff/kowsef.toml loop --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`, extracted conveyors, before on 61b06d3 and after on 3bb3b33. The input loop's lowest phase margin went from 75.77 to 74.01 degrees (tt), 74.63 to 73.33 (ss_cold), 71.24 to 69.65 (ss_hot) and 74.88 to 72.75 (ff_cold), each at vdd/2. The conveyor_pm row stays at 63.35 degrees (ss_hot), which the first biquad conveyor sets. The scratch block loop bench gave a gain margin of 6.5 dB against 6.7 dB before.
+- Drawn cell. `make build` then `signoff run signoff/ccii_vi.toml` passes DRC, LVS and the tracking row on 3bb3b33, with the PMOS pair drawn as two 20 um units a device. The tracking error is 0.091 mV against 0.083 mV before (commit 4feb3c6), and the cell area 57112 against 55528 um^2.
+- Headroom. The `ccii_vi_headroom` deck gives the same figures before and after at the four corners, because its lowest devices belong to the class-AB bias stack (design review, J1). A scratch operating-point sweep of Y from 0.3 to 1.5 V at full current shows XMP1 and XMP2 0.71 to 1.32 V above saturation wherever their tail carries 90 % of a unit, and XMN1 and XMN2 0.30 to 1.36 V above it, at the four corners. The PMOS tail itself leaves saturation as the hand-over begins. At ss_hot and Y = 0.7 V, with 93 % of a unit left in it, its margin is -3 mV against +4 mV before, because the longer pair needs about 7 mV more source-gate voltage.
+- Channel at tt. `signoff sim signoff/kowsef.toml thd offset --corner tt --samples 30 -j 2`, extracted conveyors, before on a copy of commit 4feb3c6 and after on 3bb3b33. THD went from -56.79 to -56.91 dB and the output offset sigma from 5.23 to 4.98 mV. The thd_mismatch row has 16 of 30 met both times, with the worst sample at -40.94 and -41.10 dB and the median at -50.61 and -50.53 dB. Single samples moved by -1.3 to +1.9 dB, and one sample crossed -50 dB each way.
