@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
 CROSSING_BENCHES := ccii_track ccii_vi_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
 
-.PHONY: all build picture channel block overdrive crossings temperature plots split spread handover yield-runs yield test pytest signoff
+.PHONY: all build picture channel block headroom overdrive crossings temperature plots split spread handover yield-runs yield test pytest signoff
 
 all: channel
 
@@ -57,6 +57,15 @@ channel: build
 CORNER ?= tt
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# Saturation margins and X quiescent current of both conveyor cells with the bias block, at the four
+# corners and at two bias currents. The rows are stretch rows, so the target fails only when a
+# figure is missing.
+headroom:
+	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml ccii_headroom ccii_vi_headroom --corner $(CORNERS) \
+	  --samples 0 -j 2 --out build/headroom > build/headroom.log 2>&1; \
+	  grep -E "^row (ccii|bias)" build/headroom.log; tail -n 1 build/headroom.log; \
+	  test -s build/headroom/spec/values.csv && ! grep -q "not measured" build/headroom/spec/table.md
 
 # RECORDS
 # Each record prints its table for doc/notes, typed out by doc/records_table.py from the run folders.

@@ -16,18 +16,15 @@ XNC1 bn cn nref_mid vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=
 XNR1 nref_mid bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit bn sink, low-voltage cascode diode
 
 * CN REPLICA
-* A copy of the cn cascode at Iu stands on a poly resistor, so every cn cascode holds its sink
-* at Iu Rn (0.3 V typical). The replica resistors are res_high_po, whose drop rises with
-* temperature as vdsat + 4 kT/q does. The res_xhigh_po body falls by about 11 % at 70 C in
-* silicon, which left the unit sinks and sources 21 mV short at low R and 70 C.
+* cn comes from a narrow, long diode at one unit instead of a current times a resistor, so the
+* unit sinks keep their Vds when iref is a tenth. The diode is 48 times denser than the cn
+* cascode, which gives about 0.23 V at 0.5 uA and 0.11 V at 0.05 uA.
 XPF3 vdd bp cnfeed_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit source, feeds Iu
 XPF4 cnfeed_mid cp cn vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cascode
-XNG1 cn cn cn_foot vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the cn cascode
-XRN1 cn_foot vss vss sky130_fd_pr__res_high_po_0p35 L=1265 ; 1.26 MOhm, vdsat + 4 kT/q on the sink at low R and 70 C
+XNG1 cn cn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; density 40 times the cn cascode's
 
 * CP REPLICA
-XRP1 vdd cp_head vss sky130_fd_pr__res_high_po_0p35 L=1290 ; 1.28 MOhm, vdsat + 4 kT/q on the source at low R and 70 C
-XPG1 cp_head cp cp vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the cp cascode
+XPG1 vdd cp cp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; density 57 times the cp cascode's
 XNS1 cp bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit sink, no cascode since cp is 0.25 V at ss_cold
 
 * START-UP
@@ -40,8 +37,6 @@ Cw1 pref_mid vss 2f
 Cw2 nfeed_mid vss 2f
 Cw3 nref_mid vss 2f
 Cw4 cnfeed_mid vss 2f
-Cw5 cn_foot vss 2f
-Cw6 cp_head vss 2f
 
 * VDD/2 DIVIDER
 * One 5.9 MOhm resistor a leg, 0.15 uA in all. A leg split into segments left floating middle

@@ -21,41 +21,41 @@ XMTC1a lt cp far vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.5
 XMTC1b lt cp far vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
 XMTC2a gp cp fao vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
 XMTC2b gp cp fao vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit cascode
-XMB1 fbr lb sbr vss sky130_fd_pr__nfet_01v8 W=6 L=14 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ area for flicker noise, gate kept small for the mirror pole
-XMB2 fbo lb sbo vss sky130_fd_pr__nfet_01v8 W=6 L=14 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XMB1
-XRB1 sbr vss vss sky130_fd_pr__res_xhigh_po_0p35 L=34  $ about 250 kOhm, cuts XMB noise and mismatch by 1 + gm R
-XRB2 sbo vss vss sky130_fd_pr__res_xhigh_po_0p35 L=34  $ matches XRB1
-XMBC1a lb cn fbr vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
-XMBC1b lb cn fbr vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
-XMBC2a gn cn fbo vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
-XMBC2b gn cn fbo vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
+XMB1 fbr lb sbr vss sky130_fd_pr__nfet_01v8 W=20 L=14 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide for a low vdsat over XRB1, area for flicker noise
+XMB2 fbo lb sbo vss sky130_fd_pr__nfet_01v8 W=20 L=14 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches XMB1
+XRB1 sbr vss vss sky130_fd_pr__res_high_po_0p35 L=120  $ about 120 kOhm, cuts XMB noise and mismatch by 1 + gm R
+XRB2 sbo vss vss sky130_fd_pr__res_high_po_0p35 L=120  $ matches XRB1
+XMBC1a lb cn fbr vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so that fbo leaves XMBC2 its Vds at ss_hot
+XMBC1b lb cn fbr vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so that fbo leaves XMBC2 its Vds at ss_hot
+XMBC2a gn cn fbo vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so that fbo leaves XMBC2 its Vds at ss_hot
+XMBC2b gn cn fbo vss sky130_fd_pr__nfet_01v8 W=1 L=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so that fbo leaves XMBC2 its Vds at ss_hot
 
 * FLOATING SOURCE AND CLASS-AB CONTROL
-* The pfets here and in XMRA2 are lvt, because with pfet_01v8 the two-diode stack under abp runs out of headroom.
-XMFP lb abp lt vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XMAP so the branches match
+* abp sits one X-device Vsg and one XMAP Vsg below vdd, which leaves the unit sink of XMRA2 too
+* little at ss_cold and 1.71 V. XMAP, XMFP and XMRA2 are therefore wide lvt devices in weak
+* inversion, which lifts abp by about 0.15 V there.
+XMFP lb abp lt vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ same as XMAP so the branches match
 XMFN lt abn lb vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same as XMAN so the branches match
-XMAP gn abp gp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow, runs dense against XMRA2
+XMAP gn abp gp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ weak inversion, against XMRA2
 XMAN gp abn gn vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ narrow, runs dense against XMRB2
 
 * CLASS-AB BIAS
 XMRA1 ra1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ same as XMXP for the translinear loop
-XMRA2 abp abp ra1 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ width sets the X quiescent current near 0.18 uA
-XMRAC abp cn ras vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-XMRAS ras bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+XMRA2 abp abp ra1 vdd sky130_fd_pr__pfet_01v8_lvt W=55 L=0.5 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58  $ width sets the X quiescent current near 0.18 uA
+XMRAS abp bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, uncascoded for headroom
 XMRB1 rb1 rb1 vss vss sky130_fd_pr__nfet_01v8 W=50 L=5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ same as XMXN for the translinear loop
 XMRB2 abn abn rb1 vss sky130_fd_pr__nfet_01v8 W=0.98 L=2 nf=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54  $ width sets the X quiescent current near 0.18 uA
 XMRBC abn cp rbs vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 XMRBS rbs bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 
 * X CASCODE BIAS
-* A copy of the X cascode at one unit sits about 60 mV below its Vsg at peak current, so the
-* resistor drop is that plus the 0.1 to 0.15 V that the X device needs at peak.
-XRCP vdd cpr vss sky130_fd_pr__res_xhigh_po_0p35 L=112  $ about 0.21 V at one unit
-XMCP cpx cpx cpr vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as the X cascode
+* Each X cascode gate comes from a narrow diode at one unit, so the X device keeps the difference of
+* the two gate voltages at any bias current. The diodes run in strong inversion at the full current,
+* so that difference still falls with the current (headroom note).
+XMCP cpx cpx vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.17 V over the X device at peak
 XMCPC cpx cn cps vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
 XMCPS cps bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
-XRCN cnr vss vss sky130_fd_pr__res_xhigh_po_0p35 L=126  $ about 0.23 V at one unit, more than the pfet side, which has only 0.21 V at Y = 1.5 V
-XMCN cnx cnx cnr vss sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same as the X cascode
+XMCN cnx cnx vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lower than the pfet side, for the low-voltage ZN mirror
 XMCNC cnx cp cns vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 XMCNS cns bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 
@@ -88,11 +88,5 @@ XCCN1 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ four plates, 3.2 pF into the
 XCCN2 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCCN3 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCCN4 x fbo sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-
-* JUNCTION CLAMPS
-* The kit's res_xhigh_po turns negative far outside the supply, and the DC solver once parked the sources
-* of XMB1 and XMB2 at hundreds of kilovolts. Each off device adds a junction to vdd, which bounds the node.
-XMKR1 sbr vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off
-XMKR2 sbo vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off
 
 .ends ccii_vi

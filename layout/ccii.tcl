@@ -82,7 +82,7 @@ set groups {
     {nmos vss {
         {dummy XMMNIC XMMNOC XMMNOC XMMNIC XMMNIC XMMNOC XMMNOC XMMNIC dummy}
         {dummy XMMNI XMMNO XMMNO XMMNI XMMNI XMMNO XMMNO XMMNI dummy}
-        {XMRB1 XMRB1 XMCN XMCN XMRB1 XMRB1 XMCN XMCN}
+        {dummy XMRB1 XMRB1 XMRB1 XMRB1 dummy}
         EXTRA
         {dummy XMXNC XMZPNC XMZNNC XMZNNC XMZPNC XMXNC XMXNC XMZPNC XMZNNC XMZNNC XMZPNC XMXNC dummy}
         {dummy XMXN XMZPN XMZNN XMZNN XMZPN XMXN XMXN XMZPN XMZNN XMZNN XMZPN XMXN dummy}
@@ -101,7 +101,8 @@ set groups {
         {dummy XMXP XMZPP XMZNP XMZNP XMZPP XMXP XMXP XMZPP XMZNP XMZNP XMZPP XMXP dummy}
         {dummy XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC XMXPC XMZPPC XMZNPC XMZNPC XMZPPC XMXPC dummy}
         EXTRA
-        {XMRA1 XMRA1 XMCP XMCP XMRA1 XMRA1 XMCP XMCP}
+        {dummy XMRA1 XMRA1 XMRA1 XMRA1 dummy}
+        {XMRA2 XMRA2 XMRA2 XMRA2 XMRA2}
         {dummy XMMPI XMMPO XMMPO XMMPI XMMPI XMMPO XMMPO XMMPI dummy}
         {dummy XMMPIC XMMPOC XMMPOC XMMPIC XMMPIC XMMPOC XMMPOC XMMPIC dummy}
     }}
@@ -273,9 +274,14 @@ proc mos_unit {name kind w l nets x y} {
 proc res_unit {name model length nets x y} {
     # Segments near 20 um, an even count so that both heads sit at the bottom.
     set segments [expr {2 * max(1, int(ceil($length / 40.0)))}]
-    # Magic counts each bend and the heads into the length, 1.07 um plus 0.13 um a segment
-    # (measured on this generator), so the straight parts are shortened by that much.
-    set segment [format %.2f [expr {($length - 1.07 - 0.13 * $segments) / double($segments)}]]
+    # Magic counts each bend and the heads into the length, so the straight parts are corrected by
+    # what it adds, measured on this generator: 1.07 um plus 0.13 um a segment for res_xhigh_po,
+    # and -4.245 um plus 0.1225 um a segment for res_high_po.
+    if {[string match "*res_high_po*" $model]} {
+        set segment [format %.2f [expr {($length + 4.245 - 0.1225 * $segments) / double($segments)}]]
+    } else {
+        set segment [format %.2f [expr {($length - 1.07 - 0.13 * $segments) / double($segments)}]]
+    }
     set box [place sky130::$model $x $y $name l $segment nx $segments snake 1 guard 0]
     lassign $box x1 y1 x2 y2
     set terminals {}

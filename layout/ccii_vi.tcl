@@ -8,7 +8,7 @@ set outdir [file join [pwd] build layout ccii_vi]
 # dummy at each end, so its neighbourhood is that of the X device in ccii.
 set groups {
     {nmos vss {
-        {XMRB1 XMRB1 XMCN XMCN XMRB1 XMRB1 XMCN XMCN}
+        {dummy XMRB1 XMRB1 XMRB1 XMRB1 dummy}
         EXTRA
         {dummy XMXNC XMXNC XMXNC XMXNC dummy}
         {dummy XMXN XMXN XMXN XMXN dummy}
@@ -27,7 +27,8 @@ set groups {
         {dummy XMXP XMXP XMXP XMXP dummy}
         {dummy XMXPC XMXPC XMXPC XMXPC dummy}
         EXTRA
-        {XMRA1 XMRA1 XMCP XMCP XMRA1 XMRA1 XMCP XMCP}
+        {dummy XMRA1 XMRA1 XMRA1 XMRA1 dummy}
+        {XMRA2 XMRA2 XMRA2 XMRA2 XMRA2}
     }}
 }
 

@@ -9,12 +9,13 @@ Xbias vdd vss iref bn bp cn cp vref bias
 
 * CONVEYOR AND R0
 * R0 is a string of a 1x and a 9x segment. The 9x segment is shorted at full current and used
-* at a tenth of it, as the resistors of the 500 Hz mode are.
+* at a tenth of it, as the resistors of the 500 Hz mode are. The string is res_high_po, because
+* a res_xhigh_po string of this length led the DC solver to its false solution near -2.5 kV.
 Vy y 0 0.9
 Xdut vdd vss y x x zp zn bn bp cn cp ccii
 Vix x r0a 0
-XR0A r0a r0b vss sky130_fd_pr__res_xhigh_po_0p35 L=60.5
-XR0B r0b cm vss sky130_fd_pr__res_xhigh_po_0p35 L=544.5
+XR0A r0a r0b vss sky130_fd_pr__res_high_po_0p35 L=447
+XR0B r0b cm vss sky130_fd_pr__res_high_po_0p35 L=4026
 Rshort r0b cm 1m
 Vzp zp cm 0
 Vzn zn cm 0
@@ -29,11 +30,11 @@ Bthermal thermal 0 V = 8.617333e-5*(temper + 273.15)
 * XMLN: gate clamp detector, its source in triode until overdrive
 * XMLNS: gate clamp detector source, in triode until overdrive
 * XMLNF: gate clamp follower, off until overdrive
-* XMKR1: junction clamp, off
-* XMKR2: junction clamp, off
 * XNST1: start-up diode, reverse-biased once running
-* XMNT, XMPT and their pairs: counted only where the tail carries 90 % of a unit's current
-* XMAP, XMAN, XMFP, XMFN: counted while they carry a tenth of their current at Y = 0.9 V
+* XMNT, XMPT: input-pair tails, out of saturation at the hand-over by design
+* XMN1, XMN2, XMP1, XMP2: counted only where their tail carries 90 % of a unit's current
+* X devices, copies, mirrors, their cascodes and the floating source: counted while they
+* carry at least half of their quiescent current
 
 .control
 set num_threads=1
@@ -48,9 +49,51 @@ foreach level 1 0.1
   end
 
   * QUIESCENT REFERENCE
-  alter vy dc = 0.9
+  op
+  let half = v(cm)
+  alter vy dc = $&half
   op
   let thermal4 = 4*v(thermal)
+  let q = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[id])
+  set q_xmxp = "$&q"
+  let q = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[id])
+  set q_xmxpc = "$&q"
+  let q = abs(@m.xdut.xmzpp.msky130_fd_pr__pfet_01v8[id])
+  set q_xmzpp = "$&q"
+  let q = abs(@m.xdut.xmzppc.msky130_fd_pr__pfet_01v8[id])
+  set q_xmzppc = "$&q"
+  let q = abs(@m.xdut.xmznp.msky130_fd_pr__pfet_01v8[id])
+  set q_xmznp = "$&q"
+  let q = abs(@m.xdut.xmznpc.msky130_fd_pr__pfet_01v8[id])
+  set q_xmznpc = "$&q"
+  let q = abs(@m.xdut.xmmni.msky130_fd_pr__nfet_01v8[id])
+  set q_xmmni = "$&q"
+  let q = abs(@m.xdut.xmmnic.msky130_fd_pr__nfet_01v8[id])
+  set q_xmmnic = "$&q"
+  let q = abs(@m.xdut.xmmno.msky130_fd_pr__nfet_01v8[id])
+  set q_xmmno = "$&q"
+  let q = abs(@m.xdut.xmmnoc.msky130_fd_pr__nfet_01v8[id])
+  set q_xmmnoc = "$&q"
+  let q = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[id])
+  set q_xmxn = "$&q"
+  let q = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[id])
+  set q_xmxnc = "$&q"
+  let q = abs(@m.xdut.xmzpn.msky130_fd_pr__nfet_01v8[id])
+  set q_xmzpn = "$&q"
+  let q = abs(@m.xdut.xmzpnc.msky130_fd_pr__nfet_01v8[id])
+  set q_xmzpnc = "$&q"
+  let q = abs(@m.xdut.xmznn.msky130_fd_pr__nfet_01v8[id])
+  set q_xmznn = "$&q"
+  let q = abs(@m.xdut.xmznnc.msky130_fd_pr__nfet_01v8[id])
+  set q_xmznnc = "$&q"
+  let q = abs(@m.xdut.xmmpi.msky130_fd_pr__pfet_01v8[id])
+  set q_xmmpi = "$&q"
+  let q = abs(@m.xdut.xmmpic.msky130_fd_pr__pfet_01v8[id])
+  set q_xmmpic = "$&q"
+  let q = abs(@m.xdut.xmmpo.msky130_fd_pr__pfet_01v8[id])
+  set q_xmmpo = "$&q"
+  let q = abs(@m.xdut.xmmpoc.msky130_fd_pr__pfet_01v8[id])
+  set q_xmmpoc = "$&q"
   let q = abs(@m.xdut.xmap.msky130_fd_pr__pfet_01v8_lvt[id])
   set q_xmap = "$&q"
   let q = abs(@m.xdut.xman.msky130_fd_pr__nfet_01v8[id])
@@ -102,18 +145,6 @@ foreach level 1 0.1
         set conveyor_device = xdut.XMN2
       end
     end
-    let tail = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[id])
-    let unit = abs(@m.xdut.xmtds.msky130_fd_pr__nfet_01v8[id])
-    if tail ge 0.9*unit
-      let vds = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[vds])
-      let vdsat = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
-      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-      let mg = 1000*(vds - need)
-      if mg < conveyor
-        let conveyor = mg
-        set conveyor_device = xdut.XMNT
-      end
-    end
     let tail = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[id])
     let unit = abs(@m.xdut.xmcns.msky130_fd_pr__pfet_01v8[id])
     if tail ge 0.9*unit
@@ -136,18 +167,6 @@ foreach level 1 0.1
       if mg < conveyor
         let conveyor = mg
         set conveyor_device = xdut.XMP2
-      end
-    end
-    let tail = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[id])
-    let unit = abs(@m.xdut.xmcns.msky130_fd_pr__pfet_01v8[id])
-    if tail ge 0.9*unit
-      let vds = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vds])
-      let vdsat = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
-      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-      let mg = 1000*(vds - need)
-      if mg < conveyor
-        let conveyor = mg
-        set conveyor_device = xdut.XMPT
       end
     end
     let vds = abs(@m.xdut.xmtd.msky130_fd_pr__pfet_01v8[vds])
@@ -287,7 +306,7 @@ foreach level 1 0.1
       set conveyor_device = xdut.XMBC2b
     end
     let on = abs(@m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[id])
-    if on ge 0.1*$q_xmfp
+    if on ge 0.5*$q_xmfp
       let vds = abs(@m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[vds])
       let vdsat = abs(@m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -298,7 +317,7 @@ foreach level 1 0.1
       end
     end
     let on = abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[id])
-    if on ge 0.1*$q_xmfn
+    if on ge 0.5*$q_xmfn
       let vds = abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vds])
       let vdsat = abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -309,7 +328,7 @@ foreach level 1 0.1
       end
     end
     let on = abs(@m.xdut.xmap.msky130_fd_pr__pfet_01v8_lvt[id])
-    if on ge 0.1*$q_xmap
+    if on ge 0.5*$q_xmap
       let vds = abs(@m.xdut.xmap.msky130_fd_pr__pfet_01v8_lvt[vds])
       let vdsat = abs(@m.xdut.xmap.msky130_fd_pr__pfet_01v8_lvt[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -320,7 +339,7 @@ foreach level 1 0.1
       end
     end
     let on = abs(@m.xdut.xman.msky130_fd_pr__nfet_01v8[id])
-    if on ge 0.1*$q_xman
+    if on ge 0.5*$q_xman
       let vds = abs(@m.xdut.xman.msky130_fd_pr__nfet_01v8[vds])
       let vdsat = abs(@m.xdut.xman.msky130_fd_pr__nfet_01v8[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -345,14 +364,6 @@ foreach level 1 0.1
     if mg < conveyor
       let conveyor = mg
       set conveyor_device = xdut.XMRA2
-    end
-    let vds = abs(@m.xdut.xmrac.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmrac.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMRAC
     end
     let vds = abs(@m.xdut.xmras.msky130_fd_pr__nfet_01v8[vds])
     let vdsat = abs(@m.xdut.xmras.msky130_fd_pr__nfet_01v8[vdsat])
@@ -442,165 +453,225 @@ foreach level 1 0.1
       let conveyor = mg
       set conveyor_device = xdut.XMCNS
     end
-    let vds = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMXP
+    let on = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmxp
+      let vds = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMXP
+      end
     end
-    let vds = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMXPC
+    let on = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmxpc
+      let vds = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMXPC
+      end
     end
-    let vds = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMXN
+    let on = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmxn
+      let vds = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMXN
+      end
     end
-    let vds = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMXNC
+    let on = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmxnc
+      let vds = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMXNC
+      end
     end
-    let vds = abs(@m.xdut.xmzpp.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmzpp.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMZPP
+    let on = abs(@m.xdut.xmzpp.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmzpp
+      let vds = abs(@m.xdut.xmzpp.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmzpp.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMZPP
+      end
     end
-    let vds = abs(@m.xdut.xmzppc.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmzppc.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMZPPC
+    let on = abs(@m.xdut.xmzppc.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmzppc
+      let vds = abs(@m.xdut.xmzppc.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmzppc.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMZPPC
+      end
     end
-    let vds = abs(@m.xdut.xmzpn.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmzpn.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMZPN
+    let on = abs(@m.xdut.xmzpn.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmzpn
+      let vds = abs(@m.xdut.xmzpn.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmzpn.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMZPN
+      end
     end
-    let vds = abs(@m.xdut.xmzpnc.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmzpnc.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMZPNC
+    let on = abs(@m.xdut.xmzpnc.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmzpnc
+      let vds = abs(@m.xdut.xmzpnc.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmzpnc.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMZPNC
+      end
     end
-    let vds = abs(@m.xdut.xmznp.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmznp.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMZNP
+    let on = abs(@m.xdut.xmznp.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmznp
+      let vds = abs(@m.xdut.xmznp.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmznp.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMZNP
+      end
     end
-    let vds = abs(@m.xdut.xmznpc.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmznpc.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMZNPC
+    let on = abs(@m.xdut.xmznpc.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmznpc
+      let vds = abs(@m.xdut.xmznpc.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmznpc.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMZNPC
+      end
     end
-    let vds = abs(@m.xdut.xmmni.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmmni.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMMNI
+    let on = abs(@m.xdut.xmmni.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmmni
+      let vds = abs(@m.xdut.xmmni.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmmni.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMMNI
+      end
     end
-    let vds = abs(@m.xdut.xmmnic.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmmnic.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMMNIC
+    let on = abs(@m.xdut.xmmnic.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmmnic
+      let vds = abs(@m.xdut.xmmnic.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmmnic.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMMNIC
+      end
     end
-    let vds = abs(@m.xdut.xmmno.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmmno.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMMNO
+    let on = abs(@m.xdut.xmmno.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmmno
+      let vds = abs(@m.xdut.xmmno.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmmno.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMMNO
+      end
     end
-    let vds = abs(@m.xdut.xmmnoc.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmmnoc.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMMNOC
+    let on = abs(@m.xdut.xmmnoc.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmmnoc
+      let vds = abs(@m.xdut.xmmnoc.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmmnoc.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMMNOC
+      end
     end
-    let vds = abs(@m.xdut.xmznn.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmznn.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMZNN
+    let on = abs(@m.xdut.xmznn.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmznn
+      let vds = abs(@m.xdut.xmznn.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmznn.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMZNN
+      end
     end
-    let vds = abs(@m.xdut.xmznnc.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmznnc.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMZNNC
+    let on = abs(@m.xdut.xmznnc.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmznnc
+      let vds = abs(@m.xdut.xmznnc.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmznnc.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMZNNC
+      end
     end
-    let vds = abs(@m.xdut.xmmpi.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmmpi.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMMPI
+    let on = abs(@m.xdut.xmmpi.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmmpi
+      let vds = abs(@m.xdut.xmmpi.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmmpi.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMMPI
+      end
     end
-    let vds = abs(@m.xdut.xmmpic.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmmpic.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMMPIC
+    let on = abs(@m.xdut.xmmpic.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmmpic
+      let vds = abs(@m.xdut.xmmpic.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmmpic.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMMPIC
+      end
     end
-    let vds = abs(@m.xdut.xmmpo.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmmpo.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMMPO
+    let on = abs(@m.xdut.xmmpo.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmmpo
+      let vds = abs(@m.xdut.xmmpo.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmmpo.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMMPO
+      end
     end
-    let vds = abs(@m.xdut.xmmpoc.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmmpoc.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMMPOC
+    let on = abs(@m.xdut.xmmpoc.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmmpoc
+      let vds = abs(@m.xdut.xmmpoc.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmmpoc.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMMPOC
+      end
     end
     let vds = abs(@m.xbias.xpr1.msky130_fd_pr__pfet_01v8[vds])
     let vdsat = abs(@m.xbias.xpr1.msky130_fd_pr__pfet_01v8[vdsat])

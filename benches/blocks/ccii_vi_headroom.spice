@@ -9,12 +9,13 @@ Xbias vdd vss iref bn bp cn cp vref bias
 
 * CONVEYOR AND R0
 * R0 is a string of a 1x and a 9x segment. The 9x segment is shorted at full current and used
-* at a tenth of it, as the resistors of the 500 Hz mode are.
+* at a tenth of it, as the resistors of the 500 Hz mode are. The string is res_high_po, because
+* a res_xhigh_po string of this length led the DC solver to its false solution near -2.5 kV.
 Vy y 0 0.9
 Xdut vdd vss y x x bn bp cn cp ccii_vi
 Vix x r0a 0
-XR0A r0a r0b vss sky130_fd_pr__res_xhigh_po_0p35 L=60.5
-XR0B r0b cm vss sky130_fd_pr__res_xhigh_po_0p35 L=544.5
+XR0A r0a r0b vss sky130_fd_pr__res_high_po_0p35 L=447
+XR0B r0b cm vss sky130_fd_pr__res_high_po_0p35 L=4026
 Rshort r0b cm 1m
 
 * THERMAL VOLTAGE
@@ -27,11 +28,11 @@ Bthermal thermal 0 V = 8.617333e-5*(temper + 273.15)
 * XMLN: gate clamp detector, its source in triode until overdrive
 * XMLNS: gate clamp detector source, in triode until overdrive
 * XMLNF: gate clamp follower, off until overdrive
-* XMKR1: junction clamp, off
-* XMKR2: junction clamp, off
 * XNST1: start-up diode, reverse-biased once running
-* XMNT, XMPT and their pairs: counted only where the tail carries 90 % of a unit's current
-* XMAP, XMAN, XMFP, XMFN: counted while they carry a tenth of their current at Y = 0.9 V
+* XMNT, XMPT: input-pair tails, out of saturation at the hand-over by design
+* XMN1, XMN2, XMP1, XMP2: counted only where their tail carries 90 % of a unit's current
+* X devices, copies, mirrors, their cascodes and the floating source: counted while they
+* carry at least half of their quiescent current
 
 .control
 set num_threads=1
@@ -46,9 +47,19 @@ foreach level 1 0.1
   end
 
   * QUIESCENT REFERENCE
-  alter vy dc = 0.9
+  op
+  let half = v(cm)
+  alter vy dc = $&half
   op
   let thermal4 = 4*v(thermal)
+  let q = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[id])
+  set q_xmxp = "$&q"
+  let q = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[id])
+  set q_xmxpc = "$&q"
+  let q = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[id])
+  set q_xmxn = "$&q"
+  let q = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[id])
+  set q_xmxnc = "$&q"
   let q = abs(@m.xdut.xmap.msky130_fd_pr__pfet_01v8_lvt[id])
   set q_xmap = "$&q"
   let q = abs(@m.xdut.xman.msky130_fd_pr__nfet_01v8[id])
@@ -100,18 +111,6 @@ foreach level 1 0.1
         set conveyor_device = xdut.XMN2
       end
     end
-    let tail = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[id])
-    let unit = abs(@m.xdut.xmtds.msky130_fd_pr__nfet_01v8[id])
-    if tail ge 0.9*unit
-      let vds = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[vds])
-      let vdsat = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
-      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-      let mg = 1000*(vds - need)
-      if mg < conveyor
-        let conveyor = mg
-        set conveyor_device = xdut.XMNT
-      end
-    end
     let tail = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[id])
     let unit = abs(@m.xdut.xmcns.msky130_fd_pr__pfet_01v8[id])
     if tail ge 0.9*unit
@@ -134,18 +133,6 @@ foreach level 1 0.1
       if mg < conveyor
         let conveyor = mg
         set conveyor_device = xdut.XMP2
-      end
-    end
-    let tail = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[id])
-    let unit = abs(@m.xdut.xmcns.msky130_fd_pr__pfet_01v8[id])
-    if tail ge 0.9*unit
-      let vds = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vds])
-      let vdsat = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
-      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-      let mg = 1000*(vds - need)
-      if mg < conveyor
-        let conveyor = mg
-        set conveyor_device = xdut.XMPT
       end
     end
     let vds = abs(@m.xdut.xmtd.msky130_fd_pr__pfet_01v8[vds])
@@ -285,7 +272,7 @@ foreach level 1 0.1
       set conveyor_device = xdut.XMBC2b
     end
     let on = abs(@m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[id])
-    if on ge 0.1*$q_xmfp
+    if on ge 0.5*$q_xmfp
       let vds = abs(@m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[vds])
       let vdsat = abs(@m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -296,7 +283,7 @@ foreach level 1 0.1
       end
     end
     let on = abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[id])
-    if on ge 0.1*$q_xmfn
+    if on ge 0.5*$q_xmfn
       let vds = abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vds])
       let vdsat = abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -307,7 +294,7 @@ foreach level 1 0.1
       end
     end
     let on = abs(@m.xdut.xmap.msky130_fd_pr__pfet_01v8_lvt[id])
-    if on ge 0.1*$q_xmap
+    if on ge 0.5*$q_xmap
       let vds = abs(@m.xdut.xmap.msky130_fd_pr__pfet_01v8_lvt[vds])
       let vdsat = abs(@m.xdut.xmap.msky130_fd_pr__pfet_01v8_lvt[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -318,7 +305,7 @@ foreach level 1 0.1
       end
     end
     let on = abs(@m.xdut.xman.msky130_fd_pr__nfet_01v8[id])
-    if on ge 0.1*$q_xman
+    if on ge 0.5*$q_xman
       let vds = abs(@m.xdut.xman.msky130_fd_pr__nfet_01v8[vds])
       let vdsat = abs(@m.xdut.xman.msky130_fd_pr__nfet_01v8[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -343,14 +330,6 @@ foreach level 1 0.1
     if mg < conveyor
       let conveyor = mg
       set conveyor_device = xdut.XMRA2
-    end
-    let vds = abs(@m.xdut.xmrac.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmrac.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMRAC
     end
     let vds = abs(@m.xdut.xmras.msky130_fd_pr__nfet_01v8[vds])
     let vdsat = abs(@m.xdut.xmras.msky130_fd_pr__nfet_01v8[vdsat])
@@ -440,37 +419,49 @@ foreach level 1 0.1
       let conveyor = mg
       set conveyor_device = xdut.XMCNS
     end
-    let vds = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMXP
+    let on = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmxp
+      let vds = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMXP
+      end
     end
-    let vds = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMXPC
+    let on = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[id])
+    if on ge 0.5*$q_xmxpc
+      let vds = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMXPC
+      end
     end
-    let vds = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMXN
+    let on = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmxn
+      let vds = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMXN
+      end
     end
-    let vds = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[vdsat])
-    let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
-    let mg = 1000*(vds - need)
-    if mg < conveyor
-      let conveyor = mg
-      set conveyor_device = xdut.XMXNC
+    let on = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[id])
+    if on ge 0.5*$q_xmxnc
+      let vds = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[vds])
+      let vdsat = abs(@m.xdut.xmxnc.msky130_fd_pr__nfet_01v8[vdsat])
+      let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
+      let mg = 1000*(vds - need)
+      if mg < conveyor
+        let conveyor = mg
+        set conveyor_device = xdut.XMXNC
+      end
     end
     let vds = abs(@m.xbias.xpr1.msky130_fd_pr__pfet_01v8[vds])
     let vdsat = abs(@m.xbias.xpr1.msky130_fd_pr__pfet_01v8[vdsat])

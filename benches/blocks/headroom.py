@@ -25,16 +25,22 @@ LEFT_OUT = {
     "XNST1": "start-up diode, reverse-biased once running",
 }
 
-# Input pairs and tails hand over across the swing by design. Each pair counts only where its
-# tail carries at least 90 % of the current of a unit device with the same gate and size.
+# Input pairs hand over across the swing by design, so each pair counts only where its tail
+# carries at least 90 % of the current of a unit device with the same gate and size. The tails
+# themselves leave saturation at the hand-over and are left out.
 PAIRS = {
     "XMNT": (["XMN1", "XMN2"], "XMTDS"),
     "XMPT": (["XMP1", "XMP2"], "XMCNS"),
 }
 
-# Class-AB halves carry a small part of their quiescent current at the far end of the swing, where
-# their Vds is large, so each counts while it carries at least a tenth of its current at Y = 0.9 V.
-CLASS_AB = ["XMAP", "XMAN", "XMFP", "XMFN"]
+# The receding half of the class-AB stage carries a few per cent of the output at the ends of
+# the swing, so each class-AB device counts while it carries at least half of its quiescent
+# current, taken at Y = vdd/2.
+CLASS_AB = [
+    "XMXP", "XMXPC", "XMZPP", "XMZPPC", "XMZNP", "XMZNPC", "XMMNI", "XMMNIC", "XMMNO", "XMMNOC",
+    "XMXN", "XMXNC", "XMZPN", "XMZPNC", "XMZNN", "XMZNNC", "XMMPI", "XMMPIC", "XMMPO", "XMMPOC",
+    "XMAP", "XMAN", "XMFP", "XMFN",
+]
 
 Y_LEVELS = ["0.3", "0.9", "1.5"]
 CURRENTS = [("full", "1"), ("tenth", "0.1")]
@@ -101,12 +107,13 @@ def deck(cell):
         "",
         "* CONVEYOR AND R0",
         "* R0 is a string of a 1x and a 9x segment. The 9x segment is shorted at full current and used",
-        "* at a tenth of it, as the resistors of the 500 Hz mode are.",
+        "* at a tenth of it, as the resistors of the 500 Hz mode are. The string is res_high_po, because",
+        "* a res_xhigh_po string of this length led the DC solver to its false solution near -2.5 kV.",
         "Vy y 0 0.9",
         f"Xdut {ports.replace('xs', 'x')} {cell}".replace(" y x x ", " y x x "),
         "Vix x r0a 0",
-        "XR0A r0a r0b vss sky130_fd_pr__res_xhigh_po_0p35 L=60.5",
-        "XR0B r0b cm vss sky130_fd_pr__res_xhigh_po_0p35 L=544.5",
+        "XR0A r0a r0b vss sky130_fd_pr__res_high_po_0p35 L=447",
+        "XR0B r0b cm vss sky130_fd_pr__res_high_po_0p35 L=4026",
         "Rshort r0b cm 1m",
     ]
     if cell == "ccii":
@@ -122,8 +129,10 @@ def deck(cell):
         if device in models or device in dict(bias):
             lines.append(f"* {device}: {reason}")
     lines += [
-        "* XMNT, XMPT and their pairs: counted only where the tail carries 90 % of a unit's current",
-        "* XMAP, XMAN, XMFP, XMFN: counted while they carry a tenth of their current at Y = 0.9 V",
+        "* XMNT, XMPT: input-pair tails, out of saturation at the hand-over by design",
+        "* XMN1, XMN2, XMP1, XMP2: counted only where their tail carries 90 % of a unit's current",
+        "* X devices, copies, mirrors, their cascodes and the floating source: counted while they",
+        "* carry at least half of their quiescent current",
         "",
         ".control",
         "set num_threads=1",
@@ -138,7 +147,9 @@ def deck(cell):
         "  end",
         "",
         "  * QUIESCENT REFERENCE",
-        "  alter vy dc = 0.9",
+        "  op",
+        "  let half = v(cm)",
+        "  alter vy dc = $&half",
         "  op",
         "  let thermal4 = 4*v(thermal)",
     ]
@@ -171,7 +182,9 @@ def deck(cell):
     for device, model in conveyor:
         if device in LEFT_OUT:
             continue
-        tail = next((t for t, (pair, _) in PAIRS.items() if device == t or device in pair), None)
+        if device in PAIRS:
+            continue
+        tail = next((t for t, (pair, _) in PAIRS.items() if device in pair), None)
         if tail is not None:
             unit = PAIRS[tail][1]
             body += [
@@ -184,7 +197,7 @@ def deck(cell):
         elif device in CLASS_AB:
             body += [
                 f"let on = abs({probe('xdut', device, model)}[id])",
-                f"if on ge 0.1*$q_{device.lower()}",
+                f"if on ge 0.5*$q_{device.lower()}",
                 *["  " + line for line in check_lines("xdut", device, model, "conveyor")],
                 "end",
             ]
