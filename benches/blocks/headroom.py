@@ -20,8 +20,6 @@ LEFT_OUT = {
     "XMLN": "gate clamp detector, its source in triode until overdrive",
     "XMLNS": "gate clamp detector source, in triode until overdrive",
     "XMLNF": "gate clamp follower, off until overdrive",
-    "XMKR1": "junction clamp, off",
-    "XMKR2": "junction clamp, off",
     "XNST1": "start-up diode, reverse-biased once running",
 }
 
