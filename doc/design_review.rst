@@ -16,7 +16,9 @@ specification and its plan note alone, and its findings are G1 to G4. A review o
 that change, with its CI repeated in a clean clone and the thd bench on further
 seeds, gave H1 to H5 and closed F10. The V-I conveyor's own cell without Z outputs,
 which followed H4, was reviewed from the specification and its notes, and its
-findings are I1 and I2.
+findings are I1 and I2. Operating points of both conveyor cells with the bias
+block at the four corners and five Y levels, with two CIs at once in clean clones,
+gave J1 to J5 and two minor findings, J6 and J7.
 
 .. list-table::
    :header-rows: 1
@@ -381,3 +383,22 @@ findings are I1 and I2.
      - ``benches/crossings.toml`` has ``ccii_vi_track`` with its tracking
        row. It gave 0.039 to 0.216 mV at the four crossings.
      - ``make crossings``, outside CI (crossings note).
+   * - J1
+     - The class-AB bias stack of every conveyor was crushed at ss_cold and
+       1.71 V. abp sat at 21 mV, the unit sink XMRAS had 20 mV and carried
+       82 of its 245 nA, and the cascode XMRAC was in triode at all four
+       corners, so the X quiescent current at ss_cold (75 nA) was set by a
+       sink in triode.
+     - Serious
+     - XMRAC removed, XMRA2 lvt W=55 L=0.5 straight onto the unit sink, and
+       XMAP and XMFP lvt W=20 L=0.5 in weak inversion. abp now clears the
+       sink at every corner at both bias currents, and the X quiescent
+       current is 137 nA at ss_cold and 177 nA at tt. The X cascode and
+       bias replicas are narrow diodes instead of a current times a
+       resistor. Both cells redrawn, DRC and LVS clean.
+     - ``make headroom`` (margins before and after in the headroom note),
+       ``signoff/ccii.toml`` and ``signoff/ccii_vi.toml``, and every
+       locked row on the extracted cells. What stays short (the PMOS X
+       stack at Y = 1.5 V and 1.71 V, the X devices at a tenth of the
+       current) is in the pending list.
+

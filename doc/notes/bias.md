@@ -21,6 +21,9 @@ Both replica resistors are now res_high_po (XRN1 L=1265 and XRP1 L=1290, 1.26 an
 
 The larger margin at ss_cold takes headroom from the cascoded stacks, so the conveyor's tracking at that corner is the figure to watch when the replicas change again.
 
+## Replicas that fall with the current
+A current times a resistor falls by ten when iref does, as it will in the 500 Hz mode. At iref = 0.05 uA the unit sink XNR1 was 60 to 83 mV short of max(vdsat, 4 kT/q) (`make headroom`, headroom note). The replicas are now single diodes at one unit, far denser than the cascodes that they bias: XNG1 (nfet W=0.5 L=20) sets cn and XPG1 (pfet W=0.42 L=12) sets cp. In weak inversion their drop over the cascode's Vgs would not depend on the current. They run in strong inversion at one unit, so the unit sink gets about 0.22 V at 0.5 uA and 0.11 V at 0.05 uA, which still clears 4 kT/q at all four corners (5 to 9 mV at a tenth). Both devices keep their coefficient in ngspice, and cn no longer depends on any resistor's corner or temperature.
+
 ## vref noise against area
 A vref filter pole below 10 Hz would need gigaohms, so the in-band noise of the divider is close to kT/C and 5 uV rms at vref took 164 pF (81,000 um^2). vref reaches vout only through the vcm follower and 1 - H(s) of the filter, which is small in band. The channel `noise` bench gives the two divider legs 3.3 uV rms at vout with 36 pF against 0.9 uV with 164 pF, out of about 96 uV in all, so the filter was cut to 20 plates (36 pF).
 
