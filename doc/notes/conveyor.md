@@ -173,7 +173,7 @@ The step was larger than the estimate from the pairs alone. Each device's share 
 | XMN1, XMN2 | 0.35 mV | 0.34 | 0.34 |
 | XMT1a to XMT2b, XMB1, XMB2 | 0.37 to 0.52 mV | 0.09 | 0.10 |
 
-The largest share is the folding mirror's degeneration resistors. A ratio error between XRB1 and XRB2 offsets the mirror's output by that fraction of its current, and the current in XMB1 and XMB2 changes across the swing, because the PMOS pair's current joins it at the bottom and the NMOS pair's current leaves the top sources. The pairs' transconductance also falls where the NMOS tail runs out of headroom. So a resistor mismatch gives an error that steps across the hand-over, by about 1.9 times as much at the bottom of the swing as at the top. XRB1 and XRB2 belong to the refit of the bias stack (design review, J1 and J5), which makes them res_high_po, and they were left as they are here. On scratch copies with XRB1 and XRB2 as res_high_po of L=251 (about 250 kOhm, 0.22 % sigma), the same bench on the 30 seeds gave a step sigma of 1.09 mV with the old PMOS pair and 0.52 mV with the new one, and an offset sigma of 1.10 and 1.06 mV. The resistor model takes another number of random draws, so these samples are another draw and are not paired with those above.
+The largest share is the folding mirror's degeneration resistors. A ratio error between XRB1 and XRB2 offsets the mirror's output by that fraction of its current, and the current in XMB1 and XMB2 changes across the swing, because the PMOS pair's current joins it at the bottom and the NMOS pair's current leaves the top sources. The pairs' transconductance also falls where the NMOS tail runs out of headroom. So a resistor mismatch gives an error that steps across the hand-over, by about 1.9 times as much at the bottom of the swing as at the top. XRB1 and XRB2 belong to the refit of the bias stack (design review, J1 and J5), which makes them res_high_po, so they were left to it. On scratch copies with XRB1 and XRB2 as res_high_po of L=251 (about 250 kOhm, 0.22 % sigma), the same bench on the 30 seeds gave a step sigma of 1.09 mV with the old PMOS pair and 0.52 mV with the new one, and an offset sigma of 1.10 and 1.06 mV. The resistor model takes another number of random draws, so these samples are another draw and are not paired with those above.
 
 ### Other sizes and structures tried
 On scratch copies of the same tree, with the sign-off tool's model header and ngspice settings and the same 30 seeds (schematic, tt). Plain ngspice without the tool's start-up settings (ngbehavior=hsa) draws other samples from the same seed, so the scratch runs load them too.
@@ -191,3 +191,18 @@ An NMOS pair of nfet_01v8_lvt (W=30 L=3, with the W=30 L=6 PMOS pair) keeps its 
 - Drawn cell. `make build` then `signoff run signoff/ccii_vi.toml` passes DRC, LVS and the tracking row on 3bb3b33, with the PMOS pair drawn as two 20 um units a device. The tracking error is 0.091 mV against 0.083 mV before (commit 4feb3c6), and the cell area 57112 against 55528 um^2.
 - Headroom. The `ccii_vi_headroom` deck gives the same figures before and after at the four corners, because its lowest devices belong to the class-AB bias stack (design review, J1). A scratch operating-point sweep of Y from 0.3 to 1.5 V at full current shows XMP1 and XMP2 0.71 to 1.32 V above saturation wherever their tail carries 90 % of a unit, and XMN1 and XMN2 0.30 to 1.36 V above it, at the four corners. The PMOS tail itself leaves saturation as the hand-over begins. At ss_hot and Y = 0.7 V, with 93 % of a unit left in it, its margin is -3 mV against +4 mV before, because the longer pair needs about 7 mV more source-gate voltage.
 - Channel at tt. `signoff sim signoff/kowsef.toml thd offset --corner tt --samples 30 -j 2`, extracted conveyors, before on a copy of commit 4feb3c6 and after on 3bb3b33. THD went from -56.79 to -56.91 dB and the output offset sigma from 5.23 to 4.98 mV. The thd_mismatch row has 16 of 30 met both times, with the worst sample at -40.94 and -41.10 dB and the median at -50.61 and -50.53 dB. Single samples moved by -1.3 to +1.9 dB, and one sample crossed -50 dB each way.
+
+### On the refitted bias stack
+The refit of the bias stack (headroom note) made XRB1 and XRB2 res_high_po of L=120 (about 120 kOhm, 0.32 % sigma) and widened XMB1 and XMB2, and it reached this branch with a merge of main. The same checks were run on the merged tree (commit 663313e) and on a scratch copy of it with the old PMOS pair, schematic unless noted:
+
+| Figure | W=15 L=3 | W=40 L=8 |
+|---|---|---|
+| Step sigma, 30 samples at tt (mV) | 1.16 | 0.65 |
+| Largest deviation sigma (mV) | 0.98 | 0.64 |
+| Offset sigma at vdd/2 (mV) | 1.15 | 1.14 |
+| Input loop's lowest phase margin, tt, ss_cold, ss_hot, ff_cold (deg, extracted) | 71.13, 73.69, 72.05, 69.14 | 69.52, 72.58, 70.67, 67.19 |
+| Tracking error, extracted cell (mV) | 0.029 | 0.033 |
+| Cell area (um^2) | 55221 | 57299 |
+
+The commands are those of the sections above. All three hand-over rows are met with the new pair. The hand-over moved by under 4 mV at every corner, the conveyor_pm row stays at 59.64 degrees (ff_cold, the first biquad conveyor), and `ccii_vi` passes DRC, LVS and its tracking row. The `ccii_vi_headroom` deck gives the same margins within 0.3 mV, with the lowest devices outside the pairs. In the scratch operating-point sweep XMP1 and XMP2 keep 0.84 to 1.42 V and XMN1 and XMN2 0.29 to 1.37 V above saturation where their tail is on, and the PMOS tail's margin at ss_hot and Y = 0.7 V goes from 4.5 to -2.6 mV.
+

@@ -190,6 +190,8 @@ The pooled medians differ by 0.02 dB, with a bootstrap 95 % interval of -2.0 to 
 
 `signoff run signoff/ccii_vi.toml` on commit 9adcfae gave SIGNOFF PASS: DRC clean, LVS matched, 55,528 um^2, and a tracking error of 0.076, 0.051, 0.066 and 0.083 mV at tt, ss_cold, ss_hot and ff_cold on the extracted cell, the same as `ccii` to the printed digit. The capacitor_via fault breaks the shared wiring code, so it opens the capacitors of both cells, and it is run in `signoff/ccii.toml`.
 
+The PMOS input pair of `ccii_vi` is W=40 L=8, four times the area of the one in `ccii`, so that its hand-over step is small (conveyor note). It is drawn as two 20 um units a device in the same A B B A row. On commit 663313e, after the refit of the bias stack, `signoff run signoff/ccii_vi.toml` gave SIGNOFF PASS with 57,299 um^2 and a tracking error of 0.027, 0.033, 0.015 and 0.026 mV at tt, ss_cold, ss_hot and ff_cold.
+
 ## Planted faults
 
 | Fault | Patch | Caught by |
