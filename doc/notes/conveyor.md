@@ -203,6 +203,8 @@ The refit of the bias stack (headroom note) made XRB1 and XRB2 res_high_po of L=
 | Input loop's lowest phase margin, tt, ss_cold, ss_hot, ff_cold (deg, extracted) | 71.13, 73.69, 72.05, 69.14 | 69.52, 72.58, 70.67, 67.19 |
 | Tracking error, extracted cell (mV) | 0.029 | 0.033 |
 | Cell area (um^2) | 55221 | 57299 |
+| THD at tt (dB, extracted) | -56.74 | -56.85 |
+| Output offset sigma, 30 samples at tt (mV, extracted) | 4.28 | 4.25 |
+| thd_mismatch, 30 samples at tt (extracted) | 10 of 30 met, worst -42.30 dB, median -48.94 dB | 13 of 30 met, worst -42.48 dB, median -48.61 dB |
 
-The commands are those of the sections above. All three hand-over rows are met with the new pair. The hand-over moved by under 4 mV at every corner, the conveyor_pm row stays at 59.64 degrees (ff_cold, the first biquad conveyor), and `ccii_vi` passes DRC, LVS and its tracking row. The `ccii_vi_headroom` deck gives the same margins within 0.3 mV, with the lowest devices outside the pairs. In the scratch operating-point sweep XMP1 and XMP2 keep 0.84 to 1.42 V and XMN1 and XMN2 0.29 to 1.37 V above saturation where their tail is on, and the PMOS tail's margin at ss_hot and Y = 0.7 V goes from 4.5 to -2.6 mV.
-
+The commands are those of the sections above. All three hand-over rows are met with the new pair. The hand-over moved by under 4 mV at every corner, the conveyor_pm row stays at 59.64 degrees (ff_cold, the first biquad conveyor), and `ccii_vi` passes DRC, LVS and its tracking row. The `ccii_vi_headroom` deck gives the same margins within 0.3 mV, with the lowest devices outside the pairs. In the scratch operating-point sweep XMP1 and XMP2 keep 0.84 to 1.42 V and XMN1 and XMN2 0.29 to 1.37 V above saturation where their tail is on, and the PMOS tail's margin at ss_hot and Y = 0.7 V goes from 4.5 to -2.6 mV. On the thd_mismatch row single samples moved by -2.4 to +1.8 dB, and the three that now pass do so by under 0.5 dB. The row had 16 of 30 met before the refit with either pair (Checks on the new pair), so the refit, not the pair, moved it.
