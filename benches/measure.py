@@ -108,6 +108,11 @@ def crossing(frequency, values, level, falling):
 
 def harmonic_amplitudes(time, signal, fundamental_hz, periods, harmonics=9, points_per_period=1000):
     """Amplitudes of harmonics 1..harmonics over the last whole periods of a transient."""
+    return np.abs(harmonic_spectrum(time, signal, fundamental_hz, periods, harmonics, points_per_period))
+
+
+def harmonic_spectrum(time, signal, fundamental_hz, periods, harmonics=9, points_per_period=1000):
+    """Complex amplitudes of harmonics 1..harmonics over the last whole periods of a transient."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size < 16 or np.any(np.diff(time) <= 0):
@@ -125,7 +130,7 @@ def harmonic_amplitudes(time, signal, fundamental_hz, periods, harmonics=9, poin
     bins = [k * periods for k in range(1, harmonics + 1)]
     if bins[-1] >= len(spectrum):
         raise MeasureError("too few points for the highest harmonic")
-    return np.abs(spectrum[bins])
+    return spectrum[bins]
 
 
 def thd_db(amplitudes):

@@ -2,7 +2,9 @@ KOWSEF full-swing distortion
 .include benches/rig.spice
 
 VDD vdd 0 {vdd}
-VLNA lna 0 dc {vdd/2} sin({vdd/2} 0.5 1k)
+* Peak input in volts, 0.5 for the specification's 1 Vpp. The model's yield sweeps it with --at.
+.param amplitude = 0.5
+VLNA lna 0 dc {vdd/2} sin({vdd/2} {amplitude} 1k)
 
 * 20 kS/s sampling clock, 10 ns edges
 VCLOCK clock 0 pulse(0 {vdd} 0 10n 10n 24.99u 50u)

@@ -84,7 +84,8 @@ module bench;
 
   // MISMATCH
   // A sample's copy gain errors of the two Z outputs that carry the signal (the first integrator's
-  // ZP into nb and the second's ZN into na) and the driver's step, each zero unless given.
+  // ZP into nb and the second's ZN into na), the driver's step and the V-I conveyor's two steps with
+  // their hand-overs, each zero or its default unless given.
   task automatic mismatch();
     real value;
     if ($value$plusargs("first_zp_p=%f", value)) dut.first.zp_p = 1.0 + value;
@@ -92,6 +93,16 @@ module bench;
     if ($value$plusargs("second_zn_p=%f", value)) dut.second.zn_p = 1.0 + value;
     if ($value$plusargs("second_zn_n=%f", value)) dut.second.zn_n = 1.0 + value;
     if ($value$plusargs("driver_step=%f", value)) dut.driver.step_error = value;
+    if ($value$plusargs("converter_low_step=%f", value)) dut.converter.step_low = value;
+    if ($value$plusargs("converter_high_step=%f", value)) dut.converter.step_high = value;
+    if ($value$plusargs("converter_low_handover=%f", value)) dut.converter.handover_low = value;
+    if ($value$plusargs("converter_high_handover=%f", value)) dut.converter.handover_high = value;
+    if ($value$plusargs("converter_low_width=%f", value)) dut.converter.width_low = value;
+    if ($value$plusargs("converter_high_width=%f", value)) dut.converter.width_high = value;
+    if (!(dut.converter.width_low > 0.0) || !(dut.converter.width_high > 0.0)) begin
+      $display("bench: the V-I conveyor's hand-over widths must be positive numbers of volts");
+      $fatal(1);
+    end
   endtask
 
   initial begin

@@ -8,7 +8,9 @@
 // in a PMOS and an NMOS half under the class-AB law: ip - in is that current and ip in = IQ^2. ZP
 // copies ip and in with its own gains, and ZN copies them inverted through its mirrors with its own.
 // The gains are one unless a mismatch sample sets them, and then the even part of ip + in reaches Z.
-// The X loop's lag is taken to first order, which holds far below its bandwidth.
+// X's error against Y can step where the NMOS pair turns on at low Y and where the PMOS pair turns
+// off at high Y, each along a logistic share, and the steps are zero unless a mismatch sample sets
+// them. The X loop's lag is taken to first order, which holds far below its bandwidth.
 module ccii #(
   parameter real RX      = 0.0,     // X series resistance, ohm
   parameter real LX      = 0.0,     // X series inductance, H
@@ -42,6 +44,22 @@ module ccii #(
   real zn_p = 1.0;
   real zn_n = 1.0;
 
+  // Steps of the X-to-Y error at the low and high hand-over, each with its centre and width, V
+  real step_low = 0.0;
+  real handover_low = 0.4;
+  real width_low = 0.05;
+  real step_high = 0.0;
+  real handover_high = 0.9;
+  real width_high = 0.05;
+
+  function automatic real share(input real level, input real centre, input real width);
+    share = 1.0 / (1.0 + $exp(-(level - centre) / width));
+  endfunction
+
+  function automatic real error(input real level);
+    error = step_low * share(level, handover_low, width_low) + step_high * share(level, handover_high, width_high);
+  endfunction
+
   function automatic real track(input real level);
     track = level < Y_LOW ? Y_LOW : (level > Y_HIGH ? Y_HIGH : level);
   endfunction
@@ -51,8 +69,8 @@ module ccii #(
     half_p = 0.5 * (stage + $sqrt(stage * stage + 4.0 * IQ * IQ));
   endfunction
 
-  assign x       = track(y);
-  assign x_last  = track(y_last);
+  assign x       = track(y) + error(y) - error(vcm);
+  assign x_last  = track(y_last) + error(y_last) - error(vcm);
   assign slew    = (x - x_last) / STEP;
   assign ix      = (x - far) / (R + RX) - LX * slew / ((R + RX) * (R + RX));
   // The X stage's current as each output copies it
@@ -145,8 +163,9 @@ module kowsef #(
   always @(posedge step) vin_last <= vin;
 
   // V-I CONVERTER
-  // R0 runs from X into na, so the X current itself is the filter's input. The ccii_vi cell has no
-  // Z outputs, so the module's are left open, and its X port comes from its own block run.
+  // R0 runs from X into na, so the X current itself is the filter's input, and a step of X's error
+  // at a hand-over of the input pairs reaches the filter with gain one. The ccii_vi cell has no Z outputs, so the
+  // module's are left open, and its X port comes from its own block run.
   ccii #(.RX(CONVERTER_RX), .LX(CONVERTER_LX), .Y_LOW(CONVERTER_Y_LOW), .Y_HIGH(CONVERTER_Y_HIGH), .IQ(CONVEYOR_IQ),
          .R(R0), .STEP(STEP))
     converter (.y(vin), .y_last(vin_last), .vcm(vcm), .far(na), .zp(vcm), .zn(vcm), .ix(iin), .izp(izp0), .izn(izn0));

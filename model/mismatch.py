@@ -15,21 +15,29 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import bootstrap  # noqa: E402
 import measure  # noqa: E402
 import run  # noqa: E402
+from bootstrap import BootstrapError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from run import ModelError  # noqa: E402
 
 # BLOCK FIGURES
 COPY_ROWS = ["zp_p", "zp_n", "zn_p", "zn_n", "ix_peak"]  # copy errors in %, X current of the upper step in uA
+STEP_ROW = "vi_step"                                      # V-I conveyor's error at the top of the swing less the bottom, mV
 SWING_V = 0.5                                             # swing of nb about vcm at 1 V peak-to-peak
 CHANGE_V = 0.45                                           # the copy bench's step of Y
 SHARE_LOW, SHARE_HIGH = 0.02, 0.98                        # NMOS tail share fitted to the logistic
+SHAPE_SPAN = 0.7                                          # V-I conveyor's error shape read over vcm +- this, V
+SHAPE_WIDTHS = np.geomspace(2e-3, 1.0, 45)                # logistic widths tried on that shape, V
+SHAPE_REACH = 0.3                                         # centres tried beyond the span, V
 
 # DRAWS
 # In the order of the bench's plusargs, with the spread that each pair or single draw comes from
-DRAWS = ["first_zp_p", "first_zp_n", "second_zn_p", "second_zn_n", "driver_step"]
-GROUPS = [("zp", ["first_zp_p", "first_zp_n"]), ("zn", ["second_zn_p", "second_zn_n"]), ("driver_step", ["driver_step"])]
+DRAWS = ["first_zp_p", "first_zp_n", "second_zn_p", "second_zn_n", "driver_step", "converter_low_step",
+         "converter_high_step"]
+GROUPS = [("zp", ["first_zp_p", "first_zp_n"]), ("zn", ["second_zn_p", "second_zn_n"]), ("driver_step", ["driver_step"]),
+          ("converter", ["converter_low_step", "converter_high_step"])]
 
 # THD RUN
 # As benches/thd.spice runs the transistors
@@ -39,7 +47,9 @@ THD_EVERY = 5
 TONE_HZ = 1e3
 AMPLITUDE = 0.5
 THD_LIMIT_DB = -50.0
+HARMONICS = 9
 Z_95 = 1.959963984540054
+TARGET_SHARE = 0.99
 
 
 class MismatchError(Exception):
@@ -85,7 +95,7 @@ def half_errors(error_high, error_low, current, iq):
 # FOLLOWER
 
 def logistic(level, centre, width):
-    return 1.0 / (1.0 + np.exp(-(np.asarray(level, dtype=float) - centre) / width))
+    return 0.5 * (1.0 + np.tanh((np.asarray(level, dtype=float) - centre) / (2.0 * width)))
 
 
 def handover(level, tail):
@@ -110,6 +120,13 @@ def follower_error(folder):
     table = measure.read_table(os.path.join(folder, "follower_dc.txt"))
     level = measure.column(table, "v(in)")
     return level, measure.column(table, "v(out)") - level
+
+
+def converter_error(folder):
+    """(Y, X-to-Y error) from the converter deck's staircase."""
+    table = measure.read_table(os.path.join(folder, "converter_dc.txt"))
+    level = measure.column(table, "v(y)")
+    return level, measure.column(table, "v(x)") - level
 
 
 def error_change(level, error, vcm, span=CHANGE_V):
@@ -139,6 +156,119 @@ def step_fit(level, error, nominal, centre, width, vcm, swing=SWING_V):
     (offset, step), *_ = np.linalg.lstsq(basis, difference, rcond=None)
     residual = difference - basis @ np.array([offset, step])
     return float(step), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def orthogonal(rows, basis):
+    """rows with their parts along the columns of an orthonormal basis removed."""
+    return rows - (rows @ basis) @ basis.T
+
+
+def held_share(level, curves, basis, centres, widths):
+    """Share of the curves' variance that a logistic share, beside the basis, holds at each centre
+    (rows) and width (columns). The curves are taken with the basis already removed."""
+    total = float(np.sum(curves ** 2))
+    held = np.zeros((centres.size, widths.size))
+    for column, width in enumerate(widths):
+        shares = orthogonal(logistic(level[None, :], centres[:, None], width), basis)
+        norms = np.sum(shares ** 2, axis=1)
+        fits = norms > 1e-20 * level.size
+        held[fits, column] = np.sum((shares[fits] @ curves.T) ** 2, axis=1) / norms[fits] / total
+    return held
+
+
+def logistic_fit(level, curves, fixed=(), reach=SHAPE_REACH, widths=SHAPE_WIDTHS):
+    """Centre and width of the logistic share s that, beside a constant and the fixed shares, best
+    fits every curve as a + b s(level) + ..., and the share of the curves' variance left by the
+    others that it holds.
+
+    Centres run in 4 mV steps from reach below the levels to reach above them, and two finer
+    searches follow around the best. An answer on the edge of either coarse range has not been
+    found, so it fails.
+    """
+    level, curves = np.asarray(level, dtype=float), np.atleast_2d(np.asarray(curves, dtype=float))
+    if curves.shape[1] != level.size or level.size < 5 or not np.all(np.isfinite(curves)):
+        raise MismatchError("the curves are not tables over the input")
+    basis, _ = np.linalg.qr(np.column_stack([np.ones(level.size)] + [np.asarray(share) for share in fixed]))
+    curves = orthogonal(curves, basis)
+    if np.sum(curves ** 2) <= 1e-30 * curves.size:
+        raise MismatchError("the curves are flat")
+    centres = np.arange(level[0] - reach, level[-1] + reach + 2e-3, 4e-3)
+    held = held_share(level, curves, basis, centres, widths)
+    best_centre, best_width = np.unravel_index(np.argmax(held), held.shape)
+    if best_centre in (0, centres.size - 1) or best_width in (0, widths.size - 1):
+        raise MismatchError("no logistic inside the ranges tried fits the curves")
+
+    # FINE SEARCHES
+    centre, width = centres[best_centre], widths[best_width]
+    for step, ratio in ((2e-4, widths[1] / widths[0]), (1e-5, 1.01)):
+        centres = centre + np.arange(-20, 21) * step
+        trial = np.geomspace(width / ratio, width * ratio, 41)
+        held = held_share(level, curves, basis, centres, trial)
+        best_centre, best_width = np.unravel_index(np.argmax(held), held.shape)
+        centre, width = centres[best_centre], trial[best_width]
+    return float(centre), float(width), float(held[best_centre, best_width])
+
+
+def two_steps(level, curves, rounds=3):
+    """Centres and widths of the two logistic steps that together best fit every curve, lower first.
+
+    Each step is fitted in turn beside the other, starting from the one that fits best alone.
+    """
+    level = np.asarray(level, dtype=float)
+    first = logistic_fit(level, curves)[:2]
+    second = logistic_fit(level, curves, [logistic(level, *first)])[:2]
+    for _ in range(rounds):
+        first = logistic_fit(level, curves, [logistic(level, *second)])[:2]
+        second = logistic_fit(level, curves, [logistic(level, *first)])[:2]
+    low, high = sorted([first, second])
+    if high[0] - low[0] < 2 * (low[1] + high[1]):
+        raise MismatchError(f"the two steps at {low[0]:.3f} and {high[0]:.3f} V are not apart")
+    return low, high
+
+
+def step_basis(level, low, high):
+    return np.column_stack([np.ones(np.size(level)), logistic(level, *low), logistic(level, *high)])
+
+
+def converter_shape(folders, nominal, vcm, span=SHAPE_SPAN):
+    """The V-I conveyor's error steps over its input, from its samples on the staircase.
+
+    Each sample's error less the nominal one is read over vcm +- span. Its NMOS pair turns on at
+    low Y and its PMOS pair turns off at high Y, and each changes the weights of the two pairs'
+    offsets in the error, so the curves are fitted as an offset and two logistic steps with
+    centres and widths shared by every sample. The span reaches past the swing, so that a step
+    near its edge is still found. Returns (low, high, detail), with (centre, width) of each step,
+    each sample's two steps and rms residual, and the share of the curves' variance about their
+    offsets that the steps hold.
+    """
+    level, nominal_error = converter_error(nominal)
+    window = np.abs(level - vcm) <= span + 1e-9
+    if np.count_nonzero(window) < 9:
+        raise MismatchError("fewer than nine points in the span")
+    curves, samples = [], sorted(folders)
+    for sample in samples:
+        sample_level, error = converter_error(folders[sample])
+        if sample_level.size != level.size or np.max(np.abs(sample_level - level)) > 1e-6:
+            raise MismatchError(f"{folders[sample]}: the staircase differs from the nominal run's")
+        curves.append(error[window] - nominal_error[window])
+    if len(curves) < 3:
+        raise MismatchError("the steps need at least three samples")
+    curves = np.array(curves)
+    low, high = two_steps(level[window], curves)
+    basis = step_basis(level[window], low, high)
+    fits, *_ = np.linalg.lstsq(basis, curves.T, rcond=None)
+    residuals = curves.T - basis @ fits
+    about_offsets = curves - curves.mean(axis=1, keepdims=True)
+    return low, high, {
+        "steps": {sample: (float(fits[1, k]), float(fits[2, k])) for k, sample in enumerate(samples)},
+        "residuals": {sample: float(np.sqrt(np.mean(residuals[:, k] ** 2))) for k, sample in enumerate(samples)},
+        "held": float(1 - np.sum(residuals ** 2) / np.sum(about_offsets ** 2)),
+    }
+
+
+def swing_change(low, high, vcm, swing=SWING_V):
+    """Change of each step's share from the bottom of the swing to the top."""
+    return [float(logistic(vcm + swing, *step) - logistic(vcm - swing, *step)) for step in (low, high)]
 
 
 # SAMPLE TABLES
@@ -221,13 +351,42 @@ def follower_spread(folders, nominal, centre, width, vcm):
     return spread(steps.values()), {"steps": steps, "residuals": residuals}
 
 
+def block_samples(copy_detail, driver_steps, converter_steps, swing_steps):
+    """The per-sample figures that set the spreads, as arrays over one list of samples.
+
+    converter_steps holds each sample's (low, high) steps and swing_steps the hand-over deck's
+    change over the swing. A bootstrap resamples the block samples, so every bench must hold the
+    same samples.
+    """
+    samples = list(copy_detail["samples"])
+    for name, steps in (("follower", driver_steps), ("converter", converter_steps), ("hand-over", swing_steps)):
+        if sorted(steps) != samples:
+            raise MismatchError(f"the {name} runs hold samples {sorted(steps)}, the copy runs {samples}")
+    block = {name: np.asarray(values, dtype=float) for name, values in copy_detail["halves"].items()}
+    block["driver_step"] = np.array([driver_steps[sample] for sample in samples])
+    block["converter_low_step"] = np.array([converter_steps[sample][0] for sample in samples])
+    block["converter_high_step"] = np.array([converter_steps[sample][1] for sample in samples])
+    block["swing_step"] = np.array([swing_steps[sample] for sample in samples])
+    block["samples"] = samples
+    return block
+
+
+def spreads_of(block, index=None):
+    """Spreads of the draws over the block samples, or over a resample of them given by index."""
+    pick = np.arange(len(block["samples"])) if index is None else np.asarray(index)
+    spreads = {output: np.cov(block[f"{output}_p"][pick], block[f"{output}_n"][pick]).tolist() for output in ("zp", "zn")}
+    spreads["driver_step"] = spread(block["driver_step"][pick])
+    spreads["converter"] = np.cov(block["converter_low_step"][pick], block["converter_high_step"][pick]).tolist()
+    return spreads
+
+
 # DRAWS
 
 def draw(spreads, count, seed):
     """count rows of the model's draws (DRAWS), normal about zero.
 
-    Each Z output's two halves are drawn together from their covariance, and the driver's step
-    from its sigma.
+    Each Z output's two halves are drawn together from their covariance, and each step from its
+    sigma. seed is a number or a numpy generator.
     """
     if count < 1:
         raise MismatchError("at least one sample")
@@ -275,8 +434,8 @@ def thd_summary(values, limit=THD_LIMIT_DB):
 
 # MODEL SAMPLES
 
-def thd_of_record(path):
-    """THD of the model's vout record over its last periods, as measure.py reads the thd run."""
+def spectrum_of_record(path):
+    """Complex harmonics of the model's vout record over its last periods, as measure.py reads the thd run."""
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -284,41 +443,103 @@ def thd_of_record(path):
     if rows.shape[1] != 2 or rows.shape[0] < 16:
         raise MismatchError(f"{path}: expected rows of time and vout")
     try:
-        amplitudes = measure.harmonic_amplitudes(rows[:, 0], rows[:, 1], TONE_HZ, periods=THD_PERIODS)
+        return measure.harmonic_spectrum(rows[:, 0], rows[:, 1], TONE_HZ, periods=THD_PERIODS, harmonics=HARMONICS)
+    except MeasureError as error:
+        raise MismatchError(f"{path}: {error}") from None
+
+
+def thd_of_record(path):
+    """THD of the model's vout record over its last periods, and the harmonics' amplitudes."""
+    amplitudes = np.abs(spectrum_of_record(path))
+    try:
         return float(measure.thd_db(amplitudes)), amplitudes
     except MeasureError as error:
         raise MismatchError(f"{path}: {error}") from None
 
 
-def plusargs(values):
+def transistor_phasors(spec, amplitudes, corner="tt"):
+    """Relative harmonic phasors of the transistors' nominal thd runs at each input amplitude.
+
+    The runs are those of the thd bench with --at amplitude=..., which names each run's folder
+    after its peak input in volts.
+    """
+    bench = os.path.join(spec, "thd")
+    if not os.path.isdir(bench):
+        raise MismatchError(f"missing {bench}")
+    prefix = f"{corner}_amplitude_"
+    found = {}
+    for name in os.listdir(bench):
+        if name.startswith(prefix):
+            try:
+                found[float(name[len(prefix):])] = os.path.join(bench, name)
+            except ValueError:
+                raise MismatchError(f"{bench}/{name}: unreadable amplitude") from None
+    rows = []
+    for amplitude in amplitudes:
+        folders = [folder for peak, folder in found.items() if abs(2 * peak - amplitude) < 1e-9]
+        if len(folders) != 1:
+            raise MismatchError(f"{bench} holds {len(folders)} nominal runs at {amplitude:g} Vpp, expected one")
+        try:
+            table = measure.read_table(os.path.join(folders[0], "thd.txt"))
+            spectrum = measure.harmonic_spectrum(measure.column(table, "time"), measure.column(table, "v(vout)"),
+                                                 TONE_HZ, periods=THD_PERIODS, harmonics=HARMONICS)
+            rows.append(bootstrap.relative_phasors(spectrum))
+        except (MeasureError, BootstrapError) as error:
+            raise MismatchError(f"{folders[0]}: {error}") from None
+    return np.array(rows)
+
+
+def plusargs(values, handover=None):
+    """The bench's plusargs of one sample's draws, and of the V-I conveyor's two hand-overs, given as
+    ((centre, width) of the low one, (centre, width) of the high one)."""
     if len(values) != len(DRAWS) or not all(math.isfinite(value) for value in values):
         raise MismatchError(f"a sample needs {len(DRAWS)} finite draws")
-    return [f"+{name}={float(value)!r}" for name, value in zip(DRAWS, values)]
+    arguments = [f"+{name}={float(value)!r}" for name, value in zip(DRAWS, values)]
+    if handover is not None:
+        if np.shape(handover) != (2, 2):
+            raise MismatchError(f"the hand-overs {handover} are not two pairs of centre and width")
+        for side, (centre, width) in zip(("low", "high"), handover):
+            centre, width = float(centre), float(width)
+            if not math.isfinite(centre) or not width > 0:
+                raise MismatchError(f"the {side} hand-over {centre, width} is not a centre and a positive width")
+            arguments += [f"+converter_{side}_handover={centre!r}", f"+converter_{side}_width={width!r}"]
+    return arguments
 
 
-def model_thd(image, folder, values):
-    """THD, HD2 and HD3 of one model sample with the given draws, dB."""
+def model_phasors(image, folder, values, amplitude=2 * AMPLITUDE, handover=None):
+    """Relative harmonic phasors of one model sample with the given draws, at a peak-to-peak input."""
     os.makedirs(folder, exist_ok=True)
     record = os.path.join(folder, "vout.txt")
-    run.simulate(image, folder, ["+mode=thd", f"+out={record}", f"+amplitude={AMPLITUDE!r}", f"+tone={TONE_HZ!r}",
-                                 f"+stop={THD_STOP!r}", f"+window={THD_PERIODS / TONE_HZ!r}", f"+every={THD_EVERY}"]
-                 + plusargs(values), "thd.log")
-    thd, amplitudes = thd_of_record(record)
+    run.simulate(image, folder, ["+mode=thd", f"+out={record}", f"+amplitude={float(amplitude) / 2!r}",
+                                 f"+tone={TONE_HZ!r}", f"+stop={THD_STOP!r}", f"+window={THD_PERIODS / TONE_HZ!r}",
+                                 f"+every={THD_EVERY}"] + plusargs(values, handover), "thd.log")
+    try:
+        phasors = bootstrap.relative_phasors(spectrum_of_record(record))
+    except BootstrapError as error:
+        raise MismatchError(f"{record}: {error}") from None
     shutil.rmtree(folder)
-    return (thd, *(float(20 * np.log10(amplitudes[order - 1] / amplitudes[0])) for order in (2, 3)))
+    return phasors
 
 
-def model_samples(parameters, spreads, count, seed, jobs, out):
-    """Rows of THD, HD2 and HD3 of count model samples drawn with seed, and the nominal model's."""
+def model_samples(parameters, spreads, count, seed, jobs, out, amplitudes=(2 * AMPLITUDE,), handover=None):
+    """Relative harmonic phasors of the nominal model and of count samples drawn with seed, at each amplitude.
+
+    Every amplitude runs the same draws. Returns (nominal, draws, phasors) with nominal a row per
+    amplitude and phasors indexed by amplitude, then sample.
+    """
     out = os.path.abspath(out)
     os.makedirs(out, exist_ok=True)
     shutil.copy(parameters, os.path.join(out, "parameters.svh"))
     image = run.build(out)
     draws = draw(spreads, count, seed)
-    nominal = model_thd(image, os.path.join(out, "nominal"), np.zeros(len(DRAWS)))
+    nominal, phasors = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        thds = list(pool.map(lambda k: model_thd(image, os.path.join(out, f"sample_{k + 1}"), draws[k]), range(count)))
-    return nominal, draws, np.array(thds)
+        for amplitude in amplitudes:
+            place = os.path.join(out, f"{amplitude:g}vpp")
+            nominal.append(model_phasors(image, os.path.join(place, "nominal"), np.zeros(len(DRAWS)), amplitude))
+            phasors.append(list(pool.map(lambda k: model_phasors(image, os.path.join(place, f"sample_{k + 1}"), draws[k],
+                                                                 amplitude, handover), range(count))))
+    return np.array(nominal), draws, np.array(phasors)
 
 
 # COMMANDS
@@ -338,20 +559,30 @@ def parameters_of(runs, corner):
 
 
 def spreads_command(runs, mismatch, corner):
-    """Spreads of the draws from the model bench's run and the mismatch runs at the corner."""
+    """Spreads of the draws and the block samples behind them, from the model bench's run and the
+    mismatch runs at the corner."""
     _, parameters = parameters_of(runs, corner)
     for name in ("CONVEYOR_IQ", "FOLLOWER_HANDOVER", "FOLLOWER_HANDOVER_WIDTH", "VDD"):
         if name not in parameters:
             raise MismatchError(f"the model parameters lack {name}")
-    copy = read_samples(os.path.join(mismatch, "values.csv"), COPY_ROWS)
-    spreads, copy_detail = copy_spreads(copy, parameters["CONVEYOR_IQ"])
+    vcm = parameters["VDD"] / 2
+    rows = read_samples(os.path.join(mismatch, "values.csv"), COPY_ROWS + [STEP_ROW])
+    _, copy_detail = copy_spreads({row: rows[row] for row in COPY_ROWS}, parameters["CONVEYOR_IQ"])
     folders, nominal = sample_folders(os.path.join(mismatch, "follower"), corner)
-    spreads["driver_step"], follower_detail = follower_spread(
-        folders, nominal, parameters["FOLLOWER_HANDOVER"], parameters["FOLLOWER_HANDOVER_WIDTH"], parameters["VDD"] / 2)
-    return spreads, copy_detail, follower_detail, parameters
+    _, follower_detail = follower_spread(
+        folders, nominal, parameters["FOLLOWER_HANDOVER"], parameters["FOLLOWER_HANDOVER_WIDTH"], vcm)
+    folders, nominal = sample_folders(os.path.join(mismatch, "converter"), corner)
+    low, high, converter_detail = converter_shape(folders, nominal, vcm)
+    swing_steps = {sample: value * 1e-3 for sample, value in rows[STEP_ROW].items()}
+    block = block_samples(copy_detail, follower_detail["steps"], converter_detail["steps"], swing_steps)
+    converter_detail.update(handover=(low, high), change=swing_change(low, high, vcm))
+    return {"spreads": spreads_of(block), "block": block, "copy": copy_detail, "follower": follower_detail,
+            "converter": converter_detail, "parameters": parameters}
 
 
-def print_spreads(spreads, copy_detail, follower_detail, parameters):
+def print_spreads(found):
+    spreads, parameters, converter = found["spreads"], found["parameters"], found["converter"]
+    print(f"block_samples = {len(found['block']['samples'])}")
     print(f"iq_ua = {parameters['CONVEYOR_IQ'] * 1e6:.4f}")
     for output in ("zp", "zn"):
         covariance = np.asarray(spreads[output])
@@ -361,12 +592,30 @@ def print_spreads(spreads, copy_detail, follower_detail, parameters):
         print(f"{output}_n_sigma_pct = {100 * sigma_n:.4f}")
         print(f"{output}_halves_correlation = {covariance[0, 1] / (sigma_p * sigma_n):.3f}")
         print(f"{output}_even_sigma_pct = {100 * even:.4f}")
-        print(f"{output}_p_mean_pct = {100 * copy_detail['means'][f'{output}_p']:.4f}")
-        print(f"{output}_n_mean_pct = {100 * copy_detail['means'][f'{output}_n']:.4f}")
+        print(f"{output}_p_mean_pct = {100 * found['copy']['means'][f'{output}_p']:.4f}")
+        print(f"{output}_n_mean_pct = {100 * found['copy']['means'][f'{output}_n']:.4f}")
     print(f"driver_step_sigma_mv = {spreads['driver_step'] * 1e3:.4f}")
-    print(f"driver_step_worst_residual_mv = {max(follower_detail['residuals'].values()) * 1e3:.4f}")
+    print(f"driver_step_worst_residual_mv = {max(found['follower']['residuals'].values()) * 1e3:.4f}")
     print(f"handover_v = {parameters['FOLLOWER_HANDOVER']:.4f}")
     print(f"handover_width_v = {parameters['FOLLOWER_HANDOVER_WIDTH']:.4f}")
+    (low_centre, low_width), (high_centre, high_width) = converter["handover"]
+    covariance = np.asarray(spreads["converter"])
+    sigma_low, sigma_high = np.sqrt(np.diag(covariance))
+    change = np.array(converter["change"])
+    block = found["block"]
+    fitted = change[0] * block["converter_low_step"] + change[1] * block["converter_high_step"]
+    print(f"converter_low_handover_v = {low_centre:.4f}")
+    print(f"converter_low_width_v = {low_width:.4f}")
+    print(f"converter_high_handover_v = {high_centre:.4f}")
+    print(f"converter_high_width_v = {high_width:.4f}")
+    print(f"converter_steps_held = {converter['held']:.4f}")
+    print(f"converter_worst_residual_mv = {max(converter['residuals'].values()) * 1e3:.4f}")
+    print(f"converter_low_step_sigma_mv = {sigma_low * 1e3:.4f}")
+    print(f"converter_high_step_sigma_mv = {sigma_high * 1e3:.4f}")
+    print(f"converter_steps_correlation = {covariance[0, 1] / (sigma_low * sigma_high):.3f}")
+    print(f"converter_swing_sigma_mv = {math.sqrt(change @ covariance @ change) * 1e3:.4f}")
+    print(f"handover_deck_swing_sigma_mv = {spread(block['swing_step']) * 1e3:.4f}")
+    print(f"handover_deck_correlation = {np.corrcoef(fitted, block['swing_step'])[0, 1]:.3f}")
 
 
 def print_summary(label, summary):
@@ -377,51 +626,199 @@ def print_summary(label, summary):
           f"worst {summary['worst']:.2f} dB, best {summary['best']:.2f} dB")
 
 
+def amplitude_list(text):
+    """Peak-to-peak inputs from a comma-separated list, rising, with 1 Vpp among them."""
+    try:
+        amplitudes = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise MismatchError(f"unreadable amplitudes {text!r}") from None
+    if not all(math.isfinite(value) and value > 0 for value in amplitudes) or np.any(np.diff(amplitudes) <= 0):
+        raise MismatchError(f"the amplitudes {text!r} must be positive and rise")
+    if not any(abs(value - 2 * AMPLITUDE) < 1e-9 for value in amplitudes):
+        raise MismatchError(f"the amplitudes {text!r} must hold {2 * AMPLITUDE:g} Vpp")
+    return amplitudes
+
+
+def full_scale(amplitudes):
+    return [k for k, value in enumerate(amplitudes) if abs(value - 2 * AMPLITUDE) < 1e-9][0]
+
+
+def read_pool(path):
+    try:
+        with np.load(path) as pool:
+            found = {name: pool[name] for name in ("amplitudes", "draws", "phasors", "nominal", "handover", "seed")}
+    except (OSError, KeyError, ValueError) as error:
+        raise MismatchError(f"{path}: {error}") from None
+    count = found["draws"].shape[0]
+    if (found["phasors"].shape != (found["amplitudes"].size, count, HARMONICS - 1) or found["handover"].shape != (2, 2)
+            or found["nominal"].shape != (found["amplitudes"].size, HARMONICS - 1) or found["draws"].shape[1:] != (len(DRAWS),)):
+        raise MismatchError(f"{path}: the tables do not agree in size")
+    return found
+
+
+# SAMPLES
+
+def samples_command(args):
+    start = time.monotonic()
+    found = spreads_command(os.path.abspath(args.runs), os.path.abspath(args.mismatch), args.corner)
+    print_spreads(found)
+    amplitudes = amplitude_list(args.amplitudes)
+    path, _ = parameters_of(os.path.abspath(args.runs), args.corner)
+    handover = found["converter"]["handover"]
+    nominal, draws, phasors = model_samples(path, found["spreads"], args.count, args.seed, args.jobs, args.out,
+                                            amplitudes, handover)
+    elapsed = time.monotonic() - start
+    out = os.path.abspath(args.out)
+    np.savez(os.path.join(out, "pool.npz"), amplitudes=np.array(amplitudes), draws=draws, phasors=phasors,
+             nominal=nominal, handover=np.array(handover), seed=np.array(args.seed))
+    full = full_scale(amplitudes)
+    thd = bootstrap.thd_db(phasors[full])
+    with open(os.path.join(out, "samples.csv"), "w") as handle:
+        handle.write("sample," + ",".join(DRAWS) + ",thd_db,hd2_db,hd3_db\n")
+        for k, (values, row) in enumerate(zip(draws, phasors[full])):
+            figures = [thd[k]] + [20 * math.log10(abs(row[order - 2])) for order in (2, 3)]
+            handle.write(f"{k + 1}," + ",".join(f"{value:.6e}" for value in values) + ","
+                         + ",".join(f"{figure:.3f}" for figure in figures) + "\n")
+    with open(os.path.join(out, "spreads.json"), "w") as handle:
+        json.dump(dict(found["spreads"], converter_handover=np.asarray(handover).tolist()), handle, indent=1)
+    print(f"nominal model at {amplitudes[full]:g} Vpp: THD {bootstrap.thd_db(nominal[full]):.2f} dB")
+    print_summary(f"model alone at {amplitudes[full]:g} Vpp, {args.count} samples, seed {args.seed}", thd_summary(thd))
+    runs = args.count * len(amplitudes)
+    line = f"time: {elapsed:.0f} s for {runs} model runs ({elapsed / runs:.2f} s each, {args.jobs} jobs)"
+    if args.transistor_sample_s:
+        line += f", against {args.transistor_sample_s:.0f} s for one transistor sample"
+    print(line)
+
+
+# YIELD
+
+def yield_command(args):
+    start = time.monotonic()
+    found = spreads_command(os.path.abspath(args.runs), os.path.abspath(args.mismatch), args.corner)
+    pool = read_pool(os.path.abspath(args.pool))
+    amplitudes = pool["amplitudes"].tolist()
+    draws = pool["draws"]
+    if not np.array_equal(draws, draw(found["spreads"], draws.shape[0], int(pool["seed"]))):
+        raise MismatchError(f"{args.pool} was drawn from other spreads or another seed than these runs give")
+    if not np.allclose(pool["handover"], found["converter"]["handover"], rtol=0, atol=1e-12):
+        raise MismatchError(f"{args.pool} was run with another hand-over of the V-I conveyor")
+    floor = transistor_phasors(os.path.abspath(args.floor), amplitudes, args.corner)
+    # The transistors' nominal harmonics stand in for the model's, harmonic by harmonic, so that a
+    # sample's second harmonic adds to the nominal one with its phase.
+    shift = floor - pool["nominal"]
+    full = full_scale(amplitudes)
+    direct = np.array([bootstrap.thd_db(pool["phasors"][k] + shift[k]) for k in range(len(amplitudes))])
+    shares = np.mean(direct <= THD_LIMIT_DB, axis=1)
+
+    for k, amplitude in enumerate(amplitudes):
+        print(f"transistors' nominal THD at {amplitude:g} Vpp: {bootstrap.thd_db(floor[k]):.2f} dB "
+              f"(HD2 {20 * math.log10(abs(floor[k][0])):.2f} dB, HD3 {20 * math.log10(abs(floor[k][1])):.2f} dB)")
+    print_summary(f"model alone at {amplitudes[full]:g} Vpp", thd_summary(bootstrap.thd_db(pool["phasors"][full])))
+    print_summary(f"model with the nominal harmonics at {amplitudes[full]:g} Vpp", thd_summary(direct[full]))
+
+    maps = []
+    for k, amplitude in enumerate(amplitudes):
+        intercept, gains, residual = bootstrap.fit_map(draws, pool["phasors"][k])
+        maps.append((intercept, gains))
+        mapped = bootstrap.thd_db(bootstrap.apply_map(intercept, gains, draws) + shift[k])
+        difference = mapped - direct[k]
+        flipped = int(np.count_nonzero((mapped <= THD_LIMIT_DB) != (direct[k] <= THD_LIMIT_DB)))
+        print(f"linear map at {amplitude:g} Vpp: HD2 misfit {100 * residual[0]:.2f} % of its spread, THD against the model "
+              f"{np.sqrt(np.mean(difference ** 2)):.3f} dB rms, {np.max(np.abs(difference)):.3f} dB worst, "
+              f"{flipped} of {draws.shape[0]} samples on the other side of {THD_LIMIT_DB:g} dB")
+
+    def shares_of(values):
+        return [np.mean(bootstrap.thd_db(bootstrap.apply_map(*maps[k], values) + shift[k]) <= THD_LIMIT_DB)
+                for k in range(len(amplitudes))]
+
+    block = found["block"]
+    replicates = bootstrap.bootstrap(len(block["samples"]), lambda index: spreads_of(block, index), draw, shares_of,
+                                     args.replicates, args.draws, args.seed)
+    bands = [bootstrap.percentile_interval(replicates[:, k]) for k in range(len(amplitudes))]
+
+    with open(os.path.join(os.path.abspath(args.out), "yield_curve.csv"), "w") as handle:
+        handle.write("amplitude_vpp,share,low,high\n")
+        for amplitude, share, (low, high) in zip(amplitudes, shares, bands):
+            handle.write(f"{amplitude:g},{share:.4f},{low:.4f},{high:.4f}\n")
+
+    count = draws.shape[0]
+    low, high = bands[full]
+    print(f"yield at {amplitudes[full]:g} Vpp with the nominal harmonics: {int(round(shares[full] * count))} of {count} "
+          f"({100 * shares[full]:.1f} %), 95 % bootstrap interval {100 * low:.1f} to {100 * high:.1f} % "
+          f"({args.replicates} resamples of the {len(block['samples'])} block samples, {args.draws} draws each, seed {args.seed})")
+    for amplitude, share, (low, high) in zip(amplitudes, shares, bands):
+        print(f"share at or below {THD_LIMIT_DB:g} dB at {amplitude:g} Vpp: {100 * share:.1f} % "
+              f"(95 % bootstrap interval {100 * low:.1f} to {100 * high:.1f} %)")
+    print(f"yield_share = {shares[full]:.4f}")
+    print(f"yield_low = {bands[full][0]:.4f}")
+    print(f"yield_high = {bands[full][1]:.4f}")
+    if len(amplitudes) < 2:
+        print("one amplitude, so no search for the largest")
+    else:
+        largest = bootstrap.largest_amplitude(amplitudes, shares, TARGET_SHARE)
+        largest_band = bootstrap.percentile_interval(
+            [bootstrap.largest_amplitude(amplitudes, row, TARGET_SHARE) for row in replicates])
+        print(f"largest amplitude with {100 * TARGET_SHARE:g} % of samples at or below {THD_LIMIT_DB:g} dB: "
+              f"{amplitude_text(largest, amplitudes)}, 95 % bootstrap interval "
+              f"{amplitude_text(largest_band[0], amplitudes)} to {amplitude_text(largest_band[1], amplitudes)}")
+        for name, value in (("amplitude_99_vpp", largest), ("amplitude_99_low_vpp", largest_band[0]),
+                            ("amplitude_99_high_vpp", largest_band[1])):
+            if math.isfinite(value):
+                print(f"{name} = {value:.4f}")
+    print(f"time: {time.monotonic() - start:.0f} s for the bootstrap")
+
+
+def amplitude_text(value, amplitudes):
+    if value == -math.inf:
+        return f"below {amplitudes[0]:g} Vpp"
+    if value == math.inf:
+        return f"above {amplitudes[-1]:g} Vpp"
+    return f"{value:.3f} Vpp"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Mismatch spreads, samples and THD statistics of the channel model.")
     commands = parser.add_subparsers(dest="command", required=True)
-    change = commands.add_parser("error-change", help="post script of the follower bench: err_change_mv")
-    change.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    change.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
-    samples = commands.add_parser("samples", help="THD of model samples drawn from the spreads")
-    samples.add_argument("--runs", required=True, help="spec folder of the model bench's run")
-    samples.add_argument("--mismatch", required=True, help="spec folder of benches/model/mismatch.toml's run")
-    samples.add_argument("--corner", default="tt")
+    for name, about in (("error-change", "post script of the follower bench: err_change_mv"),
+                        ("converter-change", "post script of the converter bench: vi_err_change_mv")):
+        change = commands.add_parser(name, help=about)
+        change.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+        change.add_argument("--vdd", type=float,
+                            default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
+    samples = commands.add_parser("samples", help="harmonics of model samples drawn from the spreads, at each amplitude")
+    estimate = commands.add_parser("yield", help="yield and the 99 % amplitude, with bootstrap intervals")
+    for command in (samples, estimate):
+        command.add_argument("--runs", required=True, help="spec folder of the model bench's run")
+        command.add_argument("--mismatch", required=True, help="spec folder of benches/model/mismatch.toml's run")
+        command.add_argument("--corner", default="tt")
+        command.add_argument("--out", required=True)
     samples.add_argument("--count", type=int, default=1000)
     samples.add_argument("--seed", type=int, default=1)
     samples.add_argument("--jobs", type=int, default=3)
-    samples.add_argument("--out", required=True)
+    samples.add_argument("--amplitudes", default="1.0", help="peak-to-peak inputs, V, comma-separated")
     samples.add_argument("--transistor-sample-s", type=float, default=None,
                          help="time of one transistor thd sample, printed beside the model's")
+    estimate.add_argument("--pool", required=True, help="pool.npz of the samples command")
+    estimate.add_argument("--floor", required=True, help="spec folder of the thd bench's nominal runs at each amplitude")
+    estimate.add_argument("--replicates", type=int, default=1000)
+    estimate.add_argument("--draws", type=int, default=1000, help="model draws in each replicate")
+    estimate.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     try:
-        if args.command == "error-change":
+        if args.command in ("error-change", "converter-change"):
             if not args.dir or args.vdd is None:
                 raise MismatchError("no run folder or supply (SIGNOFF_DIR, SIGNOFF_VDD)")
-            level, error = follower_error(args.dir)
-            print(f"err_change_mv = {error_change(level, error, args.vdd / 2) * 1e3:.4f}")
-            return 0
-        start = time.monotonic()
-        spreads, copy_detail, follower_detail, parameters = spreads_command(
-            os.path.abspath(args.runs), os.path.abspath(args.mismatch), args.corner)
-        print_spreads(spreads, copy_detail, follower_detail, parameters)
-        path, _ = parameters_of(os.path.abspath(args.runs), args.corner)
-        nominal, draws, thds = model_samples(path, spreads, args.count, args.seed, args.jobs, args.out)
-        elapsed = time.monotonic() - start
-        with open(os.path.join(os.path.abspath(args.out), "samples.csv"), "w") as handle:
-            handle.write("sample," + ",".join(DRAWS) + ",thd_db,hd2_db,hd3_db\n")
-            for k, (values, figures) in enumerate(zip(draws, thds)):
-                handle.write(f"{k + 1}," + ",".join(f"{value:.6e}" for value in values) + ","
-                             + ",".join(f"{figure:.3f}" for figure in figures) + "\n")
-        with open(os.path.join(os.path.abspath(args.out), "spreads.json"), "w") as handle:
-            json.dump(spreads, handle, indent=1)
-        print(f"nominal model: THD {nominal[0]:.2f} dB")
-        print_summary(f"model, {args.count} samples, seed {args.seed}", thd_summary(thds[:, 0]))
-        line = f"time: {elapsed:.0f} s for {args.count} model samples ({elapsed / args.count:.2f} s each, {args.jobs} jobs)"
-        if args.transistor_sample_s:
-            line += f", against {args.transistor_sample_s:.0f} s for one transistor sample"
-        print(line)
-    except (MismatchError, MeasureError, ModelError, OSError, ValueError) as error:
+            if args.command == "error-change":
+                level, error = follower_error(args.dir)
+                print(f"err_change_mv = {error_change(level, error, args.vdd / 2) * 1e3:.4f}")
+            else:
+                level, error = converter_error(args.dir)
+                print(f"vi_err_change_mv = {error_change(level, error, args.vdd / 2, SWING_V) * 1e3:.4f}")
+        elif args.command == "samples":
+            samples_command(args)
+        else:
+            yield_command(args)
+    except (MismatchError, BootstrapError, MeasureError, ModelError, OSError, ValueError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     return 0

@@ -214,7 +214,8 @@ def test_copy_spreads_need_three_samples_with_every_figure():
 
 # DRAWS
 
-SPREADS = {"zp": [[4e-4, 0.0], [0.0, 0.64e-4]], "zn": [[6.25e-4, -0.6e-4], [-0.6e-4, 1.44e-4]], "driver_step": 1.5e-3}
+SPREADS = {"zp": [[4e-4, 0.0], [0.0, 0.64e-4]], "zn": [[6.25e-4, -0.6e-4], [-0.6e-4, 1.44e-4]], "driver_step": 1.5e-3,
+           "converter": [[6.25e-6, -0.5e-6], [-0.5e-6, 0.36e-6]]}
 
 
 def test_draw_is_seeded_and_has_each_spread():
@@ -225,9 +226,11 @@ def test_draw_is_seeded_and_has_each_spread():
     assert covariance[:2, :2] == pytest.approx(np.array(SPREADS["zp"]), rel=0.03, abs=2e-6)
     assert covariance[2:4, 2:4] == pytest.approx(np.array(SPREADS["zn"]), rel=0.03, abs=2e-6)
     assert math.sqrt(covariance[4, 4]) == pytest.approx(1.5e-3, rel=0.02)
-    # the two outputs and the driver are drawn apart
+    assert covariance[5:, 5:] == pytest.approx(np.array(SPREADS["converter"]), rel=0.03, abs=2e-8)
+    # the two outputs, the driver and the V-I conveyor are drawn apart
     assert abs(np.corrcoef(first[:, 0], first[:, 2])[0, 1]) < 0.03
     assert abs(np.corrcoef(first[:, 3], first[:, 4])[0, 1]) < 0.03
+    assert abs(np.corrcoef(first[:, 4], first[:, 6])[0, 1]) < 0.03
     assert np.all(np.abs(np.mean(first, axis=0)) < 0.03 * np.sqrt(np.diag(covariance)))
 
 
@@ -305,11 +308,18 @@ def test_thd_of_record_fails_on_a_garbled_or_short_record(tmp_path):
 
 
 def test_plusargs_need_every_draw():
-    assert mismatch.plusargs([0.01, -0.02, 0.0, 0.0, 1e-3])[1] == "+first_zp_n=-0.02"
+    assert mismatch.plusargs([0.01, -0.02, 0.0, 0.0, 1e-3, 2e-3, -1e-3])[1] == "+first_zp_n=-0.02"
+    assert mismatch.plusargs([0.0] * 7, ((0.4, 0.05), (0.88, 0.04)))[-4:] == [
+        "+converter_low_handover=0.4", "+converter_low_width=0.05", "+converter_high_handover=0.88",
+        "+converter_high_width=0.04"]
     with pytest.raises(MismatchError):
         mismatch.plusargs([0.01, 0.0])
     with pytest.raises(MismatchError):
-        mismatch.plusargs([0.01, 0.0, 0.0, float("nan"), 0.0])
+        mismatch.plusargs([0.01, 0.0, 0.0, float("nan"), 0.0, 0.0, 0.0])
+    with pytest.raises(MismatchError):
+        mismatch.plusargs([0.0] * 7, ((0.4, 0.05), (0.88, 0.0)))
+    with pytest.raises(MismatchError):
+        mismatch.plusargs([0.0] * 7, (0.88, 0.05))
 
 
 # RUN FOLDERS
@@ -324,6 +334,22 @@ def follower_run(folder, step, offset=0.0):
 
 
 STEPS = {1: 1.5e-3, 2: -0.5e-3, 3: 2.5e-3, 4: -2.0e-3}
+LOW, HIGH = (0.39, 0.047), (0.88, 0.051)
+CONVERTER_STEPS = {1: (2e-3, 0.5e-3), 2: (-3e-3, 0.2e-3), 3: (0.5e-3, -0.9e-3), 4: (-1e-3, -0.3e-3), 5: (1.5e-3, 0.6e-3)}
+
+
+def converter_run(folder, steps, offset=0.0):
+    level = np.arange(0, 181) * 0.01
+    error = 3e-5 * (level - 0.9) ** 2 + offset + steps[0] * mismatch.logistic(level, *LOW) \
+        + steps[1] * mismatch.logistic(level, *HIGH)
+    folder.mkdir(parents=True)
+    write_table(folder / "converter_dc.txt", ["time", "v(y)", "v(x)", "i(vix)"],
+                np.column_stack([level * 5e-3, level, level + error, level * 0]))
+
+
+def swing_step(steps):
+    return sum(step * (mismatch.logistic(1.4, *shape) - mismatch.logistic(0.4, *shape))
+               for step, shape in zip(steps, (LOW, HIGH)))
 
 
 def test_follower_spread_known_steps(tmp_path):
@@ -354,19 +380,24 @@ localparam real FOLLOWER_HANDOVER_WIDTH = 6.0000000000e-02;
 """
 
 
-def mismatch_runs(root, parameters=PARAMETERS):
+def mismatch_runs(root, parameters=PARAMETERS, samples=6, skip_step=None):
     model = root / "runs" / "model" / "tt" / "model"
     model.mkdir(parents=True)
     (model / "parameters.svh").write_text(parameters)
     spec = root / "mismatch"
     follower_run(spec / "follower" / "tt", 0.0)
+    converter_run(spec / "converter" / "tt", (0.0, 0.0))
     rows = []
     generator = np.random.default_rng(5)
-    for sample in range(1, 7):
+    for sample in range(1, samples + 1):
         follower_run(spec / "follower" / f"tt_sample_{sample}", 1e-3 * generator.standard_normal())
+        steps = 1e-3 * generator.standard_normal(2) * [2.5, 0.6]
+        converter_run(spec / "converter" / f"tt_sample_{sample}", steps, 1e-3 * generator.standard_normal())
         for row in mismatch.COPY_ROWS:
             value = 1.0 + 0.01 * generator.standard_normal() if row == "ix_peak" else generator.standard_normal()
             rows.append((row, f"tt sample {sample}", f"{value:.6f}"))
+        if sample != skip_step:
+            rows.append((mismatch.STEP_ROW, f"tt sample {sample}", f"{1e3 * swing_step(steps):.9f}"))
     write_values(spec / "values.csv", rows)
     return str(root / "runs"), str(spec)
 
@@ -382,15 +413,219 @@ def test_parameters_of_reads_the_model_parameters(tmp_path):
 
 def test_spreads_command_gives_every_spread(tmp_path):
     runs, spec = mismatch_runs(tmp_path)
-    spreads, _, follower, _ = mismatch.spreads_command(runs, spec, "tt")
-    assert sorted(spreads) == ["driver_step", "zn", "zp"]
+    found = mismatch.spreads_command(runs, spec, "tt")
+    spreads = found["spreads"]
+    assert sorted(spreads) == ["converter", "driver_step", "zn", "zp"]
     assert np.asarray(spreads["zp"]).shape == (2, 2)
-    assert spreads["driver_step"] == pytest.approx(np.std(list(follower["steps"].values()), ddof=1))
+    assert spreads["driver_step"] == pytest.approx(np.std(list(found["follower"]["steps"].values()), ddof=1))
+    converter, block = found["converter"], found["block"]
+    assert np.array(converter["handover"]) == pytest.approx(np.array([LOW, HIGH]), rel=0.01)
+    steps = np.array([converter["steps"][sample] for sample in block["samples"]])
+    assert np.asarray(spreads["converter"]) == pytest.approx(np.cov(steps.T), rel=1e-9)
+    # the hand-over deck's change over the swing is the converter deck's steps through their shares
+    assert block["swing_step"] == pytest.approx(steps @ np.array(converter["change"]), rel=0.01, abs=1e-6)
     # every sample draws without complaint from what was found
     assert mismatch.draw(spreads, 5, 1).shape == (5, len(mismatch.DRAWS))
+
+
+def test_spreads_command_needs_every_bench_on_the_same_samples(tmp_path):
+    runs, spec = mismatch_runs(tmp_path, skip_step=3)
+    with pytest.raises(MismatchError):
+        mismatch.spreads_command(runs, spec, "tt")
+
+
+def test_spreads_of_a_resample():
+    block = {"samples": [1, 2, 3, 4], "zp_p": np.array([0.01, -0.01, 0.02, 0.0]), "zp_n": np.array([0.0, 0.01, -0.01, 0.0]),
+             "zn_p": np.array([0.01, 0.02, 0.03, 0.04]), "zn_n": np.array([-0.01, -0.02, -0.03, -0.04]),
+             "driver_step": np.array([1e-3, -1e-3, 2e-3, 0.0]), "converter_low_step": np.array([0.0, 1e-3, 0.0, 4e-3]),
+             "converter_high_step": np.array([1e-3, 0.0, 0.0, -1e-3])}
+    whole = mismatch.spreads_of(block)
+    assert whole["driver_step"] == pytest.approx(np.std([1e-3, -1e-3, 2e-3, 0.0], ddof=1))
+    assert whole["zn"][0][1] == pytest.approx(-whole["zn"][0][0])
+    again = mismatch.spreads_of(block, [3, 3, 1, 0])
+    assert again["converter"][0][0] == pytest.approx(np.var([4e-3, 4e-3, 1e-3, 0.0], ddof=1))
+    assert again["converter"][0][1] == pytest.approx(np.cov([4e-3, 4e-3, 1e-3, 0.0], [-1e-3, -1e-3, 0.0, 1e-3])[0, 1])
+    assert again["zp"][0][0] == pytest.approx(np.var([0.0, 0.0, -0.01, 0.01], ddof=1))
 
 
 def test_spreads_command_needs_the_model_parameters(tmp_path):
     runs, spec = mismatch_runs(tmp_path, PARAMETERS.replace("CONVEYOR_IQ", "CONVEYOR_RX"))
     with pytest.raises(MismatchError):
         mismatch.spreads_command(runs, spec, "tt")
+
+
+# SHAPE OF THE V-I CONVEYOR'S STEP
+
+@pytest.mark.parametrize("centre, width, sign", [(1.07, 0.045, 1), (0.62, 0.12, -1), (1.55, 0.03, 1)])
+def test_logistic_fit_recovers_centre_and_width(centre, width, sign):
+    level = np.arange(20, 161) * 0.01
+    curves = 0.3 + sign * np.outer([1.0, -0.5, 2.0], mismatch.logistic(level, centre, width))
+    found_centre, found_width, held = mismatch.logistic_fit(level, curves)
+    assert found_centre == pytest.approx(centre, abs=2e-4)
+    assert found_width == pytest.approx(width, rel=0.01)
+    assert held > 0.9999
+
+
+def test_logistic_fit_fails_on_a_flat_or_garbled_shape():
+    level = np.arange(20, 161) * 0.01
+    with pytest.raises(MismatchError):
+        mismatch.logistic_fit(level, np.ones((2, level.size)))
+    with pytest.raises(MismatchError):
+        mismatch.logistic_fit(level, np.append(level[:-1], float("nan")))
+    # a straight line is a step wider than any tried
+    with pytest.raises(MismatchError):
+        mismatch.logistic_fit(level, level)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_steps_found_lower_first(order):
+    level = np.arange(20, 161) * 0.01
+    steps = np.array(list(CONVERTER_STEPS.values()))[::order]
+    curves = steps @ np.array([mismatch.logistic(level, *LOW), mismatch.logistic(level, *HIGH)])
+    low, high = mismatch.two_steps(level, curves)
+    assert low == pytest.approx(LOW, rel=5e-3)
+    assert high == pytest.approx(HIGH, rel=5e-3)
+
+
+def test_two_steps_fail_when_they_fall_together():
+    level = np.arange(20, 161) * 0.01
+    curves = np.outer([1.0, -2.0, 0.5], mismatch.logistic(level, *HIGH))
+    with pytest.raises(MismatchError):
+        mismatch.two_steps(level, curves)
+
+
+def test_converter_shape_known_steps(tmp_path):
+    converter_run(tmp_path / "tt", (0.0, 0.0))
+    for sample, steps in CONVERTER_STEPS.items():
+        converter_run(tmp_path / f"tt_sample_{sample}", steps, offset=1e-3 * sample)
+    folders, nominal = mismatch.sample_folders(str(tmp_path), "tt")
+    low, high, detail = mismatch.converter_shape(folders, nominal, 0.9)
+    assert low == pytest.approx(LOW, rel=5e-3)
+    assert high == pytest.approx(HIGH, rel=5e-3)
+    assert detail["held"] > 0.9999
+    for sample, steps in CONVERTER_STEPS.items():
+        assert detail["steps"][sample] == pytest.approx(steps, rel=0.01, abs=1e-6)
+    assert mismatch.swing_change(low, high, 0.9) == pytest.approx(
+        [mismatch.logistic(1.4, *step) - mismatch.logistic(0.4, *step) for step in (LOW, HIGH)], abs=2e-3)
+
+
+def test_converter_shape_needs_one_staircase(tmp_path):
+    converter_run(tmp_path / "tt", (0.0, 0.0))
+    for sample, steps in CONVERTER_STEPS.items():
+        converter_run(tmp_path / f"tt_sample_{sample}", steps)
+    table = np.loadtxt(tmp_path / "tt_sample_2" / "converter_dc.txt", skiprows=1)[:-1]
+    write_table(tmp_path / "tt_sample_2" / "converter_dc.txt", ["time", "v(y)", "v(x)", "i(vix)"], table)
+    folders, nominal = mismatch.sample_folders(str(tmp_path), "tt")
+    with pytest.raises(MismatchError):
+        mismatch.converter_shape(folders, nominal, 0.9)
+
+
+def test_converter_change_command_prints_the_figure(tmp_path, capsys):
+    converter_run(tmp_path / "run", (2e-3, -1e-3))
+    assert mismatch.main(["converter-change", "--dir", str(tmp_path / "run"), "--vdd", "1.8"]) == 0
+    change = swing_step((2e-3, -1e-3)) + 3e-5 * (0.25 - 0.25)
+    assert capsys.readouterr().out.strip() == f"vi_err_change_mv = {change * 1e3:.4f}"
+
+
+# NOMINAL HARMONICS OF THE TRANSISTORS
+
+def thd_run(folder, peak, second=0.01):
+    time = np.arange(0, 6001) * 0.5e-6
+    phase = 2 * math.pi * 1e3 * time
+    vout = 0.9 + peak * np.sin(phase) + second * peak * np.cos(2 * phase)
+    folder.mkdir(parents=True)
+    write_table(folder / "thd.txt", ["time", "v(vout)"], np.column_stack([time, vout]))
+
+
+def test_transistor_phasors_at_each_amplitude(tmp_path):
+    for peak, second in ((0.25, 0.001), (0.5, 0.004)):
+        thd_run(tmp_path / "thd" / f"tt_amplitude_{peak:g}", peak, second)
+    rows = mismatch.transistor_phasors(str(tmp_path), [0.5, 1.0])
+    assert np.abs(rows[:, 0]) == pytest.approx([0.001, 0.004], rel=1e-3)
+    with pytest.raises(MismatchError):
+        mismatch.transistor_phasors(str(tmp_path), [0.75, 1.0])
+
+
+def test_transistor_phasors_fail_on_a_garbled_record(tmp_path):
+    folder = tmp_path / "thd" / "tt_amplitude_0.5"
+    folder.mkdir(parents=True)
+    (folder / "thd.txt").write_text("time v(vout)\n0 0.9\n1e-6 oops\n")
+    with pytest.raises(MismatchError):
+        mismatch.transistor_phasors(str(tmp_path), [1.0])
+
+
+# AMPLITUDES AND POOL
+
+def test_amplitude_list():
+    assert mismatch.amplitude_list("0.25,0.5,1.0") == [0.25, 0.5, 1.0]
+    for text in ("0.25,0.5", "1.0,0.5", "0.5,x,1.0", "0,1.0"):
+        with pytest.raises(MismatchError):
+            mismatch.amplitude_list(text)
+
+
+def test_read_pool_fails_on_a_missing_or_garbled_pool(tmp_path):
+    with pytest.raises(MismatchError):
+        mismatch.read_pool(str(tmp_path / "none.npz"))
+    np.savez(tmp_path / "pool.npz", amplitudes=np.array([1.0]), draws=np.zeros((4, len(mismatch.DRAWS))),
+             phasors=np.zeros((1, 3, mismatch.HARMONICS - 1)), nominal=np.zeros((1, mismatch.HARMONICS - 1)),
+             handover=np.array([[0.4, 0.05], [0.9, 0.05]]), seed=np.array(1))
+    with pytest.raises(MismatchError):
+        mismatch.read_pool(str(tmp_path / "pool.npz"))
+
+
+def synthetic_pool(path, found, amplitudes, count, seed, gain=0.25):
+    """A pool whose second harmonic is gain times the second integrator's even error, at 1 Vpp, and
+    half of that at lower inputs in proportion to the input."""
+    draws = mismatch.draw(found["spreads"], count, seed)
+    even = draws[:, 2] - draws[:, 3]
+    phasors = np.zeros((len(amplitudes), count, mismatch.HARMONICS - 1), dtype=complex)
+    for k, amplitude in enumerate(amplitudes):
+        phasors[k, :, 0] = gain * amplitude * even
+        phasors[k, :, 1] = 1e-7
+    np.savez(path, amplitudes=np.array(amplitudes), draws=draws, phasors=phasors,
+             nominal=np.full((len(amplitudes), mismatch.HARMONICS - 1), 1e-9, dtype=complex),
+             handover=np.array(found["converter"]["handover"]), seed=np.array(seed))
+    return draws
+
+
+def test_yield_command_known_answer(tmp_path, capsys):
+    runs, spec = mismatch_runs(tmp_path, samples=30)
+    found = mismatch.spreads_command(runs, spec, "tt")
+    amplitudes = [0.25, 0.5, 1.0]
+    draws = synthetic_pool(tmp_path / "pool.npz", found, amplitudes, 2000, 3)
+    for amplitude in amplitudes:
+        thd_run(tmp_path / "floor" / "thd" / f"tt_amplitude_{amplitude / 2:g}", amplitude / 2, 1e-5)
+    arguments = ["yield", "--runs", runs, "--mismatch", spec, "--out", str(tmp_path), "--pool", str(tmp_path / "pool.npz"),
+                 "--floor", str(tmp_path / "floor"), "--replicates", "200", "--draws", "2000"]
+    assert mismatch.main(arguments) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    # the floor is far below the limit, so the yield is the share with |0.25 A even| <= 10^-2.5
+    even = np.sqrt(np.var(draws[:, 2] - draws[:, 3]))
+    expected = math.erf(10 ** -2.5 / 0.25 / even / math.sqrt(2))
+    assert float(figures["yield_share"]) == pytest.approx(expected, abs=0.03)
+    assert float(figures["yield_low"]) < float(figures["yield_share"]) < float(figures["yield_high"])
+    # 99 % of samples need the even error's 2.58 sigma inside the limit, so the input in proportion
+    largest = 10 ** -2.5 / 0.25 / even / 2.5758
+    assert float(figures["amplitude_99_vpp"]) == pytest.approx(largest, rel=0.1)
+    curve = np.loadtxt(tmp_path / "yield_curve.csv", delimiter=",", skiprows=1)
+    assert curve[:, 0] == pytest.approx(amplitudes)
+    assert np.all(np.diff(curve[:, 1]) < 0)
+    assert "0 of 2000 samples on the other side" in out
+
+
+def test_yield_command_refuses_a_pool_of_other_draws(tmp_path, capsys):
+    runs, spec = mismatch_runs(tmp_path, samples=30)
+    found = mismatch.spreads_command(runs, spec, "tt")
+    synthetic_pool(tmp_path / "pool.npz", found, [1.0], 100, 3)
+    thd_run(tmp_path / "floor" / "thd" / "tt_amplitude_0.5", 0.5, 1e-5)
+    arguments = ["yield", "--runs", runs, "--mismatch", spec, "--out", str(tmp_path), "--pool", str(tmp_path / "pool.npz"),
+                 "--floor", str(tmp_path / "floor"), "--replicates", "50", "--draws", "100", "--seed", "1"]
+    # the pool was drawn with seed 3, so the yield with seed 1 runs, while a pool of other spreads fails
+    assert mismatch.main(arguments) == 0
+    synthetic_pool(tmp_path / "pool.npz", dict(found, spreads=dict(found["spreads"], driver_step=1e-2)), [1.0], 100, 3)
+    assert mismatch.main(arguments) == 1
+    assert "other spreads" in capsys.readouterr().err
+    os.remove(tmp_path / "floor" / "thd" / "tt_amplitude_0.5" / "thd.txt")
+    synthetic_pool(tmp_path / "pool.npz", found, [1.0], 100, 3)
+    assert mismatch.main(arguments) == 1

@@ -271,15 +271,15 @@ def test_noise_density_extension_rolls_off_at_second_order():
 
 # MISMATCH IN THE MODEL
 
-def harmonics_of(image, folder, **draws):
+def harmonics_of(image, folder, handover=None, **draws):
     import mismatch
 
     values = [draws.get(name, 0.0) for name in mismatch.DRAWS]
     record = os.path.join(folder, "vout.txt")
     run.simulate(image, folder, ["+mode=thd", f"+out={record}", "+amplitude=0.5", "+tone=1000.0", "+stop=0.003",
-                                 "+window=0.002", "+every=5"] + mismatch.plusargs(values), "thd.log")
+                                 "+window=0.002", "+every=5"] + mismatch.plusargs(values, handover), "thd.log")
     thd, amplitudes = mismatch.thd_of_record(record)
-    return thd, 20 * np.log10(amplitudes[1] / amplitudes[0])
+    return thd, 20 * np.log10(amplitudes[1] / amplitudes[0]), 20 * np.log10(amplitudes[2] / amplitudes[0])
 
 
 @pytest.fixture(scope="module")
@@ -290,17 +290,17 @@ def ideal_image(tmp_path_factory):
 
 
 def test_model_without_mismatch_has_no_distortion(ideal_image):
-    thd, _ = harmonics_of(*ideal_image)
+    thd, *_ = harmonics_of(*ideal_image)
     assert thd < -150
 
 
 def test_copy_gains_give_second_harmonic_from_the_even_part(ideal_image):
     image, folder = ideal_image
-    _, one = harmonics_of(image, folder, second_zn_p=0.02)
-    _, double = harmonics_of(image, folder, second_zn_p=0.04)
-    _, opposite = harmonics_of(image, folder, second_zn_p=0.02, second_zn_n=-0.02)
-    _, equal = harmonics_of(image, folder, second_zn_p=0.02, second_zn_n=0.02)
-    _, first = harmonics_of(image, folder, first_zp_n=-0.02)
+    _, one, _ = harmonics_of(image, folder, second_zn_p=0.02)
+    _, double, _ = harmonics_of(image, folder, second_zn_p=0.04)
+    _, opposite, _ = harmonics_of(image, folder, second_zn_p=0.02, second_zn_n=-0.02)
+    _, equal, _ = harmonics_of(image, folder, second_zn_p=0.02, second_zn_n=0.02)
+    _, first, _ = harmonics_of(image, folder, first_zp_n=-0.02)
     # about c = 0.18 of the even error at IQ = 0.18 uA and a 1.12 uA peak
     assert -51 < one < -47
     assert double - one == pytest.approx(6.02, abs=0.1)
@@ -313,12 +313,46 @@ def test_copy_gains_give_second_harmonic_from_the_even_part(ideal_image):
 
 def test_driver_step_distorts_in_proportion(ideal_image):
     image, folder = ideal_image
-    one, _ = harmonics_of(image, folder, driver_step=2e-3)
-    double, _ = harmonics_of(image, folder, driver_step=4e-3)
-    turned, _ = harmonics_of(image, folder, driver_step=-2e-3)
+    one, *_ = harmonics_of(image, folder, driver_step=2e-3)
+    double, *_ = harmonics_of(image, folder, driver_step=4e-3)
+    turned, *_ = harmonics_of(image, folder, driver_step=-2e-3)
     assert -75 < one < -45
     assert double - one == pytest.approx(6.02, abs=0.1)
     assert turned == pytest.approx(one, abs=0.05)
+
+
+def test_converter_step_reaches_the_output_with_gain_one(ideal_image):
+    image, folder = ideal_image
+    # A 2 mV step, sharp against the 0.5 V peak, centred 0.3 V above vcm. At the output of a unity
+    # gain filter at 1 kHz it is a square pulse of 2 mV, high while the input is above 1.2 V: the
+    # fundamental in 0.5 V and the second harmonic are 2 mV times 2 sin(k pi d) / (k pi) with d the
+    # duty of 0.205.
+    duty = math.acos(0.3 / 0.5) / math.pi
+    hd2 = 20 * math.log10(2e-3 * 2 * math.sin(2 * math.pi * duty) / (2 * math.pi) / 0.5)
+    far = (0.1, 0.01)
+    _, second, _ = harmonics_of(image, folder, handover=(far, (1.2, 1e-3)), converter_high_step=2e-3)
+    _, turned, _ = harmonics_of(image, folder, handover=(far, (1.2, 1e-3)), converter_high_step=-2e-3)
+    assert second == pytest.approx(hd2, abs=0.5)
+    assert turned == pytest.approx(second, abs=0.05)
+    # the low step mirrored about vcm gives the same second harmonic
+    _, low, _ = harmonics_of(image, folder, handover=((0.6, 1e-3), (1.7, 0.01)), converter_low_step=2e-3)
+    assert low == pytest.approx(second, abs=0.1)
+    # a hand-over on vcm is odd about it, so it gives third harmonic and next to no second
+    _, even, odd = harmonics_of(image, folder, handover=(far, (0.9, 0.05)), converter_high_step=2e-3)
+    assert even < odd - 30
+    assert -80 < odd < -55
+
+
+def test_converter_hand_over_needs_a_positive_width(ideal_image):
+    import mismatch
+
+    image, folder = ideal_image
+    values = [2e-3 if name == "converter_high_step" else 0.0 for name in mismatch.DRAWS]
+    with pytest.raises(run.ModelError):
+        run.simulate(image, folder, ["+mode=thd", f"+out={os.path.join(folder, 'v.txt')}", "+amplitude=0.5",
+                                     "+tone=1000.0", "+stop=0.003", "+window=0.002", "+every=5",
+                                     "+converter_high_handover=1.2", "+converter_high_width=-0.05"]
+                     + mismatch.plusargs(values), "bad.log")
 
 
 def test_thd_run_needs_its_arguments(ideal_image):
@@ -335,15 +369,23 @@ def test_model_samples_are_seeded(tmp_path):
     import mismatch
 
     run.write_parameters(str(tmp_path), IDEAL_PASSIVES, IDEAL_CONVEYOR, IDEAL_FOLLOWER, IDEAL_CONVERTER)
-    spreads = {"zp": [[1.4e-4, 0.0], [0.0, 0.4e-4]], "zn": [[2.1e-4, -1e-4], [-1e-4, 2.8e-4]], "driver_step": 1.3e-3}
+    import bootstrap
+
+    spreads = {"zp": [[1.4e-4, 0.0], [0.0, 0.4e-4]], "zn": [[2.1e-4, -1e-4], [-1e-4, 2.8e-4]], "driver_step": 1.3e-3,
+               "converter": [[6e-6, 0.0], [0.0, 0.3e-6]]}
     parameters = str(tmp_path / "parameters.svh")
-    nominal, draws, figures = mismatch.model_samples(parameters, spreads, 3, 11, 3, str(tmp_path / "first"))
-    _, again_draws, again = mismatch.model_samples(parameters, spreads, 3, 11, 3, str(tmp_path / "again"))
-    _, other_draws, _ = mismatch.model_samples(parameters, spreads, 3, 12, 3, str(tmp_path / "other"))
-    assert nominal[0] < -150
-    assert np.array_equal(draws, again_draws) and np.array_equal(figures, again)
+    handover = ((0.39, 0.047), (0.88, 0.051))
+    nominal, draws, phasors = mismatch.model_samples(parameters, spreads, 3, 11, 3, str(tmp_path / "first"),
+                                                     (0.5, 1.0), handover)
+    _, again_draws, again = mismatch.model_samples(parameters, spreads, 3, 11, 3, str(tmp_path / "again"),
+                                                   (0.5, 1.0), handover)
+    _, other_draws, _ = mismatch.model_samples(parameters, spreads, 3, 12, 3, str(tmp_path / "other"), (1.0,), handover)
+    assert nominal.shape == (2, mismatch.HARMONICS - 1)
+    assert np.all(bootstrap.thd_db(nominal) < -150)
+    assert np.array_equal(draws, again_draws) and np.array_equal(phasors, again)
     assert not np.array_equal(draws, other_draws)
-    assert figures.shape == (3, 3)
-    # THD holds at least the second harmonic
-    assert np.all(figures[:, 0] >= figures[:, 1] - 1e-6)
-    assert np.all(figures[:, 0] < -30) and np.all(figures[:, 0] > -90)
+    assert phasors.shape == (2, 3, mismatch.HARMONICS - 1)
+    thd = bootstrap.thd_db(phasors)
+    assert np.all(thd < -30) and np.all(thd > -90)
+    # the same draws at half the input give other harmonics
+    assert not np.allclose(phasors[0], phasors[1])
