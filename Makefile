@@ -4,6 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac thd track loop noise offset idd channel tempco
 CORNERS := tt,ss_cold,ss_hot,ff_cold
+SPICE_JOBS ?= 2
 CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
 CROSSING_BENCHES := ccii_track ccii_vi_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
 
@@ -61,7 +62,7 @@ block:
 # RECORDS
 # Each record prints its table for doc/notes, typed out by doc/records_table.py from the run folders.
 overdrive: build
-	@mkdir -p build; $(SIGNOFF) sim benches/records.toml overdrive --corner $(CORNERS) --samples 0 \
+	@mkdir -p build; $(SIGNOFF) sim benches/records.toml overdrive --corner $(CORNERS) --samples 0 -j $(SPICE_JOBS) \
 	  --out build/overdrive; code=$$?; \
 	  $(PYTHON) doc/records_table.py overdrive build/overdrive/spec > build/overdrive.md || code=1; \
 	  cat build/overdrive.md; [ $$code = 0 ] && ! grep -q "not measured" build/overdrive/spec/table.md
@@ -110,9 +111,10 @@ handover:
 	  test -s build/handover/spec/values.csv && ! grep -q "not measured" build/handover/spec/table.md
 
 # DATASHEET PLOTS
-# Drawn into doc/plots/ from the last sign-off run, the temperature run and the records.
+# Drawn into doc/plots/ from the last sign-off run, the temperature run, the records and the yield.
 plots:
-	$(PYTHON) doc/plots.py build/signoff/kowsef/spec build/records --temperature build/temperature --out doc/plots
+	$(PYTHON) doc/plots.py build/signoff/kowsef/spec build/records --temperature build/temperature \
+	  --yield-run build/yield --out doc/plots
 
 # LONG RECORDS ON THE MODEL
 # The model and noise benches at typical give the parameters and the output noise density.
@@ -131,33 +133,53 @@ dynamic-range: records-runs
 	  | tee build/records/dynamic-range.txt
 
 # MISMATCH SAMPLES ON THE MODEL
-# The model bench at typical gives the nominal parameters, the copy and follower benches on the 30
-# fixed seeds give the spreads, and the transistors' thd bench is timed on two samples beside its
-# nominal run, all three at once, so the wall time is that of one sample. The model then runs
-# YIELD_SAMPLES samples drawn with YIELD_SEED. A missed row is a result here, so the runs fail only
-# when a table lacks a figure.
-YIELD_SAMPLES ?= 1000
+# The model bench at typical gives the nominal parameters, and the copy, follower and converter
+# benches on the 30 fixed seeds give the spreads, with both conveyors extracted. The hand-over deck
+# reads the V-I conveyor's tail currents by device, which only the schematic names, so it runs on
+# the schematic as a check of the converter bench. The transistors' thd bench runs without mismatch
+# at each amplitude of the sweep for the nominal harmonics, and once more alone at 1 Vpp for the
+# time of one transistor run, which a mismatch sample takes as well. The model then runs
+# YIELD_SAMPLES samples drawn with YIELD_SEED at each amplitude, and the bootstrap takes
+# YIELD_REPLICATES resamples of the block samples with YIELD_DRAWS model draws each. A missed row
+# is a result here, so the runs fail only when a table lacks a figure.
+YIELD_SAMPLES ?= 200
 YIELD_SEED ?= 1
+YIELD_REPLICATES ?= 2000
+YIELD_DRAWS ?= 1000
+YIELD_AMPLITUDES ?= 0.05,0.075,0.1,0.125,0.15,0.2,0.25,0.375,0.5,0.75,1.0
+MODEL_JOBS ?= 3
+YIELD_PEAKS = $(shell $(PYTHON) -c "print(','.join(f'{float(a) / 2:g}' for a in '$(YIELD_AMPLITUDES)'.split(',')))")
+YIELD_INPUTS = --runs build/yield/model/spec --mismatch build/yield/mismatch/spec --handover build/yield/handover/spec
+
 yield-runs: build
 	@rm -rf build/yield; mkdir -p build/yield; \
 	  $(SIGNOFF) sim signoff/kowsef.toml model --corner tt --samples 0 -j 1 --out build/yield/model \
 	    > build/yield/model.log 2>&1; \
-	  $(SIGNOFF) sim benches/model/mismatch.toml copy follower --corner tt --samples 30 -j 3 --out build/yield/mismatch \
-	    > build/yield/mismatch.log 2>&1; \
+	  $(SIGNOFF) sim benches/model/mismatch.toml copy follower converter --corner tt --samples 30 -j $(SPICE_JOBS) \
+	    --out build/yield/mismatch > build/yield/mismatch.log 2>&1; \
+	  $(SIGNOFF) sim benches/model/mismatch.toml handover --corner tt --samples 30 -j $(SPICE_JOBS) --schematic \
+	    --out build/yield/handover > build/yield/handover.log 2>&1; \
+	  $(SIGNOFF) sim signoff/kowsef.toml thd --corner tt --samples 0 -j $(SPICE_JOBS) --at amplitude=$(YIELD_PEAKS) \
+	    --out build/yield/floor > build/yield/floor.log 2>&1; \
 	  start=$$(date +%s); \
-	  $(SIGNOFF) sim signoff/kowsef.toml thd --corner tt --samples 2 -j 3 --out build/yield/transistor \
+	  $(SIGNOFF) sim signoff/kowsef.toml thd --corner tt --samples 0 -j 1 --out build/yield/transistor \
 	    > build/yield/transistor.log 2>&1; \
 	  echo $$(( $$(date +%s) - start )) > build/yield/transistor_seconds; \
-	  for run in model mismatch transistor; do \
+	  for run in model mismatch handover floor transistor; do \
 	    test -f build/yield/$$run/spec/table.md && ! grep -q "not measured" build/yield/$$run/spec/table.md \
 	      || { echo "yield: no figures in build/yield/$$run (see build/yield/$$run.log)"; exit 1; }; \
 	  done
 
+# numpy's own threads are held to one, so the target keeps to its share of the machine.
 yield: yield-runs
-	@$(PYTHON) model/mismatch.py samples --runs build/yield/model/spec --mismatch build/yield/mismatch/spec \
-	  --count $(YIELD_SAMPLES) --seed $(YIELD_SEED) --jobs 3 --out build/yield/samples \
-	  --transistor-sample-s $$(cat build/yield/transistor_seconds) > build/yield/yield.txt; code=$$?; \
-	  cat build/yield/yield.txt; exit $$code
+	@export OPENBLAS_NUM_THREADS=1; \
+	  $(PYTHON) model/mismatch.py samples $(YIELD_INPUTS) --count $(YIELD_SAMPLES) --seed $(YIELD_SEED) \
+	    --jobs $(MODEL_JOBS) --amplitudes $(YIELD_AMPLITUDES) --out build/yield/samples \
+	    --transistor-sample-s $$(cat build/yield/transistor_seconds) > build/yield/samples.txt \
+	  && $(PYTHON) model/mismatch.py yield $(YIELD_INPUTS) --pool build/yield/samples/pool.npz \
+	    --floor build/yield/floor/spec --replicates $(YIELD_REPLICATES) --draws $(YIELD_DRAWS) --seed $(YIELD_SEED) \
+	    --out build/yield > build/yield/bootstrap.txt; code=$$?; \
+	  cat build/yield/samples.txt build/yield/bootstrap.txt > build/yield/yield.txt; cat build/yield/yield.txt; exit $$code
 
 test: pytest signoff
 

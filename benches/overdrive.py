@@ -44,6 +44,16 @@ def supply_figures(time, supply_current, quiet, burst_start):
     return float(np.mean(drawn[resting])), float(np.max(drawn[time >= burst_start]))
 
 
+def startup_peak(time, supply_current, end):
+    """Peak supply current from the start of the record, through the supply ramp, to end."""
+    time = np.asarray(time, dtype=float)
+    drawn = -np.asarray(supply_current, dtype=float)
+    ramp = time <= end
+    if np.count_nonzero(ramp) < 4:
+        raise MeasureError("too few points in the power-up")
+    return float(np.max(drawn[ramp]))
+
+
 def run(folder, burst_end=3e-3, burst_start=1e-3, tolerance=1e-3, small_scale=0.25, rest_window=0.5e-3):
     figures = {}
     for name, scale in (("large", 1.0), ("small", small_scale)):
@@ -53,6 +63,8 @@ def run(folder, burst_end=3e-3, burst_start=1e-3, tolerance=1e-3, small_scale=0.
         seconds, settled = settling_time(time, output, burst_end, tolerance * scale, rest_window)
         resting, peak = supply_figures(time, column(table, "i(vdd)"), (burst_start / 2, burst_start), burst_start)
         figures[name] = (seconds, settled, resting, peak)
+        if name == "large":
+            start = startup_peak(time, column(table, "i(vdd)"), burst_start / 2)
 
     seconds, settled, resting, peak = figures["large"]
     print(f"recovery_us = {seconds * 1e6:.1f}")
@@ -61,6 +73,7 @@ def run(folder, burst_end=3e-3, burst_start=1e-3, tolerance=1e-3, small_scale=0.
     print(f"idd_rest_ua = {resting * 1e6:.3f}")
     print(f"idd_peak_ua = {peak * 1e6:.3f}")
     print(f"idd_peak_small_ua = {figures['small'][3] * 1e6:.3f}")
+    print(f"idd_start_peak_ua = {start * 1e6:.3f}")
 
 
 def main(argv=None):

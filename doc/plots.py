@@ -103,6 +103,16 @@ def read_sweep(path):
     return amplitude, sndr
 
 
+def read_yield_curve(path):
+    """Amplitude (Vpp), share at or below the limit with its interval, and the share of the model's
+    own samples, from make yield's curve."""
+    amplitude, share, low, high, model = read_columns(path, 5, header="amplitude_vpp,share,low,high,model_share")
+    rising(amplitude, path)
+    if any(not 0 <= value <= 1 for value in share + low + high + model) or any(a > b for a, b in zip(low, high)):
+        raise InputError(f"{path}: shares must be fractions, each interval low to high")
+    return amplitude, share, low, high, model
+
+
 def read_values(path):
     """Rows of a signoff values.csv as (row, where, value) tuples."""
     text = open_text(path)
@@ -324,6 +334,29 @@ def plot_sweep(records, folder):
     save(fig, folder, "sweep.png")
 
 
+def plot_yield(folder, out):
+    amplitude, share, low, high, model = read_yield_curve(os.path.join(folder, "yield_curve.csv"))
+    log = os.path.join(folder, "yield.txt")
+    largest = printed(log, "amplitude_99_vpp")
+    largest_low, largest_high = (printed(log, name) for name in ("amplitude_99_low_vpp", "amplitude_99_high_vpp"))
+    count = printed(log, "samples_per_amplitude")
+    fig, axes = figure("Share of mismatch samples at or below -50 dB THD, 1 kHz at tt",
+                       f"model with mismatch, {count:g} samples at each amplitude, make yield run {folder}")
+    axes.fill_between(amplitude, [100 * value for value in low], [100 * value for value in high], color="tab:blue",
+                      alpha=0.2, label="95 % bootstrap interval")
+    axes.plot(amplitude, [100 * value for value in share], linewidth=1, label="share through the linear map")
+    axes.plot(amplitude, [100 * value for value in model], linestyle="none", marker="o", markersize=3,
+              label=f"share of the model's own {count:g} samples")
+    axes.axhline(99, color="tab:red", linewidth=0.8, linestyle="--", label="99 %")
+    axes.axvspan(largest_low, largest_high, color="tab:red", alpha=0.1)
+    axes.axvline(largest, color="tab:red", linewidth=1, label=f"99 % up to {largest:.2f} Vpp")
+    axes.set_xlabel("Input amplitude (Vpp)")
+    axes.set_ylabel("Samples at or below -50 dB (%)")
+    axes.set_ylim(0, 101)
+    axes.legend(fontsize=8, loc="lower left")
+    save(fig, out, "yield.png")
+
+
 def temperature_table(temperature):
     lines = ["| Temperature (C) | f3db (kHz) | Q | Gain (dB) |", "|---|---|---|---|"]
     lines += [f"| {celsius:g} | {f3db:.4f} | {q:.4f} | {gain:.3f} |"
@@ -338,9 +371,11 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default="build/signoff/kowsef/spec")
     parser.add_argument("records", nargs="?", default="build/records")
     parser.add_argument("--temperature", default="build/temperature")
+    parser.add_argument("--yield-run", default="build/yield", help="folder of make yield")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--label", help="how the captions name the sign-off run (default: its spec folder)")
-    parser.add_argument("--only", help="comma-separated plots: response offset thd density temperature spectrum sweep")
+    parser.add_argument("--only", help="comma-separated plots: response offset thd density temperature spectrum sweep "
+                                       "yield")
     parser.add_argument("--table", action="store_true", help="print the temperature sweep's table and draw nothing")
     args = parser.parse_args(argv)
 
@@ -362,6 +397,7 @@ def main(argv=None):
             "temperature": lambda: plot_temperature(args.temperature, bounds, args.out),
             "spectrum": lambda: plot_spectrum(args.records, args.out),
             "sweep": lambda: plot_sweep(args.records, args.out),
+            "yield": lambda: plot_yield(args.yield_run, args.out),
         }
         rows = lambda: read_values(os.path.join(args.spec, "values.csv"))
         chosen = args.only.split(",") if args.only else list(plots)

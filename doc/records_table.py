@@ -37,6 +37,7 @@ OVERDRIVE_COLUMNS = [
     ("idd_rest_ua", "Supply before (uA)", max),
     ("idd_peak_ua", "Supply peak (uA)", max),
     ("idd_peak_small_ua", "Supply peak at 0.5 Vpp (uA)", max),
+    ("idd_start_peak_ua", "Supply peak at power-up (uA)", max),
 ]
 
 MISSING = ("no run", "not printed")

@@ -351,22 +351,20 @@ def follower_spread(folders, nominal, centre, width, vcm):
     return spread(steps.values()), {"steps": steps, "residuals": residuals}
 
 
-def block_samples(copy_detail, driver_steps, converter_steps, swing_steps):
+def block_samples(copy_detail, driver_steps, converter_steps):
     """The per-sample figures that set the spreads, as arrays over one list of samples.
 
-    converter_steps holds each sample's (low, high) steps and swing_steps the hand-over deck's
-    change over the swing. A bootstrap resamples the block samples, so every bench must hold the
-    same samples.
+    converter_steps holds each sample's (low, high) steps. A bootstrap resamples the block samples,
+    so every bench must hold the same samples.
     """
     samples = list(copy_detail["samples"])
-    for name, steps in (("follower", driver_steps), ("converter", converter_steps), ("hand-over", swing_steps)):
+    for name, steps in (("follower", driver_steps), ("converter", converter_steps)):
         if sorted(steps) != samples:
             raise MismatchError(f"the {name} runs hold samples {sorted(steps)}, the copy runs {samples}")
     block = {name: np.asarray(values, dtype=float) for name, values in copy_detail["halves"].items()}
     block["driver_step"] = np.array([driver_steps[sample] for sample in samples])
     block["converter_low_step"] = np.array([converter_steps[sample][0] for sample in samples])
     block["converter_high_step"] = np.array([converter_steps[sample][1] for sample in samples])
-    block["swing_step"] = np.array([swing_steps[sample] for sample in samples])
     block["samples"] = samples
     return block
 
@@ -558,24 +556,48 @@ def parameters_of(runs, corner):
     return path, values
 
 
-def spreads_command(runs, mismatch, corner):
+def handover_check(spec, corner, count):
+    """The hand-over deck's change of the V-I conveyor's error over the swing on every sample, V,
+    and where the NMOS pair carries 10 and 90 % of the two tails in its nominal run."""
+    rows = read_samples(os.path.join(spec, "values.csv"), [STEP_ROW])[STEP_ROW]
+    if len(rows) != count:
+        raise MismatchError(f"{spec} holds {len(rows)} samples of {STEP_ROW}, the copy runs {count}")
+    log = os.path.join(spec, "handover", corner, "run.log")
+    if not os.path.isfile(log):
+        raise MismatchError(f"missing {log}")
+    with open(log) as handle:
+        lines = handle.read().splitlines()
+    edges = []
+    for name in ("handover_lo_v", "handover_hi_v"):
+        values = [line.split("=", 1)[1].strip() for line in lines if line.split("=", 1)[0].strip() == name]
+        try:
+            if len(values) != 1 or not math.isfinite(float(values[0])):
+                raise ValueError
+        except ValueError:
+            raise MismatchError(f"{log}: {name} is not printed once as a number") from None
+        edges.append(float(values[0]))
+    return {"steps": np.array([value * 1e-3 for value in rows.values()]), "edges": tuple(edges)}
+
+
+def spreads_command(runs, mismatch, corner, handover=None):
     """Spreads of the draws and the block samples behind them, from the model bench's run and the
-    mismatch runs at the corner."""
+    mismatch runs at the corner, with the hand-over deck's run beside them when given."""
     _, parameters = parameters_of(runs, corner)
     for name in ("CONVEYOR_IQ", "FOLLOWER_HANDOVER", "FOLLOWER_HANDOVER_WIDTH", "VDD"):
         if name not in parameters:
             raise MismatchError(f"the model parameters lack {name}")
     vcm = parameters["VDD"] / 2
-    rows = read_samples(os.path.join(mismatch, "values.csv"), COPY_ROWS + [STEP_ROW])
-    _, copy_detail = copy_spreads({row: rows[row] for row in COPY_ROWS}, parameters["CONVEYOR_IQ"])
+    rows = read_samples(os.path.join(mismatch, "values.csv"), COPY_ROWS)
+    _, copy_detail = copy_spreads(rows, parameters["CONVEYOR_IQ"])
     folders, nominal = sample_folders(os.path.join(mismatch, "follower"), corner)
     _, follower_detail = follower_spread(
         folders, nominal, parameters["FOLLOWER_HANDOVER"], parameters["FOLLOWER_HANDOVER_WIDTH"], vcm)
     folders, nominal = sample_folders(os.path.join(mismatch, "converter"), corner)
     low, high, converter_detail = converter_shape(folders, nominal, vcm)
-    swing_steps = {sample: value * 1e-3 for sample, value in rows[STEP_ROW].items()}
-    block = block_samples(copy_detail, follower_detail["steps"], converter_detail["steps"], swing_steps)
+    block = block_samples(copy_detail, follower_detail["steps"], converter_detail["steps"])
     converter_detail.update(handover=(low, high), change=swing_change(low, high, vcm))
+    if handover is not None:
+        converter_detail["check"] = handover_check(handover, corner, len(block["samples"]))
     return {"spreads": spreads_of(block), "block": block, "copy": copy_detail, "follower": follower_detail,
             "converter": converter_detail, "parameters": parameters}
 
@@ -602,8 +624,6 @@ def print_spreads(found):
     covariance = np.asarray(spreads["converter"])
     sigma_low, sigma_high = np.sqrt(np.diag(covariance))
     change = np.array(converter["change"])
-    block = found["block"]
-    fitted = change[0] * block["converter_low_step"] + change[1] * block["converter_high_step"]
     print(f"converter_low_handover_v = {low_centre:.4f}")
     print(f"converter_low_width_v = {low_width:.4f}")
     print(f"converter_high_handover_v = {high_centre:.4f}")
@@ -614,8 +634,11 @@ def print_spreads(found):
     print(f"converter_high_step_sigma_mv = {sigma_high * 1e3:.4f}")
     print(f"converter_steps_correlation = {covariance[0, 1] / (sigma_low * sigma_high):.3f}")
     print(f"converter_swing_sigma_mv = {math.sqrt(change @ covariance @ change) * 1e3:.4f}")
-    print(f"handover_deck_swing_sigma_mv = {spread(block['swing_step']) * 1e3:.4f}")
-    print(f"handover_deck_correlation = {np.corrcoef(fitted, block['swing_step'])[0, 1]:.3f}")
+    if "check" in converter:
+        check = converter["check"]
+        print(f"handover_deck_swing_sigma_mv = {spread(check['steps']) * 1e3:.4f}")
+        print(f"handover_deck_nmos_10_pct_v = {check['edges'][0]:.4f}")
+        print(f"handover_deck_nmos_90_pct_v = {check['edges'][1]:.4f}")
 
 
 def print_summary(label, summary):
@@ -660,7 +683,8 @@ def read_pool(path):
 
 def samples_command(args):
     start = time.monotonic()
-    found = spreads_command(os.path.abspath(args.runs), os.path.abspath(args.mismatch), args.corner)
+    found = spreads_command(os.path.abspath(args.runs), os.path.abspath(args.mismatch), args.corner,
+                            os.path.abspath(args.handover))
     print_spreads(found)
     amplitudes = amplitude_list(args.amplitudes)
     path, _ = parameters_of(os.path.abspath(args.runs), args.corner)
@@ -694,7 +718,8 @@ def samples_command(args):
 
 def yield_command(args):
     start = time.monotonic()
-    found = spreads_command(os.path.abspath(args.runs), os.path.abspath(args.mismatch), args.corner)
+    found = spreads_command(os.path.abspath(args.runs), os.path.abspath(args.mismatch), args.corner,
+                            os.path.abspath(args.handover))
     pool = read_pool(os.path.abspath(args.pool))
     amplitudes = pool["amplitudes"].tolist()
     draws = pool["draws"]
@@ -708,7 +733,8 @@ def yield_command(args):
     shift = floor - pool["nominal"]
     full = full_scale(amplitudes)
     direct = np.array([bootstrap.thd_db(pool["phasors"][k] + shift[k]) for k in range(len(amplitudes))])
-    shares = np.mean(direct <= THD_LIMIT_DB, axis=1)
+    direct_shares = np.mean(direct <= THD_LIMIT_DB, axis=1)
+    count = draws.shape[0]
 
     for k, amplitude in enumerate(amplitudes):
         print(f"transistors' nominal THD at {amplitude:g} Vpp: {bootstrap.thd_db(floor[k]):.2f} dB "
@@ -716,6 +742,7 @@ def yield_command(args):
     print_summary(f"model alone at {amplitudes[full]:g} Vpp", thd_summary(bootstrap.thd_db(pool["phasors"][full])))
     print_summary(f"model with the nominal harmonics at {amplitudes[full]:g} Vpp", thd_summary(direct[full]))
 
+    # LINEAR MAP
     maps = []
     for k, amplitude in enumerate(amplitudes):
         intercept, gains, residual = bootstrap.fit_map(draws, pool["phasors"][k])
@@ -725,30 +752,36 @@ def yield_command(args):
         flipped = int(np.count_nonzero((mapped <= THD_LIMIT_DB) != (direct[k] <= THD_LIMIT_DB)))
         print(f"linear map at {amplitude:g} Vpp: HD2 misfit {100 * residual[0]:.2f} % of its spread, THD against the model "
               f"{np.sqrt(np.mean(difference ** 2)):.3f} dB rms, {np.max(np.abs(difference)):.3f} dB worst, "
-              f"{flipped} of {draws.shape[0]} samples on the other side of {THD_LIMIT_DB:g} dB")
+              f"{flipped} of {count} samples on the other side of {THD_LIMIT_DB:g} dB")
 
     def shares_of(values):
         return [np.mean(bootstrap.thd_db(bootstrap.apply_map(*maps[k], values) + shift[k]) <= THD_LIMIT_DB)
                 for k in range(len(amplitudes))]
 
+    # SHARES AND BOOTSTRAP
+    shares = np.array(shares_of(draw(found["spreads"], args.point_draws, np.random.default_rng([args.seed, 0]))))
     block = found["block"]
     replicates = bootstrap.bootstrap(len(block["samples"]), lambda index: spreads_of(block, index), draw, shares_of,
                                      args.replicates, args.draws, args.seed)
     bands = [bootstrap.percentile_interval(replicates[:, k]) for k in range(len(amplitudes))]
 
     with open(os.path.join(os.path.abspath(args.out), "yield_curve.csv"), "w") as handle:
-        handle.write("amplitude_vpp,share,low,high\n")
-        for amplitude, share, (low, high) in zip(amplitudes, shares, bands):
-            handle.write(f"{amplitude:g},{share:.4f},{low:.4f},{high:.4f}\n")
+        handle.write("amplitude_vpp,share,low,high,model_share\n")
+        for amplitude, share, (low, high), model_share in zip(amplitudes, shares, bands, direct_shares):
+            handle.write(f"{amplitude:g},{share:.4f},{low:.4f},{high:.4f},{model_share:.4f}\n")
 
-    count = draws.shape[0]
     low, high = bands[full]
-    print(f"yield at {amplitudes[full]:g} Vpp with the nominal harmonics: {int(round(shares[full] * count))} of {count} "
-          f"({100 * shares[full]:.1f} %), 95 % bootstrap interval {100 * low:.1f} to {100 * high:.1f} % "
-          f"({args.replicates} resamples of the {len(block['samples'])} block samples, {args.draws} draws each, seed {args.seed})")
-    for amplitude, share, (low, high) in zip(amplitudes, shares, bands):
-        print(f"share at or below {THD_LIMIT_DB:g} dB at {amplitude:g} Vpp: {100 * share:.1f} % "
-              f"(95 % bootstrap interval {100 * low:.1f} to {100 * high:.1f} %)")
+    met = int(np.count_nonzero(direct[full] <= THD_LIMIT_DB))
+    wilson = wilson_interval(met, count)
+    print(f"yield at {amplitudes[full]:g} Vpp with the nominal harmonics: {100 * shares[full]:.1f} % of {args.point_draws} "
+          f"draws through the map, 95 % bootstrap interval {100 * low:.1f} to {100 * high:.1f} % ({args.replicates} "
+          f"resamples of the {len(block['samples'])} block samples, {args.draws} draws each, seed {args.seed}); "
+          f"the model's own samples {met} of {count} ({100 * met / count:.1f} %, 95 % Wilson interval "
+          f"{100 * wilson[0]:.1f} to {100 * wilson[1]:.1f} %)")
+    for amplitude, share, (low, high), model_share in zip(amplitudes, shares, bands, direct_shares):
+        print(f"share at or below {THD_LIMIT_DB:g} dB at {amplitude:g} Vpp: {100 * share:.1f} % (95 % bootstrap interval "
+              f"{100 * low:.1f} to {100 * high:.1f} %), the model's own samples {100 * model_share:.1f} %")
+    print(f"samples_per_amplitude = {count}")
     print(f"yield_share = {shares[full]:.4f}")
     print(f"yield_low = {bands[full][0]:.4f}")
     print(f"yield_high = {bands[full][1]:.4f}")
@@ -790,6 +823,7 @@ def main(argv=None):
     for command in (samples, estimate):
         command.add_argument("--runs", required=True, help="spec folder of the model bench's run")
         command.add_argument("--mismatch", required=True, help="spec folder of benches/model/mismatch.toml's run")
+        command.add_argument("--handover", required=True, help="spec folder of the hand-over deck's run on the schematic")
         command.add_argument("--corner", default="tt")
         command.add_argument("--out", required=True)
     samples.add_argument("--count", type=int, default=1000)
@@ -802,6 +836,7 @@ def main(argv=None):
     estimate.add_argument("--floor", required=True, help="spec folder of the thd bench's nominal runs at each amplitude")
     estimate.add_argument("--replicates", type=int, default=1000)
     estimate.add_argument("--draws", type=int, default=1000, help="model draws in each replicate")
+    estimate.add_argument("--point-draws", type=int, default=100000, help="draws through the map for the shares")
     estimate.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     try:

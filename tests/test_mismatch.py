@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -380,14 +381,14 @@ localparam real FOLLOWER_HANDOVER_WIDTH = 6.0000000000e-02;
 """
 
 
-def mismatch_runs(root, parameters=PARAMETERS, samples=6, skip_step=None):
+def mismatch_runs(root, parameters=PARAMETERS, samples=6, skip_step=None, edges="handover_lo_v = 0.34\nhandover_hi_v = 0.96\n"):
     model = root / "runs" / "model" / "tt" / "model"
     model.mkdir(parents=True)
     (model / "parameters.svh").write_text(parameters)
     spec = root / "mismatch"
     follower_run(spec / "follower" / "tt", 0.0)
     converter_run(spec / "converter" / "tt", (0.0, 0.0))
-    rows = []
+    rows, checks = [], []
     generator = np.random.default_rng(5)
     for sample in range(1, samples + 1):
         follower_run(spec / "follower" / f"tt_sample_{sample}", 1e-3 * generator.standard_normal())
@@ -397,13 +398,17 @@ def mismatch_runs(root, parameters=PARAMETERS, samples=6, skip_step=None):
             value = 1.0 + 0.01 * generator.standard_normal() if row == "ix_peak" else generator.standard_normal()
             rows.append((row, f"tt sample {sample}", f"{value:.6f}"))
         if sample != skip_step:
-            rows.append((mismatch.STEP_ROW, f"tt sample {sample}", f"{1e3 * swing_step(steps):.9f}"))
+            checks.append((mismatch.STEP_ROW, f"tt sample {sample}", f"{1e3 * swing_step(steps):.9f}"))
     write_values(spec / "values.csv", rows)
-    return str(root / "runs"), str(spec)
+    handover = root / "handover"
+    (handover / "handover" / "tt").mkdir(parents=True)
+    write_values(handover / "values.csv", checks)
+    (handover / "handover" / "tt" / "run.log").write_text(edges)
+    return str(root / "runs"), str(spec), str(handover)
 
 
 def test_parameters_of_reads_the_model_parameters(tmp_path):
-    runs, _ = mismatch_runs(tmp_path)
+    runs, *_ = mismatch_runs(tmp_path)
     path, values = mismatch.parameters_of(runs, "tt")
     assert values["CONVEYOR_IQ"] == pytest.approx(1.8e-7)
     assert values["VDD"] == pytest.approx(1.8)
@@ -412,8 +417,8 @@ def test_parameters_of_reads_the_model_parameters(tmp_path):
 
 
 def test_spreads_command_gives_every_spread(tmp_path):
-    runs, spec = mismatch_runs(tmp_path)
-    found = mismatch.spreads_command(runs, spec, "tt")
+    runs, spec, handover = mismatch_runs(tmp_path)
+    found = mismatch.spreads_command(runs, spec, "tt", handover)
     spreads = found["spreads"]
     assert sorted(spreads) == ["converter", "driver_step", "zn", "zp"]
     assert np.asarray(spreads["zp"]).shape == (2, 2)
@@ -423,15 +428,26 @@ def test_spreads_command_gives_every_spread(tmp_path):
     steps = np.array([converter["steps"][sample] for sample in block["samples"]])
     assert np.asarray(spreads["converter"]) == pytest.approx(np.cov(steps.T), rel=1e-9)
     # the hand-over deck's change over the swing is the converter deck's steps through their shares
-    assert block["swing_step"] == pytest.approx(steps @ np.array(converter["change"]), rel=0.01, abs=1e-6)
+    assert converter["check"]["steps"] == pytest.approx(steps @ np.array(converter["change"]), rel=0.01, abs=1e-6)
+    assert converter["check"]["edges"] == (0.34, 0.96)
     # every sample draws without complaint from what was found
     assert mismatch.draw(spreads, 5, 1).shape == (5, len(mismatch.DRAWS))
 
 
 def test_spreads_command_needs_every_bench_on_the_same_samples(tmp_path):
-    runs, spec = mismatch_runs(tmp_path, skip_step=3)
+    runs, spec, handover = mismatch_runs(tmp_path, skip_step=3)
+    with pytest.raises(MismatchError):
+        mismatch.spreads_command(runs, spec, "tt", handover)
+    shutil.rmtree(os.path.join(spec, "converter", "tt_sample_4"))
     with pytest.raises(MismatchError):
         mismatch.spreads_command(runs, spec, "tt")
+
+
+@pytest.mark.parametrize("edges", ["handover_lo_v = 0.34\n", "handover_lo_v = 0.34\nhandover_hi_v = \n"])
+def test_spreads_command_needs_the_hand_over_edges(tmp_path, edges):
+    runs, spec, handover = mismatch_runs(tmp_path, edges=edges)
+    with pytest.raises(MismatchError):
+        mismatch.spreads_command(runs, spec, "tt", handover)
 
 
 def test_spreads_of_a_resample():
@@ -449,7 +465,7 @@ def test_spreads_of_a_resample():
 
 
 def test_spreads_command_needs_the_model_parameters(tmp_path):
-    runs, spec = mismatch_runs(tmp_path, PARAMETERS.replace("CONVEYOR_IQ", "CONVEYOR_RX"))
+    runs, spec, _ = mismatch_runs(tmp_path, PARAMETERS.replace("CONVEYOR_IQ", "CONVEYOR_RX"))
     with pytest.raises(MismatchError):
         mismatch.spreads_command(runs, spec, "tt")
 
@@ -589,14 +605,15 @@ def synthetic_pool(path, found, amplitudes, count, seed, gain=0.25):
 
 
 def test_yield_command_known_answer(tmp_path, capsys):
-    runs, spec = mismatch_runs(tmp_path, samples=30)
+    runs, spec, handover = mismatch_runs(tmp_path, samples=30)
     found = mismatch.spreads_command(runs, spec, "tt")
     amplitudes = [0.25, 0.5, 1.0]
     draws = synthetic_pool(tmp_path / "pool.npz", found, amplitudes, 2000, 3)
     for amplitude in amplitudes:
         thd_run(tmp_path / "floor" / "thd" / f"tt_amplitude_{amplitude / 2:g}", amplitude / 2, 1e-5)
-    arguments = ["yield", "--runs", runs, "--mismatch", spec, "--out", str(tmp_path), "--pool", str(tmp_path / "pool.npz"),
-                 "--floor", str(tmp_path / "floor"), "--replicates", "200", "--draws", "2000"]
+    arguments = ["yield", "--runs", runs, "--mismatch", spec, "--handover", handover, "--out", str(tmp_path),
+                 "--pool", str(tmp_path / "pool.npz"), "--floor", str(tmp_path / "floor"), "--replicates", "200",
+                 "--draws", "2000"]
     assert mismatch.main(arguments) == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
@@ -615,12 +632,13 @@ def test_yield_command_known_answer(tmp_path, capsys):
 
 
 def test_yield_command_refuses_a_pool_of_other_draws(tmp_path, capsys):
-    runs, spec = mismatch_runs(tmp_path, samples=30)
+    runs, spec, handover = mismatch_runs(tmp_path, samples=30)
     found = mismatch.spreads_command(runs, spec, "tt")
     synthetic_pool(tmp_path / "pool.npz", found, [1.0], 100, 3)
     thd_run(tmp_path / "floor" / "thd" / "tt_amplitude_0.5", 0.5, 1e-5)
-    arguments = ["yield", "--runs", runs, "--mismatch", spec, "--out", str(tmp_path), "--pool", str(tmp_path / "pool.npz"),
-                 "--floor", str(tmp_path / "floor"), "--replicates", "50", "--draws", "100", "--seed", "1"]
+    arguments = ["yield", "--runs", runs, "--mismatch", spec, "--handover", handover, "--out", str(tmp_path),
+                 "--pool", str(tmp_path / "pool.npz"), "--floor", str(tmp_path / "floor"), "--replicates", "50",
+                 "--draws", "100", "--seed", "1"]
     # the pool was drawn with seed 3, so the yield with seed 1 runs, while a pool of other spreads fails
     assert mismatch.main(arguments) == 0
     synthetic_pool(tmp_path / "pool.npz", dict(found, spreads=dict(found["spreads"], driver_step=1e-2)), [1.0], 100, 3)

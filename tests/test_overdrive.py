@@ -54,6 +54,22 @@ def test_supply_peak_and_rest_in_both_orders():
     assert peak == pytest.approx(40e-6)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_peak_is_the_largest_before_the_end(order):
+    time = np.linspace(0, 1e-3, 1001)
+    current = np.full_like(time, -15e-6)
+    current[[12, 40][::order]] = [-45e-6, -30e-6][::order]
+    # a larger draw after the power-up window is left out
+    current[800] = -60e-6
+    assert overdrive.startup_peak(time, current, 0.5e-3) == pytest.approx(45e-6)
+
+
+def test_startup_peak_needs_the_power_up():
+    time = np.linspace(1e-3, 2e-3, 101)
+    with pytest.raises(MeasureError):
+        overdrive.startup_peak(time, np.zeros(101), 0.5e-3)
+
+
 def write_record(path, time, output, supply):
     with open(path, "w") as handle:
         handle.write("time v(vout) v(vcm) i(vdd)\n")
@@ -82,3 +98,4 @@ def test_whole_run_prints_figures(tmp_path, capsys):
     overdrive.run(str(tmp_path))
     printed = capsys.readouterr().out
     assert "recovery_us = " in printed and "idd_peak_ua = 15.000" in printed
+    assert "idd_start_peak_ua = 15.000" in printed

@@ -34,6 +34,14 @@ def test_sweep_read_back():
     assert sndr[-1] == pytest.approx(48.7)
 
 
+def test_yield_curve_read_back():
+    amplitude, share, low, high, model = plots.read_yield_curve(case(os.path.join("plots_yield", "yield_curve.csv")))
+    assert amplitude == [0.25, 0.5, 0.75, 1.0]
+    assert share[-1] == pytest.approx(0.465)
+    assert low[1] < share[1] < high[1]
+    assert model[1] == pytest.approx(0.99)
+
+
 def test_ac_gain_in_db(tmp_path):
     table = tmp_path / "ac.txt"
     table.write_text(" frequency v(vout) v(vout)\n 10 1.0 0.0\n 100 0.0 -0.5\n")
@@ -67,6 +75,7 @@ def test_temperature_runs_sorted(tmp_path):
     (plots.read_density, "plots_density_garbled.txt"),
     (plots.read_spectrum, "plots_spectrum_garbled.csv"),
     (plots.read_sweep, "plots_sweep_garbled.csv"),
+    (plots.read_yield_curve, os.path.join("plots_yield_garbled", "yield_curve.csv")),
 ])
 def test_garbled_table_fails(reader, name):
     with pytest.raises(plots.InputError):
@@ -90,7 +99,7 @@ def test_density_header_only_fails(tmp_path):
 # MISSING TABLES
 
 @pytest.mark.parametrize("reader", [plots.read_density, plots.read_spectrum, plots.read_sweep, plots.read_ac,
-                                    plots.read_values])
+                                    plots.read_values, plots.read_yield_curve])
 def test_missing_table_fails(tmp_path, reader):
     path = str(tmp_path / "absent.txt")
     with pytest.raises(plots.InputError, match="absent.txt: missing"):
@@ -106,3 +115,16 @@ def test_script_names_missing_input(tmp_path, capsys):
     assert code == 1
     assert (tmp_path / "plots" / "spectrum.png").is_file()
     assert "sweep.csv: missing" in capsys.readouterr().err
+
+
+def test_yield_plot_is_drawn_and_needs_its_figures(tmp_path, capsys):
+    pytest.importorskip("matplotlib")
+    code = plots.main(["--yield-run", case("plots_yield"), "--out", str(tmp_path / "plots"), "--only", "yield"])
+    assert code == 0
+    assert (tmp_path / "plots" / "yield.png").is_file()
+    folder = tmp_path / "run"
+    shutil.copytree(case("plots_yield"), folder)
+    text = (folder / "yield.txt").read_text().replace("amplitude_99_vpp = 0.4170\n", "")
+    (folder / "yield.txt").write_text(text)
+    assert plots.main(["--yield-run", str(folder), "--out", str(tmp_path / "plots"), "--only", "yield"]) == 1
+    assert "amplitude_99_vpp printed 0 times" in capsys.readouterr().err

@@ -78,7 +78,7 @@ def test_a_missing_figure_fails_after_the_table(tmp_path, capsys):
             figures = figures.replace("idd_peak_ua = 1\n", "")
         write_run(tmp_path, "overdrive", corner, "post.log", figures)
     assert records_table.main(["overdrive", str(tmp_path)]) == 1
-    assert "| ss_hot | 1 | 1 | 1 | 1 | not printed | 1 |" in capsys.readouterr().out
+    assert "| ss_hot | 1 | 1 | 1 | 1 | not printed | 1 | 1 |" in capsys.readouterr().out
 
 
 def test_complete_record_passes(tmp_path, capsys):
