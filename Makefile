@@ -8,7 +8,7 @@ SPICE_JOBS ?= 2
 CROSSINGS := ss_cold_low_rc,ff_hot_low_rc,ff_hot_high_rc,ss_hot_low_rc
 CROSSING_BENCHES := ccii_track ccii_vi_track ccii_loop bias_compliance follower_dc follower_loop loop tempco
 
-.PHONY: all build picture channel block overdrive crossings temperature plots split spread handover yield-runs yield test pytest signoff
+.PHONY: all build picture channel block headroom overdrive crossings temperature plots split spread handover yield-runs yield test pytest signoff
 
 all: channel
 
@@ -59,6 +59,15 @@ CORNER ?= tt
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
+# Saturation margins and X quiescent current of both conveyor cells with the bias block, at the four
+# corners and at two bias currents. The rows are stretch rows, so the target fails only when a
+# figure is missing.
+headroom:
+	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml ccii_headroom ccii_vi_headroom --corner $(CORNERS) \
+	  --samples 0 -j 2 --out build/headroom > build/headroom.log 2>&1; \
+	  grep -E "^row (ccii|bias)" build/headroom.log; tail -n 1 build/headroom.log; \
+	  test -s build/headroom/spec/values.csv && ! grep -q "not measured" build/headroom/spec/table.md
+
 # RECORDS
 # Each record prints its table for doc/notes, typed out by doc/records_table.py from the run folders.
 overdrive: build
@@ -101,13 +110,14 @@ trade:
 spread: build
 	$(PYTHON) benches/spread.py --jobs 4 --out build/spread | tee build/spread.md
 
-# The driver follower's output error over the swing on the 30 fixed seeds at typical, on the
-# schematic, with the sigma of its change across the swing printed beside the offset sigma at vdd/2.
-# Its rows are stretch rows, so the target fails only when a figure is missing.
+# The driver follower's output error and the V-I conveyor's X-to-Y error over the swing on the 30
+# fixed seeds at typical, on the schematic, with the sigma of each change across the swing printed
+# beside the offset sigma at vdd/2. Their rows are stretch rows, so the target fails only when a
+# figure is missing.
 handover:
-	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml follower_handover --corner tt --samples 30 -j 2 \
-	  --out build/handover > build/handover.log 2>&1; \
-	  grep "^row follower_handover" build/handover.log; tail -n 1 build/handover.log; \
+	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml follower_handover ccii_vi_handover --corner tt \
+	  --samples 30 -j 2 --out build/handover > build/handover.log 2>&1; \
+	  grep -E "^row (follower|ccii_vi)_handover" build/handover.log; tail -n 1 build/handover.log; \
 	  test -s build/handover/spec/values.csv && ! grep -q "not measured" build/handover/spec/table.md
 
 # DATASHEET PLOTS
