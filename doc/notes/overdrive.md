@@ -6,7 +6,8 @@ The bench (`benches/overdrive.spice`) ramps the supply over 10 us and lets the c
 
 - recovery, the time after the burst until vout - vcm stays within 1 mV of its resting level (0.25 mV for the 0.5 Vpp burst, so both are the same fraction of the burst);
 - recovered, 1 when the output has settled before the last 0.5 ms of the 5 ms record, which gives the resting level;
-- the mean supply current over the 0.5 ms before the burst, and the peak from the burst on.
+- the mean supply current over the 0.5 ms before the burst, and the peak from the burst on;
+- the peak supply current from the start of the supply ramp to 0.5 ms, which is the channel's start-up peak.
 
 ## Results
 
