@@ -334,14 +334,14 @@ def plot_sweep(records, folder):
     save(fig, folder, "sweep.png")
 
 
-def plot_yield(folder, out):
+def plot_yield(folder, out, label):
     amplitude, share, low, high, model = read_yield_curve(os.path.join(folder, "yield_curve.csv"))
     log = os.path.join(folder, "yield.txt")
     largest = printed(log, "amplitude_99_vpp")
     largest_low, largest_high = (printed(log, name) for name in ("amplitude_99_low_vpp", "amplitude_99_high_vpp"))
     count = printed(log, "samples_per_amplitude")
     fig, axes = figure("Share of mismatch samples at or below -50 dB THD, 1 kHz at tt",
-                       f"model with mismatch, {count:g} samples at each amplitude, make yield run {folder}")
+                       f"model with mismatch, {count:g} samples at each amplitude, {label}")
     axes.fill_between(amplitude, [100 * value for value in low], [100 * value for value in high], color="tab:blue",
                       alpha=0.2, label="95 % bootstrap interval")
     axes.plot(amplitude, [100 * value for value in share], linewidth=1, label="share through the linear map")
@@ -372,6 +372,7 @@ def main(argv=None):
     parser.add_argument("records", nargs="?", default="build/records")
     parser.add_argument("--temperature", default="build/temperature")
     parser.add_argument("--yield-run", default="build/yield", help="folder of make yield")
+    parser.add_argument("--yield-label", help="how the yield caption names its run (default: its folder)")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--label", help="how the captions name the sign-off run (default: its spec folder)")
     parser.add_argument("--only", help="comma-separated plots: response offset thd density temperature spectrum sweep "
@@ -397,7 +398,7 @@ def main(argv=None):
             "temperature": lambda: plot_temperature(args.temperature, bounds, args.out),
             "spectrum": lambda: plot_spectrum(args.records, args.out),
             "sweep": lambda: plot_sweep(args.records, args.out),
-            "yield": lambda: plot_yield(args.yield_run, args.out),
+            "yield": lambda: plot_yield(args.yield_run, args.out, args.yield_label or f"make yield run {args.yield_run}"),
         }
         rows = lambda: read_values(os.path.join(args.spec, "values.csv"))
         chosen = args.only.split(",") if args.only else list(plots)

@@ -90,6 +90,27 @@ The channel's real-number model (`model/kowsef.sv`, run in Icarus) takes its par
 
 ![SNDR against input amplitude at 1 kHz](plots/sweep.png)
 
+## Yield against input amplitude
+
+Copy mismatch in the conveyors' class-AB stages sets how many parts meet -50 dB of THD. The channel's model with mismatch draws each part's copy gains, the driver follower's step and the V-I conveyor's two error steps from block runs on the 30 fixed seeds, with both conveyors extracted, and adds the transistors' nominal harmonics at the same amplitude harmonic by harmonic. The interval resamples the 30 block samples, so it holds their uncertainty as well as that of the model's draws (model note in `doc/notes`).
+
+| Figure | Conditions | Value | 95 % interval | Source |
+|---|---|---|---|---|
+| Share of parts at or below -50 dB THD | 1 kHz, 1 Vpp, tt | 58.6 % | 50.1 to 71.5 % | model, `make yield` on 5a45341 |
+| Largest input with 99 % of parts at or below -50 dB | 1 kHz, tt | 0.153 Vpp | 0.127 to 0.205 Vpp | model, `make yield` on 5a45341 |
+
+![Share of mismatch samples at or below -50 dB THD against input amplitude](plots/yield.png)
+
+## Supply current at power-up
+
+The supply ramps from 0 V to vdd in 10 us with the input at mid-supply and the sampler clocked from 20 us. The peak is the largest current drawn from the supply over the first 0.5 ms. It falls 27 to 34 us after the ramp starts, where the current stays near its peak for about 10 us, and the channel then settles to its resting current.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Supply current peak at power-up (uA) | 52.64 | 48.90 | 50.17 | 57.18 |
+
+The figures come from the extracted channel in `make overdrive` on 5a45341, whose bench prints this peak from its power-up (`idd_start_peak_ua`). No existing bench printed the whole channel's peak, so the figure was added to that bench. The 38.1 to 48.2 uA of the follower's own start-up bench is the follower alone with a stand-in for its bias.
+
 ## Unmet rows
 
 - THD under mismatch. Every one of 30 fixed-seed mismatch samples at tt must meet -50 dB, and the row is out of reach. About half of all parts meet it. The extracted channel gives a worst sample of -40.94 dB, a median of -50.61 dB and 16 of 30 met in the sign-off run on 62a1b8d, and 29 of 60 with the 30 samples of `--seed 1` (extracted, on 13c1848). The model gives 51 % of 1000 samples (model, `make yield` on 10e4788). P-to-N copy mismatch of the conveyors' class-AB stages puts the even part of their currents on Z. The records of the attempts are in the conveyor, follower, supply, trade and model notes in `doc/notes`.

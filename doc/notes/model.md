@@ -84,20 +84,22 @@ The first model had only RX and CX. It gave Q = 0.594 against 0.733 at tt and a 
 
 ## Mismatch
 
-A mismatch sample of the model draws the copy gains of the two Z outputs that carry the signal, the first integrator's ZP into nb and the second integrator's ZN into na, and the driver follower's step. The V-I conveyor's Z pins idle, so its copies carry nothing. Each conveyor's X stage carries its current t in two halves:
+A mismatch sample of the model draws the copy gains of the two Z outputs that carry the signal, the first integrator's ZP into nb and the second integrator's ZN into na, the driver follower's step, and the two steps of the V-I conveyor's X-to-Y error. The V-I conveyor's Z pins idle, so its copies carry nothing. Each conveyor's X stage carries its current t in two halves:
 
     t    = IX + CX dX/dt                 (CX_P for ZP, CX_N for ZN)
     ip   = (t + sqrt(t^2 + 4 IQ^2)) / 2,  in = ip - t,   so ip - in = t and ip in = IQ^2
     IZP  =  ALPHA_P ((1 + dZP,p) ip - (1 + dZP,n) in) - (VZP - vcm) / RZ_P
     IZN  = -ALPHA_N ((1 + dZN,p) ip - (1 + dZN,n) in) - (VZN - vcm) / RZ_N
     VOUT = vcm + OFFSET + GAIN (VIN - vcm) + S (s(VIN) - s(vcm)),   s(v) = 1 / (1 + exp(-(v - VH) / WH))
+    X    = Y + E(Y) - E(vcm),   E(y) = SL s_L(y) + SH s_H(y)          (V-I conveyor only)
 
-With unequal gains on the two halves, the even part of ip + in reaches Z, and that makes the second harmonic. Each sample draws the pair (dZP,p, dZP,n) from a normal law with the covariance of the ZP copies, the pair (dZN,p, dZN,n) from that of the ZN copies, and S from a normal law with the step's sigma. The three are independent.
+With unequal gains on the two halves, the even part of ip + in reaches Z, and that makes the second harmonic. Each sample draws the pair (dZP,p, dZP,n) from a normal law with the covariance of the ZP copies, the pair (dZN,p, dZN,n) from that of the ZN copies, S from a normal law with the step's sigma, and the pair (SL, SH) from the covariance of the V-I conveyor's two steps. The four groups are independent.
 
-The spreads come from block runs at the same corner on the fixed seeds 1 to 30, with the conveyor extracted (`signoff sim benches/model/mismatch.toml copy follower --corner tt --samples 30 -j 3`, run by `make yield`):
+The spreads come from block runs at the same corner on the fixed seeds 1 to 30, with both conveyors extracted (`signoff sim benches/model/mismatch.toml copy follower converter --corner tt --samples 30 -j 2`, run by `make yield`):
 
 - The copy bench (`benches/blocks/ccii_copy.spice`, the same deck as `make spread`) steps Y by 0.45 V either side of vcm and gives each output's copy error on the step up, e_up, and on the step down, e_down. Under the law, a step of the X current from zero to I gives e = dp u(I) + dn (1 - u(I)), with u(I) = (ip(I) - IQ) / I. So each sample's e_up and e_down, at I = +-ix_peak, give its dp and dn, and the covariance is taken over the 30 samples about their mean, which holds the nominal part.
 - The follower deck of the model bench, on the same seeds, gives each sample's output error over its input staircase. The sample's error less the nominal one is fitted as a + S s(v) over vcm +- 0.5 V, and the sigma of S over the 30 samples is the step's spread.
+- The converter deck of the model bench, on the same seeds, gives the V-I conveyor's X-to-Y error over its input staircase, and the section on its steps below describes the fit.
 
 | Spread at tt | PMOS half | NMOS half | Correlation | Even error (PMOS less NMOS) |
 |---|---|---|---|---|
@@ -145,7 +147,7 @@ The share at or below -50 dB is 51 % on the model and 47 % with the floor, again
 ## Yield on 1000 samples
 The runs in the section above and the first run below were made before the V-I conveyor became its own cell. The spreads come from the `ccii` copy bench and the follower, which that change left alone, and the V-I converter's copies carried no signal then either. `make yield` on commit 10e4788, with the V-I converter's own cell and block run, printed 513 of 1000 at or below -50 dB (51.3 %, 95 % Wilson interval 48.2 to 54.4 %), a median of -50.23 dB, an upper quartile of -45.57 dB and a worst sample of -36.14 dB, in 484 s for the 1000 samples (0.48 s each, 3 jobs) against 39 s for one transistor sample.
 
-`make yield` runs the model bench at tt, the block runs on the 30 seeds and one transistor `thd` sample (two samples beside the nominal run, all three at once), and then 1000 model samples drawn with seed 1, three at a time. On commit a9a2904 it printed:
+`make yield` then ran the model bench at tt, the block runs on the 30 seeds and one transistor `thd` sample (two samples beside the nominal run, all three at once), and then 1000 model samples drawn with seed 1, three at a time. On commit a9a2904 it printed:
 
     iq_ua = 0.1751
     zp_p_sigma_pct = 1.1952
@@ -164,6 +166,70 @@ The runs in the section above and the first run below were made before the V-I c
 
 A model sample took 0.52 s of wall time against 44 s for a transistor sample, about 85 times less. The model bench and the block runs that give the parameters and spreads took 3.2 minutes, and the whole target 13 minutes. An earlier run of the same code gave the same figures, with 581 s for the model samples against 60 s for the transistor sample on a busier machine. The 60 transistor samples above took 52 to 58 s each (median of each run) with two at once. Beside the model's 51.2 % (48.1 to 54.3 %), the transistors give 23 of 60 (38 %, Wilson interval 27 to 51 %), and the model with the nominal floor added in power gives 46.6 % (43.5 to 49.7 %). The yield at -50 dB is near one half. The row that holds every one of 30 samples to the limit would pass with a probability of about 0.5 to the power 30, so it can't close on today's spreads.
 
+## V-I conveyor's steps
+
+The V-I conveyor's X current is the filter's input, so a change of its X-to-Y error over the swing reaches the output with gain one, as the driver follower's does. The converter deck of the model bench (`benches/model/converter.spice`) runs on the 30 fixed seeds with the extracted `ccii_vi`, and each sample's error less the nominal one is read on the staircase over vcm +- 0.7 V. The error has two steps, not one. The NMOS pair turns on near 0.39 V and the PMOS pair's tail runs out near 0.87 V, and each changes the weights of the two pairs' offsets in the error. `model/mismatch.py` fits every curve as an offset and two logistic steps whose centres and widths all samples share, found by a grid search that takes each step in turn beside the other. The model's converter carries both steps, and a sample draws their two heights (SL, SH) from their covariance over the 30 samples.
+
+| Fit at tt, conveyors extracted | 1152a4e | 5a45341 |
+|---|---|---|
+| Low step: centre, width (V) | 0.3915, 0.0465 | 0.3916, 0.0463 |
+| High step: centre, width (V) | 0.8755, 0.0514 | 0.8653, 0.0489 |
+| Variance about the offsets held by the two steps | 99.93 % | 99.87 % |
+| Worst rms residual of a sample (mV) | 0.051 | 0.028 |
+| Sigma of SL, of SH (mV) | 2.47, 0.57 | 1.21, 0.35 |
+| Correlation of SL and SH | 0.04 | -0.24 |
+| Sigma of the change from vcm - 0.5 V to vcm + 0.5 V (mV) | 1.28 | 0.58 |
+| Same change, hand-over deck on the schematic (mV) | 1.85 | 0.65 |
+
+The hand-over deck (`benches/blocks/ccii_vi_handover.spice`) prints one figure a sample, the change over the swing, which can't hold two steps, so it is the check and not the source. Its NMOS share passes 10 % at 0.341 V and 90 % at 0.959 V (nominal, 5a45341), which brackets both fitted steps. It reads the tail currents by device, which only the schematic names, so `make yield` runs it with `--schematic`. Its samples are then other draws than the extracted cell's, and only the sigmas compare. On two schematic samples the converter deck and the hand-over deck agree to 0.03 mV. On 5a45341 the two sigmas are 0.58 and 0.65 mV. On 1152a4e they were 1.28 and 1.85 mV, a ratio that 30 samples give by chance about one time in twenty. The refit PMOS pair of 5a45341 (W=40 L=8) halved both steps.
+
+## Nominal harmonics
+
+The model has no nominal distortion of its own, so the transistors' `thd` bench without mismatch gives it, at each amplitude of the sweep (`signoff sim signoff/kowsef.toml thd --corner tt --samples 0 --at amplitude=...`, the deck's peak input as a parameter). Adding it in power, as the comparison above did, treats the nominal and the mismatch harmonics as unrelated. They are harmonics of the same tone, so each harmonic of a sample is added to the nominal one with its phase. Each record's harmonics 2 to 9 are taken relative to its fundamental, harmonic k turned back by k times the fundamental's phase, so that two records of the same tone add even when their delays differ. A sample's THD is then that of (its phasors - the nominal model's + the transistors' nominal ones). A sample whose second harmonic opposes the nominal one gains from it, and one in phase loses more than the power sum says. At 1 Vpp on 5a45341 the share at or below -50 dB is 63.6 % with the model alone, 58.6 % with the phasors and 57.9 % with the power sum.
+
+## Yield with the block samples' spread
+
+The Wilson interval of the earlier yield counted only the model's draws, while every spread comes from 30 block samples. The interval now comes from a bootstrap over those samples. A replicate resamples the 30 seeds with replacement, the same seeds for every bench, takes the covariances of the ZP and ZN halves, the follower's sigma and the V-I conveyor's covariance from the resample, draws YIELD_DRAWS model samples from them and counts the share at or below -50 dB. The 95 % interval is the 2.5 and 97.5 % order statistics of YIELD_REPLICATES replicates.
+
+Running the model for each draw of each replicate would take 2000 times 1000 runs. The model is linear in its draws instead. A step adds to X or to vout in proportion to its height, and a copy gain multiplies a half's current, so each harmonic's phasor is an intercept plus a linear map of the seven draws, with second-order terms of about the copy errors themselves (1 to 2 %). `make yield` runs the model on YIELD_SAMPLES samples at each amplitude, fits that map by least squares and checks it against the same samples. The replicates draw through the map, so their cost is a few seconds. The yield is the share of 100,000 draws through the map at the spreads of all 30 samples.
+
+| Check of the map on 200 model samples | 1152a4e | 5a45341 |
+|---|---|---|
+| HD2 misfit, share of its spread | 1.1 to 1.6 % | 1.5 to 2.3 % |
+| THD against the model, rms | 0.08 to 0.14 dB | 0.10 to 0.14 dB |
+| THD against the model, worst | 0.54 dB | 0.59 dB |
+| Samples on the other side of -50 dB, worst amplitude | 3 of 200 | 3 of 200 |
+
+The bootstrap's replicates lean a little high, because a resample's variance is on average 29/30 of the samples' own. On 1152a4e their median was 46.1 % against 45.4 % for the point, and 46.1 % is also what the spreads scaled by 29/30 give. The interval is left as the percentiles, without a correction for that.
+
+## Yield against input amplitude
+
+`make yield` sweeps the input from 0.05 to 1 Vpp (YIELD_AMPLITUDES) with the same draws at every amplitude, and prints the largest amplitude up to which 99 % of samples meet -50 dB, with the shares joined by straight lines between the amplitudes. Each replicate gives its own amplitude, and their percentiles give its interval.
+
+| Make yield at tt, model with mismatch | 1152a4e | 5a45341 |
+|---|---|---|
+| Yield at 1 Vpp, at or below -50 dB | 45.4 % | 58.6 % |
+| 95 % bootstrap interval | 38.1 to 58.4 % | 50.1 to 71.5 % |
+| Model's own 200 samples at 1 Vpp | 80 (40.0 %, Wilson 33.5 to 46.9 %) | 110 (55.0 %, Wilson 48.1 to 61.7 %) |
+| Same 200 samples without the nominal harmonics | 92 (46.0 %) | 122 (61.0 %) |
+| Largest amplitude with 99 % at or below -50 dB | 0.114 Vpp | 0.153 Vpp |
+| 95 % bootstrap interval | 0.092 to 0.156 Vpp | 0.127 to 0.205 Vpp |
+| Share at 0.25, 0.5 and 0.75 Vpp | 80.7, 58.2, 50.2 % | 90.9, 71.0, 62.9 % |
+| Wall time of `make yield` | 42 min 31 s | 41 min 49 s |
+| Model runs | 2200 in 1633 s (0.74 s each, 3 jobs) | 2200 in 1720 s (0.78 s each, 3 jobs) |
+
+Both runs are `make yield` with its defaults: YIELD_SAMPLES=200, YIELD_SEED=1, YIELD_REPLICATES=2000, YIELD_DRAWS=1000, eleven amplitudes from 0.05 to 1 Vpp, at most two ngspice runs and three model runs at once. Commit 1152a4e has the circuits before the conveyors' bias refit, and 5a45341 is the model branch with main merged at 81b60e8 (bias refit, V-I conveyor's PMOS pair at W=40 L=8). One transistor `thd` run took 37 s against 0.74 to 0.78 s for a model run, and the machine's load was 4 to 16 during both runs. The 1000 draws of one replicate alone would give 54.5 to 60.6 % (Wilson, 5a45341), so the block samples widen the interval about three and a half times.
+
+![Share of mismatch samples at or below -50 dB against input amplitude](../plots/yield.png)
+
+The copy gains set the yield. Through the map at 5a45341, with the copy draws set to zero, 99.9 % of samples meet -50 dB at 1 Vpp. Without the V-I conveyor's steps the yield is 58.9 % against 58.6 %, and without the driver's step 59.3 %. The yield falls slowly with the amplitude. At 0.25 Vpp the second conveyor's X current still peaks near 0.28 uA, a quarter of its 1.12 uA at 1 Vpp and above IQ of 0.18 uA, so its halves still part in class AB.
+
+## Failures met in the yield work
+
+- One logistic step did not fit the V-I conveyor. A single logistic fitted to the first principal component of the 30 error curves landed on the low step at 0.39 V and missed the high one at 0.88 V, which held 8 % of the variance and sits at vcm. The model now carries two steps, and the two hold 99.9 %.
+- The hand-over deck could not run on the extracted cell. Its device probes (`@m.xdut.xmnt...`) do not exist after extraction, and ngspice's errors voided every run, though offset_mv and handover_step_mv were printed. It runs on the schematic as a check, and the steps come from the converter deck, which reads only nets.
+- `signoff sim ... --samples 1` is refused (samples must be 0 or at least 2). The time of one transistor run is now taken from a nominal run alone.
+
 ## Long records
 
 `make spectrum` and `make dynamic-range` first run the `model` and `noise` benches at tt (`signoff sim signoff/kowsef.toml model noise --corner tt --samples 0 --out build/records/runs`), then `model/records.py` runs the model alone at a 250 ns step. The injected noise is a seeded Gaussian sequence (seed 1) shaped to the noise bench's `density.txt`, which ends just above 5 kHz, and above it the density is carried on at second order, as the filter rolls it off, up to 200 kHz. Each record settles for 2 ms and then keeps 10,000 held samples (0.5 s). The figures below come from the model, in the runs of both targets on the tree of commit f933b17, where the V-I conveyor drives na from its X port.
@@ -180,4 +246,4 @@ The first `make dynamic-range` gave -22.35 dB SNDR at every level, because `reco
 
 ## What the model leaves out
 
-Without mismatch the model is linear apart from the tracking and swing limits, so its nominal THD shows only clipping, and the transistor `thd` bench (-56.87 dB at tt on commit e13d1a6) is the figure for nominal distortion. The long records run the nominal model and are unchanged by the mismatch. The mismatch samples carry the copy gains of the two Z outputs in the signal path and the driver's step, and they leave out the X-to-Y errors of the input pairs (at most -55.9 dB of THD in `make split`), the V-I conveyor's own share, a copy gain that changes with the current, and every corner but tt. The model has no flicker or thermal noise of its own. The long records inject the noise bench's output density instead.
+Without mismatch the model is linear apart from the tracking and swing limits, so its nominal THD shows only clipping, and the transistor `thd` bench (-56.87 dB at tt on commit e13d1a6) is the figure for nominal distortion. The long records run the nominal model and are unchanged by the mismatch. The mismatch samples carry the copy gains of the two Z outputs in the signal path, the driver's step and the V-I conveyor's two steps, and `make yield` adds the transistors' nominal harmonics to them. They leave out the X-to-Y errors of the biquad conveyors' input pairs (at most -55.9 dB of THD in `make split` on an earlier design), a copy gain that changes with the current, and every corner but tt. The model has no flicker or thermal noise of its own. The long records inject the noise bench's output density instead.
