@@ -89,12 +89,14 @@ temperature: build
 split:
 	$(PYTHON) benches/split.py --jobs 4 --out build/split | tee build/split.md
 
-# The second conveyor's ZN path against the noise, supply, loop and cutoff limits, on the
-# schematic. Each point runs in its own copy of the netlists under build/trade.
+# Points of the channel and bounds without one block's mismatch against the noise, supply, loop and
+# cutoff limits, on the schematic. Each point runs in its own copy of the netlists under build/trade,
+# and POINTS=baseline,vi_ideal runs some of them. The table lists every point with complete runs.
+POINTS ?=
 .PHONY: trade
 trade:
-	@mkdir -p build; $(PYTHON) benches/trade.py --jobs 3 --out build/trade > build/trade.md; code=$$?; \
-	  cat build/trade.md; exit $$code
+	@mkdir -p build; $(PYTHON) benches/trade.py --jobs 3 --out build/trade $(if $(POINTS),--points $(POINTS)) \
+	  > build/trade.md; code=$$?; cat build/trade.md; exit $$code
 
 # Copy errors of one conveyor and the thd bench on the same seeds, schematic beside extracted.
 spread: build

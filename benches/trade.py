@@ -24,7 +24,6 @@ HD2_TARGET_PCT = 0.08  # every one of 30 samples at -50 dB with 90 % confidence
 # A sample whose supply current under signal leaves this range sits on a false DC solution
 SANE_SUPPLY_UA = (1.0, 100.0)
 
-VARIANT = "ccii_trade"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 NOISE_CORNERS = ["tt", "ss_hot"]
 
@@ -82,29 +81,89 @@ HALF_IMPEDANCE = [
 ]
 
 
-class Point:
-    def __init__(self, name, label, devices=None, passives=None, mismatch=True, ideal=()):
-        self.name = name
+class Block:
+    def __init__(self, label, file_name, instance, cell):
         self.label = label
+        self.file_name = file_name
+        self.instance = instance
+        self.cell = cell
+
+
+BLOCKS = {
+    "vi": Block("V-I conveyor", "vi.spice", "XCONV", "ccii_vi"),
+    "first": Block("first conveyor", "biquad.spice", "XCONV1", "ccii"),
+    "second": Block("second conveyor", "biquad.spice", "XCONV2", "ccii"),
+    "driver": Block("driver follower", "kowsef.spice", "XDRIVER", "follower"),
+}
+
+
+class Change:
+    """Device changes of one block, with its mismatch off, or off in the devices listed in ideal."""
+
+    def __init__(self, devices=None, mismatch=True, ideal=()):
         self.devices = devices or {}
-        self.passives = passives or []
         self.mismatch = mismatch
         self.ideal = list(ideal)
 
+    def frees(self):
+        return not self.mismatch or bool(self.ideal)
 
+
+class Point:
+    def __init__(self, name, label, blocks=None, passives=None):
+        self.name = name
+        self.label = label
+        self.blocks = blocks or {}
+        self.passives = passives or []
+        unknown = [key for key in self.blocks if key not in BLOCKS]
+        if unknown:
+            raise TradeError(f"point {name}: unknown blocks {unknown}")
+
+    def bound_of(self):
+        """The block whose mismatch the point leaves out wholly, or None for a design point."""
+        if self.passives or len(self.blocks) != 1:
+            return None
+        key, change = next(iter(self.blocks.items()))
+        return key if not change.mismatch and not change.devices else None
+
+    def frees(self):
+        return any(change.frees() for change in self.blocks.values())
+
+
+def second(devices=None, mismatch=True, ideal=()):
+    return {"second": Change(devices, mismatch, ideal)}
+
+
+def bound(block):
+    return {block: Change(mismatch=False)}
+
+
+# Design points change the second conveyor unless they name other blocks, and bound points leave
+# the mismatch of one block out. A new point is one more entry.
 POINTS = [
-    Point("baseline", "Present second conveyor"),
-    Point("copy4", "X devices and copies area x4 (W, L x2)", scaled(COPIES, 2)),
-    Point("mirror4", "ZN mirrors area x4 (W, L x2)", scaled(MIRRORS, 2)),
-    Point("both4", "Copies and mirrors area x4", scaled(COPIES + MIRRORS, 2)),
-    Point("iq2", "Quiescent current x2 (XMRA2 W=0.91, XMRB2 W=0.446)", dict(QUIESCENT_X2)),
+    Point("baseline", "Present channel, second conveyor written as the variant", second()),
+    Point("copy4", "X devices and copies area x4 (W, L x2)", second(scaled(COPIES, 2))),
+    Point("mirror4", "ZN mirrors area x4 (W, L x2)", second(scaled(MIRRORS, 2))),
+    Point("both4", "Copies and mirrors area x4", second(scaled(COPIES + MIRRORS, 2))),
+    Point("iq2", "Quiescent current x2 (XMRA2 W=0.91, XMRB2 W=0.446)", second(dict(QUIESCENT_X2))),
     Point("both4_iq2", "Copies and mirrors area x4, quiescent x2",
-          merged(scaled(COPIES + MIRRORS, 2), QUIESCENT_X2)),
-    Point("half_z", "R0, R2 x0.5, C1 x2, Rq 0.57 MOhm", passives=HALF_IMPEDANCE),
-    Point("zn_ideal", "ZN path (X devices, ZN copies, mirrors, cascodes) without mismatch", ideal=ZN_PATH),
-    Point("ideal", "Whole conveyor without mismatch", mismatch=False),
+          second(merged(scaled(COPIES + MIRRORS, 2), QUIESCENT_X2))),
+    Point("half_z", "R0, R2 x0.5, C1 x2, Rq 0.57 MOhm", second(), passives=HALF_IMPEDANCE),
+    Point("zn_ideal", "Second conveyor's ZN path (X devices, ZN copies, mirrors, cascodes) without mismatch",
+          second(ideal=ZN_PATH)),
+    Point("vi_ideal", "V-I conveyor without mismatch", bound("vi")),
+    Point("first_ideal", "First conveyor without mismatch", bound("first")),
+    Point("second_ideal", "Second conveyor without mismatch", bound("second")),
+    Point("driver_ideal", "Driver follower without mismatch", bound("driver")),
 ]
 POINT_NAMES = [point.name for point in POINTS]
+
+
+def bound_point(block, points=POINTS):
+    for point in points:
+        if point.bound_of() == block:
+            return point
+    return None
 
 
 # NETLIST VARIANTS
@@ -199,16 +258,17 @@ def ideal_subcircuit(lines, name, ideal):
     return kept, inner
 
 
-def conveyor_variant(text, name, changes, mismatch=True, ideal=()):
-    """The conveyor subcircuit renamed to name, with {device: change} applied.
+def cell_variant(text, cell, name, changes, mismatch=True, ideal=()):
+    """The subcircuit cell renamed to name, with {device: change} applied.
 
     Without mismatch, the kit's mismatch_factor is 0 for every device of the variant, and the
     devices listed in ideal take it from a subcircuit of their own.
     """
-    header = re.compile(r"^\.subckt\s+ccii\b", re.IGNORECASE | re.MULTILINE)
-    ender = re.compile(r"^\.ends\s+ccii\b", re.IGNORECASE | re.MULTILINE)
-    if len(header.findall(text)) != 1 or len(ender.findall(text)) != 1:
-        raise TradeError("the conveyor netlist needs one .subckt ccii and one .ends ccii")
+    header = re.compile(rf"^\.subckt\s+{re.escape(cell)}\b", re.IGNORECASE | re.MULTILINE)
+    ender = re.compile(rf"^\.ends(?:\s+{re.escape(cell)})?[ \t]*$", re.IGNORECASE | re.MULTILINE)
+    if (len(header.findall(text)) != 1 or len(ender.findall(text)) != 1
+            or len(re.findall(r"^\.subckt\s", text, re.IGNORECASE | re.MULTILINE)) != 1):
+        raise TradeError(f"the netlist of {cell} needs one .subckt {cell} and one .ends, and no other subcircuit")
     lines, found = [], {}
     for line in text.splitlines():
         first = line.split()[0] if line.split() else ""
@@ -218,7 +278,7 @@ def conveyor_variant(text, name, changes, mismatch=True, ideal=()):
         lines.append(line)
     missing = [device for device in changes if found.get(device) != 1]
     if missing:
-        raise TradeError(f"devices not found once in the conveyor: {missing}")
+        raise TradeError(f"devices not found once in {cell}: {missing}")
     inner = []
     if ideal:
         lines, inner = ideal_subcircuit(lines, f"{name}_ideal", ideal)
@@ -237,13 +297,13 @@ def one_instance(text, file_name, instance):
     return found[0]
 
 
-def use_variant(biquad, instance, name):
-    line = one_instance(biquad, "biquad.spice", instance)
+def use_variant(text, file_name, instance, cell, name):
+    line = one_instance(text, file_name, instance)
     code, dollar, comment = line.partition("$")
     tokens = code.split()
-    if tokens.count("ccii") != 1 or tokens[-1] != "ccii":
-        raise TradeError(f"{instance} does not end on the ccii subcircuit: {line!r}")
-    return biquad.replace(line, " ".join(tokens[:-1] + [name]) + (f"  ${comment}" if dollar else ""), 1)
+    if tokens.count(cell) != 1 or tokens[-1] != cell:
+        raise TradeError(f"{instance} does not end on the {cell} subcircuit: {line!r}")
+    return text.replace(line, " ".join(tokens[:-1] + [name]) + (f"  ${comment}" if dollar else ""), 1)
 
 
 def edit_passive(text, file_name, instance, edit):
@@ -265,30 +325,62 @@ def edit_passive(text, file_name, instance, edit):
     raise TradeError(f"unknown passive edit {edit[0]!r}")
 
 
+def variant_name(block):
+    return f"trade_{block}"
+
+
 def write_point(tree, point, root=ROOT):
-    """Copy circuits, benches and signoff under tree, with the point's second conveyor."""
+    """Copy circuits, benches and signoff under tree, with the point's blocks as variants."""
     if os.path.isdir(tree):
         shutil.rmtree(tree)
     os.makedirs(tree)
     for part in ("circuits", "benches", "signoff"):
         shutil.copytree(os.path.join(root, part), os.path.join(tree, part))
 
-    texts = {}
-    for name in ("ccii.spice", "biquad.spice", "vi.spice"):
-        with open(os.path.join(tree, "circuits", name)) as handle:
-            texts[name] = handle.read()
-    variant = conveyor_variant(texts["ccii.spice"], VARIANT, point.devices, point.mismatch, point.ideal)
-    texts["biquad.spice"] = use_variant(texts["biquad.spice"], "XCONV2", VARIANT)
+    texts, originals = {}, {}
+
+    def text_of(file_name):
+        if file_name not in texts:
+            with open(os.path.join(tree, "circuits", file_name)) as handle:
+                texts[file_name] = originals[file_name] = handle.read()
+        return texts[file_name]
+
+    variants = {}
+    for key, change in point.blocks.items():
+        block, name = BLOCKS[key], variant_name(key)
+        variants.setdefault(block.file_name, []).append(
+            (block, cell_variant(text_of(f"{block.cell}.spice"), block.cell, name, change.devices, change.mismatch,
+                                 change.ideal)))
+        texts[block.file_name] = use_variant(text_of(block.file_name), block.file_name, block.instance,
+                                             block.cell, name)
     for file_name, instance, edit in point.passives:
         if file_name not in ("biquad.spice", "vi.spice"):
             raise TradeError(f"passive edits are for biquad.spice and vi.spice, not {file_name}")
-        texts[file_name] = edit_passive(texts[file_name], file_name, instance, edit)
-    texts["biquad.spice"] += (f"\n* SECOND CONVEYOR OF TRADE POINT {point.name.upper()}\n"
-                              "* Generated by benches/trade.py from circuits/ccii.spice.\n" + variant)
+        texts[file_name] = edit_passive(text_of(file_name), file_name, instance, edit)
+    for file_name, written in variants.items():
+        for block, variant in written:
+            texts[file_name] += (f"\n* {block.label.upper()} OF TRADE POINT {point.name.upper()}\n"
+                                 f"* Generated by benches/trade.py from circuits/{block.cell}.spice.\n" + variant)
 
-    for name in ("biquad.spice", "vi.spice"):
-        with open(os.path.join(tree, "circuits", name), "w") as handle:
-            handle.write(texts[name])
+    for file_name, text in texts.items():
+        if text == originals[file_name]:
+            continue
+        with open(os.path.join(tree, "circuits", file_name), "w") as handle:
+            handle.write(text)
+
+
+def tree_of(root=ROOT):
+    """The commit that a run starts from, marked when circuits, benches or signoff differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "signoff"],
+                                 cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise TradeError(f"the commit of {root} can't be read: {error}")
+    if not commit:
+        raise TradeError(f"the commit of {root} can't be read")
+    return commit + (" with changes" if changes else "")
 
 
 # STATISTICS
@@ -305,16 +397,19 @@ def hd2_rms_pct(hd2_db):
     return math.sqrt(sum(amplitude ** 2 for amplitude in amplitudes) / len(amplitudes))
 
 
+def on_false_solution(idd_signal_ua):
+    return not SANE_SUPPLY_UA[0] <= idd_signal_ua <= SANE_SUPPLY_UA[1]
+
+
 def mismatch_summary(samples, limit=THD_LIMIT_DB):
     """Figures of the thd_mismatch row from {sample: (thd_db, hd2_db, idd_signal_ua)}.
 
-    A sample on a false DC solution has no distortion figure, so it counts as missed and stays
-    out of the statistics, and its number is returned in "invalid".
+    A sample on a false DC solution has no distortion figure of the circuit, so it is named in
+    "invalid" and left out of every count and statistic.
     """
     if not samples:
         raise TradeError("no samples")
-    invalid = sorted(index for index, value in samples.items()
-                     if not SANE_SUPPLY_UA[0] <= value[2] <= SANE_SUPPLY_UA[1])
+    invalid = sorted(index for index, value in samples.items() if on_false_solution(value[2]))
     thd = {index: value[0] for index, value in samples.items() if index not in invalid}
     if not thd:
         raise TradeError("no sample has a valid operating point")
@@ -325,7 +420,7 @@ def mismatch_summary(samples, limit=THD_LIMIT_DB):
         "worst_sample": worst,
         "thd_median_db": statistics.median(thd.values()),
         "met": sum(value <= limit for value in thd.values()),
-        "samples": len(samples),
+        "samples": len(thd),
         "invalid": invalid,
     }
 
@@ -383,7 +478,10 @@ def read_corners(corners_spec, noise_spec):
         ac = os.path.join(corners_spec, "ac", corner, "post.log")
         result["f3db_khz"][corner] = one_figure(ac, "f3db_khz")
         result["q"][corner] = one_figure(ac, "q")
-        result["thd_db"][corner] = one_figure(os.path.join(corners_spec, "thd", corner, "post.log"), "thd_db")
+        thd = os.path.join(corners_spec, "thd", corner)
+        if on_false_solution(one_figure(os.path.join(thd, "run.log"), "idd_signal_ua")):
+            raise TradeError(f"the nominal thd run at {corner} sits on a false DC solution")
+        result["thd_db"][corner] = one_figure(os.path.join(thd, "post.log"), "thd_db")
     thd = os.path.join(corners_spec, "thd", "tt")
     result["hd2_db"] = one_figure(os.path.join(thd, "post.log"), "hd2_db")
     result["idd_signal_ua"] = one_figure(os.path.join(thd, "run.log"), "idd_signal_ua")
@@ -395,8 +493,16 @@ def read_corners(corners_spec, noise_spec):
 
 
 def read_point(folder, samples):
+    tree = os.path.join(folder, "tree.txt")
+    if not os.path.isfile(tree):
+        raise TradeError(f"missing {tree}")
+    with open(tree) as handle:
+        commit = handle.read().strip()
+    if not commit:
+        raise TradeError(f"{tree} is empty")
     figures = mismatch_summary(read_samples(os.path.join(folder, "mismatch", "spec"), samples))
     figures.update(read_corners(os.path.join(folder, "corners", "spec"), os.path.join(folder, "noise", "spec")))
+    figures["tree"] = commit
     return figures
 
 
@@ -415,13 +521,23 @@ def commands(folder, samples, jobs, signoff):
     ]
 
 
-def run_point(point, out, samples, jobs, signoff, reuse=False):
+def run_point(point, out, samples, jobs, signoff, present, reuse=False):
+    """Run a point's three simulations and read them. present is the tree that they run on."""
     folder = os.path.abspath(os.path.join(out, point.name))
     if reuse:
         try:
-            return read_point(folder, samples)
+            figures = read_point(folder, samples)
+            if figures["tree"] == present:
+                return figures
         except TradeError:
             pass
+    os.makedirs(folder, exist_ok=True)
+    for name in ("tree.txt", "tree", "mismatch", "noise", "corners"):
+        path = os.path.join(folder, name)
+        if os.path.isdir(path):
+            shutil.rmtree(path)
+        elif os.path.exists(path):
+            os.remove(path)
     tree = os.path.join(folder, "tree")
     write_point(tree, point)
     for name, command in commands(folder, samples, jobs, signoff):
@@ -431,24 +547,25 @@ def run_point(point, out, samples, jobs, signoff, reuse=False):
             log.flush()
             subprocess.run(command, cwd=tree, stdout=log, stderr=subprocess.STDOUT)
         print(f"trade: {point.name} {name} took {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    with open(os.path.join(folder, "tree.txt"), "w") as handle:
+        handle.write(present + "\n")
     return read_point(folder, samples)
 
 
 # TABLE
 
-COLUMNS = ["Point", "Change", "HD2 rms (%)", "Against baseline (dB)", "Second conveyor's share (%)",
-           "Nominal HD2, tt (dB)", "THD worst (dB)",
-           "THD median (dB)", "Met of 30", "Noise tt / ss_hot (uV)", "Supply at full swing, tt (uA)",
-           "Lowest conveyor margin (deg)", "Cutoff ss_hot / ff_cold (kHz)", "Span", "Q", "Nominal THD, worst (dB)",
-           "Limits missed"]
-LIMITS = ["Limit", "", f"{HD2_TARGET_PCT} for 30 of 30", "", "", "", f"{THD_LIMIT_DB:g}", "", "30",
+COLUMNS = ["Point", "Change", "Tree", "HD2 rms (%)", "Against baseline (dB)", "Block's share (%)",
+           "Nominal HD2, tt (dB)", "THD worst (dB)", "THD median (dB)", "Met", "Noise tt / ss_hot (uV)",
+           "Supply at full swing, tt (uA)", "Lowest conveyor margin (deg)", "Cutoff ss_hot / ff_cold (kHz)", "Span",
+           "Q", "Nominal THD, worst (dB)", "Limits missed"]
+LIMITS = ["Limit", "", "", f"{HD2_TARGET_PCT} for 30 of 30", "", "", "", f"{THD_LIMIT_DB:g}", "", "30 of 30",
           f"{NOISE_LIMIT_UV:g}", f"{SUPPLY_LIMIT_UA:g}", f"{PM_LIMIT_DEG:g}",
           f"{CUTOFF_WINDOW_KHZ[0]} to {CUTOFF_WINDOW_KHZ[1]}", f"{CUTOFF_WINDOW_KHZ[1] / CUTOFF_WINDOW_KHZ[0]:.4f}",
           f"{Q_WINDOW[0]} to {Q_WINDOW[1]}", f"{THD_LIMIT_DB:g}", ""]
 ROTATION = ["rotation", "Attempt 7, X device and copy rotated at 30 kHz, on the design before the X-port change "
             "(recorded, not rerun). Needs a 60 kHz clock locked to the sampling clock, two new cells with "
             "32 switches, and a sequencer with its bench, flow and logic fault",
-            "", "", "", "", "-43.7", "-54.1", "21", "58.1 / 56.2", "14.6 at rest", "68.0", "3.752 / 6.237", "1.6623",
+            "9f6a971 and before", "", "", "", "", "-43.7", "-54.1", "21 of 30", "58.1 / 56.2", "14.6 at rest", "68.0", "3.752 / 6.237", "1.6623",
             "", "-55.5 (ss_cold)", "thd_mismatch"]
 
 
@@ -472,27 +589,50 @@ def missed(figures):
 
 
 def met_cell(figures):
+    cell = f"{figures['met']} of {figures['samples']}"
     invalid = figures["invalid"]
     if not invalid:
-        return str(figures["met"])
-    return f"{figures['met']} (sample {', '.join(map(str, invalid))} on a false DC solution)"
+        return cell
+    return f"{cell} (sample {', '.join(map(str, invalid))} on a false DC solution, left out)"
 
 
-def share_pct(rms, ideal_rms):
-    """The second conveyor's part of the HD2 rms, with the rest taken from the point without its
-    mismatch and the two parts independent."""
-    return math.sqrt(max(rms ** 2 - ideal_rms ** 2, 0.0))
+def share_pct(with_rms, without_rms):
+    """The part of the HD2 rms that a block's mismatch carries, with the rest taken from the run
+    without it and the two parts independent."""
+    return math.sqrt(max(with_rms ** 2 - without_rms ** 2, 0.0))
 
 
-def table_cells(point, figures, baseline_rms=None, ideal_rms=None):
+def same_tree(first, second):
+    return first is not None and second is not None and first["tree"] == second["tree"]
+
+
+def point_share(point, results):
+    """A bound's share of the baseline, or a design point's share of its own block, on one tree."""
+    figures, baseline = results.get(point.name), results.get("baseline")
+    if point.frees():
+        if point.bound_of() is None and len(point.blocks) != 1:
+            return None
+        return share_pct(baseline["hd2_rms_pct"], figures["hd2_rms_pct"]) if same_tree(figures, baseline) else None
+    if len(point.blocks) != 1:
+        return None
+    reference = bound_point(next(iter(point.blocks)))
+    without = results.get(reference.name) if reference else None
+    return share_pct(figures["hd2_rms_pct"], without["hd2_rms_pct"]) if same_tree(figures, without) else None
+
+
+def table_cells(point, results):
+    figures, baseline = results[point.name], results.get("baseline")
     if figures is None:
         return [point.name, point.label, "not run"] + [""] * (len(COLUMNS) - 3)
-    against = "" if baseline_rms is None else f"{20 * math.log10(figures['hd2_rms_pct'] / baseline_rms):+.1f}"
-    share = "" if ideal_rms is None else f"{share_pct(figures['hd2_rms_pct'], ideal_rms):.3f}"
+    against = ""
+    if same_tree(figures, baseline):
+        against = f"{20 * math.log10(figures['hd2_rms_pct'] / baseline['hd2_rms_pct']):+.1f}"
+    share = point_share(point, results)
     worst_corner = max(figures["thd_db"], key=lambda corner: figures["thd_db"][corner])
     margin, margin_corner, loop = figures["pm"]
     return [
-        point.name, point.label, f"{figures['hd2_rms_pct']:.3f}", against, share, f"{figures['hd2_db']:.1f}",
+        point.name, point.label, figures["tree"], f"{figures['hd2_rms_pct']:.3f}", against,
+        "" if share is None else f"{share:.3f}", f"{figures['hd2_db']:.1f}",
         f"{figures['thd_worst_db']:.1f} (sample {figures['worst_sample']})", f"{figures['thd_median_db']:.1f}",
         met_cell(figures), f"{figures['noise_uv']['tt']:.1f} / {figures['noise_uv']['ss_hot']:.1f}",
         f"{figures['idd_signal_ua']:.2f}", f"{margin:.1f} ({loop}, {margin_corner})",
@@ -502,52 +642,87 @@ def table_cells(point, figures, baseline_rms=None, ideal_rms=None):
     ]
 
 
+def shares_line(results):
+    """Each block's share of the baseline's HD2 rms and the rest, from the bounds on the baseline's tree."""
+    baseline = results.get("baseline")
+    if baseline is None:
+        return None
+    parts, squares = [], 0.0
+    for key, block in BLOCKS.items():
+        point = bound_point(key)
+        figures = results.get(point.name) if point else None
+        if not same_tree(figures, baseline):
+            return None
+        share = share_pct(baseline["hd2_rms_pct"], figures["hd2_rms_pct"])
+        squares += share ** 2
+        parts.append(f"{block.label} {share:.3f} %")
+    rest = math.sqrt(max(baseline["hd2_rms_pct"] ** 2 - squares, 0.0))
+    return (f"Shares of the baseline's HD2 rms of {baseline['hd2_rms_pct']:.3f} % on {baseline['tree']}: "
+            f"{', '.join(parts)}, and {rest:.3f} % left for the other blocks and the cross terms.")
+
+
 def table(points, results):
-    baseline, ideal = results.get("baseline"), results.get("ideal")
-    baseline_rms = baseline["hd2_rms_pct"] if baseline else None
-    ideal_rms = ideal["hd2_rms_pct"] if ideal else None
     rows = [COLUMNS, ["---"] * len(COLUMNS), LIMITS]
-    rows += [table_cells(point, results[point.name], baseline_rms, ideal_rms) for point in points]
+    rows += [table_cells(point, results) for point in points]
     rows.append(ROTATION)
-    return "\n".join("| " + " | ".join(row) + " |" for row in rows)
+    text = "\n".join("| " + " | ".join(row) + " |" for row in rows)
+    line = shares_line(results)
+    return text + ("\n\n" + line if line else "")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="The trade on the second conveyor's ZN path for thd_mismatch")
-    parser.add_argument("--points", default=",".join(POINT_NAMES))
+    parser = argparse.ArgumentParser(description="Points of the channel against thd_mismatch, noise, supply, margin "
+                                                 "and cutoff, with bounds that leave one block's mismatch out")
+    parser.add_argument("--points", default=",".join(POINT_NAMES), help="points to run, with commas between them")
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "trade"))
     parser.add_argument("--signoff", default="signoff")
-    parser.add_argument("--reuse", action="store_true", help="read points whose runs are all there")
+    parser.add_argument("--reuse", action="store_true", help="read points whose runs are all there on this tree")
     parser.add_argument("--write-only", action="store_true", help="write the trees and run nothing")
+    parser.add_argument("--table-only", action="store_true", help="run nothing and print the points found")
     arguments = parser.parse_args(argv)
 
-    names = arguments.points.split(",")
+    names = [name for name in arguments.points.split(",") if name]
     unknown = [name for name in names if name not in POINT_NAMES]
-    if unknown:
-        raise TradeError(f"unknown points {unknown}")
+    if unknown or not names:
+        raise TradeError(f"unknown points {unknown}" if unknown else "no points")
     if not 1 <= arguments.jobs <= 3:
         raise TradeError("between 1 and 3 ngspice jobs at once")
-    points = [point for point in POINTS if point.name in names]
+    chosen = [point for point in POINTS if point.name in names]
     if arguments.write_only:
-        for point in points:
+        for point in chosen:
             write_point(os.path.join(arguments.out, point.name, "tree"), point)
         return 0
-    if shutil.which(arguments.signoff) is None:
-        raise TradeError(f"{arguments.signoff} is not installed")
 
     results = {}
-    for point in points:
+    if not arguments.table_only:
+        if shutil.which(arguments.signoff) is None:
+            raise TradeError(f"{arguments.signoff} is not installed")
+        present = tree_of()
+        for point in chosen:
+            try:
+                results[point.name] = run_point(point, arguments.out, arguments.samples, arguments.jobs,
+                                                arguments.signoff, present, arguments.reuse)
+            except TradeError as error:
+                print(f"trade: {point.name}: {error}", file=sys.stderr, flush=True)
+                results[point.name] = None
+            print(f"trade: {point.name} done", file=sys.stderr, flush=True)
+
+    # Points that were not chosen join the table from their last complete runs, with their tree.
+    for point in POINTS:
+        if point.name in results:
+            continue
         try:
-            results[point.name] = run_point(point, arguments.out, arguments.samples, arguments.jobs,
-                                            arguments.signoff, arguments.reuse)
+            results[point.name] = read_point(os.path.join(arguments.out, point.name), arguments.samples)
         except TradeError as error:
-            print(f"trade: {point.name}: {error}", file=sys.stderr, flush=True)
-            results[point.name] = None
-        print(f"trade: {point.name} done", file=sys.stderr, flush=True)
-    print(table(points, results))
-    return 1 if any(value is None for value in results.values()) else 0
+            if arguments.table_only and point in chosen and os.path.isdir(os.path.join(arguments.out, point.name)):
+                print(f"trade: {point.name}: {error}", file=sys.stderr, flush=True)
+    listed = [point for point in POINTS if point.name in results]
+    if not listed:
+        raise TradeError(f"no point has complete runs under {arguments.out}")
+    print(table(listed, results))
+    return 1 if any(results[point.name] is None for point in chosen if point.name in results) else 0
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import pytest
@@ -57,7 +58,7 @@ def test_garbled_device_or_change_fails(line, change):
 
 def test_variant_changes_only_the_named_devices():
     text = read(os.path.join(ROOT, "circuits", "ccii.spice"))
-    variant = trade.conveyor_variant(text, "ccii_trade", {"XMZNP": ("scale", 2), "XMRB2": ("width", 0.446)})
+    variant = trade.cell_variant(text, "ccii", "ccii_trade", {"XMZNP": ("scale", 2), "XMRB2": ("width", 0.446)})
     before, after = text.splitlines(), variant.splitlines()
     assert len(before) == len(after)
     changed = [(old, new) for old, new in zip(before, after) if old != new]
@@ -71,21 +72,21 @@ def test_variant_changes_only_the_named_devices():
 def test_every_device_of_the_groups_is_in_the_conveyor():
     text = read(os.path.join(ROOT, "circuits", "ccii.spice"))
     changes = trade.merged(trade.scaled(trade.COPIES + trade.MIRRORS, 2), trade.QUIESCENT_X2)
-    variant = trade.conveyor_variant(text, "ccii_trade", changes)
+    variant = trade.cell_variant(text, "ccii", "ccii_trade", changes)
     assert variant.count("$ trade:") == len(changes)
 
 
 def test_variant_without_mismatch_sets_the_factor_inside_itself_only():
     text = read(os.path.join(ROOT, "circuits", "ccii.spice"))
-    lines = trade.conveyor_variant(text, "ccii_trade", {}, mismatch=False).splitlines()
+    lines = trade.cell_variant(text, "ccii", "ccii_trade", {}, mismatch=False).splitlines()
     assert lines[1] == ".param mismatch_factor=0"
     assert sum("mismatch_factor" in line for line in lines) == 1
-    assert "mismatch_factor" not in trade.conveyor_variant(text, "ccii_trade", {})
+    assert "mismatch_factor" not in trade.cell_variant(text, "ccii", "ccii_trade", {})
 
 
 def test_ideal_devices_move_to_their_own_subcircuit_without_mismatch():
     text = read(os.path.join(ROOT, "circuits", "ccii.spice"))
-    variant = trade.conveyor_variant(text, "ccii_trade", {"XMMNI": ("scale", 2)}, ideal=["XMMNI", "XMMNO"])
+    variant = trade.cell_variant(text, "ccii", "ccii_trade", {"XMMNI": ("scale", 2)}, ideal=["XMMNI", "XMMNO"])
     outer, _, inner = variant.partition(".ends ccii_trade\n")
     assert "XIDEAL mnid mni vss mnod ccii_trade_ideal" in outer
     assert "\nXMMNI " not in outer and "\nXMMNO " not in outer and "\nXMZNP " in outer
@@ -98,17 +99,35 @@ def test_ideal_devices_move_to_their_own_subcircuit_without_mismatch():
         ".ends ccii_trade_ideal",
     ]
     with pytest.raises(trade.TradeError):
-        trade.conveyor_variant(text, "ccii_trade", {}, ideal=["XMMNI", "XMNOPE"])
+        trade.cell_variant(text, "ccii", "ccii_trade", {}, ideal=["XMMNI", "XMNOPE"])
 
 
 def test_variant_fails_on_a_missing_device_or_subcircuit():
     text = read(os.path.join(ROOT, "circuits", "ccii.spice"))
     with pytest.raises(trade.TradeError):
-        trade.conveyor_variant(text, "ccii_trade", {"XMNOPE": ("scale", 2)})
+        trade.cell_variant(text, "ccii", "ccii_trade", {"XMNOPE": ("scale", 2)})
     with pytest.raises(trade.TradeError):
-        trade.conveyor_variant(text.replace(".ends ccii", ""), "ccii_trade", {})
+        trade.cell_variant(text.replace(".ends ccii", ""), "ccii", "ccii_trade", {})
     with pytest.raises(trade.TradeError):
         trade.merged({"XMXP": ("scale", 2)}, {"XMXP": ("width", 1)})
+
+
+def test_variant_of_the_follower_with_a_bare_ends():
+    text = read(os.path.join(ROOT, "circuits", "follower.spice"))
+    lines = trade.cell_variant(text, "follower", "trade_driver", {}, mismatch=False).splitlines()
+    assert lines[0] == ".subckt trade_driver vdd vss in out fb bn bp cn cp"
+    assert lines[1] == ".param mismatch_factor=0"
+    assert lines[-1] == ".ends trade_driver"
+    assert len(lines) == len(text.splitlines()) + 1
+
+
+def test_variant_does_not_take_a_cell_of_a_longer_name():
+    text = read(os.path.join(ROOT, "circuits", "ccii_vi.spice"))
+    with pytest.raises(trade.TradeError):
+        trade.cell_variant(text, "ccii", "trade_second", {})
+    assert trade.cell_variant(text, "ccii_vi", "trade_vi", {}).startswith(".subckt trade_vi vdd vss y x xs ")
+    with pytest.raises(trade.TradeError):
+        trade.cell_variant(text + text, "ccii_vi", "trade_vi", {})
 
 
 BIQUAD = """.subckt biquad vdd vss iin vlp vcm bn bp cn cp
@@ -121,13 +140,14 @@ XC1A iin vss sky130_fd_pr__cap_mim_m3_1 W=96.76 L=96.76
 
 
 def test_only_the_second_conveyor_takes_the_variant():
-    lines = trade.use_variant(BIQUAD, "XCONV2", "ccii_trade").splitlines()
+    lines = trade.use_variant(BIQUAD, "biquad.spice", "XCONV2", "ccii", "ccii_trade").splitlines()
     assert lines[1] == "XCONV1 vdd vss iin x1 xs1 vlp vcm bn bp cn cp ccii"
     assert lines[2] == "XCONV2 vdd vss vlp x2 xs2 vcm iin bn bp cn cp ccii_trade"
     with pytest.raises(trade.TradeError):
-        trade.use_variant(BIQUAD, "XCONV3", "ccii_trade")
+        trade.use_variant(BIQUAD, "biquad.spice", "XCONV3", "ccii", "ccii_trade")
     with pytest.raises(trade.TradeError):
-        trade.use_variant(BIQUAD.replace("iin bn bp cn cp ccii\n", "iin bn bp cn cp other\n"), "XCONV2", "ccii_trade")
+        trade.use_variant(BIQUAD.replace("iin bn bp cn cp ccii\n", "iin bn bp cn cp other\n"), "biquad.spice", "XCONV2",
+                          "ccii", "ccii_trade")
 
 
 def test_passive_edits():
@@ -152,10 +172,50 @@ def test_point_tree_leaves_the_project_circuits_alone(tmp_path):
     for name, text in originals.items():
         assert read(os.path.join(ROOT, "circuits", name)) == text
     biquad = read(str(tmp_path / "tree" / "circuits" / "biquad.spice"))
-    assert "\n.subckt ccii_trade " in biquad and "Generated by benches/trade.py" in biquad
+    assert "\n.subckt trade_second " in biquad and "Generated by benches/trade.py" in biquad
     assert biquad.count(" iin vss sky130_fd_pr__cap_mim_m3_1 ") == 8
     assert " L=30.26 " in read(str(tmp_path / "tree" / "circuits" / "vi.spice"))
     assert read(str(tmp_path / "tree" / "circuits" / "ccii.spice")) == originals["ccii.spice"]
+
+
+@pytest.mark.parametrize("name, file_name, instance, cell", [
+    ("vi_ideal", "vi.spice", "XCONV", "ccii_vi"),
+    ("first_ideal", "biquad.spice", "XCONV1", "ccii"),
+    ("second_ideal", "biquad.spice", "XCONV2", "ccii"),
+    ("driver_ideal", "kowsef.spice", "XDRIVER", "follower"),
+])
+def test_each_bound_frees_its_own_block_alone(tmp_path, name, file_name, instance, cell):
+    point = next(point for point in trade.POINTS if point.name == name)
+    trade.write_point(str(tmp_path / "tree"), point, root=ROOT)
+    changed = []
+    for netlist in sorted(os.listdir(os.path.join(ROOT, "circuits"))):
+        if read(os.path.join(ROOT, "circuits", netlist)) != read(str(tmp_path / "tree" / "circuits" / netlist)):
+            changed.append(netlist)
+    assert changed == [file_name]
+    text = read(str(tmp_path / "tree" / "circuits" / file_name))
+    variant = trade.variant_name(point.bound_of())
+    instances = [line for line in text.splitlines() if line.startswith("X") and line.split()[-1] == variant]
+    assert [line.split()[0] for line in instances] == [instance]
+    assert text.count(".param mismatch_factor=0") == 1
+    assert text.index(f".subckt {variant} ") < text.index(".param mismatch_factor=0") < text.index(f".ends {variant}")
+    assert f"from circuits/{cell}.spice" in text
+
+
+def test_bounds_and_design_points():
+    points = {point.name: point for point in trade.POINTS}
+    assert [points[name].bound_of() for name in ("vi_ideal", "first_ideal", "second_ideal", "driver_ideal")] == \
+        ["vi", "first", "second", "driver"]
+    assert [points[name].bound_of() for name in ("baseline", "both4_iq2", "zn_ideal", "half_z")] == [None] * 4
+    assert trade.bound_point("first") is points["first_ideal"]
+    assert len(set(trade.POINT_NAMES)) == len(trade.POINT_NAMES)
+    with pytest.raises(trade.TradeError):
+        trade.Point("nope", "A block that isn't there", {"third": trade.Change()})
+
+
+def test_tree_is_read_from_git(tmp_path):
+    assert re.match(r"^[0-9a-f]{7}( with changes)?$", trade.tree_of(ROOT))
+    with pytest.raises(trade.TradeError):
+        trade.tree_of(str(tmp_path / "nowhere"))
 
 
 # HD2 STATISTIC
@@ -191,12 +251,20 @@ def test_a_false_dc_solution_counts_as_missed_and_stays_out_of_the_statistics():
     summary = trade.mismatch_summary(samples)
     assert summary["invalid"] == [2]
     assert summary["met"] == 2
+    assert summary["samples"] == 2
     assert summary["worst_sample"] == 3
     assert summary["hd2_rms_pct"] == pytest.approx(trade.hd2_rms_pct([-60.0, -54.0]))
-    assert "sample 2 on a false DC solution" in trade.met_cell(summary)
+    assert trade.met_cell(summary) == "2 of 2 (sample 2 on a false DC solution, left out)"
+    assert "thd_mismatch" not in trade.missed(figures(met=2, samples=2))
 
 
-def test_share_of_the_second_conveyor():
+@pytest.mark.parametrize("supply, invalid", [(0.5, True), (1.5, False), (99.0, False), (150.0, True),
+                                             (-19.3, True)])
+def test_false_solution_by_the_supply_current(supply, invalid):
+    assert trade.on_false_solution(supply) == invalid
+
+
+def test_share_of_a_block():
     assert trade.share_pct(0.5, 0.3) == pytest.approx(0.4)
     assert trade.share_pct(0.3, 0.5) == 0.0
 
@@ -287,12 +355,53 @@ def test_each_limit_is_judged(changes, expected):
     assert trade.missed(figures(**changes)) == expected
 
 
+def point_figures(rms, tree="2d45410", **changes):
+    result = figures(hd2_rms_pct=rms, hd2_db=-61.3, thd_worst_db=-41.4, worst_sample=15, thd_median_db=-52.8,
+                     met=21, invalid=[], tree=tree)
+    result.update(changes)
+    return result
+
+
 def test_table_rows_have_every_column():
     point = trade.POINTS[0]
-    summary = figures(hd2_rms_pct=0.282, hd2_db=-61.3, thd_worst_db=-41.4, worst_sample=15, thd_median_db=-52.8,
-                      met=21, invalid=[])
-    text = trade.table([point], {point.name: summary})
-    rows = [line for line in text.splitlines()]
+    text = trade.table([point], {point.name: point_figures(0.282)})
+    rows = text.splitlines()
     assert {row.count(" | ") for row in rows} == {len(trade.COLUMNS) - 1}
-    assert "| 0.282 | +0.0 |" in rows[3]
-    assert trade.table([point], {point.name: None}).splitlines()[3].startswith("| baseline | Present second conveyor | not run |")
+    assert "| 2d45410 | 0.282 | +0.0 |  |" in rows[3]
+    assert "| 21 of 30 |" in rows[3]
+    assert trade.table([point], {point.name: None}).splitlines()[3].startswith(
+        "| baseline | Present channel, second conveyor written as the variant | not run |")
+
+
+def test_shares_of_bounds_and_design_points():
+    results = {"baseline": point_figures(0.5), "vi_ideal": point_figures(0.48), "first_ideal": point_figures(0.4),
+               "second_ideal": point_figures(0.48), "driver_ideal": point_figures(0.5),
+               "both4_iq2": point_figures(0.5, tree="1234567")}
+    points = {point.name: point for point in trade.POINTS}
+    assert trade.point_share(points["vi_ideal"], results) == pytest.approx(0.14)
+    assert trade.point_share(points["first_ideal"], results) == pytest.approx(0.3)
+    assert trade.point_share(points["driver_ideal"], results) == 0.0
+    assert trade.point_share(points["baseline"], results) == pytest.approx(0.14)
+    assert trade.point_share(points["both4_iq2"], results) is None
+    line = trade.shares_line(results)
+    assert "V-I conveyor 0.140 %, first conveyor 0.300 %, second conveyor 0.140 %, driver follower 0.000 %" in line
+    assert "and 0.348 % left" in line
+    results["first_ideal"] = point_figures(0.1)
+    assert "and 0.000 % left" in trade.shares_line(results)
+    results["first_ideal"] = point_figures(0.4, tree="1234567")
+    assert trade.shares_line(results) is None
+    assert trade.point_share(points["first_ideal"], results) is None
+
+
+def test_a_point_folder_without_its_tree_fails(tmp_path):
+    with pytest.raises(trade.TradeError):
+        trade.read_point(str(tmp_path), 2)
+
+
+def test_unknown_point_or_no_runs_fails(tmp_path):
+    with pytest.raises(trade.TradeError):
+        trade.main(["--points", "baseline,nope", "--out", str(tmp_path)])
+    with pytest.raises(trade.TradeError):
+        trade.main(["--points", "", "--out", str(tmp_path)])
+    with pytest.raises(trade.TradeError):
+        trade.main(["--table-only", "--out", str(tmp_path)])
