@@ -45,8 +45,8 @@ MIRRORS = ["XMMNI", "XMMNO", "XMMPI", "XMMPO"]
 ZN_PATH = ["XMXP", "XMXPC", "XMXN", "XMXNC", "XMZNP", "XMZNPC", "XMZNN", "XMZNNC", "XMMNI", "XMMNIC", "XMMNO",
            "XMMNOC", "XMMPI", "XMMPIC", "XMMPO", "XMMPOC"]
 
-# 0.350 uA of X quiescent current at tt, against 0.175 uA at W = 2.0 and 0.98
-QUIESCENT_X2 = {"XMRA2": ("width", 0.91), "XMRB2": ("width", 0.446)}
+# 0.354 uA of X quiescent current at tt, against 0.176 uA at W = 55 and 0.98
+QUIESCENT_X2 = {"XMRA2": ("width", 16), "XMRB2": ("width", 0.446)}
 
 
 def scaled(names, factor):
@@ -145,7 +145,7 @@ POINTS = [
     Point("copy4", "X devices and copies area x4 (W, L x2)", second(scaled(COPIES, 2))),
     Point("mirror4", "ZN mirrors area x4 (W, L x2)", second(scaled(MIRRORS, 2))),
     Point("both4", "Copies and mirrors area x4", second(scaled(COPIES + MIRRORS, 2))),
-    Point("iq2", "Quiescent current x2 (XMRA2 W=0.91, XMRB2 W=0.446)", second(dict(QUIESCENT_X2))),
+    Point("iq2", "Quiescent current x2 (XMRA2 W=16, XMRB2 W=0.446)", second(dict(QUIESCENT_X2))),
     Point("both4_iq2", "Copies and mirrors area x4, quiescent x2",
           second(merged(scaled(COPIES + MIRRORS, 2), QUIESCENT_X2))),
     Point("half_z", "R0, R2 x0.5, C1 x2, Rq 0.57 MOhm", second(), passives=HALF_IMPEDANCE),
@@ -565,7 +565,7 @@ LIMITS = ["Limit", "", "", f"{HD2_TARGET_PCT} for 30 of 30", "", "", "", f"{THD_
 ROTATION = ["rotation", "Attempt 7, X device and copy rotated at 30 kHz, on the design before the X-port change "
             "(recorded, not rerun). Needs a 60 kHz clock locked to the sampling clock, two new cells with "
             "32 switches, and a sequencer with its bench, flow and logic fault",
-            "9f6a971 and before", "", "", "", "", "-43.7", "-54.1", "21 of 30", "58.1 / 56.2", "14.6 at rest", "68.0", "3.752 / 6.237", "1.6623",
+            "before the X-port change", "", "", "", "", "-43.7", "-54.1", "21 of 30", "58.1 / 56.2", "14.6 at rest", "68.0", "3.752 / 6.237", "1.6623",
             "", "-55.5 (ss_cold)", "thd_mismatch"]
 
 
