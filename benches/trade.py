@@ -373,12 +373,14 @@ def write_point(tree, point, root=ROOT):
 
 
 def tree_of(root=ROOT):
-    """The commit that a run starts from, marked when circuits, benches or signoff differ from it."""
+    """The last commit that changed the netlists, benches or configuration that a point copies,
+    marked when the work tree differs from it. The trade script itself does not count."""
+    paths = ["--", "circuits", "benches", "signoff", ":(exclude)benches/trade.py"]
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "signoff"],
-                                 cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--abbrev=7"] + paths, cwd=root,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain"] + paths, cwd=root, capture_output=True, text=True,
+                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise TradeError(f"the commit of {root} can't be read: {error}")
     if not commit:

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 
 import pytest
@@ -212,10 +213,28 @@ def test_bounds_and_design_points():
         trade.Point("nope", "A block that isn't there", {"third": trade.Change()})
 
 
-def test_tree_is_read_from_git(tmp_path):
+def git(folder, *arguments):
+    command = ["git", "-c", "user.name=trade", "-c", "user.email=trade@localhost", "-C", str(folder)]
+    return subprocess.run(command + list(arguments), capture_output=True, text=True, check=True).stdout.strip()
+
+
+def test_tree_is_the_last_commit_of_the_copied_folders(tmp_path):
     assert re.match(r"^[0-9a-f]{7}( with changes)?$", trade.tree_of(ROOT))
     with pytest.raises(trade.TradeError):
         trade.tree_of(str(tmp_path / "nowhere"))
+
+    git(tmp_path, "init", "-q")
+    write(str(tmp_path / "circuits" / "ccii.spice"), ".subckt ccii\n.ends ccii\n")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "netlist")
+    netlist = git(tmp_path, "rev-parse", "--short=7", "HEAD")
+    write(str(tmp_path / "benches" / "trade.py"), "\n")
+    write(str(tmp_path / "doc" / "notes.md"), "\n")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "script and notes")
+    assert trade.tree_of(str(tmp_path)) == netlist
+    write(str(tmp_path / "circuits" / "ccii.spice"), ".subckt ccii\n.ends\n")
+    assert trade.tree_of(str(tmp_path)) == netlist + " with changes"
 
 
 # HD2 STATISTIC
