@@ -1,12 +1,14 @@
-# Trade on the second conveyor's ZN path
+# Trade on the second conveyor and bounds of each block
 
 After the driver follower's fix, most of what is left of the thd_mismatch row sits on the second biquad conveyor (XCONV2). Its ZN output closes the filter loop through a copy and a mirror in series on each side: XMZNP and XMZNPC into the NMOS mirror XMMNI and XMMNO, and XMZNN and XMZNNC into the PMOS mirror XMMPI and XMMPO. The P-to-N spread of that path, about 2 %, gives HD2 of about 0.18 times the spread at today's quiescent-to-peak ratio of 0.16. Every one of 30 samples at -50 dB with 90 % confidence needs the random HD2 near 0.08 %, about 12 dB below today's.
 
-We mapped the static levers on that conveyor (gate area, quiescent current, impedance level) against the noise, supply, loop and cutoff limits, and bounded them with the same conveyor run without mismatch. No point meets the row. The nearest, four times the area of the copies and mirrors at twice the quiescent current, meets 27 of 30 samples and misses the cutoff span and the nominal THD at ss_cold.
+We mapped the static levers on that conveyor (gate area, quiescent current, impedance level) against the noise, supply, loop and cutoff limits, and bounded them with the same conveyor run without mismatch. No point meets the row. The nearest, four times the area of the copies and mirrors at twice the quiescent current, meets 27 of 30 samples and misses the cutoff span and the nominal THD at ss_cold. Those runs were on commit 9f6a971, with the dual-output V-I conveyor.
+
+We then reran the baseline, that nearest point and a bound for each conveyor and for the driver follower on the V-I conveyor's own cell, before and after the refit of the conveyors' class-AB bias stack. On the refitted bias the second conveyor carries 0.290 % of the baseline's 0.311 % of HD2 rms, and with that conveyor free of mismatch every one of the 30 samples meets -50 dB (worst -50.6 dB). No design point meets every row. The nearest is still both4_iq2, at 26 of 30 and a cutoff span 0.7 % over the window (section Rerun with a bound for each block).
 
 ## Points
 
-The conveyor's cascodes keep their size in every point, and only XCONV2 changes unless a passive is named.
+The conveyor's cascodes keep their size in every point. Design points change XCONV2 alone unless a passive is named, and each bound point takes one block's mismatch out.
 
 | Point | Change |
 |---|---|
@@ -14,29 +16,100 @@ The conveyor's cascodes keep their size in every point, and only XCONV2 changes 
 | copy4 | XMXP, XMXN, the ZP and ZN copies, the translinear replicas XMRA1 and XMRB1 and the clamp detectors XMLP and XMLN at twice W and L (PMOS W=100 L=5, NMOS W=100 L=10) |
 | mirror4 | XMMNI, XMMNO, XMMPI and XMMPO at twice W and L |
 | both4 | copy4 and mirror4 together |
-| iq2 | XMRA2 at W=0.91 (from 2.0) and XMRB2 at W=0.446 (from 0.98), for 0.350 uA of X quiescent current at tt against 0.175 uA |
-| both4_iq2 | both4 and iq2 together (0.345 uA at tt) |
+| iq2 | On the refitted bias, XMRA2 at W=16 (from 55) and XMRB2 at W=0.446 (from 0.98), for 0.354 uA of X quiescent current at tt against 0.176 uA. Before the refit, XMRA2 at W=0.91 (from 2.0) and XMRB2 at W=0.446, for 0.350 uA against 0.175 uA |
+| both4_iq2 | both4 and iq2 together (0.350 uA at tt on the refitted bias, 0.345 uA before it) |
+| copy4_iq2 | copy4 and iq2 together |
+| mirror4_iq2 | mirror4 and iq2 together |
 | half_z | R0 and R2 at L=30.26 um (223 kOhm), Rq at L=77.2 um (about 0.57 MOhm), C1 of eight plates (150 pF), conveyor unchanged |
 | zn_ideal | The ZN path (X devices, ZN copies, mirrors and every cascode of them) in a subcircuit of its own with the kit's mismatch_factor at 0 |
-| ideal | The whole conveyor with mismatch_factor at 0 |
+| second_ideal | The whole second conveyor with mismatch_factor at 0 (called ideal in the runs on 9f6a971) |
+| vi_ideal | The V-I conveyor XCONV of the V-I converter with mismatch_factor at 0 |
+| first_ideal | The first biquad conveyor XCONV1 with mismatch_factor at 0 |
+| driver_ideal | The driver follower XDRIVER with mismatch_factor at 0 |
 
-The two bound points are not designs. They give the most that any change confined to the ZN path, or to the whole conveyor, can deliver on these seeds, rotation included.
+The bound points are not designs. Each gives the most that any change confined to its block (or to the ZN path, for zn_ideal) can deliver on these seeds, rotation included.
 
 ## Runs
 
-`make trade` runs `benches/trade.py`, which writes each point's copy of `circuits/`, `benches/` and `signoff/` under `build/trade/POINT/tree`. It generates the variant subcircuit `ccii_trade` from the conveyor's netlist, appends it to the copy's biquad netlist and points XCONV2 at it, so the project's circuits are never edited. The variant has no layout, so every point, the baseline included, runs the conveyors as schematics (`--schematic`). Each point takes three runs with three ngspice jobs each:
+`make trade` runs `benches/trade.py`, which writes each point's copy of `circuits/`, `benches/` and `signoff/` under `build/trade/POINT/tree`. For each block that a point changes, it generates a variant subcircuit (`trade_second`, `trade_first`, `trade_vi` or `trade_driver`) from the block's cell netlist, appends it to the netlist that places the block and points the instance at it, so the project's circuits are never edited. The runs on 9f6a971 named the second conveyor's variant `ccii_trade`. `make trade POINTS=baseline,vi_ideal` runs a subset, and the table lists every point whose runs are complete, with the tree that it ran on. That tree is the last commit that changed `circuits/`, `benches/` (the trade script aside) or `signoff/`, and shares and differences are only taken between points on the same tree. `python3 benches/trade.py --table-only` types the table out from the run folders. The variant has no layout, so every point, the baseline included, runs the conveyors as schematics (`--schematic`). Each point takes three runs with three ngspice jobs each:
 
 - `signoff sim signoff/kowsef.toml thd --corner tt --samples 30`, the 30 fixed seeds with mismatch on every device as in CI's samples
 - `signoff sim signoff/kowsef.toml noise --corner tt,ss_hot --samples 0`
 - `signoff sim signoff/kowsef.toml thd loop ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0`
 
-The HD2 rms is the rms over the samples of the HD2 amplitude that the thd bench prints, so it contains the nominal HD2 (-61.3 dB, 0.086 %). The second conveyor's share is the square root of the point's mean square less that of the ideal point, with the two parts taken as independent. The lowest conveyor margin is over the three conveyor loops at the three input levels and four corners. The supply current is the thd bench's average over two periods of the 1 Vpp input at tt.
+The HD2 rms is the rms over the samples of the HD2 amplitude that the thd bench prints, so it contains the nominal HD2 (-61.3 dB, 0.086 %). A block's share is the square root of the mean square with its mismatch less that without it, with the two parts taken as independent. For a bound point that is the baseline less the bound, and for a design point it is the point less the bound of the block that it changes. The lowest conveyor margin is over the three conveyor loops at the three input levels and four corners. The supply current is the thd bench's average over two periods of the 1 Vpp input at tt.
 
 The cutoff is judged by its span, the ff_cold over the ss_hot -3 dB point, against the window's 1.667, because C1 and C2 scaled together move both ends alike. On the schematic even the baseline's ff_cold point (6.293 kHz) is above the window, because the capacitors were centred on the extracted conveyor.
 
-Resizing keeps the order of the devices, so the area and current points take the same draws as the baseline and their samples correspond (sample 15 is the worst in five of them). Whether the two bound points leave the other devices' draws in place was not checked. The baseline's 30 values of hd2_db equal, sample by sample, those of `signoff sim signoff/kowsef.toml thd --corner tt --schematic --samples 30` on the plain netlist in the same work tree.
+Resizing keeps the order of the devices, so the area and current points take the same draws as the baseline and their samples correspond (sample 15 is the worst in five of them on 9f6a971). A bound leaves the other devices' draws in place. In a scratch deck of three instances of an NMOS and PMOS pair under the sign-off tool's ngspice settings, seed 13, with the middle instance in a subcircuit whose mismatch_factor is 0, the currents of the first and third instances were those of the plain deck to ten digits. The deck was not kept. The baseline's 30 values of hd2_db equal, sample by sample, those of `signoff sim signoff/kowsef.toml thd --corner tt --schematic --samples 30` on the plain netlist in the same work tree, on 9f6a971 and again on 042cf45 (netlists of 18fe122).
 
-## Results
+## Rerun with a bound for each block
+
+The rerun took the baseline, both4_iq2 and the four bounds (each conveyor and the driver follower free of mismatch) on two trees, both on the schematic with the V-I conveyor's own cell.
+
+- First pass, before the refit of the class-AB bias stack. `make trade POINTS=baseline,second_ideal,vi_ideal,first_ideal,driver_ideal,both4_iq2` on commit 63abf96, whose netlists are those of 2d45410 (XMRAC in the stack, XRB1 and XRB2 of res_xhigh_po with their junction clamps). iq2 there is XMRA2 at W=0.91.
+- Final pass, after `git merge main` brought the refit of 92e4ac1 (merge commit 18fe122). The same command on commit 539bd07, which also resizes iq2 for the new stack, then `make trade POINTS=copy4_iq2,mirror4_iq2` on 0f17ccd. The table was typed out by `python3 benches/trade.py --table-only --out build/trade` on 042cf45. Every point of this pass ran on the netlists of 18fe122 (the Tree column). Its eight points took 33 minutes of runs with three ngspice jobs on a shared machine.
+
+Neither tree has the V-I conveyor's hand-over fix, and neither pass ran the extracted conveyors that CI's thd_mismatch row uses. In the tables, a bound's share is its block's part of the baseline, and a design point's share is the second conveyor's part of that point.
+
+Final pass, refitted bias (18fe122):
+
+| Point | Tree | HD2 rms (%) | Block's share (%) | THD worst (dB) | THD median (dB) | Met | Noise tt / ss_hot (uV) | Supply at full swing, tt (uA) | Lowest conveyor margin (deg) | Cutoff span | Nominal THD, worst (dB) | Limits missed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | | 0.08 for 30 of 30 | | -50 | | 30 of 30 | 60 | 20 | 55 | 1.6667 | -50 | |
+| baseline | 18fe122 | 0.311 | 0.290 | -42.1 (sample 8) | -53.1 | 21 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | thd_mismatch |
+| both4_iq2 | 18fe122 | 0.171 | 0.130 | -47.5 (sample 23) | -53.0 | 26 of 30 | 58.6 / 58.5 | 18.31 | 56.8 (second_mid, ff_cold) | 1.6781 | -52.6 (ss_hot) | thd_mismatch, cutoff span |
+| copy4_iq2 | 18fe122 | 0.204 | 0.171 | -45.5 (sample 19) | -54.7 | 24 of 30 | 63.3 / 62.9 | 18.31 | 56.8 (second_mid, ff_cold) | 1.6718 | -54.0 (ss_hot) | thd_mismatch, noise, cutoff span |
+| mirror4_iq2 | 18fe122 | 0.236 | 0.208 | -45.8 (sample 19) | -53.6 | 23 of 30 | 63.5 / 63.1 | 18.34 | 60.3 (first_mid, ff_cold) | 1.6683 | -53.6 (ss_hot) | thd_mismatch, noise, cutoff span |
+| second_ideal | 18fe122 | 0.112 | 0.290 | -50.6 (sample 6) | -56.6 | 30 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | none |
+| driver_ideal | 18fe122 | 0.295 | 0.098 | -42.4 (sample 19) | -53.7 | 22 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | thd_mismatch |
+| first_ideal | 18fe122 | 0.299 | 0.085 | -42.5 (sample 8) | -53.8 | 22 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | thd_mismatch |
+| vi_ideal | 18fe122 | 0.310 | 0.029 | -41.9 (sample 8) | -53.1 | 22 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | thd_mismatch |
+
+First pass, bias before the refit (63abf96):
+
+| Point | Tree | HD2 rms (%) | Block's share (%) | THD worst (dB) | THD median (dB) | Met | Noise tt / ss_hot (uV) | Supply at full swing, tt (uA) | Lowest conveyor margin (deg) | Cutoff span | Nominal THD, worst (dB) | Limits missed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | | 0.08 for 30 of 30 | | -50 | | 30 of 30 | 60 | 20 | 55 | 1.6667 | -50 | |
+| baseline | 63abf96 | 0.326 | 0.306 | -42.9 (sample 18) | -50.8 | 17 of 30 | 54.7 / 53.1 | 17.58 | 64.3 (first_mid, ss_hot) | 1.6658 | -54.6 (ss_cold) | thd_mismatch |
+| both4_iq2 | 63abf96 | 0.169 | 0.127 | -47.8 (sample 19) | -52.8 | 26 of 30 | 58.0 / 56.8 | 18.14 | 57.8 (second_mid, ss_cold) | 1.6780 | -47.4 (ss_cold) | thd_mismatch, cutoff span, thd |
+| second_ideal | 63abf96 | 0.113 | 0.306 | -51.6 (sample 15) | -56.6 | 30 of 30 | 54.7 / 53.1 | 17.58 | 64.3 (first_mid, ss_hot) | 1.6658 | -54.6 (ss_cold) | none |
+| driver_ideal | 63abf96 | 0.330 | 0.000 | -42.5 (sample 18) | -50.6 | 17 of 30 | 54.7 / 53.1 | 17.58 | 64.3 (first_mid, ss_hot) | 1.6658 | -54.6 (ss_cold) | thd_mismatch |
+| first_ideal | 63abf96 | 0.335 | 0.000 | -42.5 (sample 18) | -49.6 | 14 of 30 | 54.7 / 53.1 | 17.58 | 64.3 (first_mid, ss_hot) | 1.6658 | -54.6 (ss_cold) | thd_mismatch |
+| vi_ideal | 63abf96 | 0.325 | 0.029 | -42.7 (sample 18) | -50.7 | 18 of 30 | 54.7 / 53.1 | 17.58 | 64.3 (first_mid, ss_hot) | 1.6658 | -54.6 (ss_cold) | thd_mismatch |
+
+### What the bounds show
+
+The second conveyor carries almost all of the row. Its share is 0.290 % of the baseline's 0.311 % on the refitted bias, and 0.306 % of 0.326 % before it. The other shares are small and not well resolved. The driver follower gives 0.098 %, the first conveyor 0.085 % and the V-I conveyor 0.029 % on 18fe122, but before the refit the driver's and the first conveyor's bounds came out above the baseline (0.330 and 0.335 %), so their shares read zero. The four squares add up to more than the baseline's square on 18fe122 (0.102 against 0.097), so the cross terms between blocks are negative on these seeds. The V-I conveyor's mismatch, its hand-over step included, carries 0.03 %, so its hand-over fix can change little of the row.
+
+With the second conveyor free of mismatch, every one of the 30 samples meets -50 dB and every other limit of the table is met. The worst sample is at -50.6 dB (sample 6) on the refitted bias and at -51.6 dB (sample 15) before it. On 9f6a971 the same bound left two samples: sample 13 on a false DC solution and sample 25 at -49.5 dB. The V-I conveyor's own cell lies between those runs and this one, and the draws after it differ.
+
+The refit moved the baseline from 17 to 21 of 30 and its HD2 rms from 0.326 to 0.311 %. It also removed the nominal THD miss of both4_iq2 at ss_cold (-47.4 dB before, -52.6 dB at ss_hot, its worst corner, after), because the X quiescent current at ss_cold rose from 0.075 to 0.137 uA (section Calibration). both4_iq2 now misses only the cutoff span (1.6781 against 1.6667) besides the row itself (26 of 30), and it is within 1.4 uV of the noise limit. Copies or mirrors alone at four times their area with twice the current take the noise over the limit (63.3 and 63.5 uV at tt), because the half left at its own area carries flicker noise at twice the current, and both still widen the span.
+
+### What it means for thd_mismatch
+
+No design point meets every row. The bounds do not show the row out of reach, though. A second conveyor without mismatch meets it on these seeds with every other limit met, so a change confined to that conveyor could meet it if it took the conveyor's share from 0.290 % to near zero. The static levers do not get there. both4_iq2 takes it to 0.130 % at the cost of the cutoff span, and the 1.4 uV of noise and 1.7 uA of supply that it leaves do not pay for a further step of area or current. The rotation of attempt 7 is bounded by second_ideal, which now meets the row, so it is held back by its cost, not by the bound.
+
+The row is thin even at the bound. With the second conveyor free of mismatch the worst sample has 0.6 dB to spare, and the rest of the channel alone gives 0.112 % of HD2 rms, above the 0.08 % at which 30 of 30 holds with 90 % confidence. Meeting these 30 seeds is therefore not a yield of that level.
+
+### Sample 13
+
+The run folders of 9f6a971 are not in this work tree, so the deck of the ideal point's sample 13 was written again. `python3 benches/trade.py --points ideal --write-only --out build/sample13` on 2d45410 wrote the tree, and `signoff sim signoff/kowsef.toml thd --corner tt --schematic --samples 13 -j 3` ran it. Sample 13 landed on the right operating point, with 17.56 uA under signal and -55.55 dB of THD (HD2 -58.50 dB). An operating point of the same deck under the sign-off tool's ngspice settings (ngbehavior=hsa) put node sbo of the first conveyor at 93 mV, with 15.12 uA from the supply at rest. Sample 13 of second_ideal on 63abf96 gave the same figures. On the refitted bias (18fe122) it gives 17.67 uA and -59.10 dB, with sbo at 47 mV at rest. Seed 13 does not draw the values of 9f6a971 on either tree, because the V-I converter now holds a cell with fewer devices and the draws changed with it (the baseline met 21 of 30 on 9f6a971 and 17 of 30 on 63abf96). The false solution of that run cannot be recalled by its seed.
+
+### False DC solutions
+
+The refit made XRB1 and XRB2 res_high_po, which has no behavioural branch, and removed the junction clamps XMKR1 and XMKR2. No sample checked sat on a false DC solution, before the refit or after it.
+
+| Runs | Tree | Samples | Supply current (uA) |
+|---|---|---|---|
+| thd, 30 seeds at tt, every point of the first pass | 63abf96 | 180 | 16.50 to 18.91 under signal |
+| thd, 30 seeds at tt, every point of the final pass | 18fe122 | 240 | 16.54 to 19.34 under signal |
+| thd, nominal at the four corners, both passes | both | 56 | 16.51 to 19.00 under signal |
+| offset, 30 seeds at tt, `signoff sim signoff/kowsef.toml offset --corner tt --schematic --samples 30 -j 3` on 042cf45 | 18fe122 | 30 | 14.04 to 16.17 at rest |
+
+R0, R2, Rq and the vref divider are still res_xhigh_po, so the model's behavioural branch stays in the netlist. The thd and offset benches print each sample's supply current, and the trade script names a sample outside 1 to 100 uA under signal and leaves it out of every count.
+
+## Results on 9f6a971
 
 All figures come from the schematic. The simulations are those of `make trade` on commit 9f6a971 (54 minutes with three ngspice jobs on a shared machine). The table below was typed out from the same run folders by `python3 benches/trade.py --reuse --out build/trade` on commit 539bcd1, which adds the check for a false DC solution and the share column, with the circuits, the benches and the variant writer unchanged. Commit 9f6a971 still had the V-I conveyor as the dual-output cell. The cell without Z outputs that followed takes about 1.7 uA off every point's supply at full swing (supply note). The points were not rerun on it, and its draws differ, so the baseline on the CI seeds gives 17 of 30 on the schematic there against 21 here.
 
@@ -56,7 +129,7 @@ All figures come from the schematic. The simulations are those of `make trade` o
 
 The rotation row is attempt 7 of the conveyor notes, recorded on the design before the V-I conveyor drove the filter from its X port, and its supply current is the row at rest of that time. It was not rerun.
 
-## Where the limits cut
+## Where the limits cut on 9f6a971
 
 Gate area cuts on distortion, the loop and the cutoff. Copies and mirrors at four times their area take the second conveyor's share from 0.252 to 0.107 %, but at today's quiescent current the larger gates slow the class-AB handover. The nominal HD3 at tt rises from -71.3 to -52.6 dB, and at ss_cold, where the X quiescent current is only 0.075 uA, to -47.2 dB. The mirrors cause most of it (mirror4 alone gives -50.8 dB of HD3 at ss_cold), and the median of the samples gets worse (-49.4 dB, 7 of 30). The larger X gates take the second conveyor's loop to 54.5 and 54.8 degrees at ss_cold, below the 55 degree limit, and both4 raises Q at ss_cold to 0.817. Every area point widens the cutoff span beyond the window (1.673 to 1.686), so no re-centring of C1 and C2 brings both ends in.
 
@@ -66,7 +139,7 @@ The impedance level gives nothing. With na at half impedance the HD2 rms is 0.28
 
 The bounds show that the second conveyor is not the whole row. With its ZN path free of mismatch the HD2 rms is 0.132 %, and with the whole conveyor free it is 0.128 %, 6.6 and 6.9 dB below the baseline and still about 4 dB above the 0.08 % target. Samples 16 (-49.3 dB) and 25 (-49.5 dB) still miss. The rest of the channel carries 0.128 % on its own (by the split of the conveyor notes, mostly the V-I conveyor's X-to-Y error, the first conveyor and the driver follower), so no change confined to the second conveyor, static or dynamic, meets the row with 90 % confidence. The rotation of attempt 7 is bounded by zn_ideal as well.
 
-## Nearest point
+## Nearest point on 9f6a971
 
 both4_iq2 comes nearest. It takes the second conveyor's share from 0.252 to 0.079 %, 10 dB down, and the HD2 rms of the channel to 0.150 %. It meets 27 of 30 samples (worst -47.8 dB, median -53.5 dB), with 58.0 uV of noise at tt, 19.85 uA at full swing and 57.9 degrees of margin. It misses the cutoff span (1.6787) and the nominal THD at ss_cold (-48.0 dB, with HD3 at -50.9 dB and HD2 at -55.2 dB), and its noise, supply and margin are each within 3 uV, 0.2 uA and 3 degrees of their limits. Even with the cutoff and ss_cold distortion fixed, its HD2 rms would need about another 5 dB from the other blocks.
 
@@ -78,8 +151,8 @@ both4_iq2 comes nearest. It takes the second conveyor's share from 0.252 to 0.07
 
 **Rq at half length raised Q.** With Rq at 90.8 um, Q at tt was 0.769 against 0.737, because the second conveyor's compensation current, copied to ZN, lowers Q by half as much against half of R2. Rq at 77.2 um gives 0.7374 on `signoff sim signoff/kowsef.toml ac --corner tt --schematic` in the point's tree, the baseline's value.
 
-**A false DC solution in one sample.** Sample 13 of the ideal point settled in the initial transient solution, after dynamic gmin stepping, with the first conveyor's node sbo (the source of XMB2 on XRB2) at 288 V. The junction clamp XMKR2 was then forward biased and the supply delivered -0.35 A, and the thd bench read -21.2 dB. Its deck reproduces this under the sign-off tool's ngbehavior=hsa and converges to the right point (19.0 uA) without it. The clamp of the conveyor notes bounds the node but does not keep the solver off this solution, so any change of netlist can land a sample on it. The script now flags a sample whose supply current under signal is outside 1 to 100 uA, counts it as missed and leaves it out of the statistics.
+**A false DC solution in one sample.** Sample 13 of the ideal point on 9f6a971 settled in the initial transient solution, after dynamic gmin stepping, with the first conveyor's node sbo (the source of XMB2 on XRB2) at 288 V. The junction clamp XMKR2 was then forward biased and the supply delivered -0.35 A, and the thd bench read -21.2 dB. Its deck reproduced this under the sign-off tool's ngbehavior=hsa and converged to the right point (19.0 uA) without it. Only the res_xhigh_po body's behavioural branch can deliver that power, so silicon has no such state. The script then counted such a sample as missed. It now names it and leaves it out of every count and statistic, and the offset bench prints each sample's supply current beside the thd bench's. The refit of the class-AB bias made XRB1 and XRB2 res_high_po, and no sample since has shown the solution (section False DC solutions).
 
 ## Calibration
 
-The sizes for the quiescent and impedance points come from scratch decks on the schematic that were not kept, on the same circuits as the runs above. An operating point with probes in the X devices' sources gave 0.175 uA of X quiescent current at tt, 0.075 uA at ss_cold, 0.158 uA at ss_hot and 0.197 uA at ff_cold. XMRA2 at W=1.0 and XMRB2 at W=0.49 gave 0.328 uA at tt, and W=0.91 and 0.446 gave 0.350 uA (0.345 uA with the copies at four times their area). The res_xhigh_po_0p35 body read 446.0 kOhm at L=60.5 um, 222.9 kOhm at 30.25 um, 1.339 MOhm at 181.6 um and 669.5 kOhm at 90.8 um at tt.
+The sizes for the quiescent and impedance points come from scratch decks on the schematic that were not kept, on the same circuits as the runs above. An operating point with probes in the X devices' sources gave 0.175 uA of X quiescent current at tt, 0.075 uA at ss_cold, 0.158 uA at ss_hot and 0.197 uA at ff_cold. XMRA2 at W=1.0 and XMRB2 at W=0.49 gave 0.328 uA at tt, and W=0.91 and 0.446 gave 0.350 uA (0.345 uA with the copies at four times their area). On the refitted bias, an operating point of the nominal thd deck at tt, with probes in the X devices, gave 0.176 uA of X quiescent current at tt and 0.137 uA at ss_cold. XMRA2 at W=27.5 and XMRB2 at W=0.49 gave 0.287 uA, W=20 and 0.446 gave 0.326 uA, and W=16 and 0.446 gave 0.354 uA at tt (0.350 uA with the copies and mirrors at four times their area). XMRB2 at W=0.40, below the kit's minimum width, gave no operating point. Those decks were made from the run deck of 18fe122 and were not kept. The res_xhigh_po_0p35 body read 446.0 kOhm at L=60.5 um, 222.9 kOhm at 30.25 um, 1.339 MOhm at 181.6 um and 669.5 kOhm at 90.8 um at tt.
