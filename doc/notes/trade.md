@@ -4,7 +4,7 @@ After the driver follower's fix, most of what is left of the thd_mismatch row si
 
 We mapped the static levers on that conveyor (gate area, quiescent current, impedance level) against the noise, supply, loop and cutoff limits, and bounded them with the same conveyor run without mismatch. No point meets the row. The nearest, four times the area of the copies and mirrors at twice the quiescent current, meets 27 of 30 samples and misses the cutoff span and the nominal THD at ss_cold. Those runs were on commit 9f6a971, with the dual-output V-I conveyor.
 
-We then reran the baseline, that nearest point and a bound for each conveyor and for the driver follower on the V-I conveyor's own cell, before and after the refit of the conveyors' class-AB bias stack. On the refitted bias the second conveyor carries 0.290 % of the baseline's 0.311 % of HD2 rms, and with that conveyor free of mismatch every one of the 30 samples meets -50 dB (worst -50.6 dB). No design point meets every row. The nearest is still both4_iq2, at 26 of 30 and a cutoff span 0.7 % over the window (section Rerun with a bound for each block).
+We then reran the baseline, that nearest point and a bound for each conveyor and for the driver follower on the V-I conveyor's own cell, before and after the refit of the conveyors' class-AB bias stack and again with the V-I conveyor's hand-over fix. On the final tree the second conveyor carries 0.291 % of the baseline's 0.312 % of HD2 rms, and with that conveyor free of mismatch every one of the 30 samples meets -50 dB (worst -50.6 dB). No design point meets every row. The nearest is still both4_iq2, at 26 of 30 and a cutoff span 0.7 % over the window (section Rerun with a bound for each block).
 
 ## Points
 
@@ -45,26 +45,29 @@ Resizing keeps the order of the devices, so the area and current points take the
 
 ## Rerun with a bound for each block
 
-The rerun took the baseline, both4_iq2 and the four bounds (each conveyor and the driver follower free of mismatch) on two trees, both on the schematic with the V-I conveyor's own cell.
+The rerun took the baseline, both4_iq2 and the four bounds (each conveyor and the driver follower free of mismatch) on three trees, all on the schematic with the V-I conveyor's own cell.
 
 - First pass, before the refit of the class-AB bias stack. `make trade POINTS=baseline,second_ideal,vi_ideal,first_ideal,driver_ideal,both4_iq2` on commit 63abf96, whose netlists are those of 2d45410 (XMRAC in the stack, XRB1 and XRB2 of res_xhigh_po with their junction clamps). iq2 there is XMRA2 at W=0.91.
-- Final pass, after `git merge main` brought the refit of 92e4ac1 (merge commit 18fe122). The same command on commit 539bd07, which also resizes iq2 for the new stack, then `make trade POINTS=copy4_iq2,mirror4_iq2` on 0f17ccd. The table was typed out by `python3 benches/trade.py --table-only --out build/trade` on 042cf45. Every point of this pass ran on the netlists of 18fe122 (the Tree column). Its eight points took 33 minutes of runs with three ngspice jobs on a shared machine.
+- Second pass, after `git merge main` brought the refit of 92e4ac1 (merge commit 18fe122). The same command on commit 539bd07, which also resizes iq2 for the new stack, then `make trade POINTS=copy4_iq2,mirror4_iq2` on 0f17ccd, typed out by `python3 benches/trade.py --table-only --out build/trade` on 042cf45.
+- Final pass, after a second merge brought the V-I conveyor's matched PMOS pair of 3bb3b33 for its hand-over (merge commit 80dde00). `make trade POINTS=baseline,second_ideal,vi_ideal,first_ideal,driver_ideal,both4_iq2,copy4_iq2,mirror4_iq2` on 80dde00, 36 minutes of runs with three ngspice jobs on a shared machine.
 
-Neither tree has the V-I conveyor's hand-over fix, and neither pass ran the extracted conveyors that CI's thd_mismatch row uses. In the tables, a bound's share is its block's part of the baseline, and a design point's share is the second conveyor's part of that point.
+The final tree has the refitted bias, XRB1 and XRB2 of res_high_po and the V-I conveyor's hand-over fix. No pass ran the extracted conveyors that CI's thd_mismatch row uses. In the tables, a bound's share is its block's part of the baseline, and a design point's share is the second conveyor's part of that point.
 
-Final pass, refitted bias (18fe122):
+Final pass (80dde00):
 
 | Point | Tree | HD2 rms (%) | Block's share (%) | THD worst (dB) | THD median (dB) | Met | Noise tt / ss_hot (uV) | Supply at full swing, tt (uA) | Lowest conveyor margin (deg) | Cutoff span | Nominal THD, worst (dB) | Limits missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | 0.08 for 30 of 30 | | -50 | | 30 of 30 | 60 | 20 | 55 | 1.6667 | -50 | |
-| baseline | 18fe122 | 0.311 | 0.290 | -42.1 (sample 8) | -53.1 | 21 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | thd_mismatch |
-| both4_iq2 | 18fe122 | 0.171 | 0.130 | -47.5 (sample 23) | -53.0 | 26 of 30 | 58.6 / 58.5 | 18.31 | 56.8 (second_mid, ff_cold) | 1.6781 | -52.6 (ss_hot) | thd_mismatch, cutoff span |
-| copy4_iq2 | 18fe122 | 0.204 | 0.171 | -45.5 (sample 19) | -54.7 | 24 of 30 | 63.3 / 62.9 | 18.31 | 56.8 (second_mid, ff_cold) | 1.6718 | -54.0 (ss_hot) | thd_mismatch, noise, cutoff span |
-| mirror4_iq2 | 18fe122 | 0.236 | 0.208 | -45.8 (sample 19) | -53.6 | 23 of 30 | 63.5 / 63.1 | 18.34 | 60.3 (first_mid, ff_cold) | 1.6683 | -53.6 (ss_hot) | thd_mismatch, noise, cutoff span |
-| second_ideal | 18fe122 | 0.112 | 0.290 | -50.6 (sample 6) | -56.6 | 30 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | none |
-| driver_ideal | 18fe122 | 0.295 | 0.098 | -42.4 (sample 19) | -53.7 | 22 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | thd_mismatch |
-| first_ideal | 18fe122 | 0.299 | 0.085 | -42.5 (sample 8) | -53.8 | 22 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | thd_mismatch |
-| vi_ideal | 18fe122 | 0.310 | 0.029 | -41.9 (sample 8) | -53.1 | 22 of 30 | 55.3 / 54.8 | 17.72 | 60.2 (first_mid, ff_cold) | 1.6643 | -54.5 (ss_hot) | thd_mismatch |
+| baseline | 80dde00 | 0.312 | 0.291 | -42.0 (sample 8) | -53.2 | 22 of 30 | 55.3 / 54.9 | 17.71 | 60.2 (first_mid, ff_cold) | 1.6645 | -54.6 (ss_hot) | thd_mismatch |
+| both4_iq2 | 80dde00 | 0.172 | 0.131 | -47.4 (sample 23) | -53.1 | 26 of 30 | 58.6 / 58.6 | 18.31 | 56.8 (second_mid, ff_cold) | 1.6782 | -52.6 (ss_hot) | thd_mismatch, cutoff span |
+| copy4_iq2 | 80dde00 | 0.205 | 0.172 | -45.5 (sample 19) | -54.6 | 24 of 30 | 63.3 / 62.9 | 18.31 | 56.8 (second_mid, ff_cold) | 1.6720 | -54.1 (ss_hot) | thd_mismatch, noise, cutoff span |
+| mirror4_iq2 | 80dde00 | 0.237 | 0.209 | -45.7 (sample 19) | -53.8 | 23 of 30 | 63.6 / 63.1 | 18.34 | 60.3 (first_mid, ff_cold) | 1.6684 | -53.6 (ss_hot) | thd_mismatch, noise, cutoff span |
+| second_ideal | 80dde00 | 0.112 | 0.291 | -50.6 (sample 23) | -56.6 | 30 of 30 | 55.3 / 54.9 | 17.71 | 60.2 (first_mid, ff_cold) | 1.6645 | -54.6 (ss_hot) | none |
+| driver_ideal | 80dde00 | 0.296 | 0.100 | -42.4 (sample 19) | -53.9 | 22 of 30 | 55.3 / 54.9 | 17.71 | 60.2 (first_mid, ff_cold) | 1.6645 | -54.6 (ss_hot) | thd_mismatch |
+| first_ideal | 80dde00 | 0.300 | 0.085 | -42.4 (sample 8) | -53.7 | 22 of 30 | 55.3 / 54.9 | 17.71 | 60.2 (first_mid, ff_cold) | 1.6645 | -54.6 (ss_hot) | thd_mismatch |
+| vi_ideal | 80dde00 | 0.310 | 0.039 | -41.9 (sample 8) | -53.1 | 22 of 30 | 55.3 / 54.9 | 17.71 | 60.2 (first_mid, ff_cold) | 1.6645 | -54.6 (ss_hot) | thd_mismatch |
+
+The second pass (18fe122) differs from the final one by at most 0.001 % in the HD2 rms of any point. Its baseline met 21 of 30 (0.311 %), second_ideal 30 of 30 (worst -50.6 dB, sample 6) and both4_iq2 26 of 30 with a span of 1.6781, and the V-I conveyor's share was 0.029 % against 0.039 % with the matched pair.
 
 First pass, bias before the refit (63abf96):
 
@@ -80,21 +83,21 @@ First pass, bias before the refit (63abf96):
 
 ### What the bounds show
 
-The second conveyor carries almost all of the row. Its share is 0.290 % of the baseline's 0.311 % on the refitted bias, and 0.306 % of 0.326 % before it. The other shares are small and not well resolved. The driver follower gives 0.098 %, the first conveyor 0.085 % and the V-I conveyor 0.029 % on 18fe122, but before the refit the driver's and the first conveyor's bounds came out above the baseline (0.330 and 0.335 %), so their shares read zero. The four squares add up to more than the baseline's square on 18fe122 (0.102 against 0.097), so the cross terms between blocks are negative on these seeds. The V-I conveyor's mismatch, its hand-over step included, carries 0.03 %, so its hand-over fix can change little of the row.
+The second conveyor carries almost all of the row. Its share is 0.291 % of the baseline's 0.312 % on the final tree, and 0.306 % of 0.326 % before the refit. The other shares are small and not well resolved. The driver follower gives 0.100 %, the first conveyor 0.085 % and the V-I conveyor 0.039 % on 80dde00, but before the refit the driver's and the first conveyor's bounds came out above the baseline (0.330 and 0.335 %), so their shares read zero. The four squares add up to more than the baseline's square on 80dde00 (0.103 against 0.097), so the cross terms between blocks are negative on these seeds. The V-I conveyor's mismatch, its hand-over step included, carries about 0.04 %, and its hand-over fix moved the baseline by one sample (21 to 22 of 30) and its HD2 rms by 0.001 %.
 
-With the second conveyor free of mismatch, every one of the 30 samples meets -50 dB and every other limit of the table is met. The worst sample is at -50.6 dB (sample 6) on the refitted bias and at -51.6 dB (sample 15) before it. On 9f6a971 the same bound left two samples: sample 13 on a false DC solution and sample 25 at -49.5 dB. The V-I conveyor's own cell lies between those runs and this one, and the draws after it differ.
+With the second conveyor free of mismatch, every one of the 30 samples meets -50 dB and every other limit of the table is met. The worst sample is at -50.6 dB on the final tree (sample 23) and on the second pass (sample 6), and at -51.6 dB (sample 15) before the refit. On 9f6a971 the same bound left two samples: sample 13 on a false DC solution and sample 25 at -49.5 dB. The V-I conveyor's own cell lies between those runs and this one, and the draws after it differ.
 
-The refit moved the baseline from 17 to 21 of 30 and its HD2 rms from 0.326 to 0.311 %. It also removed the nominal THD miss of both4_iq2 at ss_cold (-47.4 dB before, -52.6 dB at ss_hot, its worst corner, after), because the X quiescent current at ss_cold rose from 0.075 to 0.137 uA (section Calibration). both4_iq2 now misses only the cutoff span (1.6781 against 1.6667) besides the row itself (26 of 30), and it is within 1.4 uV of the noise limit. Copies or mirrors alone at four times their area with twice the current take the noise over the limit (63.3 and 63.5 uV at tt), because the half left at its own area carries flicker noise at twice the current, and both still widen the span.
+The refit moved the baseline from 17 to 21 of 30 and its HD2 rms from 0.326 to 0.311 %. It also removed the nominal THD miss of both4_iq2 at ss_cold (-47.4 dB before, -52.6 dB at ss_hot, its worst corner, after), because the X quiescent current at ss_cold rose from 0.075 to 0.137 uA (section Calibration). both4_iq2 now misses only the cutoff span (1.6782 against 1.6667) besides the row itself (26 of 30), and it is within 1.4 uV of the noise limit. Copies or mirrors alone at four times their area with twice the current take the noise over the limit (63.3 and 63.6 uV at tt), because the half left at its own area carries flicker noise at twice the current, and both still widen the span.
 
 ### What it means for thd_mismatch
 
-No design point meets every row. The bounds do not show the row out of reach, though. A second conveyor without mismatch meets it on these seeds with every other limit met, so a change confined to that conveyor could meet it if it took the conveyor's share from 0.290 % to near zero. The static levers do not get there. both4_iq2 takes it to 0.130 % at the cost of the cutoff span, and the 1.4 uV of noise and 1.7 uA of supply that it leaves do not pay for a further step of area or current. The rotation of attempt 7 is bounded by second_ideal, which now meets the row, so it is held back by its cost, not by the bound.
+No design point meets every row. The bounds do not show the row out of reach, though. A second conveyor without mismatch meets it on these seeds with every other limit met, so a change confined to that conveyor could meet it if it took the conveyor's share from 0.291 % to near zero. The static levers do not get there. both4_iq2 takes it to 0.131 % at the cost of the cutoff span, and the 1.4 uV of noise and 1.7 uA of supply that it leaves do not pay for a further step of area or current. The rotation of attempt 7 is bounded by second_ideal, which now meets the row, so it is held back by its cost, not by the bound.
 
 The row is thin even at the bound. With the second conveyor free of mismatch the worst sample has 0.6 dB to spare, and the rest of the channel alone gives 0.112 % of HD2 rms, above the 0.08 % at which 30 of 30 holds with 90 % confidence. Meeting these 30 seeds is therefore not a yield of that level.
 
 ### Sample 13
 
-The run folders of 9f6a971 are not in this work tree, so the deck of the ideal point's sample 13 was written again. `python3 benches/trade.py --points ideal --write-only --out build/sample13` on 2d45410 wrote the tree, and `signoff sim signoff/kowsef.toml thd --corner tt --schematic --samples 13 -j 3` ran it. Sample 13 landed on the right operating point, with 17.56 uA under signal and -55.55 dB of THD (HD2 -58.50 dB). An operating point of the same deck under the sign-off tool's ngspice settings (ngbehavior=hsa) put node sbo of the first conveyor at 93 mV, with 15.12 uA from the supply at rest. Sample 13 of second_ideal on 63abf96 gave the same figures. On the refitted bias (18fe122) it gives 17.67 uA and -59.10 dB, with sbo at 47 mV at rest. Seed 13 does not draw the values of 9f6a971 on either tree, because the V-I converter now holds a cell with fewer devices and the draws changed with it (the baseline met 21 of 30 on 9f6a971 and 17 of 30 on 63abf96). The false solution of that run cannot be recalled by its seed.
+The run folders of 9f6a971 are not in this work tree, so the deck of the ideal point's sample 13 was written again. `python3 benches/trade.py --points ideal --write-only --out build/sample13` on 2d45410 wrote the tree, and `signoff sim signoff/kowsef.toml thd --corner tt --schematic --samples 13 -j 3` ran it. Sample 13 landed on the right operating point, with 17.56 uA under signal and -55.55 dB of THD (HD2 -58.50 dB). An operating point of the same deck under the sign-off tool's ngspice settings (ngbehavior=hsa) put node sbo of the first conveyor at 93 mV, with 15.12 uA from the supply at rest. Sample 13 of second_ideal on 63abf96 gave the same figures. On the refitted bias it gives 17.67 uA and -59.10 dB on 18fe122 and 17.67 uA and -58.99 dB on 80dde00, with sbo at 47 mV at rest on both. Seed 13 does not draw the values of 9f6a971 on any of these trees, because the V-I converter now holds a cell with fewer devices and the draws changed with it (the baseline met 21 of 30 on 9f6a971 and 17 of 30 on 63abf96). The false solution of that run cannot be recalled by its seed.
 
 ### False DC solutions
 
@@ -103,9 +106,11 @@ The refit made XRB1 and XRB2 res_high_po, which has no behavioural branch, and r
 | Runs | Tree | Samples | Supply current (uA) |
 |---|---|---|---|
 | thd, 30 seeds at tt, every point of the first pass | 63abf96 | 180 | 16.50 to 18.91 under signal |
-| thd, 30 seeds at tt, every point of the final pass | 18fe122 | 240 | 16.54 to 19.34 under signal |
-| thd, nominal at the four corners, both passes | both | 56 | 16.51 to 19.00 under signal |
+| thd, 30 seeds at tt, every point of the second pass | 18fe122 | 240 | 16.54 to 19.34 under signal |
+| thd, 30 seeds at tt, every point of the final pass | 80dde00 | 240 | 16.54 to 19.33 under signal |
+| thd, nominal at the four corners, every pass | all three | 88 | 16.51 to 19.00 under signal |
 | offset, 30 seeds at tt, `signoff sim signoff/kowsef.toml offset --corner tt --schematic --samples 30 -j 3` on 042cf45 | 18fe122 | 30 | 14.04 to 16.17 at rest |
+| offset, the same command on 80dde00 | 80dde00 | 30 | 14.04 to 16.16 at rest |
 
 R0, R2, Rq and the vref divider are still res_xhigh_po, so the model's behavioural branch stays in the netlist. The thd and offset benches print each sample's supply current, and the trade script names a sample outside 1 to 100 uA under signal and leaves it out of every count.
 
