@@ -332,7 +332,7 @@ gave J1 to J5 and two minor findings, J6 and J7.
        (copies and mirrors four times the area, quiescent current
        doubled) met 27 of 30 but widened the cutoff span past the window
        and gave -48.0 dB of nominal THD at ss_cold. That conveyor with no
-       mismatch at all gave 28 of 30. The model gives 51 % of 1000
+       mismatch at all gave 28 of 30 on 9f6a971 (J3 reruns it). The model gives 51 % of 1000
        samples and the extracted channel 29 of 60.
      - Project row thd_mismatch with its out_of_reach records, in the
        pending list. ``make trade`` and ``make yield`` (trade and model
@@ -401,4 +401,43 @@ gave J1 to J5 and two minor findings, J6 and J7.
        locked row on the extracted cells. What stays short (the PMOS X
        stack at Y = 1.5 V and 1.71 V, the X devices at a tenth of the
        current) is in the pending list.
+   * - J3
+     - The out-of-reach record of thd_mismatch was incomplete. The trade's
+       bound for the second conveyor counted a sample on a false DC solution
+       as a miss, ran on a tree with the crushed bias of J1 and the V-I
+       conveyor's hand-over of J2, and never bounded the other blocks.
+     - Serious
+     - ``make trade`` reran on the final tree with a bound for each
+       conveyor and the driver follower, and leaves a sample on a false DC
+       solution out of its counts. The second conveyor carries 0.291 % of
+       the 0.312 % HD2 rms, and without mismatch it meets 30 of 30 with
+       0.6 dB to spare. No buildable point meets every row (the nearest,
+       26 of 30, widens the cutoff span to 1.678), and the rest of the
+       channel alone gives 0.112 % against the 0.08 % that 30 of 30 needs
+       with 90 % confidence, so out_of_reach is kept with this analysis.
+     - ``make trade`` (trade note), project row thd_mismatch and its
+       pending text.
+   * - J5
+     - The false DC solution of the res_xhigh_po body (node sbo at 288 V,
+       the supply absorbing 0.35 A) could not be told from a bad part in
+       CI.
+     - Serious
+     - XRB1 and XRB2 are res_high_po, whose model has no such branch, and
+       the junction clamps that bounded the node are gone. The thd and
+       offset benches print each sample's supply current. The trade's
+       sample 13 lands on the right operating point on every tree, and no
+       one of 660 thd samples and 60 offset samples sat on a false
+       solution. The pending row was removed.
+     - Supply current beside every sampled figure (``thd`` and ``offset``
+       benches), the false-solution check in ``benches/trade.py``.
+   * - J6
+     - The fold cascodes XMBC2a and XMBC2b sat in triode at ss_hot for Y at
+       or above 0.9 V, and the X cascodes had 51 mV at Y = 1.5 V.
+     - Minor
+     - Fold cascodes at L=2.5 over the lower drop of XRB1 and XRB2, and
+       XMB1 and XMB2 at W=20. The fold holds at the full current. The PMOS
+       X stack at Y = 1.5 V and 1.71 V cannot hold two devices at 70 C,
+       so the X device keeps its margin and the cascode takes the
+       shortfall.
+     - ``make headroom`` and the pending row headroom_x_stack.
 

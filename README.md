@@ -42,35 +42,37 @@ The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to 
 
 ## Results
 
-All figures come from one `signoff run signoff/kowsef.toml` on commit 62a1b8d, run in a clean work tree, except the model row. The model's V-I converter then got a block run of its own cell (commit 4424df7), and its row comes from `signoff sim signoff/kowsef.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on that commit. Every channel row simulates the three conveyors as extracted from their drawn layouts (wiring capacitance included), with the bias block, the followers and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
+All figures come from one `signoff run signoff/kowsef.toml` on commit 81b60e8, run in a clean clone, with the refitted conveyor bias (`doc/notes/headroom.md`) and the V-I conveyor's matched PMOS pair. Every channel row simulates the three conveyors as extracted from their drawn layouts (wiring capacitance included), with the bias block, the followers and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
 
 ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "restored" come from the `tempco` and `noise` benches, which scale every res_xhigh_po length in the channel, the extracted conveyors included, by the kit's polynomial at the corner, which brings them closer to silicon. Rows marked "dropped" run the kit's model as ngspice runs it. The `noise` bench also adds the thermal noise of every res_xhigh_po body, which ngspice's .noise leaves out.
 
 | Row | Bench | Coefficient | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.78 | 3.956 | 3.752 | 6.246 |
-| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.783 | 3.921 | 3.781 | 6.209 |
-| Q | ac | dropped | 0.62 to 0.80 | 0.7333 | 0.7589 | 0.7274 | 0.7364 |
-| Q | tempco | restored | 0.62 to 0.80 | 0.7318 | 0.7786 | 0.6928 | 0.7531 |
-| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -56.79 | -54.14 | -54.55 | -58.92 |
-| Conveyor tracking error (mV) | track | dropped | at most 5 | 0.076 | 0.051 | 0.067 | 0.083 |
-| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 66.26 | 64.19 | 63.35 | 65.28 |
-| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 71.91 | 76.56 | 71.04 | 70.7 |
-| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 54.58 |  | 52.98 |  |
-| Supply current at rest (uA) | idd | dropped | at most 20 | 15.1 |  |  |  |
-| Supply current, 1 Vpp at 1 kHz (uA) | thd | dropped | at most 20 | 17.58 |  |  |  |
-| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.001 | 0.021 | -0.006 | 0.003 |
-| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | -0 | 0.055 | -0.063 | 0.015 |
-| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 19.94 |  |  |  |
-| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.122 | 0.031 | 0.128 | 0.247 |
-| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 5.232 | | | |
-| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -40.94, median -50.61, 16 of 30 met | | | |
+| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.776 | 3.905 | 3.754 | 6.246 |
+| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.778 | 3.874 | 3.782 | 6.21 |
+| Q | ac | dropped | 0.62 to 0.80 | 0.732 | 0.7472 | 0.7277 | 0.7359 |
+| Q | tempco | restored | 0.62 to 0.80 | 0.7305 | 0.7669 | 0.6929 | 0.7526 |
+| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -56.85 | -55.53 | -54.22 | -58.97 |
+| Conveyor tracking error (mV) | track | dropped | at most 5 | 0.024 | 0.028 | 0.013 | 0.025 |
+| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 61.59 | 64.45 | 62.32 | 59.64 |
+| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 72.09 | 76.7 | 71.24 | 70.83 |
+| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 55.25 |  | 55.02 |  |
+| Supply current at rest (uA) | idd | dropped | at most 20 | 15.17 |  |  |  |
+| Supply current, 1 Vpp at 1 kHz (uA) | thd | dropped | at most 20 | 17.72 |  |  |  |
+| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.002 | 0.011 | -0.002 | 0.002 |
+| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | 0 | 0.044 | -0.058 | 0.014 |
+| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 19.89 |  |  |  |
+| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.151 | 0.001 | 0.136 | 0.356 |
+| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 4.247 | | | |
+| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -42.48, median -48.61, 13 of 30 met | | | |
 
-Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored, and so is the supply current with the full-swing input (17.58 uA). The margins are thin on the cutoff, 0.07 % at ss_hot and 0.06 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The noise has 5.4 uV of margin at tt and 7.0 uV at ss_hot. The stretch rows are not met: THD at tt is -56.79 dB against -60 dB, and noise is 54.58 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
+Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored, and so is the supply current with the full-swing input (17.72 uA). The margins are thin on the cutoff, 0.1 % at ss_hot and 0.06 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The noise has 4.7 uV of margin at tt and 5.0 uV at ss_hot. The stretch rows are not met: THD at tt is -56.85 dB against -60 dB, and noise is 55.25 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
-The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output, and about half of all parts meet -50 dB at full swing: 16 of the 30 CI samples on the extracted conveyors in this sign-off run, 29 of 60 with the 30 samples of `--seed 1` (extracted, `signoff sim signoff/kowsef.toml thd --corner tt --samples 30 --seed 1` on 13c1848, whose circuits are those of 62a1b8d), and 51 % of 1000 samples of the model with mismatch (model, `make yield` on 10e4788). The driver follower's larger tail switch and the V-I conveyor without Z outputs took the extracted channel from 6 of 30 (sign-off run on 1868b14) to 16 of 30. `make trade` on 9f6a971 (schematic, with the earlier V-I conveyor) shows that no static change of the second conveyor meets the row inside the cutoff, THD, noise and supply limits, and that conveyor with no mismatch at all still leaves 2 of 30 samples above -50 dB (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the stretch rows and the crossings where the cutoff leaves its window.
+The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output. In this sign-off run 13 of the 30 CI samples on the extracted conveyors meet -50 dB at full swing (worst -42.48 dB, median -48.61 dB), and the model gives 58.6 % of parts, with a 95 % interval of 50.1 to 71.5 % from a bootstrap over the 30 block samples that set its spreads (model, `make yield` on 5a45341, whose circuits are those of 81b60e8). 99 % of the model's parts meet -50 dB up to 0.153 Vpp. `make trade` on the final circuits (schematic, 80dde00) bounds every block with its mismatch removed. The second biquad conveyor carries 0.291 % of the 0.312 % HD2 rms, and without mismatch it meets 30 of 30 on these seeds, but no buildable point does (the nearest, 26 of 30, widens the cutoff span past the window), and the rest of the channel alone gives 0.112 % against the 0.08 % that 30 of 30 needs with 90 % confidence (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the stretch rows and the crossings where the cutoff leaves its window.
 
-Both drawn conveyors pass DRC, LVS and their tracking row, `ccii` in `signoff run signoff/ccii.toml` and `ccii_vi` in `signoff run signoff/ccii_vi.toml` (SIGNOFF PASS on 13c1848, whose cells are those of 62a1b8d).
+Both drawn conveyors pass DRC, LVS and their tracking row, `ccii` in `signoff run signoff/ccii.toml` (73,165 um2, SIGNOFF PASS on 92e4ac1, whose conveyor is that of 81b60e8) and `ccii_vi` in `signoff run signoff/ccii_vi.toml` (57,299 um2, SIGNOFF PASS on 81b60e8).
+
+Every conveyor device that must be saturated is checked at the four corners, at Y = 0.3, 0.9 and 1.5 V and at two bias currents by `make headroom` (schematic). At iref = 0.5 uA all of them are saturated except the PMOS X cascode at Y = 1.5 V and 1.71 V, where vdd - Y leaves 0.21 V for two devices that need 0.236 V at 70 C. At a tenth of the current the X devices and the ZN mirrors miss by up to 60 mV, because the diode replicas of the X cascode bias lose voltage with the current. Both are in `signoff/pending`, and `doc/notes/headroom.md` gives the margins before and after the refit.
 
 ## Use
 
@@ -84,9 +86,10 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
     make picture    # redraw doc/ccii_layout.png from the drawn conveyor
     make split      # thd on the 30 seeds at tt with mismatch in one device group at a time, on the schematic
     make spread     # copy errors and thd on the same seeds, schematic beside extracted conveyor
-    make handover   # the driver follower's output step across its input pairs' hand-over, 30 seeds at tt
-    make trade      # the second conveyor's ZN path against thd_mismatch, noise, supply, margin and cutoff
-    make yield      # 1000 mismatch samples of the model at tt, the share at or below -50 dB with its interval
+    make headroom   # saturation margins and X quiescent current of both conveyor cells, four corners, two bias currents
+    make handover   # output steps across the input pairs' hand-over, driver follower and V-I conveyor, 30 seeds at tt
+    make trade      # design points and one mismatch-free bound a block against thd_mismatch, noise, supply, margin and cutoff
+    make yield      # mismatch samples of the model at tt over input amplitude, the share at -50 dB with a bootstrap interval
     make spectrum   # 0.5 s record of held samples on the model at tt, with THD, SFDR and SNDR
     make dynamic-range  # SNDR against input amplitude on the model at tt, -80 to 0 dB of 1 Vpp
     make temperature    # the tempco bench at typical over 0 to 70 C, printed as a table
@@ -97,7 +100,7 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
 
 ## Model
 
-`model/kowsef.sv` is a real-number SystemVerilog model of the channel, run in Icarus with a fixed step. Each conveyor is its X impedance (RX + s LX), the X node capacitance whose current reaches each Z pin, a PMOS and an NMOS half of its X stage under the class-AB law, its ZP and ZN current gains, its Z output impedances and its tracking range, and the V-I conveyor's X current through R0 is the filter's input. The follower is its gain, offset, swing and output resistance, the passives are their values at the corner, and the sampler is the switch and 2 pF. The `model` bench extracts these from block runs at each corner on the same netlists, the extracted conveyor included, and compares the model's -3 dB frequency with the transistors' `ac` deck. A mismatch sample draws the copy gains of each half at the two Z outputs in the signal path and the driver follower's step across its hand-over, from block runs on the 30 fixed seeds, and `make yield` runs 1000 such samples. The model carries the long records (`make spectrum`, `make dynamic-range`). `doc/notes/model.md` describes it, and `doc/datasheet.md` gives the channel's characteristics and curves.
+`model/kowsef.sv` is a real-number SystemVerilog model of the channel, run in Icarus with a fixed step. Each conveyor is its X impedance (RX + s LX), the X node capacitance whose current reaches each Z pin, a PMOS and an NMOS half of its X stage under the class-AB law, its ZP and ZN current gains, its Z output impedances and its tracking range, and the V-I conveyor's X current through R0 is the filter's input. The follower is its gain, offset, swing and output resistance, the passives are their values at the corner, and the sampler is the switch and 2 pF. The `model` bench extracts these from block runs at each corner on the same netlists, the extracted conveyor included, and compares the model's -3 dB frequency with the transistors' `ac` deck. A mismatch sample draws the copy gains of each half at the two Z outputs in the signal path, the driver follower's step across its hand-over and the V-I conveyor's two steps across its own, from block runs on the 30 fixed seeds. `make yield` runs such samples over the input amplitude and gives the share at -50 dB with a bootstrap interval over those block samples. The model carries the long records (`make spectrum`, `make dynamic-range`). `doc/notes/model.md` describes it, and `doc/datasheet.md` gives the channel's characteristics and curves.
 
 ## Layout of the repository
 
