@@ -440,4 +440,24 @@ gave J1 to J5 and two minor findings, J6 and J7.
        so the X device keeps its margin and the cascode takes the
        shortfall.
      - ``make headroom`` and the pending row headroom_x_stack.
+   * - J4
+     - The model's yield interval (48 to 54 %) counted only its 1000 draws,
+       while every sigma that it draws from comes from 30 block samples. The
+       model also left out the nominal distortion floor and the V-I
+       conveyor's step.
+     - Serious
+     - The interval resamples the 30 block samples and redraws the model's
+       parts through a linear map of each harmonic on the draws, checked
+       against the model's own runs. The transistors' nominal harmonics
+       are added with their phase, and the V-I converter carries its two
+       error steps per sample. The yield is 58.6 % (50.1 to 71.5 %), and
+       99 % of parts meet -50 dB up to 0.153 Vpp.
+     - ``make yield`` (model note, datasheet curve), ``tests/test_bootstrap.py``.
+   * - J7
+     - The follower's start-up supply peak rose to 38.1 to 48.2 uA with
+       its larger tail switch, and the datasheet did not give it.
+     - Minor
+     - The overdrive record prints the whole channel's peak at power-up,
+       48.9 to 57.2 uA over the four corners, and the datasheet gives it.
+     - ``make overdrive`` (overdrive note, datasheet).
 
