@@ -401,6 +401,20 @@ gave J1 to J5 and two minor findings, J6 and J7.
        locked row on the extracted cells. What stays short (the PMOS X
        stack at Y = 1.5 V and 1.71 V, the X devices at a tenth of the
        current) is in the pending list.
+   * - J2
+     - The V-I conveyor's input pairs hand over inside the 0.4 to 1.4 V
+       swing (0.34 to 0.96 V at tt), and its X current now feeds the
+       filter, so the step of its X-to-Y error reaches na with gain 1. The
+       model left the step out.
+     - Serious
+     - The PMOS pair XMP1 and XMP2 is W=40 L=8 (320 um2), with the NMOS
+       pair's threshold sigma. On the refitted bias the step's sigma is
+       0.65 mV against 1.16 mV with the old pair (1.85 mV before the refit,
+       when XRB1 and XRB2 gave most of it). The hand-over stays inside the
+       swing. The model's converter carries two error steps per sample,
+       fitted from the converter deck on the 30 seeds.
+     - ``make handover`` (conveyor note), ``signoff/ccii_vi.toml``, the
+       loop row, and ``make yield``.
    * - J3
      - The out-of-reach record of thd_mismatch was incomplete. The trade's
        bound for the second conveyor counted a sample on a false DC solution
@@ -417,6 +431,19 @@ gave J1 to J5 and two minor findings, J6 and J7.
        with 90 % confidence, so out_of_reach is kept with this analysis.
      - ``make trade`` (trade note), project row thd_mismatch and its
        pending text.
+   * - J4
+     - The model's yield interval (48 to 54 %) counted only its 1000 draws,
+       while every sigma that it draws from comes from 30 block samples. The
+       model also left out the nominal distortion floor and the V-I
+       conveyor's step.
+     - Serious
+     - The interval resamples the 30 block samples and redraws the model's
+       parts through a linear map of each harmonic on the draws, checked
+       against the model's own runs. The transistors' nominal harmonics
+       are added with their phase, and the V-I converter carries its two
+       error steps per sample. The yield is 58.6 % (50.1 to 71.5 %), and
+       99 % of parts meet -50 dB up to 0.153 Vpp.
+     - ``make yield`` (model note, datasheet curve), ``tests/test_bootstrap.py``.
    * - J5
      - The false DC solution of the res_xhigh_po body (node sbo at 288 V,
        the supply absorbing 0.35 A) could not be told from a bad part in
@@ -440,19 +467,6 @@ gave J1 to J5 and two minor findings, J6 and J7.
        so the X device keeps its margin and the cascode takes the
        shortfall.
      - ``make headroom`` and the pending row headroom_x_stack.
-   * - J4
-     - The model's yield interval (48 to 54 %) counted only its 1000 draws,
-       while every sigma that it draws from comes from 30 block samples. The
-       model also left out the nominal distortion floor and the V-I
-       conveyor's step.
-     - Serious
-     - The interval resamples the 30 block samples and redraws the model's
-       parts through a linear map of each harmonic on the draws, checked
-       against the model's own runs. The transistors' nominal harmonics
-       are added with their phase, and the V-I converter carries its two
-       error steps per sample. The yield is 58.6 % (50.1 to 71.5 %), and
-       99 % of parts meet -50 dB up to 0.153 Vpp.
-     - ``make yield`` (model note, datasheet curve), ``tests/test_bootstrap.py``.
    * - J7
      - The follower's start-up supply peak rose to 38.1 to 48.2 uA with
        its larger tail switch, and the datasheet did not give it.
@@ -460,4 +474,3 @@ gave J1 to J5 and two minor findings, J6 and J7.
      - The overdrive record prints the whole channel's peak at power-up,
        48.9 to 57.2 uA over the four corners, and the datasheet gives it.
      - ``make overdrive`` (overdrive note, datasheet).
-

@@ -51,3 +51,6 @@ The first out_of_reach list of thd_mismatch gave each attempt as a sentence. The
 
 ## CI beside another CI
 Two `.ci/run`s started at once on one machine, and one of them failed after a second, because the other held apt's lock while it installed make and rsync. A busy CI machine can run an unattended upgrade or another job's apt the same way. `.ci/run` now takes its own lock around apt and lets apt wait up to 600 s for the package manager's lock, and pytest keeps its temporary folders in the clone's build folder, so two runs do not share them. The next pair of runs passed side by side in 1186 and 1173 s. The longest single runs in them were the loop bench at 266 to 284 s and the model bench at 244 to 258 s a corner, with both CIs running (load near 16 on 8 cores), under a sixth of the 30 minute time-out.
+
+## Seeds outside the sign-off tool
+A deck copied out of a run folder and run in plain ngspice draws other mismatch samples from the same seed, unless it loads the tool's start-up settings (`ngbehavior=hsa`). A sample that is looked at again by hand is therefore rerun through `signoff sim ... --samples N`, as the trade note's sample 13 was.
