@@ -68,7 +68,7 @@ ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "rest
 
 Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored, and so is the supply current with the full-swing input (17.72 uA). The margins are thin on the cutoff, 0.1 % at ss_hot and 0.06 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The noise has 4.7 uV of margin at tt and 5.0 uV at ss_hot. The stretch rows are not met: THD at tt is -56.85 dB against -60 dB, and noise is 55.25 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
 
-The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output. In this sign-off run 13 of the 30 CI samples on the extracted conveyors meet -50 dB at full swing (worst -42.48 dB, median -48.61 dB), and the model gives 58.6 % of parts, with a 95 % interval of 50.1 to 71.5 % from a bootstrap over the 30 block samples that set its spreads (model, `make yield` on 5a45341, whose circuits are those of 81b60e8). On the extracted CI samples the bias refit moved the row from 16 to 10 of 30 and the matched V-I pair back to 13, while the schematic's samples went from 17 to 22 of 30 over the same two changes (conveyor and trade notes), which is the spread between two draws of one circuit. 99 % of the model's parts meet -50 dB up to 0.153 Vpp. `make trade` on the final circuits (schematic, 80dde00) bounds every block with its mismatch removed. The second biquad conveyor carries 0.291 % of the 0.312 % HD2 rms, and without mismatch it meets 30 of 30 on these seeds, but no buildable point does (the nearest, 26 of 30, widens the cutoff span past the window), and the rest of the channel alone gives 0.112 % against the 0.08 % that 30 of 30 needs with 90 % confidence (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the stretch rows and the crossings where the cutoff leaves its window.
+The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output. In this sign-off run 13 of the 30 CI samples on the extracted conveyors meet -50 dB at full swing (worst -42.48 dB, median -48.61 dB), and the model gives 58.6 % of parts, with a 95 % interval of 50.1 to 71.5 % from a bootstrap over the 30 block samples that set its spreads (model, `make yield` on 5a45341, whose circuits are those of 81b60e8). On the extracted CI samples the bias refit moved the row from 16 to 10 of 30 and the matched V-I pair back to 13, while the schematic's samples went from 17 to 22 of 30 over the same two changes (conveyor and trade notes), so each change moves the count by several samples in either direction. 99 % of the model's parts meet -50 dB up to 0.153 Vpp. `make trade` on the final circuits (schematic, 80dde00) bounds every block with its mismatch removed. The second biquad conveyor carries 0.291 % of the 0.312 % HD2 rms, and without mismatch it meets 30 of 30 on these seeds, but no buildable point does (the nearest, 26 of 30, widens the cutoff span past the window), and the rest of the channel alone gives 0.112 % against the 0.08 % that 30 of 30 needs with 90 % confidence (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the stretch rows and the crossings where the cutoff leaves its window.
 
 Both drawn conveyors pass DRC, LVS and their tracking row, `ccii` in `signoff run signoff/ccii.toml` (73,165 um2, SIGNOFF PASS on 92e4ac1, whose conveyor is that of 81b60e8) and `ccii_vi` in `signoff run signoff/ccii_vi.toml` (57,299 um2, SIGNOFF PASS on 81b60e8).
 
