@@ -131,9 +131,9 @@ The V-I conveyor's share fell from -43.0 to -55.5 dB in its worst sample, and wh
 ## Where the row stands
 Two changes followed the split above. The driver follower's tail switch devices were made large and equal, which cut its output step across the hand-over from 3.82 to 1.21 mV sigma (follower note), and the V-I conveyor became a cell without Z outputs (supply note). On the 30 CI seeds with the conveyors extracted the row went from 6 to 16 of 30 met (worst -40.94 dB, median -50.61 dB), and 30 further samples gave 13 of 30.
 
-`make trade` then mapped the second conveyor, which now carries the largest share (trade note). Its ZN copies and mirrors at four times their area with twice the quiescent current met 27 of 30 on the schematic, but widened the cutoff span past the window and gave -48.0 dB of nominal THD at ss_cold. The same conveyor with no mismatch at all still gave 28 of 30, so what is left of the row is spread over the whole channel. The rerun with the V-I conveyor's own cell and the refitted class-AB bias leaves the false DC sample out and bounds each block. There the second conveyor without mismatch meets 30 of 30 (worst -50.6 dB, schematic), and its mismatch carries 0.290 % of the channel's 0.311 % of HD2 rms, so most of the row sits in that conveyor after all (trade note). The model with mismatch puts the share of parts at or below -50 dB near one half (`make yield`, 51 % of 1000 samples, model note), and 29 of 60 extracted samples agree.
+`make trade` then mapped the second conveyor, which now carries the largest share (trade note). Its ZN copies and mirrors at four times their area with twice the quiescent current met 27 of 30 on the schematic, but widened the cutoff span past the window and gave -48.0 dB of nominal THD at ss_cold. The same conveyor with no mismatch at all still gave 28 of 30, so what is left of the row is spread over the whole channel. The rerun with the V-I conveyor's own cell and the refitted class-AB bias leaves the false DC sample out and bounds each block. There the second conveyor without mismatch meets 30 of 30 (worst -50.6 dB, schematic), and its mismatch carries 0.290 % of the channel's 0.311 % of HD2 rms, so most of the row sits in that conveyor after all (trade note). No buildable point of that conveyor meets every row, and the rest of the channel alone gives 0.112 % of HD2 rms against the 0.08 % that 30 of 30 needs with 90 % confidence. The model with mismatch puts 58.6 % of parts at or below -50 dB (50.1 to 71.5 %, `make yield` on 5a45341, model note), and the extracted channel met 13 of 30 in the sign-off run on 81b60e8.
 
-A row that holds every one of 30 samples to -50 dB at a yield near one half can't be met, so thd_mismatch carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in the pending list.
+A row that holds every one of 30 samples to -50 dB at a yield near 60 % can't be met, so thd_mismatch carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in the pending list.
 
 ## X-to-Y step where the V-I conveyor's pairs hand over
 The V-I conveyor drives R0 from its X port, and the filter passes R0's current to the output with gain 1, so its X-to-Y error reaches vout as the driver follower's output error does. Its NMOS pair carries the upper part of the swing and its PMOS pair the lower part, and the error there is each pair's offset weighted by its share of the transconductance. The pairs hand over inside the 0.4 to 1.4 V swing, so the error steps between the two ends of the swing. The offset row reads vdd/2 alone and can't see this step. The design review (Review of the mismatch decision, J2) put its sigma near 1.3 mV from the pairs' threshold mismatch alone.
