@@ -63,9 +63,9 @@ block:
 # corners and at two bias currents. The rows are stretch rows, so the target fails only when a
 # figure is missing.
 headroom:
-	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml ccii_headroom ccii_vi_headroom --corner $(CORNERS) \
+	@mkdir -p build; $(SIGNOFF) sim benches/blocks/blocks.toml ccii_headroom ccii_vi_headroom follower_headroom --corner $(CORNERS) \
 	  --samples 0 -j 2 --out build/headroom > build/headroom.log 2>&1; \
-	  grep -E "^row (ccii|bias)" build/headroom.log; tail -n 1 build/headroom.log; \
+	  grep -E "^row (ccii|bias|follower)" build/headroom.log; tail -n 1 build/headroom.log; \
 	  test -s build/headroom/spec/values.csv && ! grep -q "not measured" build/headroom/spec/table.md
 
 # RECORDS

@@ -232,11 +232,111 @@ def deck(cell):
     return "\n".join(lines)
 
 
+# FOLLOWER
+# The tail switch steers the PMOS tail between the fold and the NMOS tail, so the switch, both
+# tails and the switch's diode leave saturation at the hand-over by design. Each input device
+# counts while it carries a quarter of the PMOS tail's current.
+FOLLOWER_LEFT_OUT = {
+    "XMP3": "PMOS tail, in triode at the top of the swing by design",
+    "XMN3": "NMOS tail, off at the bottom of the swing by design",
+    "XMP14": "tail switch", "XMP15": "tail switch", "XMP16": "tail switch",
+    "XMN16": "tail switch diode",
+    "XMN13": "gate clamp, off", "XMP13": "gate clamp, off",
+    "XMN14": "lower half of a sink drawn as two devices in series, in triode by design",
+    "XMN15": "lower half of a sink drawn as two devices in series, in triode by design",
+}
+FOLLOWER_PAIRS = ["XMP1", "XMP2", "XMN1", "XMN2"]
+FOLLOWER_CLASS_AB = ["XMP12", "XMN12", "XMP8", "XMN8"]
+
+
+def follower_deck():
+    follower = mos_devices(ROOT / "circuits" / "follower.spice", "follower")
+    models = dict(follower)
+    tail = probe("xdut", "XMP3", models["XMP3"])
+    lines = [
+        "follower headroom: lowest saturation margin as the ADC driver over the swing",
+        "",
+        "* SUPPLY AND BIAS",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Iref iref 0 0.5u",
+        "Xbias vdd vss iref bn bp cn cp vref bias",
+        "",
+        "* DRIVER WITH ITS SAMPLER HELD IN TRACK",
+        "Vin in 0 {vdd/2}",
+        "Xdut vdd vss in out fb bn bp cn cp follower",
+        "Vprobe out fb 0",
+        ".include benches/sampler.spice",
+        "Vclk clock 0 {vdd}",
+        "Vclkb clockb 0 0",
+        "Rclk clock clk 1k",
+        "Rclkb clockb clkb 1k",
+        "Xsampler vdd vss out hold clk clkb sampler",
+        "",
+        "* THERMAL VOLTAGE",
+        "Bthermal thermal 0 V = 8.617333e-5*(temper + 273.15)",
+        "",
+        "* LEFT OUT",
+    ]
+    lines += [f"* {device}: {reason}" for device, reason in FOLLOWER_LEFT_OUT.items()]
+    lines += [
+        "* XMP1, XMP2, XMN1, XMN2: counted while they carry a quarter of the PMOS tail's current",
+        "* XMP12, XMN12, XMP8, XMN8: counted while they carry half of their quiescent current",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let half = v(vdd)/2",
+        "set half_volts = \"$&half\"",
+        "alter vin dc = $&half",
+        "op",
+    ]
+    for device in FOLLOWER_CLASS_AB:
+        lines += [f"let q = abs({probe('xdut', device, models[device])}[id])", f"set q_{device.lower()} = \"$&q\""]
+    lines += ["", "foreach shift -0.5 0 0.5", "  let level = $half_volts + $shift", "  alter vin dc = $&level", "  op",
+              "  let thermal4 = 4*v(thermal)", "  let driver = 1e6", "  set driver_device = none", ""]
+    body = [f"let tail = abs({tail}[id])"]
+    for device, model in follower:
+        if device in FOLLOWER_LEFT_OUT:
+            continue
+        at = probe("xdut", device, model)
+        if device in FOLLOWER_PAIRS:
+            body += [f"let on = abs({at}[id])", "if on ge 0.25*tail",
+                     *["  " + line for line in check_lines("xdut", device, model, "driver")], "end"]
+        elif device in FOLLOWER_CLASS_AB:
+            body += [f"let on = abs({at}[id])", f"if on ge 0.5*$q_{device.lower()}",
+                     *["  " + line for line in check_lines("xdut", device, model, "driver")], "end"]
+        else:
+            body += check_lines("xdut", device, model, "driver")
+    lines += ["  " + line for line in body]
+    lines += [
+        "",
+        "  if $shift lt 0",
+        "    echo \"margin_mv_low = $&driver\"",
+        "  end",
+        "  if $shift = 0",
+        "    echo \"margin_mv_mid = $&driver\"",
+        "  end",
+        "  if $shift gt 0",
+        "    echo \"margin_mv_high = $&driver\"",
+        "  end",
+        "  echo \"lowest, $shift: $driver_device\"",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def main():
     for cell in ("ccii", "ccii_vi"):
         path = ROOT / "benches" / "blocks" / f"{cell}_headroom.spice"
         path.write_text(deck(cell))
         print(f"wrote {path.relative_to(ROOT)}")
+    path = ROOT / "benches" / "blocks" / "follower_headroom.spice"
+    path.write_text(follower_deck())
+    print(f"wrote {path.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -84,6 +84,10 @@ At the full current every listed device is saturated at every corner and level e
 - **The X devices and ZN mirrors at a tenth of the current.** The diode replicas run in strong inversion at one unit, because the X cascodes they copy carry up to five units at peak in a far wider device. Their voltage over the X device falls from about 0.17 V at 0.5 uA to about 0.06 V at 0.05 uA, while 4 kT/q does not fall, so the X devices and the PMOS mirror miss by 27 to 60 mV at Y = 0.3 and 1.5 V. A replica whose voltage holds at both currents needs both devices in weak inversion, which takes an X cascode about 50 times wider. The 500 Hz mode will switch the replicas with the mode pin, the alternative that the plan gives.
 - **XMB2 at a tenth of the current**, 0 to 4 mV short at Y = 0.9 V. Its Vds is cn less the fold cascode's Vgs, and the fold cascode's gate voltage falls less than cn at a tenth. A gate of its own for the fold cascodes would close it.
 
+## Followers
+
+The followers take cn and cp from the same bias block, so `follower_headroom` checks the driver follower with its sampler held in track, at vdd/2 and 0.5 V either side, at the four corners. Left out are the tail switch (XMP14 to XMP16 and the diode XMN16) and both tails, which hand over by design, the gate clamps XMN13 and XMP13, and the lower halves XMN14 and XMN15 of the two sinks that are drawn as two devices in series, whose upper halves are checked on their own Vds. The input devices count while they carry a quarter of the PMOS tail's current, and the class-AB output and its floating source while they carry half their quiescent current. The lowest margin is 76 mV (ff_cold, XMN7 at vdd/2 + 0.5 V), from `signoff sim benches/blocks/blocks.toml follower_headroom --corner tt,ss_cold,ss_hot,ff_cold` on the circuits of 81b60e8 (schematic). The followers run at the full current only.
+
 ## Effect on the channel
 
 With the extracted cells at the four corners (`signoff sim signoff/kowsef.toml ac loop thd noise idd`, commit 92e4ac1) every locked row is still met. The lowest conveyor margin fell from 63.4 to 59.6 deg (ff_cold, first biquad conveyor at mid swing). Noise is 55.2 uV at tt and 55.0 uV at ss_hot, against 54.6 and 53.0 uV before. The supply current at rest is 15.2 uA and under signal 17.7 uA at tt.
