@@ -72,7 +72,7 @@ The project's thd_mismatch row holds every one of 30 mismatch samples to the THD
 
 Both drawn conveyors pass DRC, LVS and their tracking row, `ccii` in `signoff run signoff/ccii.toml` (73,165 um2, SIGNOFF PASS on 92e4ac1, whose conveyor is that of 81b60e8) and `ccii_vi` in `signoff run signoff/ccii_vi.toml` (57,299 um2, SIGNOFF PASS on 81b60e8).
 
-Every conveyor device that must be saturated is checked at the four corners, at Y = 0.3, 0.9 and 1.5 V and at two bias currents by `make headroom` (schematic). At iref = 0.5 uA all of them are saturated except the PMOS X cascode at Y = 1.5 V and 1.71 V, where vdd - Y leaves 0.21 V for two devices that need 0.236 V at 70 C. At a tenth of the current the X devices and the ZN mirrors miss by up to 60 mV, because the diode replicas of the X cascode bias lose voltage with the current. Both are in `signoff/pending`, and `doc/notes/headroom.md` gives the margins before and after the refit.
+Every conveyor device that must be saturated is checked at the four corners, at Y = 0.3, 0.9 and 1.5 V and at two bias currents by `make headroom` (schematic, on 92e4ac1, the follower's deck on ef66919). At iref = 0.5 uA all of them are saturated except the PMOS X cascode at Y = 1.5 V and 1.71 V, where vdd - Y leaves 0.21 V for two devices that need 0.236 V at 70 C. At a tenth of the current the X devices and the ZN mirrors miss by up to 60 mV, because the diode replicas of the X cascode bias lose voltage with the current. Both are in `signoff/pending`, and `doc/notes/headroom.md` gives the margins before and after the refit.
 
 ## Use
 

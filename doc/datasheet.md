@@ -116,6 +116,6 @@ The figures come from the extracted channel in `make overdrive` on 5a45341, whos
 - THD under mismatch. Every one of 30 fixed-seed mismatch samples at tt must meet -50 dB, and the row is out of reach. The extracted channel gives a worst sample of -42.48 dB, a median of -48.61 dB and 13 of 30 met in the sign-off run on 81b60e8, and the model 58.6 % of parts (50.1 to 71.5 %, model, `make yield` on 5a45341). P-to-N copy mismatch of the conveyors' class-AB stages puts the even part of their currents on Z, and the second biquad conveyor carries most of it (trade note). The records of the attempts are in the conveyor, follower, supply, trade and model notes in `doc/notes`.
 - Stretch goals. THD at tt is -56.85 dB against the -60 dB goal, and noise is 55.25 uV against the 40 uV goal (extracted, sign-off run on 81b60e8). The largest share of the noise is the flicker noise of the conveyors' NMOS X devices, copies and mirrors at the 0.18 uA quiescent current chosen for matching.
 - Crossings outside the sign-off corners. `make crossings` on 76336a2 (extracted conveyors, coefficient restored) misses the cutoff window at three crossings (6.76 kHz at ss, 0 C, low R and C, 6.62 kHz at ss, 70 C, low R and C, and 3.50 kHz at ff, 70 C, high R and C) and the Q window at one (0.815), because the kit's R C spread and the conveyors' process dependence add up there (crossings note in `doc/notes`).
-- Headroom. At Y = 1.5 V and 1.71 V the PMOS X cascode is out of saturation (0.21 V is left for two devices), and at a tenth of the bias current the X devices and ZN mirrors are up to 60 mV short (headroom note in `doc/notes`).
+- Headroom. At Y = 1.5 V and 1.71 V the PMOS X cascode is out of saturation (0.21 V is left for two devices), and at a tenth of the bias current the X devices and ZN mirrors are up to 60 mV short (schematic, `make headroom` on 92e4ac1, headroom note in `doc/notes`).
 
 The cutoff has only 0.1 % of margin at ss_hot and 0.06 % at ff_cold in the sign-off run, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap.
