@@ -86,7 +86,7 @@ The project needs the machine's `signoff` command (the sign-off tool; see `signo
     make picture    # redraw doc/ccii_layout.png from the drawn conveyor
     make split      # thd on the 30 seeds at tt with mismatch in one device group at a time, on the schematic
     make spread     # copy errors and thd on the same seeds, schematic beside extracted conveyor
-    make headroom   # saturation margins and X quiescent current of both conveyor cells, four corners, two bias currents
+    make headroom   # saturation margins of both conveyor cells (two bias currents) and the driver follower, four corners
     make handover   # output steps across the input pairs' hand-over, driver follower and V-I conveyor, 30 seeds at tt
     make trade      # design points and one mismatch-free bound a block against thd_mismatch, noise, supply, margin and cutoff
     make yield      # mismatch samples of the model at tt over input amplitude, the share at -50 dB with a bootstrap interval
