@@ -15,7 +15,7 @@ The conveyors are drawn in Magic from the kit's device generators, the dual-outp
 | vin | input | signal from the LNA, centred on vdd/2, 1 Vpp full scale |
 | iref | input | reference current, 0.5 uA drawn out of the pin by an external sink |
 | vout | output | filtered signal to the ADC's sampling switch, centred on vcm |
-| vcm | output | mid-supply reference, for the LNA's and ADC's common mode |
+| vcm | output | mid-supply reference for the high-impedance common-mode inputs of the LNA and the ADC, with no decoupling capacitor |
 
 ## Operating conditions
 
@@ -26,6 +26,7 @@ The conveyors are drawn in Magic from the kit's device generators, the dual-outp
 | Source | the LNA through 10 kOhm |
 | Load | transmission gate of nfet_01v8 and pfet_01v8 and 2 pF, clocked at 20 kHz, 50 % duty |
 | Reference current | 0.5 uA |
+| Load on vcm | high-impedance common-mode inputs only. A decoupling capacitor must not be placed on vcm, because it takes the phase margin of the vcm buffer and raises the output noise. |
 
 The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C) and ff_cold (1.89 V, 0 C, low R and C).
 
