@@ -22,12 +22,12 @@ XR2 x2 vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=60.50  $ same material and leng
 XRQ iin vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=181.6
 
 * C1 = C2 in four plates each, centring the -3 dB point between ss_hot and ff_cold on the drawn conveyor
-XC1A iin vss sky130_fd_pr__cap_mim_m3_1 W=96.84 L=96.84
-XC1B iin vss sky130_fd_pr__cap_mim_m3_1 W=96.84 L=96.84
-XC1C iin vss sky130_fd_pr__cap_mim_m3_1 W=96.84 L=96.84
-XC1D iin vss sky130_fd_pr__cap_mim_m3_1 W=96.84 L=96.84
-XC2A vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.84 L=96.84
-XC2B vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.84 L=96.84
-XC2C vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.84 L=96.84
-XC2D vlp vss sky130_fd_pr__cap_mim_m3_1 W=96.84 L=96.84
+XC1A iin vss sky130_fd_pr__cap_mim_m3_1 W=97.47 L=97.47
+XC1B iin vss sky130_fd_pr__cap_mim_m3_1 W=97.47 L=97.47
+XC1C iin vss sky130_fd_pr__cap_mim_m3_1 W=97.47 L=97.47
+XC1D iin vss sky130_fd_pr__cap_mim_m3_1 W=97.47 L=97.47
+XC2A vlp vss sky130_fd_pr__cap_mim_m3_1 W=97.47 L=97.47
+XC2B vlp vss sky130_fd_pr__cap_mim_m3_1 W=97.47 L=97.47
+XC2C vlp vss sky130_fd_pr__cap_mim_m3_1 W=97.47 L=97.47
+XC2D vlp vss sky130_fd_pr__cap_mim_m3_1 W=97.47 L=97.47
 .ends biquad

@@ -1,12 +1,14 @@
 .subckt ccii_vi vdd vss y x xs bn bp cn cp
 
 * INPUT PAIRS
+* Both pairs conduct at vdd/2 at every corner and supply, so the X loop's bandwidth there does not follow
+* the supply. Their transconductances add at vdd/2, so each tail is below one unit to hold the loop's phase margin.
 XMN1 fao y tn vss sky130_fd_pr__nfet_01v8 W=30 L=3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 90 um2 for flicker noise and offset
 XMN2 far xs tn vss sky130_fd_pr__nfet_01v8 W=30 L=3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ matches XMN1
-XMNT tn bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, uncascoded so the pair reaches low Y
-XMP1 fbo y tp tp sky130_fd_pr__pfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 320 um2, the threshold sigma of XMN1, so the hand-over steps little; own well for headroom
-XMP2 fbr xs tp tp sky130_fd_pr__pfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matches XMP1
-XMPT tp bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, uncascoded so the pair reaches high Y
+XMNT tn bn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 0.6 of a unit, uncascoded so the pair reaches low Y
+XMP1 fbo y tp tp sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt and own well as in ccii; 320 um2 for a small hand-over step
+XMP2 fbr xs tp tp sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matches XMP1
+XMPT tp bp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 0.8 of a unit, uncascoded so the pair reaches high Y
 
 * FOLDED SUMMING STAGE
 * The top sources hang on a local long reference. Its noise is common to both sides and cancels in the mirror.
@@ -41,10 +43,10 @@ XMAN gp abn gn vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1
 
 * CLASS-AB BIAS
 XMRA1 ra1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ same as XMXP for the translinear loop
-XMRA2 abp abp ra1 vdd sky130_fd_pr__pfet_01v8_lvt W=55 L=0.5 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58  $ width sets the X quiescent current near 0.18 uA
+XMRA2 abp abp ra1 vdd sky130_fd_pr__pfet_01v8_lvt W=46 L=0.5 nf=1 ad=13.34 as=13.34 pd=92.58 ps=92.58  $ width sets the X quiescent current near 0.18 uA
 XMRAS abp bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, uncascoded for headroom
 XMRB1 rb1 rb1 vss vss sky130_fd_pr__nfet_01v8 W=50 L=5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ same as XMXN for the translinear loop
-XMRB2 abn abn rb1 vss sky130_fd_pr__nfet_01v8 W=0.98 L=2 nf=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54  $ width sets the X quiescent current near 0.18 uA
+XMRB2 abn abn rb1 vss sky130_fd_pr__nfet_01v8 W=0.82 L=2 nf=1 ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ width sets the X quiescent current near 0.18 uA
 XMRBC abn cp rbs vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 XMRBS rbs bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
 

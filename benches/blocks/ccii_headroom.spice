@@ -32,7 +32,7 @@ Bthermal thermal 0 V = 8.617333e-5*(temper + 273.15)
 * XMLNF: gate clamp follower, off until overdrive
 * XNST1: start-up diode, reverse-biased once running
 * XMNT, XMPT: input-pair tails, out of saturation at the hand-over by design
-* XMN1, XMN2, XMP1, XMP2: counted only where their tail carries 90 % of a unit's current
+* XMN1, XMN2, XMP1, XMP2: counted only where their tail carries 90 % of its current at vdd/2
 * X devices, copies, mirrors, their cascodes and the floating source: counted while they
 * carry at least half of their quiescent current
 
@@ -102,6 +102,10 @@ foreach level 1 0.1
   set q_xmfp = "$&q"
   let q = abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[id])
   set q_xmfn = "$&q"
+  let q = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[id])
+  set q_xmnt = "$&q"
+  let q = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[id])
+  set q_xmpt = "$&q"
   let ixq_na = 1e9*abs(@m.xdut.xmxn.msky130_fd_pr__nfet_01v8[id])
   let ixqp_na = 1e9*abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[id])
   if $level = 1
@@ -122,8 +126,7 @@ foreach level 1 0.1
     set biasing_device = none
 
     let tail = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[id])
-    let unit = abs(@m.xdut.xmtds.msky130_fd_pr__nfet_01v8[id])
-    if tail ge 0.9*unit
+    if tail ge 0.9*$q_xmnt
       let vds = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vds])
       let vdsat = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -134,8 +137,7 @@ foreach level 1 0.1
       end
     end
     let tail = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[id])
-    let unit = abs(@m.xdut.xmtds.msky130_fd_pr__nfet_01v8[id])
-    if tail ge 0.9*unit
+    if tail ge 0.9*$q_xmnt
       let vds = abs(@m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vds])
       let vdsat = abs(@m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
@@ -146,10 +148,9 @@ foreach level 1 0.1
       end
     end
     let tail = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[id])
-    let unit = abs(@m.xdut.xmcns.msky130_fd_pr__pfet_01v8[id])
-    if tail ge 0.9*unit
-      let vds = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vds])
-      let vdsat = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+    if tail ge 0.9*$q_xmpt
+      let vds = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds])
+      let vdsat = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
       let mg = 1000*(vds - need)
       if mg < conveyor
@@ -158,10 +159,9 @@ foreach level 1 0.1
       end
     end
     let tail = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[id])
-    let unit = abs(@m.xdut.xmcns.msky130_fd_pr__pfet_01v8[id])
-    if tail ge 0.9*unit
-      let vds = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds])
-      let vdsat = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+    if tail ge 0.9*$q_xmpt
+      let vds = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds])
+      let vdsat = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
       let need = (vdsat gt thermal4)*vdsat + (vdsat le thermal4)*thermal4
       let mg = 1000*(vds - need)
       if mg < conveyor

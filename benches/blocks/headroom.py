@@ -24,11 +24,11 @@ LEFT_OUT = {
 }
 
 # Input pairs hand over across the swing by design, so each pair counts only where its tail
-# carries at least 90 % of the current of a unit device with the same gate and size. The tails
+# carries at least 90 % of its current at Y = vdd/2, where both pairs conduct. The tails
 # themselves leave saturation at the hand-over and are left out.
 PAIRS = {
-    "XMNT": (["XMN1", "XMN2"], "XMTDS"),
-    "XMPT": (["XMP1", "XMP2"], "XMCNS"),
+    "XMNT": ["XMN1", "XMN2"],
+    "XMPT": ["XMP1", "XMP2"],
 }
 
 # The receding half of the class-AB stage carries a few per cent of the output at the ends of
@@ -128,7 +128,7 @@ def deck(cell):
             lines.append(f"* {device}: {reason}")
     lines += [
         "* XMNT, XMPT: input-pair tails, out of saturation at the hand-over by design",
-        "* XMN1, XMN2, XMP1, XMP2: counted only where their tail carries 90 % of a unit's current",
+        "* XMN1, XMN2, XMP1, XMP2: counted only where their tail carries 90 % of its current at vdd/2",
         "* X devices, copies, mirrors, their cascodes and the floating source: counted while they",
         "* carry at least half of their quiescent current",
         "",
@@ -151,7 +151,7 @@ def deck(cell):
         "  op",
         "  let thermal4 = 4*v(thermal)",
     ]
-    for device in CLASS_AB:
+    for device in [*CLASS_AB, *PAIRS]:
         if device in models:
             lines.append(f"  let q = abs({probe('xdut', device, models[device])}[id])")
             lines.append(f"  set q_{device.lower()} = \"$&q\"")
@@ -182,13 +182,11 @@ def deck(cell):
             continue
         if device in PAIRS:
             continue
-        tail = next((t for t, (pair, _) in PAIRS.items() if device in pair), None)
+        tail = next((t for t, pair in PAIRS.items() if device in pair), None)
         if tail is not None:
-            unit = PAIRS[tail][1]
             body += [
                 f"let tail = abs({probe('xdut', tail, models[tail])}[id])",
-                f"let unit = abs({probe('xdut', unit, models[unit])}[id])",
-                "if tail ge 0.9*unit",
+                f"if tail ge 0.9*$q_{tail.lower()}",
                 *["  " + line for line in check_lines("xdut", device, model, "conveyor")],
                 "end",
             ]
