@@ -31,6 +31,8 @@ SHARE_LOW, SHARE_HIGH = 0.02, 0.98                        # NMOS tail share fitt
 SHAPE_SPAN = 0.7                                          # V-I conveyor's error shape read over vcm +- this, V
 SHAPE_WIDTHS = np.geomspace(2e-3, 1.0, 45)                # logistic widths tried on that shape, V
 SHAPE_REACH = 0.3                                         # centres tried beyond the span, V
+HANDOVER_EDGES = {"handover_lo_v": ("nmos_share_bottom", 0.1),  # hand-over deck's edges, with the share
+                  "handover_hi_v": ("nmos_share_top", 0.9)}      # printed at that end of the swing
 
 # DRAWS
 # In the order of the bench's plusargs, with the spread that each pair or single draw comes from
@@ -567,16 +569,32 @@ def handover_check(spec, corner, count):
         raise MismatchError(f"missing {log}")
     with open(log) as handle:
         lines = handle.read().splitlines()
-    edges = []
-    for name in ("handover_lo_v", "handover_hi_v"):
-        values = [line.split("=", 1)[1].strip() for line in lines if line.split("=", 1)[0].strip() == name]
-        try:
-            if len(values) != 1 or not math.isfinite(float(values[0])):
-                raise ValueError
-        except ValueError:
-            raise MismatchError(f"{log}: {name} is not printed once as a number") from None
-        edges.append(float(values[0]))
-    return {"steps": np.array([value * 1e-3 for value in rows.values()]), "edges": tuple(edges)}
+    edges, ends = [], {}
+    for name, (end, threshold) in HANDOVER_EDGES.items():
+        values = printed_values(lines, name)
+        if values:
+            edges.append(printed_number(log, name, values))
+            continue
+        # An edge past the sweep is not printed, and the share at that end of the swing must say so.
+        share = printed_number(log, end, printed_values(lines, end))
+        if (share - threshold) * (1 if name == "handover_hi_v" else -1) >= 0:
+            raise MismatchError(f"{log}: {name} is missing, but {end} = {share:g} puts it inside the sweep")
+        edges.append(None)
+        ends[name] = (end, share)
+    return {"steps": np.array([value * 1e-3 for value in rows.values()]), "edges": tuple(edges), "ends": ends}
+
+
+def printed_values(lines, name):
+    return [line.split("=", 1)[1].strip() for line in lines if line.split("=", 1)[0].strip() == name]
+
+
+def printed_number(log, name, values):
+    try:
+        if len(values) != 1 or not math.isfinite(float(values[0])):
+            raise ValueError
+    except ValueError:
+        raise MismatchError(f"{log}: {name} is not printed once as a number") from None
+    return float(values[0])
 
 
 def spreads_command(runs, mismatch, corner, handover=None):
@@ -637,8 +655,12 @@ def print_spreads(found):
     if "check" in converter:
         check = converter["check"]
         print(f"handover_deck_swing_sigma_mv = {spread(check['steps']) * 1e3:.4f}")
-        print(f"handover_deck_nmos_10_pct_v = {check['edges'][0]:.4f}")
-        print(f"handover_deck_nmos_90_pct_v = {check['edges'][1]:.4f}")
+        for (name, _), label, edge in zip(HANDOVER_EDGES.items(), ("10", "90"), check["edges"]):
+            if edge is not None:
+                print(f"handover_deck_nmos_{label}_pct_v = {edge:.4f}")
+            else:
+                end, share = check["ends"][name]
+                print(f"handover_deck_nmos_{label}_pct: past the sweep ({end} {share:.3f})")
 
 
 def print_summary(label, summary):

@@ -450,6 +450,30 @@ def test_spreads_command_needs_the_hand_over_edges(tmp_path, edges):
         mismatch.spreads_command(runs, spec, "tt", handover)
 
 
+def test_hand_over_edge_past_the_sweep(tmp_path):
+    edges = "handover_lo_v = 0.34\nnmos_share_bottom = 0.226\nnmos_share_top = 0.602\n"
+    runs, spec, handover = mismatch_runs(tmp_path, edges=edges)
+    check = mismatch.spreads_command(runs, spec, "tt", handover)["converter"]["check"]
+    assert check["edges"] == (0.34, None)
+    assert check["ends"] == {"handover_hi_v": ("nmos_share_top", pytest.approx(0.602))}
+    edges = "nmos_share_bottom = 0.226\nhandover_hi_v = 0.96\nnmos_share_top = 0.95\n"
+    runs, spec, handover = mismatch_runs(tmp_path / "low", edges=edges)
+    check = mismatch.spreads_command(runs, spec, "tt", handover)["converter"]["check"]
+    assert check["edges"] == (None, 0.96)
+
+
+@pytest.mark.parametrize("edges", [
+    "handover_lo_v = 0.34\nnmos_share_top = 0.95\n",      # the share at the top says the edge is inside
+    "nmos_share_bottom = 0.05\nhandover_hi_v = 0.96\n",   # the same at the bottom
+    "handover_lo_v = 0.34\nnmos_share_top = \n",          # the share is not a number
+    "handover_lo_v = 0.34\nnmos_share_top = 0.6\nnmos_share_top = 0.7\n",
+])
+def test_hand_over_edge_missing_without_its_share(tmp_path, edges):
+    runs, spec, handover = mismatch_runs(tmp_path, edges=edges)
+    with pytest.raises(MismatchError):
+        mismatch.spreads_command(runs, spec, "tt", handover)
+
+
 def test_spreads_of_a_resample():
     block = {"samples": [1, 2, 3, 4], "zp_p": np.array([0.01, -0.01, 0.02, 0.0]), "zp_n": np.array([0.0, 0.01, -0.01, 0.0]),
              "zn_p": np.array([0.01, 0.02, 0.03, 0.04]), "zn_n": np.array([-0.01, -0.02, -0.03, -0.04]),
