@@ -423,11 +423,11 @@ gave J1 to J5 and two minor findings, J6 and J7.
      - Serious
      - ``make trade`` reran on the final tree with a bound for each
        conveyor and the driver follower, and leaves a sample on a false DC
-       solution out of its counts. The second conveyor carries 0.291 % of
-       the 0.312 % HD2 rms, and without mismatch it meets 30 of 30 with
-       0.6 dB to spare. No buildable point meets every row (the nearest,
+       solution out of its counts. The second conveyor carries 0.412 % of
+       the 0.422 % HD2 rms, and without mismatch it meets 30 of 30 with
+       1.5 dB to spare. No buildable point meets every row (the nearest,
        26 of 30, widens the cutoff span to 1.678), and the rest of the
-       channel alone gives 0.112 % against the 0.08 % that 30 of 30 needs
+       channel alone gives 0.093 % against the 0.08 % that 30 of 30 needs
        with 90 % confidence, so out_of_reach is kept with this analysis.
      - ``make trade`` (trade note), project row thd_mismatch and its
        pending text.
@@ -441,8 +441,8 @@ gave J1 to J5 and two minor findings, J6 and J7.
        parts through a linear map of each harmonic on the draws, checked
        against the model's own runs. The transistors' nominal harmonics
        are added with their phase, and the V-I converter carries its two
-       error steps per sample. The yield is 58.6 % (50.1 to 71.5 %), and
-       99 % of parts meet -50 dB up to 0.153 Vpp.
+       error steps per sample. The yield is 52.6 % (43.0 to 68.5 %), and
+       99 % of parts meet -50 dB up to 0.136 Vpp.
      - ``make yield`` (model note, datasheet curve), ``tests/test_bootstrap.py``.
    * - J5
      - The false DC solution of the res_xhigh_po body (node sbo at 288 V,
@@ -474,3 +474,9 @@ gave J1 to J5 and two minor findings, J6 and J7.
      - The overdrive record prints the whole channel's peak at power-up,
        48.9 to 57.2 uA over the four corners, and the datasheet gives it.
      - ``make overdrive`` (overdrive note, datasheet).
+   * - K1
+     - Cutoff 6.335 kHz at ff_cold and 1.71 V, 3.711 kHz at ss_hot and
+       1.89 V. PMOS pairs starved at vdd/2, so the X loop followed the supply.
+     - Serious
+     - lvt PMOS pairs, tails below a unit.
+     - Supply rows of ``signoff/kowsef.toml``.

@@ -26,6 +26,14 @@ ROWS = [
     ("channel_alias", "Rejection of 15 kHz folded to 5 kHz (dB)", "channel", "at least 13", "min", "dropped"),
     ("model_agreement", "Model -3 dB frequency against the transistors (%)", "model", "at most 3", "max", "dropped"),
 ]
+# rows run at each supply of the corner, shown as the range over the supplies, after the filter shape
+SHAPE_ROWS = 4
+SUPPLY = [
+    ("lp_f3db_supply", "Low-pass -3 dB frequency, 1.71 to 1.89 V (kHz)", "ac", "3.75 to 6.25", "dropped"),
+    ("lp_f3db_silicon_supply", "Low-pass -3 dB frequency, 1.71 to 1.89 V (kHz)", "tempco", "3.75 to 6.25", "restored"),
+    ("lp_q_supply", "Q, 1.71 to 1.89 V", "ac", "0.62 to 0.80", "dropped"),
+    ("lp_q_silicon_supply", "Q, 1.71 to 1.89 V", "tempco", "0.62 to 0.80", "restored"),
+]
 SAMPLED = [
     ("offset", "Output offset sigma, 30 samples at tt (mV)", "offset", "at most 10"),
 ]
@@ -42,10 +50,23 @@ def read(path):
     return values
 
 
+def supply_lines(values):
+    lines = []
+    for row, title, bench, limit, coefficient in SUPPLY:
+        cells = []
+        for corner in CORNERS:
+            found = [value for where, items in values[row].items() if where.split()[0] == corner for value in items]
+            cells.append(f"{min(found):.4g} to {max(found):.4g}" if found else "")
+        lines.append(f"| {title} | {bench} | {coefficient} | {limit} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def table(values):
     lines = ["| Row | Bench | Coefficient | Limit | " + " | ".join(CORNERS) + " |",
              "|---|---|---|---|" + "---|" * len(CORNERS)]
-    for row, title, bench, limit, worst, coefficient in ROWS:
+    for number, (row, title, bench, limit, worst, coefficient) in enumerate(ROWS):
+        if number == SHAPE_ROWS:
+            lines += supply_lines(values)
         cells = []
         for corner in CORNERS:
             found = values[row].get(corner)

@@ -17,10 +17,10 @@ With R1 = R2 = R and C1 = C2 = C, the pole frequency is 1/(R C), Q is (R0 || Rq)
 | R0, R2 | 443 kOhm | res_xhigh_po |
 | R1 | 446 kOhm | res_high_po |
 | Rq | 1.30 MOhm (331 kOhm with R0) | res_xhigh_po |
-| C1, C2 | 75 pF, four plates each | cap_mim_m3_1 |
+| C1, C2 | 76 pF, four plates each | cap_mim_m3_1 |
 | iref | 0.5 uA | from the bench |
 
-R2 is the same resistor as R0, so the gain is a ratio of one material over the corners and over temperature. R1 is res_high_po, which the kit spreads less than res_xhigh_po, so Q rises with R C and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). The damping, R0 in parallel with Rq, is above 0.707 R because the second biquad conveyor copies the current of its compensation capacitors on x to ZN, which lowers Q (with an earlier conveyor and 315 kOhm of damping, the `ac` bench on the schematic gave Q = 0.657 at tt, in the runs recorded in `doc/notes/cutoff.md`).
+R2 is the same resistor as R0, so the gain is a ratio of one material over the corners and over temperature. R1 is res_high_po, which the kit spreads less than res_xhigh_po, so the R C product spreads less and the cutoff stays in its window at both RC extremes (see `doc/notes/cutoff.md`). The damping, R0 in parallel with Rq, is above 0.707 R because the second biquad conveyor copies the current of its compensation capacitors on x to ZN, which lowers Q (with an earlier conveyor and 315 kOhm of damping, the `ac` bench on the schematic gave Q = 0.657 at tt, in the runs recorded in `doc/notes/cutoff.md`).
 
 ## Blocks
 
@@ -42,37 +42,41 @@ The bench sinks iref = 0.5 uA from the `iref` pin. Each `x` to `xs` and `fb` to 
 
 ## Results
 
-All figures come from one `signoff run signoff/kowsef.toml` on commit 81b60e8, run in a clean clone, with the refitted conveyor bias (`doc/notes/headroom.md`) and the V-I conveyor's matched PMOS pair. Every channel row simulates the three conveyors as extracted from their drawn layouts (wiring capacitance included), with the bias block, the followers and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
+All figures come from one `signoff run signoff/kowsef.toml` on commit 4a26031, with lvt PMOS input pairs in the conveyors (`doc/notes/supply_ends.md`). Every channel row simulates the three conveyors as extracted from their drawn layouts (wiring capacitance included), with the bias block, the followers and the passives as schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, high R and C), ss_hot (1.71 V, 70 C, high R and C), ff_cold (1.89 V, 0 C, low R and C). The rows marked 1.71 to 1.89 V run every corner at 1.71, 1.8 and 1.89 V and give the range over the three. The specification runs noise at tt and ss_hot only, and supply current and the alias rejection at tt only. The table is typed out by `doc/results_table.py` from the run's `values.csv`.
 
 ngspice drops the res_xhigh_po body's temperature coefficient. Rows marked "restored" come from the `tempco` and `noise` benches, which scale every res_xhigh_po length in the channel, the extracted conveyors included, by the kit's polynomial at the corner, which brings them closer to silicon. Rows marked "dropped" run the kit's model as ngspice runs it. The `noise` bench also adds the thermal noise of every res_xhigh_po body, which ngspice's .noise leaves out.
 
 | Row | Bench | Coefficient | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.776 | 3.905 | 3.754 | 6.246 |
-| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.778 | 3.874 | 3.782 | 6.21 |
-| Q | ac | dropped | 0.62 to 0.80 | 0.732 | 0.7472 | 0.7277 | 0.7359 |
-| Q | tempco | restored | 0.62 to 0.80 | 0.7305 | 0.7669 | 0.6929 | 0.7526 |
-| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -56.85 | -55.53 | -54.22 | -58.97 |
-| Conveyor tracking error (mV) | track | dropped | at most 5 | 0.024 | 0.028 | 0.013 | 0.025 |
-| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 61.59 | 64.45 | 62.32 | 59.64 |
-| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 72.09 | 76.7 | 71.24 | 70.83 |
-| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 55.25 |  | 55.02 |  |
-| Supply current at rest (uA) | idd | dropped | at most 20 | 15.17 |  |  |  |
-| Supply current, 1 Vpp at 1 kHz (uA) | thd | dropped | at most 20 | 17.72 |  |  |  |
-| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.002 | 0.011 | -0.002 | 0.002 |
-| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | 0 | 0.044 | -0.058 | 0.014 |
-| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 19.89 |  |  |  |
-| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.151 | 0.001 | 0.136 | 0.356 |
-| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 4.247 | | | |
-| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -42.48, median -48.61, 13 of 30 met | | | |
+| Low-pass -3 dB frequency (kHz) | ac | dropped | 3.75 to 6.25 | 4.766 | 3.861 | 3.768 | 6.225 |
+| Low-pass -3 dB frequency (kHz) | tempco | restored | 3.75 to 6.25 | 4.768 | 3.831 | 3.803 | 6.187 |
+| Q | ac | dropped | 0.62 to 0.80 | 0.7439 | 0.7466 | 0.7478 | 0.7455 |
+| Q | tempco | restored | 0.62 to 0.80 | 0.7425 | 0.7662 | 0.7133 | 0.7628 |
+| Low-pass -3 dB frequency, 1.71 to 1.89 V (kHz) | ac | dropped | 3.75 to 6.25 | 4.762 to 4.77 | 3.856 to 3.861 | 3.764 to 3.768 | 6.224 to 6.226 |
+| Low-pass -3 dB frequency, 1.71 to 1.89 V (kHz) | tempco | restored | 3.75 to 6.25 | 4.764 to 4.773 | 3.827 to 3.831 | 3.798 to 3.803 | 6.186 to 6.187 |
+| Q, 1.71 to 1.89 V | ac | dropped | 0.62 to 0.80 | 0.7425 to 0.7453 | 0.7446 to 0.7466 | 0.7461 to 0.7478 | 0.7455 to 0.7471 |
+| Q, 1.71 to 1.89 V | tempco | restored | 0.62 to 0.80 | 0.741 to 0.7439 | 0.7642 to 0.7662 | 0.7116 to 0.7133 | 0.7628 to 0.7643 |
+| THD, 1 kHz, 1 Vpp (dB) | thd | dropped | at most -50 | -60.89 | -53.06 | -60.73 | -60.15 |
+| Conveyor tracking error (mV) | track | dropped | at most 5 | 0.012 | 0.016 | 0.027 | 0.017 |
+| Conveyor phase margin, lowest (deg) | loop | dropped | at least 55 | 64.49 | 63.99 | 67.35 | 61.85 |
+| Follower phase margin, lowest (deg) | loop | dropped | at least 55 | 72.09 | 76.7 | 71.25 | 70.83 |
+| Output noise, 10 Hz to 5 kHz (uV rms) | noise | restored | at most 60 | 54.69 |  | 56.12 |  |
+| Supply current at rest (uA) | idd | dropped | at most 20 | 15.56 |  |  |  |
+| Supply current, 1 Vpp at 1 kHz (uA) | thd | dropped | at most 20 | 17.98 |  |  |  |
+| Gain to the held sample at 1 kHz (dB) | channel | dropped | -0.5 to 0.5 | 0.005 | 0.01 | 0.006 | 0.004 |
+| Gain to the held sample at 1 kHz (dB) | tempco | restored | -0.5 to 0.5 | 0.003 | 0.044 | -0.052 | 0.015 |
+| Rejection of 15 kHz folded to 5 kHz (dB) | channel | dropped | at least 13 | 20.12 |  |  |  |
+| Model -3 dB frequency against the transistors (%) | model | dropped | at most 3 | 0.108 | 0.012 | 0.079 | 0.313 |
+| Output offset sigma, 30 samples at tt (mV) | offset | dropped | at most 10 | 2.841 | | | |
+| THD of 30 samples at tt (dB) | thd | dropped | at most -50 each | worst -41.48, median -51.53, 18 of 30 met | | | |
 
-Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored, and so is the supply current with the full-swing input (17.72 uA). The margins are thin on the cutoff, 0.1 % at ss_hot and 0.06 % at ff_cold, because the kit's R C spread (1.71 to 1) is wider than the window (1.67 to 1) and only the rise of Q with R C closes the gap. The noise has 4.7 uV of margin at tt and 5.0 uV at ss_hot. The stretch rows are not met: THD at tt is -56.85 dB against -60 dB, and noise is 55.25 uV against 40 uV. The noise of the clocked channel is an estimate from .noise with the switch held on.
+Every row of the specification that has a bench is met at every corner, with the coefficient dropped and restored, and so is the supply current with the full-swing input (17.98 uA). The cutoff holds its window at 1.71, 1.8 and 1.89 V at every corner, within 0.1 % of its 1.8 V value. Its margin is 0.37 % at each end with the coefficient dropped and 1.0 % restored, because the kit's R C spread (1.71 to 1) is nearly as wide as the window (1.67 to 1). The noise has 5.3 uV of margin at tt and 3.9 uV at ss_hot. The THD stretch row is met at tt (-60.89 dB against -60 dB), and the noise stretch row is not (54.69 uV against 40 uV). The noise of the clocked channel is an estimate from .noise with the switch held on.
 
-The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output. In this sign-off run 13 of the 30 CI samples on the extracted conveyors meet -50 dB at full swing (worst -42.48 dB, median -48.61 dB), and the model gives 58.6 % of parts, with a 95 % interval of 50.1 to 71.5 % from a bootstrap over the 30 block samples that set its spreads (model, `make yield` on 5a45341, whose circuits are those of 81b60e8). On the extracted CI samples the bias refit moved the row from 16 to 10 of 30 and the matched V-I pair back to 13, while the schematic's samples went from 17 to 22 of 30 over the same two changes (conveyor and trade notes), so each change moves the count by several samples in either direction. 99 % of the model's parts meet -50 dB up to 0.153 Vpp. `make trade` on the final circuits (schematic, 80dde00) bounds every block with its mismatch removed. The second biquad conveyor carries 0.291 % of the 0.312 % HD2 rms, and without mismatch it meets 30 of 30 on these seeds, but no buildable point does (the nearest, 26 of 30, widens the cutoff span past the window), and the rest of the channel alone gives 0.112 % against the 0.08 % that 30 of 30 needs with 90 % confidence (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the stretch rows and the crossings where the cutoff leaves its window.
+The project's thd_mismatch row holds every one of 30 mismatch samples to the THD limit, and it is out of reach. P-to-N copy mismatch of the class-AB stages puts second harmonic on the output. In this sign-off run 18 of the 30 CI samples on the extracted conveyors meet -50 dB at full swing (worst -41.48 dB, median -51.53 dB), and the model gives 52.6 % of parts, with a 95 % interval of 43.0 to 68.5 % from a bootstrap over the 30 block samples that set its spreads (model, `make yield` on 7360106, whose circuits are those of 4a26031). A change of a device's model reorders the kit's random draws, so the 30 seeds then give other samples: the lvt input pairs took the row from 13 to 18 of 30, while 180 samples on the schematic give 107 met before and 102 after (`doc/notes/supply_ends.md`). 99 % of the model's parts meet -50 dB up to 0.136 Vpp. `make trade`'s bounds on the circuits of 4a26031 (schematic) take one block's mismatch out at a time. The second biquad conveyor carries 0.412 % of the 0.422 % HD2 rms on these draws, and without mismatch it meets 30 of 30 on these seeds, but no buildable point does (the nearest, on earlier circuits, 26 of 30, widens the cutoff span past the window), and the rest of the channel alone gives 0.093 % against the 0.08 % that 30 of 30 needs with 90 % confidence (`doc/notes/trade.md`). The row carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in `signoff/pending`, with the noise stretch row and the crossings where the cutoff leaves its window.
 
-Both drawn conveyors pass DRC, LVS and their tracking row, `ccii` in `signoff run signoff/ccii.toml` (73,165 um2, SIGNOFF PASS on 92e4ac1, whose conveyor is that of 81b60e8) and `ccii_vi` in `signoff run signoff/ccii_vi.toml` (57,299 um2, SIGNOFF PASS on 81b60e8).
+Both drawn conveyors pass DRC, LVS and their tracking row, `ccii` in `signoff run signoff/ccii.toml` (72,934 um2) and `ccii_vi` in `signoff run signoff/ccii_vi.toml` (57,079 um2), each SIGNOFF PASS on 4a26031.
 
-Every conveyor device that must be saturated is checked at the four corners, at Y = 0.3, 0.9 and 1.5 V and at two bias currents by `make headroom` (schematic, on 92e4ac1, the follower's deck on ef66919). At iref = 0.5 uA all of them are saturated except the PMOS X cascode at Y = 1.5 V and 1.71 V, where vdd - Y leaves 0.21 V for two devices that need 0.236 V at 70 C. At a tenth of the current the X devices and the ZN mirrors miss by up to 60 mV, because the diode replicas of the X cascode bias lose voltage with the current. Both are in `signoff/pending`, and `doc/notes/headroom.md` gives the margins before and after the refit.
+Every conveyor device that must be saturated is checked at the four corners, at Y = 0.3, 0.9 and 1.5 V and at two bias currents by `make headroom` (schematic, on 4a26031). At iref = 0.5 uA all of them are saturated except the PMOS X cascode at Y = 1.5 V and 1.71 V, where vdd - Y leaves 0.21 V for two devices that need 0.236 V at 70 C. At a tenth of the current the X devices and the ZN mirrors miss by up to 60 mV, because the diode replicas of the X cascode bias lose voltage with the current, and the fold sink XMB2 by up to 9 mV. Both are in `signoff/pending`, and `doc/notes/headroom.md` gives the margins.
 
 ## Use
 

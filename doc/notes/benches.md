@@ -41,7 +41,7 @@ Both corners still meet the specification's 60 uV, with 1.9 uV of margin at tt. 
 The first `make split` wrote each group's runs under a relative folder, which signoff resolved inside the group's copy of the tree, so the script found no samples where it looked and stopped. The run folder is now an absolute path. The first check of the wrappers also failed: with every switch on they gave other samples than the plain netlist, because under the sign-off tool's ngbehavior=hsa a wrapped device does not take the random draw that the plain netlist gives it. Each device still takes the same draw in every wrapped run, so the groups are compared with the all-wrapped row, and the plain row is printed beside it as another draw of the same statistics (conveyor note).
 
 ## Fault patches that no longer applied
-After C1 and C2 were re-centred to plates of 96.84 um, the sign-off run on commit 13c1848 ended SIGNOFF FAIL, because the c2_doubled patch still named the 96.76 um plates and its hunk did not apply. The rq_material patch carried the same plates only as context and still applied. Both patches now carry the present plates, and each was checked with `git apply --check` and in `signoff run signoff/kowsef.toml --only faults`, where both faults were caught. A patch of the biquad must follow every re-centring of the capacitors.
+After C1 and C2 were re-centred to plates of 96.84 um, the sign-off run on commit 13c1848 ended SIGNOFF FAIL, because the c2_doubled patch still named the 96.76 um plates and its hunk did not apply. The rq_material patch carried the same plates only as context and still applied. Both patches now carry the present plates, and each was checked with `git apply --check` and in `signoff run signoff/kowsef.toml --only faults`, where both faults were caught. A patch of the biquad must follow every re-centring of the capacitors. The re-centring for the lvt input pairs (plates of 97.47 um) hit the same trap in the sign-off run on commit 4a26031, and the c2_doubled patch was moved to the new plates.
 
 ## Model bench's block sweeps on a busy machine
 The model bench's conveyor deck swept Y with `.dc` in 5 mV steps, and on the extracted cell ngspice ran gmin stepping at every point. On a machine with other work it took 21 to 26 minutes and passed the bench's time-out at ff_cold, so `.ci/run` failed. Both block decks of the model bench now step their input in a staircase transient as the track bench does (model note).

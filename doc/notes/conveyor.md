@@ -133,6 +133,8 @@ Two changes followed the split above. The driver follower's tail switch devices 
 
 `make trade` then mapped the second conveyor, which now carries the largest share (trade note). Its ZN copies and mirrors at four times their area with twice the quiescent current met 27 of 30 on the schematic, but widened the cutoff span past the window and gave -48.0 dB of nominal THD at ss_cold. The same conveyor with no mismatch at all still gave 28 of 30, so what is left of the row is spread over the whole channel. The rerun with the V-I conveyor's own cell and the refitted class-AB bias leaves the false DC sample out and bounds each block. There the second conveyor without mismatch meets 30 of 30 (worst -50.6 dB, schematic), and its mismatch carries 0.290 % of the channel's 0.311 % of HD2 rms, so most of the row sits in that conveyor after all (trade note). No buildable point of that conveyor meets every row, and the rest of the channel alone gives 0.112 % of HD2 rms against the 0.08 % that 30 of 30 needs with 90 % confidence. The model with mismatch puts 58.6 % of parts at or below -50 dB (50.1 to 71.5 %, `make yield` on 5a45341, model note), and the extracted channel met 13 of 30 in the sign-off run on 81b60e8.
 
+The PMOS input pairs then became pfet_01v8_lvt (supply-end note). That model reorders the kit's random draws, so the fixed seeds give other samples. On the new circuits the extracted channel meets 18 of 30 in the sign-off run on 4a26031 (worst -41.48 dB, median -51.53 dB), the model puts 52.6 % of parts at or below -50 dB (43.0 to 68.5 %, `make yield` on 7360106), and the bounds of `make trade` leave 0.093 % of HD2 rms outside the second conveyor (trade note). The input pairs' own share of the HD2 rms, from `make split`'s groups on 60 samples of the schematic (run on the lvt pairs before XMRA2 and XMRB2 were resized), fell from 0.087 to 0.032 %, because both pairs now conduct over most of the swing.
+
 A row that holds every one of 30 samples to -50 dB at a yield near 60 % can't be met, so thd_mismatch carries its attempts as out_of_reach in `signoff/kowsef.toml` and stays printed as unmet in the pending list.
 
 ## X-to-Y step where the V-I conveyor's pairs hand over

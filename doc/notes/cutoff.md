@@ -65,3 +65,15 @@ The driver follower's larger tail switch devices (commit 318e300) raised the ext
 
 The margin is now 0.07 % at ss_hot and 0.06 % at ff_cold.
 
+
+## Re-centred for the lvt input pairs
+The conveyors' PMOS input pairs are now pfet_01v8_lvt, so both pairs conduct at vdd/2 and the X loop's bandwidth, and with it Q, no longer follows the supply (supply-end note). Q came out near 0.745 at every corner, and C1 and C2 were scaled together to plates of 97.47 um. The sign-off run on commit 4a26031, conveyors extracted, gave at 1.8 V:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cutoff, coefficient dropped (kHz) | 4.766 | 3.861 | 3.768 | 6.225 |
+| Q, coefficient dropped | 0.744 | 0.747 | 0.748 | 0.746 |
+| cutoff, coefficient restored (kHz) | 4.768 | 3.831 | 3.803 | 6.187 |
+| Q, coefficient restored | 0.743 | 0.766 | 0.713 | 0.763 |
+
+Over 1.71 to 1.89 V at every corner the dropped cutoff spans 3.764 to 6.226 kHz, 1.654 to 1, which leaves 0.37 % of margin at each end. The restored cutoff spans 3.798 to 6.187 kHz.

@@ -8,7 +8,7 @@ Every conveyor device that must be saturated is checked by its own operating poi
 
 - The gate clamp detectors and followers (XMLP, XMLPS, XMLPF, XMLN, XMLNS, XMLNF) sit in triode or off until overdrive.
 - The start-up diode XNST1 of the bias block is reverse-biased once running.
-- The input-pair tails XMNT and XMPT leave saturation at the hand-over by design. Each pair counts only where its tail carries 90 % of the current of a unit device with the same gate and size.
+- The input-pair tails XMNT and XMPT leave saturation at the hand-over by design. Each pair counts only where its tail carries 90 % of its own current at Y = vdd/2, where both pairs conduct.
 - The X devices, the copies, the ZN mirrors, their cascodes and the floating source count while they carry at least half of their quiescent current. At the ends of the swing the receding half of the class-AB stage carries a few per cent of the output.
 
 R0 in these decks is res_high_po. A res_xhigh_po string of 4.46 MOhm put the DC solver on its false solution near -2.5 kV at ff_cold, with a current of 0.43 mA reported in the X cascode.
@@ -78,11 +78,36 @@ After
 
 At the full current every listed device is saturated at every corner and level except the PMOS X cascode XMXPC at Y = 1.5 V and 1.71 V. The lowest of the rest are the low-voltage ZN mirror cascode XMMNIC (0.1 mV at ss_hot, Y = 0.3 V), XMB2 and XMBC2a. The bias block holds at both currents.
 
+## With the lvt input pairs
+
+The conveyors' PMOS input pairs became pfet_01v8_lvt with both tails below one unit, and XMRA2 and XMRB2 were resized to keep the X quiescent current (supply-end note). Both pairs now conduct at vdd/2, so the PMOS pair's current joins XMB1 and XMB2 there. `make headroom` on commit 4a26031, lowest margin in mV, on the schematic:
+
+| Condition | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ccii, Y = 0.3 V, iref 0.5 uA | 19 | 22 | 9 | 4 |
+| ccii, Y = 0.9 V, iref 0.5 uA | 36 | 35 | 32 | 32 |
+| ccii, Y = 1.5 V, iref 0.5 uA | 20 | -9 | -72 | 10 |
+| ccii, Y = 0.3 V, iref 0.05 uA | -40 | -34 | -29 | -60 |
+| ccii, Y = 0.9 V, iref 0.05 uA | -9 | -7 | -8 | -9 |
+| ccii, Y = 1.5 V, iref 0.05 uA | -39 | -40 | -27 | -54 |
+| ccii_vi, Y = 0.3 V, iref 0.5 uA | 19 | 22 | 29 | 4 |
+| ccii_vi, Y = 0.9 V, iref 0.5 uA | 36 | 35 | 32 | 32 |
+| ccii_vi, Y = 1.5 V, iref 0.5 uA | 31 | -9 | -72 | 10 |
+| ccii_vi, Y = 0.3 V, iref 0.05 uA | -13 | -12 | -10 | -19 |
+| ccii_vi, Y = 0.9 V, iref 0.05 uA | -9 | -7 | -8 | -9 |
+| ccii_vi, Y = 1.5 V, iref 0.05 uA | -39 | -40 | -27 | -54 |
+| bias block, iref 0.5 uA | 113 | 112 | 132 | 99 |
+| bias block, iref 0.05 uA | 6 | 8 | 9 | 5 |
+| X quiescent current (nA), iref 0.5 uA | 177 | 136 | 171 | 192 |
+| X quiescent current (nA), iref 0.05 uA | 24 | 19 | 23 | 26 |
+
+At the full current the picture is that of the refit. XMB2 is now the lowest device at Y = 0.9 V, with 32 to 36 mV. At a tenth of the current XMB2 misses by 7 to 9 mV at Y = 0.9 V, against 0 to 4 mV before, because it carries the PMOS pair's current there too.
+
 ## What is out of reach
 
 - **The PMOS X stack at Y = 1.5 V and 1.71 V.** The X device and its cascode share vdd - Y = 0.21 V. Two saturated devices need 8 kT/q, which is 0.188 V at 0 C and 0.236 V at 70 C, so at ss_hot no bias can saturate both. We give the X device its margin (46 mV at ss_hot, 30 mV at ss_cold) and let the cascode take the shortfall, because the X device's Vds sets the copy error. The cascode then runs at 1.6 kT/q (ss_hot) and 3.6 kT/q (ss_cold), where a weak-inversion device still passes its current with a few millivolts more Vsg. The tracking row holds there (extracted cell).
-- **The X devices and ZN mirrors at a tenth of the current.** The diode replicas run in strong inversion at one unit, because the X cascodes they copy carry up to five units at peak in a far wider device. Their voltage over the X device falls from about 0.17 V at 0.5 uA to about 0.06 V at 0.05 uA, while 4 kT/q does not fall, so the X devices and the PMOS mirror miss by 27 to 60 mV at Y = 0.3 and 1.5 V. A replica whose voltage holds at both currents needs both devices in weak inversion, which takes an X cascode about 50 times wider. The 500 Hz mode will switch the replicas with the mode pin, the alternative that the plan gives.
-- **XMB2 at a tenth of the current**, 0 to 4 mV short at Y = 0.9 V. Its Vds is cn less the fold cascode's Vgs, and the fold cascode's gate voltage falls less than cn at a tenth. A gate of its own for the fold cascodes would close it.
+- **The X devices and ZN mirrors at a tenth of the current.** The diode replicas run in strong inversion at one unit, because the X cascodes they copy carry up to five units at peak in a far wider device. Their voltage over the X device falls from about 0.17 V at 0.5 uA to about 0.06 V at 0.05 uA, while 4 kT/q does not fall, so the X devices and the PMOS mirror miss by up to 60 mV at Y = 0.3 and 1.5 V. A replica whose voltage holds at both currents needs both devices in weak inversion, which takes an X cascode about 50 times wider. The 500 Hz mode will switch the replicas with the mode pin, the alternative that the plan gives.
+- **XMB2 at a tenth of the current**, 7 to 9 mV short at Y = 0.9 V. Its Vds is cn less the fold cascode's Vgs, and the fold cascode's gate voltage falls less than cn at a tenth. A gate of its own for the fold cascodes would close it.
 
 ## Followers
 

@@ -10,7 +10,7 @@ The cell is a stack of three guard-ringed groups with the compensation capacitor
 
 - NMOS on vss, in a p+ substrate ring: the Z mirrors, the class-AB and cascode bias devices, the X devices and their copies, the resistors, XMB1 and XMB2, their cascodes with the floating source's NMOS, and the NMOS input pair at the top.
 - The capacitor band, XCCP and XCCN as two generator arrays 20 um apart.
-- The PMOS input pair in its own well, tied to its tail node tp.
+- The PMOS input pair (pfet_01v8_lvt) in its own well, tied to its tail node tp.
 - PMOS on vdd, in one n-well ring: the cascodes of the top sources with the floating source's PMOS, the top sources, the X devices and their copies, the bias devices, and the Z mirrors at the top.
 
 The folding stage therefore sits on both sides of the capacitors, and the X rows of each group are next to it, so that fao, fbo, far, fbr, lt, lb, gp and gn stay short.
@@ -192,9 +192,14 @@ The pooled medians differ by 0.02 dB, with a bootstrap 95 % interval of -2.0 to 
 
 The PMOS input pair of `ccii_vi` is W=40 L=8, four times the area of the one in `ccii`, so that its hand-over step is small (conveyor note). It is drawn as two 20 um units a device in the same A B B A row. On commit 663313e, after the refit of the bias stack, `signoff run signoff/ccii_vi.toml` gave SIGNOFF PASS with 57,299 um^2 and a tracking error of 0.027, 0.033, 0.015 and 0.026 mV at tt, ss_cold, ss_hot and ff_cold.
 
+With the lvt PMOS input pairs, the smaller tails and the resized XMRA2 and XMRB2 (supply-end note), both cells were redrawn by the same scripts. On commit 4a26031 `signoff run signoff/ccii.toml` gave SIGNOFF PASS with 72,934 um^2 and a tracking error of 0.012, 0.016, 0.027 and 0.017 mV at tt, ss_cold, ss_hot and ff_cold, and `signoff run signoff/ccii_vi.toml` gave SIGNOFF PASS with 57,079 um^2 and 0.011, 0.016, 0.031 and 0.017 mV.
+
 ## Planted faults
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | capacitor_via | `tests/cases/layout_no_capacitor_via.patch`: the metal4 stubs of the capacitor plates end on metal3 without a via3 | lvs in `signoff/ccii.toml`, the plates of both capacitors left on their own nets |
-| rq_material | `tests/cases/biquad_rq_material.patch`: Rq given res_high_po with its res_xhigh_po length | lp_q in `signoff/kowsef.toml`, 0.0611 to 0.0839 over the four corners |
+| rq_material | `tests/cases/biquad_rq_material.patch`: Rq given res_high_po with its res_xhigh_po length | lp_q in `signoff/kowsef.toml`, 0.295 to 0.313 over the four corners |
+| c2_doubled | `tests/cases/biquad_c2_doubled.patch`: the four plates of C2 pasted twice | lp_q in `signoff/kowsef.toml`, 0.535 to 0.542 over the four corners |
+
+The figures of both biquad faults come from `signoff run signoff/kowsef.toml --only faults` on the tree of commit 7559497.

@@ -78,6 +78,16 @@ The V-I conveyor became a cell without Z outputs (`ccii_vi`, supply note). Its X
 
 With the `ccii` block run standing in for the converter, the same tree read 0.088, 0.009, 0.100 and 0.206 %, closer by chance, since that X port is not the one in the channel.
 
+## On the lvt input pairs
+Both conveyor cells took lvt PMOS input pairs with smaller tails (supply-end note), which changes each X loop's bandwidth and so LX. The model bench's block decks pick it up at each corner as before. From the `model` bench in `signoff run signoff/kowsef.toml` on commit 4a26031, conveyors extracted:
+
+| Corner | LX of ccii (H) | LX of ccii_vi (H) | Model f3db (kHz) | Transistor f3db (kHz) | Model Q | Transistor Q | fc_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 0.982 | 0.877 | 4.7604 | 4.7655 | 0.7395 | 0.7439 | 0.108 |
+| ss_cold | 1.214 | 1.093 | 3.8604 | 3.8609 | 0.7464 | 0.7466 | 0.012 |
+| ss_hot | 1.419 | 1.286 | 3.7648 | 3.7678 | 0.7454 | 0.7478 | 0.079 |
+| ff_cold | 0.682 | 0.596 | 6.2057 | 6.2252 | 0.7382 | 0.7455 | 0.313 |
+
 ## Failure met: Q far too low without the X inductance
 
 The first model had only RX and CX. It gave Q = 0.594 against 0.733 at tt and a cutoff 7.6 % low (7.2 to 8.1 % over the corners), with the leading Z current of the compensation capacitors counted in full. The conveyor deck showed why. X lags Y by about 2 us (X = Y (1 - j omega 2.05 us) at 5 kHz), because the X loop has finite bandwidth, and that lag cancels most of the capacitors' lead. The X port was given its inductance LX, taken from the imaginary part of (Y - X)/IX, and the lag enters the X current to first order (2 us against the 33 us of R C). The error fell to 0.57 to 0.73 %.
@@ -168,20 +178,20 @@ A model sample took 0.52 s of wall time against 44 s for a transistor sample, ab
 
 ## V-I conveyor's steps
 
-The V-I conveyor's X current is the filter's input, so a change of its X-to-Y error over the swing reaches the output with gain one, as the driver follower's does. The converter deck of the model bench (`benches/model/converter.spice`) runs on the 30 fixed seeds with the extracted `ccii_vi`, and each sample's error less the nominal one is read on the staircase over vcm +- 0.7 V. The error has two steps, not one. The NMOS pair turns on near 0.39 V and the PMOS pair's tail runs out near 0.87 V, and each changes the weights of the two pairs' offsets in the error. `model/mismatch.py` fits every curve as an offset and two logistic steps whose centres and widths all samples share, found by a grid search that takes each step in turn beside the other. The model's converter carries both steps, and a sample draws their two heights (SL, SH) from their covariance over the 30 samples.
+The V-I conveyor's X current is the filter's input, so a change of its X-to-Y error over the swing reaches the output with gain one, as the driver follower's does. The converter deck of the model bench (`benches/model/converter.spice`) runs on the 30 fixed seeds with the extracted `ccii_vi`, and each sample's error less the nominal one is read on the staircase over vcm +- 0.7 V. The error has two steps, not one. The NMOS pair turns on near 0.38 V and the PMOS pair's tail runs out near 1.44 V (0.87 V before the PMOS pairs became lvt), and each changes the weights of the two pairs' offsets in the error. `model/mismatch.py` fits every curve as an offset and two logistic steps whose centres and widths all samples share, found by a grid search that takes each step in turn beside the other. The model's converter carries both steps, and a sample draws their two heights (SL, SH) from their covariance over the 30 samples.
 
-| Fit at tt, conveyors extracted | 1152a4e | 5a45341 |
-|---|---|---|
-| Low step: centre, width (V) | 0.3915, 0.0465 | 0.3916, 0.0463 |
-| High step: centre, width (V) | 0.8755, 0.0514 | 0.8653, 0.0489 |
-| Variance about the offsets held by the two steps | 99.93 % | 99.87 % |
-| Worst rms residual of a sample (mV) | 0.051 | 0.028 |
-| Sigma of SL, of SH (mV) | 2.47, 0.57 | 1.21, 0.35 |
-| Correlation of SL and SH | 0.04 | -0.24 |
-| Sigma of the change from vcm - 0.5 V to vcm + 0.5 V (mV) | 1.28 | 0.58 |
-| Same change, hand-over deck on the schematic (mV) | 1.85 | 0.65 |
+| Fit at tt, conveyors extracted | 1152a4e | 5a45341 | 7360106 |
+|---|---|---|---|
+| Low step: centre, width (V) | 0.3915, 0.0465 | 0.3916, 0.0463 | 0.3810, 0.0528 |
+| High step: centre, width (V) | 0.8755, 0.0514 | 0.8653, 0.0489 | 1.4371, 0.0518 |
+| Variance about the offsets held by the two steps | 99.93 % | 99.87 % | 99.86 % |
+| Worst rms residual of a sample (mV) | 0.051 | 0.028 | 0.041 |
+| Sigma of SL, of SH (mV) | 2.47, 0.57 | 1.21, 0.35 | 1.13, 0.89 |
+| Correlation of SL and SH | 0.04 | -0.24 | -0.62 |
+| Sigma of the change from vcm - 0.5 V to vcm + 0.5 V (mV) | 1.28 | 0.58 | 0.36 |
+| Same change, hand-over deck on the schematic (mV) | 1.85 | 0.65 | 0.39 |
 
-The hand-over deck (`benches/blocks/ccii_vi_handover.spice`) prints one figure a sample, the change over the swing, which can't hold two steps, so it is the check and not the source. Its NMOS share passes 10 % at 0.341 V and 90 % at 0.959 V (nominal, 5a45341), which brackets both fitted steps. It reads the tail currents by device, which only the schematic names, so `make yield` runs it with `--schematic`. Its samples are then other draws than the extracted cell's, and only the sigmas compare. On two schematic samples the converter deck and the hand-over deck agree to 0.03 mV. On 5a45341 the two sigmas are 0.58 and 0.65 mV. On 1152a4e they were 1.28 and 1.85 mV, a ratio that 30 samples give by chance about one time in twenty. The refit PMOS pair of 5a45341 (W=40 L=8) halved both steps.
+The hand-over deck (`benches/blocks/ccii_vi_handover.spice`) prints one figure a sample, the change over the swing, which can't hold two steps, so it is the check and not the source. Its NMOS share passes 10 % at 0.341 V and 90 % at 0.959 V (nominal, 5a45341), which brackets both fitted steps. It reads the tail currents by device, which only the schematic names, so `make yield` runs it with `--schematic`. Its samples are then other draws than the extracted cell's, and only the sigmas compare. On two schematic samples the converter deck and the hand-over deck agree to 0.03 mV. On 5a45341 the two sigmas are 0.58 and 0.65 mV. On 1152a4e they were 1.28 and 1.85 mV, a ratio that 30 samples give by chance about one time in twenty. The refit PMOS pair of 5a45341 (W=40 L=8) halved both steps. With the lvt pairs of 7360106 both pairs conduct over most of the swing, the high step moves just past its top, and the change over the swing falls to 0.36 mV. The deck's NMOS share passes 10 % at 0.337 V and is still 0.60 at vcm + 0.5 V, so its 90 % edge lies past the sweep and `model/mismatch.py` takes it so from that share.
 
 ## Nominal harmonics
 
@@ -193,12 +203,12 @@ The Wilson interval of the earlier yield counted only the model's draws, while e
 
 Running the model for each draw of each replicate would take 2000 times 1000 runs. The model is linear in its draws instead. A step adds to X or to vout in proportion to its height, and a copy gain multiplies a half's current, so each harmonic's phasor is an intercept plus a linear map of the seven draws, with second-order terms of about the copy errors themselves (1 to 2 %). `make yield` runs the model on YIELD_SAMPLES samples at each amplitude, fits that map by least squares and checks it against the same samples. The replicates draw through the map, so their cost is a few seconds. The yield is the share of 100,000 draws through the map at the spreads of all 30 samples.
 
-| Check of the map on 200 model samples | 1152a4e | 5a45341 |
-|---|---|---|
-| HD2 misfit, share of its spread | 1.1 to 1.6 % | 1.5 to 2.3 % |
-| THD against the model, rms | 0.08 to 0.14 dB | 0.10 to 0.14 dB |
-| THD against the model, worst | 0.54 dB | 0.59 dB |
-| Samples on the other side of -50 dB, worst amplitude | 3 of 200 | 3 of 200 |
+| Check of the map on 200 model samples | 1152a4e | 5a45341 | 7360106 |
+|---|---|---|---|
+| HD2 misfit, share of its spread | 1.1 to 1.6 % | 1.5 to 2.3 % | 1.2 to 1.8 % |
+| THD against the model, rms | 0.08 to 0.14 dB | 0.10 to 0.14 dB | 0.10 to 0.13 dB |
+| THD against the model, worst | 0.54 dB | 0.59 dB | 0.43 dB |
+| Samples on the other side of -50 dB, worst amplitude | 3 of 200 | 3 of 200 | 3 of 200 |
 
 The bootstrap's replicates lean a little high, because a resample's variance is on average 29/30 of the samples' own. On 1152a4e their median was 46.1 % against 45.4 % for the point, and 46.1 % is also what the spreads scaled by 29/30 give. The interval is left as the percentiles, without a correction for that.
 
@@ -206,29 +216,30 @@ The bootstrap's replicates lean a little high, because a resample's variance is 
 
 `make yield` sweeps the input from 0.05 to 1 Vpp (YIELD_AMPLITUDES) with the same draws at every amplitude, and prints the largest amplitude up to which 99 % of samples meet -50 dB, with the shares joined by straight lines between the amplitudes. Each replicate gives its own amplitude, and their percentiles give its interval.
 
-| Make yield at tt, model with mismatch | 1152a4e | 5a45341 |
-|---|---|---|
-| Yield at 1 Vpp, at or below -50 dB | 45.4 % | 58.6 % |
-| 95 % bootstrap interval | 38.1 to 58.4 % | 50.1 to 71.5 % |
-| Model's own 200 samples at 1 Vpp | 80 (40.0 %, Wilson 33.5 to 46.9 %) | 110 (55.0 %, Wilson 48.1 to 61.7 %) |
-| Same 200 samples without the nominal harmonics | 92 (46.0 %) | 122 (61.0 %) |
-| Largest amplitude with 99 % at or below -50 dB | 0.114 Vpp | 0.153 Vpp |
-| 95 % bootstrap interval | 0.092 to 0.156 Vpp | 0.127 to 0.205 Vpp |
-| Share at 0.25, 0.5 and 0.75 Vpp | 80.7, 58.2, 50.2 % | 90.9, 71.0, 62.9 % |
-| Wall time of `make yield` | 42 min 31 s | 41 min 49 s |
-| Model runs | 2200 in 1633 s (0.74 s each, 3 jobs) | 2200 in 1720 s (0.78 s each, 3 jobs) |
+| Make yield at tt, model with mismatch | 1152a4e | 5a45341 | 7360106 |
+|---|---|---|---|
+| Yield at 1 Vpp, at or below -50 dB | 45.4 % | 58.6 % | 52.6 % |
+| 95 % bootstrap interval | 38.1 to 58.4 % | 50.1 to 71.5 % | 43.0 to 68.5 % |
+| Model's own 200 samples at 1 Vpp | 80 (40.0 %, Wilson 33.5 to 46.9 %) | 110 (55.0 %, Wilson 48.1 to 61.7 %) | 96 (48.0 %, Wilson 41.2 to 54.9 %) |
+| Same 200 samples without the nominal harmonics | 92 (46.0 %) | 122 (61.0 %) | 100 (50.0 %) |
+| Largest amplitude with 99 % at or below -50 dB | 0.114 Vpp | 0.153 Vpp | 0.136 Vpp |
+| 95 % bootstrap interval | 0.092 to 0.156 Vpp | 0.127 to 0.205 Vpp | 0.106 to 0.202 Vpp |
+| Share at 0.25, 0.5 and 0.75 Vpp | 80.7, 58.2, 50.2 % | 90.9, 71.0, 62.9 % | 87.7, 65.7, 57.0 % |
+| Wall time of `make yield` | 42 min 31 s | 41 min 49 s | 41 min 31 s |
+| Model runs | 2200 in 1633 s (0.74 s each, 3 jobs) | 2200 in 1720 s (0.78 s each, 3 jobs) | 2200 in 1719 s (0.78 s each, 3 jobs) |
 
-Both runs are `make yield` with its defaults: YIELD_SAMPLES=200, YIELD_SEED=1, YIELD_REPLICATES=2000, YIELD_DRAWS=1000, eleven amplitudes from 0.05 to 1 Vpp, at most two ngspice runs and three model runs at once. Commit 1152a4e has the circuits before the conveyors' bias refit, and 5a45341 is the model branch with main merged at 81b60e8 (bias refit, V-I conveyor's PMOS pair at W=40 L=8). One transistor `thd` run took 37 s against 0.74 to 0.78 s for a model run, and the machine's load was 4 to 16 during both runs. The 1000 draws of one replicate alone would give 54.5 to 60.6 % (Wilson, 5a45341), so the block samples widen the interval about three and a half times.
+The three runs are `make yield` with its defaults: YIELD_SAMPLES=200, YIELD_SEED=1, YIELD_REPLICATES=2000, YIELD_DRAWS=1000, eleven amplitudes from 0.05 to 1 Vpp, at most two ngspice runs and three model runs at once. Commit 1152a4e has the circuits before the conveyors' bias refit, 5a45341 is the model branch with main merged at 81b60e8 (bias refit, V-I conveyor's PMOS pair at W=40 L=8), and 7360106 has the lvt PMOS input pairs of 4a26031. One transistor `thd` run took 35 to 37 s against 0.74 to 0.78 s for a model run, and the machine's load was 4 to 16 during the first two runs. The 1000 draws of one replicate alone would give 54.5 to 60.6 % (Wilson, 5a45341), so the block samples widen the interval about three and a half times.
 
 ![Share of mismatch samples at or below -50 dB against input amplitude](../plots/yield.png)
 
-The copy gains set the yield. Through the map at 5a45341, with the copy draws set to zero, 99.9 % of samples meet -50 dB at 1 Vpp. Without the V-I conveyor's steps the yield is 58.9 % against 58.6 %, and without the driver's step 59.3 %. The yield falls slowly with the amplitude. At 0.25 Vpp the second conveyor's X current still peaks near 0.28 uA, a quarter of its 1.12 uA at 1 Vpp and above IQ of 0.18 uA, so its halves still part in class AB.
+The copy gains set the yield. Through the map at 5a45341, with the copy draws set to zero, 99.9 % of samples meet -50 dB at 1 Vpp. Without the V-I conveyor's steps the yield is 58.9 % against 58.6 %, and without the driver's step 59.3 %. At 7360106, through the same map on 100,000 draws (a scratch script beside `make yield`'s folders), every sample meets -50 dB without the copy draws and 99.99 % without the ZN copies alone, and the yield is 52.8 % without the V-I conveyor's steps and 53.1 % without the driver's step, against 52.6 %. The lvt pairs changed the order of the kit's random draws, so the 30 block samples behind the spreads are new draws of copies that did not change, and the move from 58.6 to 52.6 % lies inside both bootstrap intervals. The yield falls slowly with the amplitude. At 0.25 Vpp the second conveyor's X current still peaks near 0.28 uA, a quarter of its 1.12 uA at 1 Vpp and above IQ of 0.18 uA, so its halves still part in class AB.
 
 ## Failures met in the yield work
 
 - One logistic step did not fit the V-I conveyor. A single logistic fitted to the first principal component of the 30 error curves landed on the low step at 0.39 V and missed the high one at 0.88 V, which held 8 % of the variance and sits at vcm. The model now carries two steps, and the two hold 99.9 %.
 - The hand-over deck could not run on the extracted cell. Its device probes (`@m.xdut.xmnt...`) do not exist after extraction, and ngspice's errors voided every run, though offset_mv and handover_step_mv were printed. It runs on the schematic as a check, and the steps come from the converter deck, which reads only nets.
 - `signoff sim ... --samples 1` is refused (samples must be 0 or at least 2). The time of one transistor run is now taken from a nominal run alone.
+- `make yield` stopped on the lvt input pairs, because the hand-over deck's 90 % edge lay past its sweep and was not printed, and `model/mismatch.py` required it. A missing edge now counts as past the sweep when the deck's share at that end of the swing is on the near side of the threshold, and fails otherwise.
 
 ## Long records
 

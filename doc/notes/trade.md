@@ -4,7 +4,7 @@ After the driver follower's fix, most of what is left of the thd_mismatch row si
 
 We mapped the static levers on that conveyor (gate area, quiescent current, impedance level) against the noise, supply, loop and cutoff limits, and bounded them with the same conveyor run without mismatch. No point meets the row. The nearest, four times the area of the copies and mirrors at twice the quiescent current, meets 27 of 30 samples and misses the cutoff span and the nominal THD at ss_cold. Those runs were on commit 9f6a971, with the dual-output V-I conveyor.
 
-We then reran the baseline, that nearest point and a bound for each conveyor and for the driver follower on the V-I conveyor's own cell, before and after the refit of the conveyors' class-AB bias stack and again with the V-I conveyor's hand-over fix. On the final tree the second conveyor carries 0.291 % of the baseline's 0.312 % of HD2 rms, and with that conveyor free of mismatch every one of the 30 samples meets -50 dB (worst -50.6 dB). No design point meets every row. The nearest is still both4_iq2, at 26 of 30 and a cutoff span 0.7 % over the window (section Rerun with a bound for each block).
+We then reran the baseline, that nearest point and a bound for each conveyor and for the driver follower on the V-I conveyor's own cell, before and after the refit of the conveyors' class-AB bias stack and again with the V-I conveyor's hand-over fix. On the tree of 80dde00 the second conveyor carries 0.291 % of the baseline's 0.312 % of HD2 rms, and with that conveyor free of mismatch every one of the 30 samples meets -50 dB (worst -50.6 dB). No design point meets every row. The nearest is still both4_iq2, at 26 of 30 and a cutoff span 0.7 % over the window (section Rerun with a bound for each block). The baseline and the bounds were run once more on the lvt input pairs (section Bounds on the lvt input pairs), where the second conveyor carries 0.412 % of 0.422 % and the rest of the channel alone 0.093 %.
 
 ## Points
 
@@ -80,6 +80,21 @@ First pass, bias before the refit (63abf96):
 | driver_ideal | 63abf96 | 0.330 | 0.000 | -42.5 (sample 18) | -50.6 | 17 of 30 | 54.7 / 53.1 | 17.58 | 64.3 (first_mid, ss_hot) | 1.6658 | -54.6 (ss_cold) | thd_mismatch |
 | first_ideal | 63abf96 | 0.335 | 0.000 | -42.5 (sample 18) | -49.6 | 14 of 30 | 54.7 / 53.1 | 17.58 | 64.3 (first_mid, ss_hot) | 1.6658 | -54.6 (ss_cold) | thd_mismatch |
 | vi_ideal | 63abf96 | 0.325 | 0.029 | -42.7 (sample 18) | -50.7 | 18 of 30 | 54.7 / 53.1 | 17.58 | 64.3 (first_mid, ss_hot) | 1.6658 | -54.6 (ss_cold) | thd_mismatch |
+
+### Bounds on the lvt input pairs
+
+The conveyors' PMOS input pairs then became pfet_01v8_lvt with smaller tails (supply-end note). That model draws its mismatch in another order, so the 30 seeds give other samples than on 80dde00, and the figures below compare with each other and not with the passes above. `python3 benches/trade.py --jobs 2 --points baseline,second_ideal,vi_ideal,first_ideal,driver_ideal` on the circuits of 4a26031 (29 minutes beside other runs), schematic:
+
+| Point | HD2 rms (%) | Block's share (%) | THD worst (dB) | THD median (dB) | Met | Noise tt / ss_hot (uV) | Supply at full swing, tt (uA) | Lowest conveyor margin (deg) | Cutoff span | Nominal THD, worst (dB) | Limits missed |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | 0.08 for 30 of 30 | | -50 | | 30 of 30 | 60 | 20 | 55 | 1.6667 | -50 | |
+| baseline | 0.422 | 0.412 | -40.2 (sample 14) | -50.7 | 17 of 30 | 54.6 / 55.8 | 17.97 | 62.1 (first_mid, ff_cold) | 1.6528 | -53.4 (ss_cold) | thd_mismatch |
+| second_ideal | 0.093 | 0.412 | -51.5 (sample 23) | -59.9 | 30 of 30 | 54.6 / 55.8 | 17.97 | 62.1 (first_mid, ff_cold) | 1.6528 | -53.4 (ss_cold) | none |
+| driver_ideal | 0.414 | 0.083 | -40.4 (sample 14) | -49.8 | 14 of 30 | 54.6 / 55.8 | 17.97 | 62.1 (first_mid, ff_cold) | 1.6528 | -53.4 (ss_cold) | thd_mismatch |
+| first_ideal | 0.423 | 0.000 | -40.4 (sample 30) | -51.4 | 18 of 30 | 54.6 / 55.8 | 17.97 | 62.1 (first_mid, ff_cold) | 1.6528 | -53.4 (ss_cold) | thd_mismatch |
+| vi_ideal | 0.423 | 0.000 | -40.1 (sample 14) | -51.1 | 17 of 30 | 54.6 / 55.8 | 17.97 | 62.1 (first_mid, ff_cold) | 1.6528 | -53.4 (ss_cold) | thd_mismatch |
+
+The second conveyor still carries almost the whole row. Without its mismatch every sample meets -50 dB with 1.5 dB to spare, and the rest of the channel alone gives 0.093 % of HD2 rms, against 0.112 % on 80dde00. The rms holds the nominal HD2 at tt, which fell from -61.3 to -69.8 dB (0.086 to 0.032 %) with the lvt pairs. Without it, and taking the two parts as independent, the rest of the channel gives about 0.072 % on 80dde00 and 0.087 % here, apart by about the sampling error of an rms over 30 samples (about 13 % each). 0.093 % is still above the 0.08 % at which 30 of 30 holds with 90 % confidence. The design points were not rerun on this tree, because iq2 sets XMRA2 and XMRB2 to widths worked out for the earlier class-AB control.
 
 ### What the bounds show
 
