@@ -54,3 +54,6 @@ Two `.ci/run`s started at once on one machine, and one of them failed after a se
 
 ## Seeds outside the sign-off tool
 A deck copied out of a run folder and run in plain ngspice draws other mismatch samples from the same seed, unless it loads the tool's start-up settings (`ngbehavior=hsa`). A sample that is looked at again by hand is therefore rerun through `signoff sim ... --samples N`, as the trade note's sample 13 was.
+
+## Channel transient stopped on the old schematic
+While the supply-end fault was studied on scratch copies of the schematic, the `tempco` bench's channel transient at ff_cold stopped with "Timestep too small" on the circuits of 41cd528 with every conveyor as a schematic. CI runs the conveyors extracted, where the same bench ran at every corner. The cause was not run down. On the present circuits `signoff sim signoff/kowsef.toml tempco --schematic --corner tt,ss_cold,ss_hot,ff_cold` (commit 5843ab9) runs at all four corners and all three supplies.
